@@ -1,0 +1,41 @@
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+CORNER ?= tt_0v70_25c
+JOBS ?= $(shell nproc)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLBACKEND := Agg
+
+.PHONY: setup test lane bench signoff channel transmitter plots clean
+
+setup: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH" >&2; exit 1; }
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+lane: setup
+	signoff sim signoff/reumon.toml lane --corner $(CORNER)
+
+bench: setup
+	@test -n "$(BENCH)" || { echo "error: name a bench, as in make bench BENCH=eye" >&2; exit 1; }
+	signoff sim signoff/reumon.toml $(BENCH) --corner $(CORNER)
+
+signoff: setup
+	signoff run signoff/reumon.toml -j $(JOBS)
+
+# generated sources, committed
+channel: setup
+	$(PYTHON) channel/build_channel.py
+
+transmitter: setup
+	$(PYTHON) benches/make_tx.py
+
+clean:
+	rm -rf build
