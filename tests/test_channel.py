@@ -1,0 +1,66 @@
+import os
+
+import numpy as np
+import pytest
+
+from channel import build_channel
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CHANNEL = os.path.join(HERE, "..", "channel", "channel.sp")
+CHANNEL_LONG = os.path.join(HERE, "..", "channel", "channel_long.sp")
+
+
+@pytest.fixture(scope="module")
+def network():
+    # 50 MHz steps from DC give a 20 ns window for the inverse FFT
+    return build_channel.sparameters(CHANNEL, "channel", points=1001, stop=50e9)
+
+
+@pytest.fixture(scope="module")
+def pulses(network):
+    time, transient = build_channel.pulse_transient(CHANNEL, "channel", stop=4.5e-9)
+    fft_time, fft_pulse = build_channel.pulse_from_sparameters(network)
+    return time, transient, np.interp(time, fft_time, fft_pulse)
+
+
+def test_committed_files_are_current():
+    with open(CHANNEL) as handle:
+        assert handle.read() == build_channel.channel_netlist("channel")
+    with open(CHANNEL_LONG) as handle:
+        assert handle.read() == build_channel.channel_netlist("channel_long", build_channel.long_stripline())
+
+
+def test_loss_at_8_ghz(network):
+    assert build_channel.loss_db(network, 8e9) == pytest.approx(16.0, abs=0.5)
+
+
+def test_loss_rises_with_frequency(network):
+    keep = (network.f > 0) & (network.f <= 20e9)
+    loss = -20 * np.log10(np.abs(build_channel.sdd21(network)[keep]))
+    assert np.all(np.diff(loss) > 0)
+
+
+def test_long_channel_loss():
+    long = build_channel.sparameters(CHANNEL_LONG, "channel_long", points=81, stop=8e9)
+    assert 33 < build_channel.loss_db(long, 8e9) < 42
+
+
+def test_pulse_matches_sdd21(pulses):
+    time, transient, expected = pulses
+    peak = np.argmax(transient)
+    assert transient[peak] > 0.1
+    assert abs(time[peak] - time[np.argmax(expected)]) < 1e-12
+    assert np.max(np.abs(transient - expected)) < 0.01 * transient[peak]
+
+
+def test_comparison_sees_scale_and_delay(pulses):
+    time, transient, expected = pulses
+    peak = transient.max()
+    assert np.max(np.abs(transient - 2 * expected)) > 0.5 * peak
+    shifted = np.interp(time - 5e-12, time, expected)
+    assert np.max(np.abs(transient - shifted)) > 0.05 * peak
+
+
+def test_inverse_fft_needs_grid_from_dc(network):
+    with pytest.raises(ValueError):
+        build_channel.pulse_from_sparameters(network[1:])
