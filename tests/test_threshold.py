@@ -1,0 +1,101 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure.threshold import COLUMNS, SEARCH_SPAN, SEARCH_STEPS, STOP, measure
+from measure.waveform import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SUPPLY = 0.7
+
+
+def bisect(threshold):
+    # the bench's bisection against an ideal slicer with the given threshold
+    low, high = -SEARCH_SPAN / 2, SEARCH_SPAN / 2
+    inputs, outputs = [], []
+    for _ in range(SEARCH_STEPS):
+        middle = (low + high) / 2
+        decision = middle > threshold
+        inputs.append(middle)
+        outputs.append(SUPPLY if decision else 0.0)
+        if decision:
+            high = middle
+        else:
+            low = middle
+    return inputs, outputs
+
+
+def records(error_gain, monitor_gain, codes=(0, 8, 16, 31), error_offset=0.0, monitor_offset=0.0):
+    rows = {name: [] for name in COLUMNS}
+    for code in codes:
+        dlev = code * 4.84e-3
+        mlev = -0.080 + code * 5.16e-3
+        error_inputs, error_outputs = bisect(error_gain * dlev + error_offset)
+        monitor_inputs, monitor_outputs = bisect(monitor_gain * mlev + monitor_offset)
+        rows["code"] += [code] * SEARCH_STEPS
+        rows["dlev"] += [dlev] * SEARCH_STEPS
+        rows["mlev"] += [mlev] * SEARCH_STEPS
+        rows["error_input"] += error_inputs
+        rows["error_output"] += error_outputs
+        rows["monitor_input"] += monitor_inputs
+        rows["monitor_output"] += monitor_outputs
+        rows["supply"] += [SUPPLY] * SEARCH_STEPS
+        rows["finish"] += [STOP] * SEARCH_STEPS
+    return {name: np.array(values, dtype=float) for name, values in rows.items()}
+
+
+@pytest.mark.parametrize("error_gain, monitor_gain", [(1.0, 1.75), (1.75, 1.0)])
+def test_known_gains(error_gain, monitor_gain):
+    figures = measure(records(error_gain, monitor_gain, error_offset=0.004, monitor_offset=-0.006))
+    assert figures["gain_error"] == pytest.approx(error_gain, rel=0.01)
+    assert figures["gain_monitor"] == pytest.approx(monitor_gain, rel=0.01)
+    assert figures["offset_error_mv"] == pytest.approx(4, abs=0.5)
+    assert figures["offset_monitor_mv"] == pytest.approx(-6, abs=0.5)
+    assert figures["threshold_monitor_code31_mv"] == pytest.approx((monitor_gain * 0.0800 - 0.006) * 1e3, abs=0.5)
+
+
+def test_codes_in_either_order():
+    forward = measure(records(1.0, 1.75))
+    backward = measure(records(1.0, 1.75, codes=(31, 16, 8, 0)))
+    assert backward["gain_monitor"] == pytest.approx(forward["gain_monitor"])
+    assert backward["threshold_error_code0_mv"] == pytest.approx(forward["threshold_error_code0_mv"])
+
+
+def test_threshold_outside_search_fails():
+    with pytest.raises(MeasureError, match="never flipped"):
+        measure(records(1.0, 4.0))
+
+
+def test_one_level_is_not_enough():
+    with pytest.raises(MeasureError, match="at least two"):
+        measure(records(1.0, 1.75, codes=(16,)))
+
+
+def test_moving_level_fails():
+    table = records(1.0, 1.75)
+    table["mlev"][3] += 0.002
+    with pytest.raises(MeasureError, match="moved"):
+        measure(table)
+
+
+def run_main(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "measure.threshold"], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_garbled_input_exits_nonzero(tmp_path):
+    shutil.copy(os.path.join(CASES, "slicer_ref_garbled.txt"), tmp_path / "thresholds.txt")
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_missing_input_exits_nonzero(tmp_path):
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
