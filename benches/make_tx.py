@@ -47,16 +47,14 @@ def netlist(count=BIT_COUNT):
         f"behind {SOURCE_RESISTANCE} ohm a side, {EDGE * 1e12:g} ps edges (0 to 100%)",
         ".subckt tx_prbs7 outp outn vdd",
         "",
-        "* common mode at vdd/2, high impedance so the transmitter draws almost nothing from vdd",
-        "rcommontop vdd common 100k",
-        "rcommonbottom common 0 100k",
-        "ccommon common 0 1n",
-        "",
         "* data sources",
-        "vsourcep sourcep common pwl(",
+        "* They are returned to ground, not to a divided common mode: a source on a high-impedance",
+        "* node stalled the transient with transistors behind the channel. The coupling capacitors",
+        "* block the DC level, and rx_term sets the receiver's own common mode.",
+        "vsourcep sourcep 0 pwl(",
     ]
     lines += pwl_lines(breakpoints(bits, SWING))
-    lines += ["vsourcen sourcen common pwl("]
+    lines += ["vsourcen sourcen 0 pwl("]
     lines += pwl_lines(breakpoints(bits, -SWING))
     lines += [
         "",

@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each entry is a try that missed a figure or did not work, with its cause and the fix that was kept.
+
+Channel
+-------
+
+The first stripline ladder reflected at -18 dB at 8 GHz. Sections that begin with the series element do not present the line's impedance at the ladder's ends. Pi sections brought the reflection to -39 dB.
+
+With twelve sections of 5 ps the ground capacitance of a section came out negative, because the dielectric branches carried more capacitance at 8 GHz than the section's share of the line. The branches are now fitted only up to 20 GHz (top pole 31.6 GHz), and each section is 8 ps long.
+
+SDD21 rippled by about 0.5 dB with a 4 GHz period. The via reflected off the residual mismatch of the package ladder across the package's 109 ps bulk delay. Placing the package ladder next to the via made the curve smooth.
+
+The first comparison of the transient pulse with the inverse FFT of SDD21 showed a 7 ps shift. The reference left out half an edge when it placed the pulse centre, since a SPICE pulse width excludes the edges. The reference was corrected, and the two now agree within 0.03% of the peak.
+
+Slicers and reference DAC
+-------------------------
+
+A NAND set-reset latch placed straight on the StrongARM outputs loaded them unequally, depending on the held bit, so q never toggled with 10 mV at the input. An inverter now buffers each StrongARM output.
+
+Latch pull-ups gated straight by the StrongARM outputs made the threshold follow the previous decision, by 0.18 mV in the data slicer and 2.45 mV in slicer_ref at the slow corner. A second inverter stage brought this to 0.004 mV.
+
+SLVT inputs with a 16-fin tail gave a predicted offset sigma of 5.36 mV, because the latch devices were nearly as sensitive as the input pair. An 8-fin tail with LVT inputs gave 4.03 mV over 50 seeds, and 32-fin inputs gave 3.59 mV.
+
+A monitor slicer whose reference pair was the signal pair scaled by two saturated the signal pair, so the outer DAC levels had no threshold within 300 mV. The signal pair is now small and degenerated, and the reference pair is scaled by 1.625.
+
+With SLVT pairs the threshold gain fell by 4.5% for every 10 mV that the reference common mode sat above the signal's, which gave a monitor gain of 1.92 at the fast corner. RVT pairs cut the dependence to about 3% over 20 mV.
+
+Searching the threshold on the first decision after the operating point gave thresholds 5% above the steady state. Each search step now runs two decisions.
+
+The slicer with a demux latch behind it failed the operating point at the fast corner (-40 C), with the held bit starting halfway. Decks now set a nodeset on each slicer's outputs.
+
+A DAC switch tree of 2-fin devices was 36 kohm at the slow corner. Switches of 4 and 8 fins brought it to 13 kohm.
