@@ -10,7 +10,10 @@ BIT_COUNT = 520
 SWING = 0.4
 EDGE = 15e-12
 SOURCE_RESISTANCE = 50
-COUPLING_CAPACITANCE = "100n"
+# 10 nF rather than the board's usual 100 nF: with 100 nF ngspice found the matrix singular at the
+# channel input and stopped the transient at the first clock edge. 10 nF behind 100 ohm still
+# corners at 160 kHz, far below any PRBS-7 content.
+COUPLING_CAPACITANCE = "10n"
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tx_prbs7.inc")
 
 
@@ -48,9 +51,7 @@ def netlist(count=BIT_COUNT):
         ".subckt tx_prbs7 outp outn vdd",
         "",
         "* data sources",
-        "* They are returned to ground, not to a divided common mode: a source on a high-impedance",
-        "* node stalled the transient with transistors behind the channel. The coupling capacitors",
-        "* block the DC level, and rx_term sets the receiver's own common mode.",
+        "* returned to ground, the coupling capacitors block the level and rx_term sets its own",
         "vsourcep sourcep 0 pwl(",
     ]
     lines += pwl_lines(breakpoints(bits, SWING))

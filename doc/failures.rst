@@ -32,3 +32,8 @@ Searching the threshold on the first decision after the operating point gave thr
 The slicer with a demux latch behind it failed the operating point at the fast corner (-40 C), with the held bit starting halfway. Decks now set a nodeset on each slicer's outputs.
 
 A DAC switch tree of 2-fin devices was 36 kohm at the slow corner. Switches of 4 and 8 fins brought it to 13 kohm.
+
+Bench transmitter
+-----------------
+
+The eye bench stopped its transient at the first clock edge with the timestep too small, after ngspice had warned of a singular matrix at the channel input. The transmitter's 100 nF board coupling capacitors, in series with 50 ohm and the channel's lossless line, left that node nearly undetermined. With 10 nF, which still corners at 160 kHz, the run completes at every corner.
