@@ -37,3 +37,23 @@ Bench transmitter
 -----------------
 
 The eye bench stopped its transient at the first clock edge with the timestep too small, after ngspice had warned of a singular matrix at the channel input. The transmitter's 100 nF board coupling capacitors, in series with 50 ohm and the channel's lossless line, left that node nearly undetermined. With 10 nF, which still corners at 160 kHz, the run completes at every corner.
+
+Dividers and demux
+------------------
+
+The divider chain found no operating point at the fast corner (-40 C). The demux bench now ramps both supplies up from zero.
+
+Transients stopped with the timestep too small after the solution turned to NaN at inverter edges whenever the step could grow to 5 ps. A chain of three inverters reproduces it. rshunt, gmin, reltol and itl4 did not help, and holding the step to 1 ps did.
+
+The first demux2 used static latches of 50 devices. It was correct at the typical corner but cost 79 CPU seconds a simulated nanosecond, about 45 minutes for the bench. A dynamic demux2 of 22 devices and a bench of 19.3 ns brought a corner to 12 to 14 minutes.
+
+The demux checker first misread the start of the run, because clk1g glitches during the supply ramp and the first word after reset holds stale samples. It now counts clk1g edges only after rst falls and discards one word.
+
+CTLE
+----
+
+A first cut with a 64-fin pair and 8-fin unit switches gave 9.9 dB of boost at the slow corner, under the 10 dB row. The pair's transconductance falls by about a quarter at 125 C, and the switch resistance sat in series with the capacitor bank. A 96-fin pair and one switch fin for every 0.75 fF gave 13.8 dB.
+
+Without a shunt between the outputs the mean level of a one at the CTLE output was 162 mV at the typical corner, above the 150 mV top of the dLev DAC. A 1.9 kohm shunt brought it to about 105 mV.
+
+With no capacitance at the outputs the boost peaked at 15 to 23 GHz, and the gain at the fast corner kept rising to 24 GHz. 10 fF a side moved the peak to 8.6 to 15.6 GHz for less than 2% of eye height at the slow corner.
