@@ -51,12 +51,12 @@ vcode2 code2 0 pwl(0 0 1n 0)
 vcode1 code1 0 pwl(0 0 1n 0)
 vcode0 code0 0 pwl(0 0 1n 0)
 
-* a 3 ps ceiling moves the measured phases by less than 0.1 deg from a 1 ps run
+* a 3 ps ceiling moves the measured phases by about 0.1 deg from a 1 ps run
 .tran 3p 40.6n 0 3p
 
 .control
-* codes 0 to 63, the wrap to 0, back through 63 and down to 0, 2.5 clock cycles each,
-* so that every step has a clk edge more than 150 ps after its code change
+* code 0 for 0.6 ns, then 1 to 63, the wrap to 0, back through 63 and down to 0,
+* 2.5 clock cycles each, so that every step has a clk edge 150 ps after its code change
 let steps = 129
 let first = 0.6n
 let dwell = 312.5p

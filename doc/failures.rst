@@ -57,3 +57,27 @@ A first cut with a 64-fin pair and 8-fin unit switches gave 9.9 dB of boost at t
 Without a shunt between the outputs the mean level of a one at the CTLE output was 162 mV at the typical corner, above the 150 mV top of the dLev DAC. A 1.9 kohm shunt brought it to about 105 mV.
 
 With no capacitance at the outputs the boost peaked at 15 to 23 GHz, and the gain at the fast corner kept rising to 24 GHz. 10 fF a side moved the peak to 8.6 to 15.6 GHz for less than 2% of eye height at the slow corner.
+
+Clock path and interpolator
+---------------------------
+
+With sine-shaped inputs the interpolator's pairs compressed, which gave 6.6 to 8 deg of INL and steps up to 10.6 deg. clk_rx now shapes a near-triangle (a pole near 3 GHz and one near 13 GHz, 41 ps from 10 to 90%), because two ramps interpolate linearly, and the INL at the CML output fell to 2.9 deg.
+
+Select lines driven by 1-fin transmission gates took about 100 ps to move, and the step from code 7 to 8 moved the output by 35 deg. The decode and pass gates are now sized with each cell's weight.
+
+With tail-steering switches the idle pair's common source floated, and the operating point at the fast corner (-40 C) failed with two interpolators on one clk_rx. Every cell now has one shared tail, and the idle pair's drains are tied to its common source.
+
+A 40-fin clk_rx pair left about 60 mV across its tail at the slow corner, and the shaped amplitude fell to 52 mV. An 80-fin pair fixed it.
+
+An AC-coupled clk_cmos remembered each code step in its self-bias for hundreds of picoseconds, which gave three reversals and an 18 deg step at the typical corner (31 deg with doubled wire loads). clk_cmos is now DC-coupled.
+
+clk's high time was 2.0 ps short at the slow corner with a 5:3 inverter ratio. A weak cross-coupled pair fixed it but made the fast corner's operating point bistable. A 6:4 ratio without cross-coupling leaves at most 1.7 ps.
+
+An unloaded clkb stopped ngspice with the timestep too small at the fast corner. clk_cmos now carries 1 fF of output wiring inside the cell.
+
+The first clock edge after a code step was off by up to 4 deg with dwells of two cycles. The pi bench now dwells 2.5 cycles a code and counts only edges from 150 ps after each change.
+
+Lane
+----
+
+The whole-lane transient stops with the timestep too small, at 0.15 to 3.5 ns depending on the corner, with ngspice pointing at the bias block's iref node. The lane deck lets the time step grow to 4 ps, where the demux bench had already met NaN at inverter edges. A 3 ns piece of the same deck ran through at the typical corner with the largest step held to 1 ps, with the trapezoidal and with the Gear method, and also with 1 Mohm across the reference current source. The lane bench does not yet hold the step, so the lane rows stay in signoff/pending.

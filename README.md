@@ -16,7 +16,30 @@ Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 p
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (the kit's SPICE models with the wire loads of the deck, no layout), from the whole `signoff run signoff/reumon.toml` at the corner named, unless the source column says otherwise. wire=2 doubles every wire load.
+
+| Row | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| Return loss, DC to 8 GHz | at least 10 dB | 10.23 dB (10.23 dB at wire=2), 12.07 dB, 13.44 dB | ss, tt, ff | rl bench |
+| CTLE boost at code 7 | at least 10 dB | 13.81 dB (13.80 dB at wire=2), peak at 8.6 GHz, DC gain -9.7 dB | ss | ctle_ac bench |
+| CTLE output eye height | at least 60 mVppd | 172.4 mVppd (169.8 at wire=2), 273 bits | ss | eye bench, boost code 5 |
+| CTLE output eye width | at least 0.40 UI | 0.853 UI (0.853 at wire=2), 273 bits | ss | eye bench |
+| Eye width at 23 mV either side | design target | 0.709 UI, 273 bits | ss | eye bench |
+| Baseline wander, first against last PRBS-7 period | at most 5 mV | 0.07 mV, 273 bits | ss | eye bench |
+| Interpolator codes a cycle | 64 | 64 | ss, ff | pi bench |
+| Interpolator reversals | 0 | 0, with no lost or extra clock edge | ss, ff | pi bench |
+| Interpolator INL | at most 15 deg | 6.19 deg (6.50 at wire=2), 5.05 deg at ff | ss, ff | pi bench, `signoff sim` for wire=2 |
+| Largest interpolator step | at most 11.25 deg | 7.61 deg at ss (8.24 at wire=2), 7.72 deg at ff (7.29 at wire=2) | ss, ff | pi bench, `signoff sim` for wire=2 |
+| Data slicer decision for 10 mV | at most 60 ps | 33.0 ps (39.2 ps at wire=2) | ss | slicer bench |
+| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.59 mV (3.46 mV at wire=2 from `signoff sim`) | tt | offset bench |
+| Error and monitor threshold gain | monitor 1.5 to 2 | error 1.01 to 1.03, monitor 1.78 to 1.84 | tt, ss, ff | slicer_ref bench, `signoff sim` |
+| Demux words against the streams sent | no error | 0 errors in 17 words (272 bits a stream, 136 monitor samples) | tt, ss, ff | demux bench, `signoff sim` |
+| PRBS-7 through the lane | no error, at least 254 bits | not measured: the whole-lane transient stops with the timestep too small | tt | lane bench |
+| Energy per bit | at most 1.4 pJ/bit | not measured | tt | lane bench |
+
+The lane bench finds its interim codes on block runs of its own corner (an eye run of transmitter, channel and CTLE, and a phase table of the clock path), which take about four CPU minutes. At the typical corner it chose pi_code 58, mon_code 62 and dLev code 20. The whole-lane transient then stops, so no bit count or CPU cost of a whole lane is given yet. Holding the largest time step to 1 ps let a 3 ns piece of the same deck run through at the typical corner in a separate run.
+
+Rows that are not met, and every part of the specification not built yet (the logic, the model, the training code, the budget and the planted faults), are listed with their reasons in `signoff/pending`. Block power at the typical corner, from the block runs, is 0.84 mW for the CTLE, 1.24 mW for clk_rx, 0.33 and 0.31 mW for the two interpolators with their clock converters, 0.11 mW for the five slicers, 0.49 mW for the two DACs and 0.13 mW for the dividers and demux.
 
 ## Use
 
@@ -30,3 +53,12 @@ Two commands do all set-up on a fresh machine (a Python environment in `build/ve
 `make signoff` runs the whole sign-off, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met yet stand in `signoff/pending`, with their reasons, and CI prints that list before it runs the sign-off.
+
+## Documents
+
+| File | Contents |
+|---|---|
+| `doc/design_review.rst` | the review findings R1 to R8, S1, S2 and C1 to C3, with their fixes and the runs that cover them |
+| `doc/failures.rst` | the design failures met so far, with their causes and fixes |
+| `channel/README.md` | the channel model and its figures |
+| `doc/channel_loss.png`, `doc/eye_ss.png`, `doc/eye_tt.png`, `doc/pi_phase.png` | channel loss, CTLE output eyes and the interpolator's phase and INL |
