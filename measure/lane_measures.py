@@ -166,6 +166,9 @@ class WordCheck:
 
 
 def predict_samples(times, differential, edges, threshold, guard):
+    times = np.asarray(times, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    _finite("slicer input", times, differential)
     values = np.interp(edges, times, differential)
     return (values > threshold).astype(np.int8), np.abs(values - threshold) >= guard
 

@@ -150,6 +150,13 @@ def test_baseline_of_a_drifting_signal(drift):
     assert measures.baseline_mv(times, differential, start) < 0.05
 
 
+def test_garbled_baseline_fails():
+    times, differential = nrz(0.5e-9, bits=300)
+    differential[50] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measures.baseline_mv(times, differential, FIRST_BIT + 0.5e-9)
+
+
 def test_baseline_needs_two_periods():
     times, differential = nrz(0.5e-9, bits=200)
     with pytest.raises(MeasureError, match="two are needed"):
@@ -214,6 +221,12 @@ def test_guard_band_skips_samples_near_the_threshold():
     assert usable.tolist() == [False, True, True]
     found = measures.compare_stream([1, 1, 1], [0, 1, 2], predicted, usable)
     assert (found.compared, found.mismatches, found.skipped) == (2, 1, 1)
+
+
+def test_garbled_slicer_input_fails():
+    times = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(MeasureError, match="not finite"):
+        measures.predict_samples(times, np.array([0.0, np.inf, 0.1]), [0.5e-9], 0.05, 0.01)
 
 
 def test_monitor_samples_pair_with_the_even_bit_of_each_pair():

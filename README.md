@@ -28,10 +28,10 @@ Every figure comes from the schematic (the kit's SPICE models with the wire load
 | Baseline wander, first against last PRBS-7 period | at most 5 mV | 0.07 mV, 273 bits | ss | eye bench |
 | Interpolator codes a cycle | 64 | 64 | ss, ff | pi bench |
 | Interpolator reversals | 0 | 0, with no lost or extra clock edge | ss, ff | pi bench |
-| Interpolator INL | at most 15 deg | 6.19 deg (6.50 at wire=2), 5.05 deg at ff | ss, ff | pi bench, `signoff sim` for wire=2 |
-| Largest interpolator step | at most 11.25 deg | 7.61 deg at ss (8.24 at wire=2), 7.72 deg at ff (7.29 at wire=2) | ss, ff | pi bench, `signoff sim` for wire=2 |
+| Interpolator INL | at most 15 deg | 6.19 deg (6.50 at wire=2) | ss | pi bench |
+| Largest interpolator step | at most 11.25 deg | 7.61 deg at ss (8.24 at wire=2), 7.72 deg at ff (7.29 at wire=2) | ss, ff | pi bench |
 | Data slicer decision for 10 mV | at most 60 ps | 33.0 ps (39.2 ps at wire=2) | ss | slicer bench |
-| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.59 mV (3.46 mV at wire=2 from `signoff sim`) | tt | offset bench |
+| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.59 mV (3.46 mV at wire=2) | tt | offset bench |
 | Error and monitor threshold gain | monitor 1.5 to 2 | error 1.01 to 1.03, monitor 1.78 to 1.84 | tt, ss, ff | slicer_ref bench, `signoff sim` |
 | Demux words against the streams sent | no error | 0 errors in 17 words (272 bits a stream, 136 monitor samples) | tt, ss, ff | demux bench, `signoff sim` |
 | PRBS-7 through the lane | no error, at least 254 bits | not measured: the whole-lane transient stops with the timestep too small | tt | lane bench |
