@@ -15,7 +15,6 @@ from measure.demux_check import crossings, sample_bus, words_to_stream  # noqa: 
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL, prbs7  # noqa: E402
 from measure.waveform import MeasureError, read_table, report  # noqa: E402
 
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 SENT = prbs7(prbs_check.SENT_BITS)
 
 # codes held in every run
@@ -42,8 +41,8 @@ CODE_DWELL = 3 * measures.CLOCK_PERIOD
 ANCHOR_CODES = (0, 16, 32, 48)
 NEAR_CODES = 2
 RESET_RELEASE = 1.6e-9
-DEMUX_ALLOWANCE = 3.0e-9
-COMPARED_WORDS = 17
+DEMUX_ALLOWANCE = 2.0e-9
+COMPARED_WORDS = 16
 GUARD = 0.015
 
 
@@ -88,6 +87,11 @@ def deck_head(title, header, netlist):
     ]
 
 
+def wire_loads(nets):
+    # the wire loads that rx_slice puts on the same nets
+    return [f"cw{net} {net} 0 {{cwire}}" for net in nets]
+
+
 def ramped_supply():
     # The slice's supply ramps up from 0 V. With a full supply in the operating point, clk_cmos
     # self-biases every sampling clock at mid-rail, and the half-open slicers and demux latches
@@ -111,14 +115,25 @@ def slicer_loads(clocks=("clk0", "clk180", "clkm")):
         "vmlevn mlevn 0 {vdd - 0.2}",
         *[f"cload{net} {net} 0 {{0.5f*cscale}}" for net in ("de", "deb", "do", "dob", "ee", "eeb", "eo", "eob",
                                                              "ms", "msb")],
+        "* Without a held bit in the operating point the set-reset latches start halfway and flip",
+        "* some 0.4 ns into the run at the slow corner, where the step then collapses.",
+        ".nodeset v(de)=0 v(deb)={vdd} v(do)=0 v(dob)={vdd} v(ee)=0 v(eeb)={vdd} v(eo)=0 v(eob)={vdd} "
+        "v(ms)=0 v(msb)={vdd}",
     ]
+
+
+def osdi_model():
+    path = os.path.join(setting("PDK_ROOT"), "asap7", "models", "osdi", "bsimcmg.osdi")
+    if not os.path.isfile(path):
+        raise BenchError(f"the kit's BSIM-CMG model {path} does not exist")
+    return path
 
 
 def write_spiceinit(folder):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
         handle.write("set norefvalue\n")
-        handle.write(f"osdi {OSDI}\n")
+        handle.write(f"osdi {osdi_model()}\n")
         handle.write(f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
 
 
@@ -169,11 +184,14 @@ def eye_run(folder, header, netlist):
         "* slicers in reset with their clocks low",
         "vclk clkoff 0 0",
         *slicer_loads(clocks=("clkoff", "clkoff", "clkoff")),
+        *wire_loads(("nbias", "termp", "termn", "eqp", "eqn", "de", "deb", "do", "dob", "ee", "eeb", "eo", "eob",
+                     "ms", "msb", "dlevp", "dlevn", "mlevp", "mlevn")),
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {stop:.4g}",
+        "save v(eqp) v(eqn) v(padp)",
+        f"tran 1p {stop:.4g} 0 1p",
         "wrdata eye.txt v(eqp) v(eqn) v(padp)",
         "echo eye_run_done",
         ".endc",
@@ -211,11 +229,15 @@ def phase_run(folder, header, netlist, vdd, codes, name):
         *slicer_loads(),
         f"cdemux0 clk0 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
         f"cdemux180 clk180 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
+        *wire_loads(("nbias", "clkip", "clkin", "clkqp", "clkqn", "pidatap", "pidatan", "pimonp", "pimonn",
+                     "clk0", "clk180", "clkm", "clkmb", "de", "deb", "do", "dob", "ee", "eeb", "eo", "eob", "ms",
+                     "msb")),
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {stop:.4g}",
+        "save v(clk0) v(clk180) v(clkm)",
+        f"tran 1p {stop:.4g} 0 1p",
         f"wrdata {name}.txt v(clk0) v(clk180) v(clkm)",
         f"echo {name}_run_done",
         ".endc",
@@ -270,6 +292,8 @@ def lane_run(folder, header, netlist, codes, stop, release, pads):
     probes = " ".join([f"v(data{index})" for index in range(16)] + [f"v(err{index})" for index in range(16)]
                       + [f"v(mon{index})" for index in range(8)])
     outputs = f"{bus('data', 16)} {bus('err', 16)} {bus('mon', 8)} clk1g"
+    vectors = (f"v(clk1g) {probes} v(xrx.eqp) v(xrx.eqn) v(xrx.clk0) v(xrx.clk180) v(xrx.clkm) v(xrx.dlevp) "
+               "v(xrx.dlevn) v(xrx.mlevp) v(xrx.mlevn) i(vsupply)")
     lines = deck_head("* lane, transmitter through channel to the demux words", header, netlist) + [
         f".include {ROOT}/benches/tx_prbs7.inc",
         f".include {ROOT}/benches/clock_source.inc",
@@ -306,16 +330,17 @@ def lane_run(folder, header, netlist, codes, stop, release, pads):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 4p {stop:.6g}",
-        f"wrdata lane.txt v(clk1g) {probes} v(xrx.eqp) v(xrx.eqn) v(xrx.clk0) v(xrx.clk180) v(xrx.clkm) "
-        "v(xrx.dlevp) v(xrx.dlevn) v(xrx.mlevp) v(xrx.mlevn) i(vsupply)",
+        "* A BSIM-CMG evaluation turns to NaN on a fast StrongARM node when the step grows to 2 or 4 ps,",
+        "* and the run stops with the timestep too small, so the step is held to 1 ps.",
+        "* only the vectors written out are kept, which saves about 1.5 GB a run",
+        f"save {vectors}",
+        f"tran 1p {stop:.6g} 0 1p",
+        f"wrdata lane.txt {vectors}",
         "echo lane_run_done",
         ".endc",
     ]
     cpu = run_ngspice(folder, "lane", lines, "lane_run_done")
-    return cpu, read_run(folder, "lane", ["v(clk1g)", "v(xrx.eqp)", "v(xrx.eqn)", "v(xrx.clk0)", "v(xrx.clk180)",
-                                          "v(xrx.clkm)", "v(xrx.dlevp)", "v(xrx.dlevn)", "v(xrx.mlevp)",
-                                          "v(xrx.mlevn)", "i(vsupply)"] + probes.split(), stop)
+    return cpu, read_run(folder, "lane", vectors.split(), stop)
 
 
 def words_of(table, prefix, width, edges, vdd):
@@ -405,8 +430,10 @@ def main():
 
     # reset released a quarter cycle after a clk0 edge, clear of both clock edges
     release = phase + measures.CLOCK_PERIOD * (np.ceil((RESET_RELEASE - phase) / measures.CLOCK_PERIOD) + 0.25)
-    arrival = FIRST_BIT + codes["eye_centre_ps"] * 1e-12
-    stop = max(arrival, release) + DEMUX_ALLOWANCE + COMPARED_WORDS * 16 * UNIT_INTERVAL
+    # The first word of sent bits is captured by DEMUX_ALLOWANCE after its last bit reaches the
+    # CTLE output, or one word later, and COMPARED_WORDS follow it.
+    first_word = FIRST_BIT + 15 * UNIT_INTERVAL + codes["eye_centre_ps"] * 1e-12 + DEMUX_ALLOWANCE
+    stop = max(first_word, release) + (COMPARED_WORDS + 0.1) * 16 * UNIT_INTERVAL
     cpu, table = lane_run(folder, header, netlist, codes, stop, release, pads)
 
     figures = check_lane(table, codes, vdd, release, process, phase)

@@ -25,6 +25,8 @@ xerror_even eqp eqn dlevp dlevn clk0 ee eeb vdd vss slicer_ref
 xerror_odd eqp eqn dlevp dlevn clk180 eo eob vdd vss slicer_ref
 
 * monitor slicer
+* its reference pair is 1.625 times the signal pair, which stretches the 80 mV DAC by a
+* threshold gain near 1.8
 xmlev mlev4 mlev3 mlev2 mlev1 mlev0 mlevp mlevn vdd vss ref_dac low=-0.08 high=0.08
 xmonitor eqp eqn mlevp mlevn clkm ms msb vdd vss slicer_ref refratio=1.625
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -75,5 +75,50 @@ The plan was reviewed before design work by readers who had only the requirement
    * - C3
      - Codes from a search on block runs mark prbs_typical met, while the specification asks for the codes that the logic finds on the model, and the Mueller-Muller point lies 5 to 7 ps before the best eye.
      - high
-     - The lane bench prints how its codes were found and calls them interim. The rows for every corner stay in signoff/pending until the logic's codes replace the search.
-     - Lane bench at tt_0v70_25c, rows prbs_typical and prbs_corners.
+     - The lane bench prints how its codes were found, and the README calls them interim. The key logic_codes in signoff/pending keeps the requirement open until the logic's codes replace the search.
+     - Lane bench at every corner and wire load, rows prbs_typical, prbs_corners and prbs_corners_wire2, and the key logic_codes.
+   * - L1
+     - The whole-lane transient breaks on the time step. With the step free to grow to 4 ps a device evaluation turns to NaN, and the run stops with the timestep too small after 0.15 to 3.5 ns.
+     - high
+     - Every transient of the lane bench holds its largest step to 1 ps, and the eye run of its code search sets a nodeset on each slicer output. The block runs with channel_long in place of the channel are not run yet.
+     - Lane bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c, at wire=1 and wire=2. The run with channel_long stands as the key long_channel_search in signoff/pending.
+   * - L2
+     - Under mismatch the spacing of clk0 and clk180 has a sigma of 3.6 ps at the slow corner, against 1 ps a side in the timing budget.
+     - high
+     - Not fixed yet. The clock path must be sized for matching or get a skew correction set from a register.
+     - Not yet covered. The key clock_spacing stands in signoff/pending.
+   * - L3
+     - The threshold gains and DAC levels are measured at a common mode that the lane never has, and the lane uses the DAC step of 0.7 V at every corner.
+     - medium
+     - Not fixed yet. The DAC common mode must track the CTLE output, or each bench must sit at the CTLE output's common mode of its corner.
+     - Not yet covered. The key threshold_common_mode stands in signoff/pending.
+   * - L4
+     - The slicer rows are measured with a 6 ps clock edge, while the lane's clk0 rises in 21 ps at the slow corner.
+     - medium
+     - Not fixed yet. The slicer and offset benches must clock the slicer through clk_cmos carrying the lane's clk0 load.
+     - Not yet covered. The key slicer_clock_edge stands in signoff/pending.
+   * - L5
+     - The lane runs the monitor clock behind the data clock, the opposite of its worst case for kickback.
+     - medium
+     - Not fixed yet. The lane must run mon_code = pi_code - 4, modulo 64.
+     - Not yet covered. The key monitor_lead stands in signoff/pending.
+   * - L6
+     - No device carries junction areas, so no device has junction capacitance. A trial with a rough rule slowed the slicer's decision for 10 mV from 33 to 65 ps and grew the largest interpolator step to 29.5 deg.
+     - high
+     - Not fixed yet. Every device needs ASEJ, ADEJ, PSEJ and PDEJ from one per-fin rule, and the slicer and interpolator must then be resized.
+     - Not yet covered. The key junction_areas stands in signoff/pending.
+   * - L7
+     - The DAC outputs settle with a time constant near 1 ns, so a dLev step is not complete for about two 500 MHz cycles.
+     - medium
+     - Not fixed yet. The model must carry the DAC's step response, and the dLev loop must update no faster than the DAC settles to half a step.
+     - Not yet covered. The model and the logic are not built (keys model and rtl).
+   * - CK1
+     - A register access that ends on a cycle whose enable is low is never sampled, and a three-cycle read spans two enabled edges.
+     - high
+     - pready is asserted only in enabled cycles, the bench waits for pready, and the C code measures time from the block's cycle counter.
+     - Not yet covered. The logic is not built (key rtl, row logic_bench).
+   * - CK2
+     - A 1:2 stage that fills its halves on alternate phases of the toggle puts the older word in bits 31 to 16, so the PRBS checkers never lock.
+     - medium
+     - The stage shifts on every edge, so the earlier word is always bits 15 to 0, and the two-cycle constraint names the 500 MHz registers by instance.
+     - Not yet covered. The logic is not built (key rtl, row logic_bench).

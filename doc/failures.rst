@@ -80,4 +80,8 @@ The first clock edge after a code step was off by up to 4 deg with dwells of two
 Lane
 ----
 
-The whole-lane transient stops with the timestep too small, at 0.15 to 3.5 ns depending on the corner, with ngspice pointing at the bias block's iref node. The lane deck lets the time step grow to 4 ps, where the demux bench had already met NaN at inverter edges. A 3 ns piece of the same deck ran through at the typical corner with the largest step held to 1 ps, with the trapezoidal and with the Gear method, and also with 1 Mohm across the reference current source. The lane bench does not yet hold the step, so the lane rows stay in signoff/pending.
+The whole-lane transient stopped with the timestep too small, at 0.15 to 3.5 ns depending on the corner, with ngspice pointing at the bias block's iref node. The lane deck let the time step grow to 4 ps, where the demux bench had already met NaN at inverter edges, and a ceiling of 2 ps was not enough for the lane's own eye run on a second channel. All three transients of the lane bench now hold the largest step to 1 ps, and the lane completes at every corner and at both wire loads.
+
+With the step held, the eye run of the code search still stopped at the slow corner, 0.44 ns into the run (0.38 ns with doubled wire loads), after ngspice had warned of a singular matrix at the transmitter output. The slicers are held in reset in that run, and their set-reset latches started halfway in the operating point and flipped 0.4 ns later. The run completed without the wire loads on the slicer outputs, or with the slicers clocked, so the fault depended on how the latches left the operating point. A nodeset on every slicer output gives them a held bit, as the slicer benches already do, and the run completes at both wire loads.
+
+The lane then ran past the bench's 30-minute limit at the typical and fast corners. With a longer limit and six lanes running together on 8 cores, each transient took 2500 to 2950 CPU seconds, and the whole bench, with its code search, 49 to 56 minutes. The time limit is now 90 minutes, and the lane keeps only the vectors that it writes out, which saves about 1.5 GB of memory a run.

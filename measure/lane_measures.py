@@ -8,6 +8,7 @@ from measure.waveform import MeasureError
 CLOCK_PERIOD = 2 * UNIT_INTERVAL
 BIT_RATE = 1 / UNIT_INTERVAL
 PI_CODES = 64
+FEWEST_EYE_BITS = 64
 
 
 @dataclass
@@ -25,11 +26,6 @@ def _finite(name, *arrays):
             raise MeasureError(f"{name}: the waveform is empty or holds a value that is not finite")
 
 
-def bit_samples(times, signal, delay, first, count, first_bit=FIRST_BIT, unit_interval=UNIT_INTERVAL):
-    instants = first_bit + (first + np.arange(count)) * unit_interval + delay
-    return np.interp(instants, times, signal)
-
-
 def eye_opening(times, differential, sent, delays, first=8, first_bit=FIRST_BIT, unit_interval=UNIT_INTERVAL):
     # inner eye height at each delay from the bit's start at the transmitter
     times = np.asarray(times, dtype=float)
@@ -39,7 +35,7 @@ def eye_opening(times, differential, sent, delays, first=8, first_bit=FIRST_BIT,
     _finite("eye", times, differential)
     last = int(np.floor((times[-1] - first_bit - delays.max()) / unit_interval))
     count = min(last, len(sent)) - first
-    if count < 2 * 32:
+    if count < FEWEST_EYE_BITS:
         raise MeasureError(f"the run holds only {max(count, 0)} whole bits at the longest delay, too few for an eye")
     bits = sent[first:first + count].astype(bool)
     if bits.all() or not bits.any():
