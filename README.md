@@ -34,19 +34,19 @@ Every figure comes from the schematic (the kit's SPICE models with the wire load
 | Data slicer offset sigma, 50 seeds | at most 5 mV | 3.59 mV (3.46 mV at wire=2) | tt | offset bench |
 | Error and monitor threshold gain | monitor 1.5 to 2 | error 1.01 to 1.03, monitor 1.78 to 1.84 | tt, ss, ff | slicer_ref bench, `signoff sim` |
 | Demux words against the streams sent | no error | 0 errors in 17 words (272 bits a stream, 136 monitor samples) | tt, ss, ff | demux bench, `signoff sim` |
-| PRBS-7 through the lane | no error, at least 254 bits | 0 errors in 272 bits at every corner, at wire=1 and wire=2 (339 bits simulated a run) | tt, ss, ff | lane bench, `signoff sim`, interim codes |
-| Error and monitor words against the CTLE output | no mismatch | 0 of 157 error and 0 of 136 monitor samples differ | tt | lane bench, `signoff sim` |
-| Energy per bit | at most 1.4 pJ/bit | 0.219 pJ/bit (0.223 at wire=2), over 272 bits | tt | lane bench, `signoff sim` |
+| PRBS-7 through the lane | no error, at least 254 bits | 0 errors in 272 bits at every corner, at wire=1 and wire=2 (339 bits simulated a run) | tt, ss, ff | lane bench, interim codes |
+| Error and monitor words against the CTLE output | no mismatch | 0 of 157 error and 0 of 136 monitor samples differ | tt | lane bench |
+| Energy per bit | at most 1.4 pJ/bit | 0.219 pJ/bit (0.223 at wire=2), over 272 bits | tt | lane bench |
 
-The lane bench finds its codes on block runs of its own corner (an eye run of transmitter, channel and CTLE, and a phase table of the clock path), which take about five CPU minutes. These codes are interim, because the specification asks for the codes that the logic finds on the model, and the logic and the model are not built yet. The codes found are given below, with the CPU time of each whole-lane transient. The six lane runs were made by `signoff sim` at the same time on an 8-core machine, one corner in each of three run folders.
+The lane bench finds its codes on block runs of its own corner (an eye run of transmitter, channel and CTLE, and a phase table of the clock path), which take about five CPU minutes. These codes are interim, because the specification asks for the codes that the logic finds on the model, and the logic and the model are not built yet. The codes found are given below, with the CPU time of each whole-lane transient in the whole sign-off run, where the six lane runs shared an 8-core machine with the other benches.
 
 | Corner | pi_code | mon_code | dLev code | Lane transient | CPU a simulated bit |
 |---|---|---|---|---|---|
-| tt | 57 (56 at wire=2) | 61 (60) | 20 (20) | 2803 CPU s (2679 at wire=2) | 8.3 s |
-| ss | 54 (52 at wire=2) | 58 (56) | 20 (21) | 2564 CPU s (2500 at wire=2) | 7.6 s |
-| ff | 61 (59 at wire=2) | 1 (63) | 17 (17) | 2944 CPU s (2840 at wire=2) | 8.7 s |
+| tt | 57 (56 at wire=2) | 61 (60) | 20 (20) | 2813 CPU s (2632 at wire=2) | 8.3 s |
+| ss | 54 (52 at wire=2) | 58 (56) | 20 (21) | 2599 CPU s (2495 at wire=2) | 7.7 s |
+| ff | 61 (59 at wire=2) | 1 (63) | 17 (17) | 2985 CPU s (2839 at wire=2) | 8.8 s |
 
-Each transient holds its largest time step to 1 ps. In a separate 3 ns piece of the typical deck, ngspice's own error control kept the median step at 0.4 ps, about 2,000 time points a nanosecond. A lane run therefore costs about 8 CPU seconds a simulated bit here, and the bench's time limit is 90 minutes.
+Each transient holds its largest time step to 1 ps. In a separate 3 ns piece of the typical deck, ngspice's own error control kept the median step at 0.4 ps, about 2,000 time points a nanosecond. A lane run therefore costs about 8 CPU seconds a simulated bit here, and the bench's time limit is 90 minutes. The whole CI run took 60 minutes on 8 cores, 58 of them in the sign-off. The six lane runs alone take about 5 CPU hours with their code searches, so a machine of 2 cores would need about 2.5 hours, more than CI's 2 hours.
 
 Rows that are not met, and every part of the specification not built yet (the logic, the model, the training code, the budget and the planted faults), are listed with their reasons in `signoff/pending`. Block power at the typical corner, from the block runs, is 0.84 mW for the CTLE, 1.24 mW for clk_rx, 0.33 and 0.31 mW for the two interpolators with their clock converters, 0.11 mW for the five slicers, 0.49 mW for the two DACs and 0.13 mW for the dividers and demux.
 
