@@ -166,6 +166,7 @@ def read_run(folder, name, columns, stop):
 
 def eye_run(folder, header, netlist):
     stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY
+    vectors = "v(eqp) v(eqn) v(padp)"
     lines = deck_head("* lane code search, transmitter to CTLE output", header, netlist) + [
         f".include {ROOT}/benches/tx_prbs7.inc",
         f".include {ROOT}/channel/channel.sp",
@@ -190,14 +191,14 @@ def eye_run(folder, header, netlist):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(eqp) v(eqn) v(padp)",
+        f"save {vectors}",
         f"tran 1p {stop:.4g} 0 1p",
-        "wrdata eye.txt v(eqp) v(eqn) v(padp)",
+        f"wrdata eye.txt {vectors}",
         "echo eye_run_done",
         ".endc",
     ]
     run_ngspice(folder, "eye", lines, "eye_run_done")
-    table = read_run(folder, "eye", ["v(eqp)", "v(eqn)", "v(padp)"], stop)
+    table = read_run(folder, "eye", vectors.split(), stop)
     return table["time"], table["v(eqp)"] - table["v(eqn)"], float(table["v(padp)"][0])
 
 
@@ -205,6 +206,7 @@ def phase_run(folder, header, netlist, vdd, codes, name):
     starts = [0.0] + [CLOCK_SETTLE + index * CODE_DWELL for index in range(len(codes) - 1)]
     stop = CLOCK_SETTLE + (len(codes) - 1) * CODE_DWELL
     monitor = [(code + MONITOR_LEAD) % measures.PI_CODES for code in codes]
+    vectors = "v(clk0) v(clk180) v(clkm)"
     lines = deck_head("* lane code search, clock source to sampling clocks", header, netlist) + [
         f".include {ROOT}/benches/clock_source.inc",
         "",
@@ -236,9 +238,9 @@ def phase_run(folder, header, netlist, vdd, codes, name):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(clk0) v(clk180) v(clkm)",
+        f"save {vectors}",
         f"tran 1p {stop:.4g} 0 1p",
-        f"wrdata {name}.txt v(clk0) v(clk180) v(clkm)",
+        f"wrdata {name}.txt {vectors}",
         f"echo {name}_run_done",
         ".endc",
     ]
