@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: setup test lane bench signoff channel transmitter plots clean
+.PHONY: setup test lane bench signoff channel transmitter plots model model-speed clean
 
 setup: $(VENV)/stamp
 
@@ -26,6 +26,13 @@ lane: setup
 bench: setup
 	@test -n "$(BENCH)" || { echo "error: name a bench, as in make bench BENCH=eye" >&2; exit 1; }
 	signoff sim signoff/reumon.toml $(BENCH) --corner $(CORNER)
+
+model: setup
+	$(MAKE) -C model model_tb
+
+# simulated bits a second of the model alone at fixed codes
+model-speed: setup
+	$(MAKE) -C model speed PARAMS=$(abspath model/params/tt.txt)
 
 signoff: setup
 	signoff run signoff/reumon.toml -j $(JOBS)

@@ -9,14 +9,14 @@ vdemux vdd_demux 0 pwl(0 0 100p {vdd})
 vbench vdd_bench 0 pwl(0 0 100p {vdd})
 
 .subckt driver in out vdd fins=4
-nup out in vdd vdd pmos_lvt l=21n nfin={fins}
-ndown out in 0 0 nmos_lvt l=21n nfin={fins}
+nup out in vdd vdd pmos_lvt l=21n nfin={fins} asej={fins*918e-18} adej={fins*918e-18} psej={fins*122e-9} pdej={fins*122e-9}
+ndown out in 0 0 nmos_lvt l=21n nfin={fins} asej={fins*918e-18} adej={fins*918e-18} psej={fins*122e-9} pdej={fins*122e-9}
 .ends driver
 
 * a 2-fin gate stands for each flop input of the logic
 .subckt logic_input in out vdd
-nup out in vdd vdd pmos_lvt l=21n nfin=2
-ndown out in 0 0 nmos_lvt l=21n nfin=2
+nup out in vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndown out in 0 0 nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
 .ends logic_input
 
 * clock drivers, two stages from each source
@@ -141,7 +141,7 @@ cwire_clk1g clk1g 0 {cwire}
 * The step is held to 1 ps. With 5 ps the solution turned to NaN at an inverter edge and
 * the run stopped with a time step too small.
 .option interp
-.tran 5p {stop_time} 0 1p
+.tran 1p {stop_time} 0 1p
 
 .control
 run

@@ -38,7 +38,7 @@ xdataeven outp outn clock0 dataeven dataevenb vdd 0 slicer
 xdataodd outp outn clock180 dataodd dataoddb vdd 0 slicer
 xerroreven outp outn referencep referencen clock0 erroreven errorevenb vdd 0 slicer_ref
 xerrorodd outp outn referencep referencen clock180 errorodd erroroddb vdd 0 slicer_ref
-xmonitor outp outn monitorp monitorn clockmonitor monitor monitorb vdd 0 slicer_ref refratio=1.625
+xmonitor outp outn monitorp monitorn clockmonitor monitor monitorb vdd 0 slicer_ref refratio=2.5
 
 * references at the output common mode, dlev 100 mV for the error slicers
 vreferencep referencep 0 {vdd - 0.2 + 0.05}

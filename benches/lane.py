@@ -8,6 +8,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from measure import lane_measures as measures  # noqa: E402
 from measure import prbs_check  # noqa: E402
@@ -25,9 +26,9 @@ MONITOR_LEAD = 4
 # DAC ranges as rx_slice sets them, and the threshold gains that the slicer_ref bench measures
 DLEV_LOW, DLEV_HIGH = 0.0, 0.150
 MLEV_LOW, MLEV_HIGH = -0.080, 0.080
-MONITOR_REFRATIO = 1.625
-ERROR_GAIN = 1.02
-MONITOR_GAIN = {"tt": 1.80, "ss": 1.78, "ff": 1.84}
+MONITOR_REFRATIO = 2.5
+ERROR_GAIN = {"tt": 1.089, "ss": 1.062, "ff": 1.133}
+MONITOR_GAIN = {"tt": 2.890, "ss": 2.678, "ff": 3.081}
 
 # demux clock input, the pin charge of its clock inverter at tt
 DEMUX_CLOCK_LOAD = "1.0f"
@@ -99,9 +100,36 @@ def ramped_supply():
     return [f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})"]
 
 
-def slicer_loads(clocks=("clk0", "clk180", "clkm")):
-    # the five slicers as the lane hangs them on the CTLE output and the clocks, with references
-    # from sources, since a reference input loads neither
+def bias_start(node, level):
+    # The bias filter (2 kohm and 2 pF) delays the clocks' start by some 6 ns after the supply
+    # ramp, so its capacitor starts at its operating level.
+    return [f".ic v({node})={level:.6g}"]
+
+
+def reference_sources():
+    # a reference input loads neither the CTLE nor the clocks
+    return [
+        f"vdlevp dlevp 0 {{vdd - 0.2 + {DLEV_HIGH / 4:g}}}",
+        f"vdlevn dlevn 0 {{vdd - 0.2 - {DLEV_HIGH / 4:g}}}",
+        "vmlevp mlevp 0 {vdd - 0.2}",
+        "vmlevn mlevn 0 {vdd - 0.2}",
+    ]
+
+
+def reference_dacs(dlev_code=20, mlev_code=MLEV_CODE):
+    # The eye runs with junction areas stopped with the timestep too small at the reference
+    # sources' branches when ideal sources drove the reference gates, so the DACs drive them
+    # as in the lane.
+    return [
+        *code_sources("dlev", 5, dlev_code),
+        *code_sources("mlev", 5, mlev_code),
+        f"xdlevdac {bus('dlev', 5)} dlevp dlevn vdd 0 ref_dac low={DLEV_LOW:g} high={DLEV_HIGH:g}",
+        f"xmlevdac {bus('mlev', 5)} mlevp mlevn vdd 0 ref_dac low={MLEV_LOW:g} high={MLEV_HIGH:g}",
+    ]
+
+
+def slicer_loads(clocks=("clk0", "clk180", "clkm"), references=None):
+    # the five slicers as the lane hangs them on the CTLE output and the clocks
     even, odd, monitor = clocks
     return [
         f"xdata_even eqp eqn {even} de deb vdd 0 slicer",
@@ -109,10 +137,7 @@ def slicer_loads(clocks=("clk0", "clk180", "clkm")):
         f"xerror_even eqp eqn dlevp dlevn {even} ee eeb vdd 0 slicer_ref",
         f"xerror_odd eqp eqn dlevp dlevn {odd} eo eob vdd 0 slicer_ref",
         f"xmonitor eqp eqn mlevp mlevn {monitor} ms msb vdd 0 slicer_ref refratio={MONITOR_REFRATIO:g}",
-        f"vdlevp dlevp 0 {{vdd - 0.2 + {DLEV_HIGH / 4:g}}}",
-        f"vdlevn dlevn 0 {{vdd - 0.2 - {DLEV_HIGH / 4:g}}}",
-        "vmlevp mlevp 0 {vdd - 0.2}",
-        "vmlevn mlevn 0 {vdd - 0.2}",
+        *(references if references is not None else reference_sources()),
         *[f"cload{net} {net} 0 {{0.5f*cscale}}" for net in ("de", "deb", "do", "dob", "ee", "eeb", "eo", "eob",
                                                              "ms", "msb")],
         "* Without a held bit in the operating point the set-reset latches start halfway and flip",
@@ -164,48 +189,35 @@ def read_run(folder, name, columns, stop):
     return table
 
 
-def eye_run(folder, header, netlist):
-    stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY
-    vectors = "v(eqp) v(eqn) v(padp)"
-    lines = deck_head("* lane code search, transmitter to CTLE output", header, netlist) + [
-        f".include {ROOT}/benches/tx_prbs7.inc",
-        f".include {ROOT}/channel/channel.sp",
-        f".include {ROOT}/circuits/ctle.sp",
-        "",
+def bias_level(folder, header, netlist):
+    # operating level of the tail bias, an operating point of the bias block alone
+    lines = deck_head("* tail bias operating point", header, netlist) + [
         "vsupply vdd 0 {vdd}",
         "vbench bench 0 {vdd}",
         "ireference bench iref 20u",
-        "xtx txp txn bench tx_prbs7",
-        "xchannel txp txn padp padn channel",
         "xbias iref nbias vdd 0 bias",
-        "xterm padp padn termp termn vdd 0 rx_term",
-        f"xctle termp termn eqp eqn {bus('boost', 3)} nbias vdd 0 ctle",
-        *code_sources("boost", 3, BOOST_CODE),
-        "",
-        "* slicers in reset with their clocks low",
-        "vclk clkoff 0 0",
-        *slicer_loads(clocks=("clkoff", "clkoff", "clkoff")),
-        *wire_loads(("nbias", "termp", "termn", "eqp", "eqn", "de", "deb", "do", "dob", "ee", "eeb", "eo", "eob",
-                     "ms", "msb", "dlevp", "dlevn", "mlevp", "mlevn")),
+        "cwnbias nbias 0 {cwire}",
         "",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"tran 1p {stop:.4g} 0 1p",
-        f"wrdata eye.txt {vectors}",
-        "echo eye_run_done",
+        "op",
+        "print v(nbias)",
+        "echo bias_run_done",
         ".endc",
     ]
-    run_ngspice(folder, "eye", lines, "eye_run_done")
-    table = read_run(folder, "eye", vectors.split(), stop)
-    return table["time"], table["v(eqp)"] - table["v(eqn)"], float(table["v(padp)"][0])
+    run_ngspice(folder, "bias", lines, "bias_run_done")
+    found = re.search(r"(?m)^v\(nbias\) = (\S+)\s*$", open(os.path.join(folder, "bias.log")).read())
+    if not found:
+        raise BenchError(f"the bias run printed no level for nbias; see {folder}/bias.log")
+    level = float(found.group(1))
+    if not 0.1 < level < 0.7:
+        raise BenchError(f"the bias run gave nbias at {level:.4g} V, outside 0.1 to 0.7 V; see {folder}/bias.log")
+    return level
 
 
 def phase_run(folder, header, netlist, vdd, codes, name):
     starts = [0.0] + [CLOCK_SETTLE + index * CODE_DWELL for index in range(len(codes) - 1)]
     stop = CLOCK_SETTLE + (len(codes) - 1) * CODE_DWELL
-    monitor = [(code + MONITOR_LEAD) % measures.PI_CODES for code in codes]
+    monitor = [(code - MONITOR_LEAD) % measures.PI_CODES for code in codes]
     vectors = "v(clk0) v(clk180) v(clkm)"
     lines = deck_head("* lane code search, clock source to sampling clocks", header, netlist) + [
         f".include {ROOT}/benches/clock_source.inc",
@@ -214,6 +226,7 @@ def phase_run(folder, header, netlist, vdd, codes, name):
         "vbench bench 0 {vdd}",
         "ireference bench iref 20u",
         "xbias iref nbias vdd 0 bias",
+        *bias_start("nbias", bias_level(folder, header, netlist)),
         "xclock ckip ckin ckqp ckqn bench clock_source delay=0",
         "xclk_rx ckip ckin ckqp ckqn clkip clkin clkqp clkqn nbias vdd 0 clk_rx",
         f"xpi_data clkip clkin clkqp clkqn {bus('pi_code', 6)} pidatap pidatan nbias vdd 0 pi",
@@ -259,37 +272,6 @@ def phase_run(folder, header, netlist, vdd, codes, name):
     return phases
 
 
-def choose_codes(folder, header, netlist, vdd):
-    times, differential, pads = eye_run(folder, header, netlist)
-    eye = measures.eye_centre(times, differential, SENT, longest=LONGEST_DELAY)
-    target = np.mod(FIRST_BIT + eye.centre, measures.CLOCK_PERIOD)
-
-    # four codes a quadrant apart, then the codes around the nearest one's guess
-    phases = phase_run(folder, header, netlist, vdd, list(ANCHOR_CODES), "anchors")
-    anchor, _ = measures.nearest_code(phases, target)
-    guess = measures.estimate_code(anchor, phases[anchor], target)
-    near = [(guess + step) % measures.PI_CODES for step in range(-NEAR_CODES, NEAR_CODES + 1)]
-    phases.update(phase_run(folder, header, netlist, vdd, near, "phases"))
-    pi_code, miss = measures.nearest_code(phases, target)
-
-    for code in sorted(phases):
-        print(f"phase of pi_code {code}: clk0 rises {phases[code] * 1e12:.2f} ps into the clock cycle", file=sys.stderr)
-    instant = eye.centre + miss
-    level = measures.level_of_ones(times, differential, SENT, instant)
-    dlev_code = measures.dac_code(level, DLEV_LOW, (DLEV_HIGH - DLEV_LOW) / 31, ERROR_GAIN)
-    print(f"CTLE output eye from the block run: {eye.height * 1e3:.1f} mV high, {eye.width * 1e12:.1f} ps wide, "
-          f"ones at {level * 1e3:.1f} mV at the sampling instant, clk0 {miss * 1e12:+.2f} ps from the centre",
-          file=sys.stderr)
-    return {
-        "eye_centre_ps": eye.centre * 1e12,
-        "clock_delay_ps": phases[pi_code] * 1e12,
-        "pi_code": pi_code,
-        "mon_code": (pi_code + MONITOR_LEAD) % measures.PI_CODES,
-        "dlev_code": dlev_code,
-        "mlev_code": MLEV_CODE,
-    }, phases[pi_code], pads
-
-
 def lane_run(folder, header, netlist, codes, stop, release, pads):
     probes = " ".join([f"v(data{index})" for index in range(16)] + [f"v(err{index})" for index in range(16)]
                       + [f"v(mon{index})" for index in range(8)])
@@ -311,6 +293,7 @@ def lane_run(folder, header, netlist, codes, stop, release, pads):
         "* point, so the coupling capacitors start charged as with a full supply and no current flows",
         "* into the unpowered termination. The slice's own supply ramps up after it.",
         f".ic v(padp)={pads:.6g} v(padn)={pads:.6g} v(xrx.xterm.common)={pads:.6g}",
+        *bias_start("xrx.nbias", bias_level(folder, header, netlist)),
         "",
         "xtx txp txn bench tx_prbs7",
         "xchannel txp txn padp padn channel",
@@ -383,20 +366,29 @@ def check_lane(table, codes, vdd, release, process, phase):
     # baseline from the first bit's arrival at the CTLE output
     baseline = measures.baseline_mv(times, differential, FIRST_BIT + eye.centre - UNIT_INTERVAL / 2)
 
+    # DAC outputs over the compared words, settled within half a step
+    dlev = measures.settled_level(times, table["v(xrx.dlevp)"] - table["v(xrx.dlevn)"], start, stop,
+                                  (DLEV_HIGH - DLEV_LOW) / 31 / 2)
+    mlev = measures.settled_level(times, table["v(xrx.mlevp)"] - table["v(xrx.mlevn)"], start, stop,
+                                  (MLEV_HIGH - MLEV_LOW) / 31 / 2)
+    print(f"DAC outputs over the compared words: dlev {dlev * 1e3:.2f} mV, mlev {mlev * 1e3:.2f} mV",
+          file=sys.stderr)
+
+    # monitor clock against the data clock
+    monitor_edges = crossings(times, table["v(xrx.clkm)"], vdd / 2)
+    monitor_offset = measures.clock_offset(monitor_edges[monitor_edges > start], settled[settled > start])
+    print(f"clkm - clk0 = {monitor_offset * 1e12:+.2f} ps at mon_code {codes['mon_code']}", file=sys.stderr)
+
     # error words predicted from the CTLE output at the clk0 and clk180 edges
-    dlev = np.median(table["v(xrx.dlevp)"] - table["v(xrx.dlevn)"])
-    mlev = np.median(table["v(xrx.mlevp)"] - table["v(xrx.mlevn)"])
-    print(f"DAC outputs in the lane: dlev {dlev * 1e3:.1f} mV, mlev {mlev * 1e3:.1f} mV", file=sys.stderr)
     edges = np.sort(np.concatenate([even, odd]))
-    threshold = ERROR_GAIN * (DLEV_LOW + codes["dlev_code"] * (DLEV_HIGH - DLEV_LOW) / 31)
+    threshold = ERROR_GAIN[process] * dlev
     predicted, usable = measures.predict_samples(times, differential, edges, threshold, GUARD)
     positions = measures.error_positions(edges, eye.centre, found.offset, found.first_word, found.words)
     errors = words_to_stream(words_of(table, "err", 16, word_edges, vdd)[chosen])
     error_check = measures.compare_stream(errors, positions, predicted, usable)
 
     # monitor words predicted at the clkm edges
-    monitor_edges = crossings(times, table["v(xrx.clkm)"], vdd / 2)
-    threshold = MONITOR_GAIN[process] * (MLEV_LOW + codes["mlev_code"] * (MLEV_HIGH - MLEV_LOW) / 31)
+    threshold = MONITOR_GAIN[process] * mlev
     predicted, usable = measures.predict_samples(times, differential, monitor_edges, threshold, GUARD)
     even_positions = measures.error_positions(even, eye.centre, found.offset, found.first_word, found.words)
     positions = measures.monitor_positions(monitor_edges, even, even_positions)
@@ -404,6 +396,8 @@ def check_lane(table, codes, vdd, release, process, phase):
     monitor_check = measures.compare_stream(monitor, positions, predicted, usable)
 
     return {
+        "eye_height_mv": eye.height * 1e3,
+        "eye_width_ps": eye.width * 1e12,
         "bits": found.bits,
         "errors": found.errors,
         "energy_pj": energy,
@@ -412,7 +406,52 @@ def check_lane(table, codes, vdd, release, process, phase):
         "err_mismatches": error_check.mismatches,
         "mon_compared": monitor_check.compared,
         "mon_mismatches": monitor_check.mismatches,
+        "monitor_offset_ps": monitor_offset * 1e12,
     }
+
+
+def parameter_list(params, key):
+    # a list the fit wrote as "key count" followed by its values
+    words = open(params).read().split()
+    if key not in words:
+        raise BenchError(f"{params} holds no {key}")
+    index = words.index(key)
+    count = int(words[index + 1])
+    values = np.array([float(word) for word in words[index + 2:index + 2 + count]])
+    if len(values) != count or not np.all(np.isfinite(values)):
+        raise BenchError(f"{params} holds a garbled {key}")
+    return values
+
+
+def parameter_value(params, key):
+    words = open(params).read().split()
+    if key not in words:
+        raise BenchError(f"{params} holds no {key}")
+    value = float(words[words.index(key) + 1])
+    if not np.isfinite(value):
+        raise BenchError(f"{params} holds a garbled {key}")
+    return value
+
+
+def transmitter_common_mode(folder):
+    table = read_table(os.path.join(folder, "eye", "eye.txt"), ["time", "v(eqp)", "v(eqn)", "v(padp)"])
+    return float(table["v(padp)"][0])
+
+
+def model_codes(folder, header, netlist, vdd):
+    # the corner's block runs, the fit and the model runs with the logic and the training code
+    import model as lane_model
+
+    params = lane_model.fit_here(folder)
+    binary = lane_model.build_lane(os.path.join(folder, "build"))
+    height, width = lane_model.direct_eye(params)
+    runs = {}
+    for ppm in lane_model.OFFSETS_PPM:
+        mode = "all" if ppm == 0 else "track"
+        runs[ppm] = lane_model.run_lane(binary, params, os.path.join(folder, f"ppm{ppm:+g}"), ppm, mode)
+    figures = lane_model.figures_of(runs, height)
+    figures["direct_width_ps"] = width
+    return figures, params
 
 
 def main():
@@ -426,19 +465,36 @@ def main():
             raise BenchError(f"{path} does not exist")
     write_spiceinit(folder)
 
-    codes, phase, pads = choose_codes(folder, header, netlist, vdd)
-    report(codes)
+    # the block runs once more with the long channel, which must complete though its eye is closed
+    import model_runs
+    model_runs.run_blocks(folder, header, netlist, vdd, ["eye_long"], 1)
+
+    found, params = model_codes(folder, header, netlist, vdd)
+    report(found)
+    codes = {
+        "pi_code": found["pi_code"],
+        "mon_code": (found["pi_code"] - MONITOR_LEAD) % measures.PI_CODES,
+        "dlev_code": found["dlev_code"],
+        "mlev_code": MLEV_CODE,
+    }
+    print(f"codes from the logic on the model: pi_code {codes['pi_code']} (mean {found['mean_pi_code']:.2f}), "
+          f"dlev {codes['dlev_code']} (mean {found['mean_dlev']:.2f}), mon_code {codes['mon_code']}", file=sys.stderr)
     sys.stdout.flush()
+    phase = parameter_list(params, "phase_ps")[codes["pi_code"]] * 1e-12
+    pads = transmitter_common_mode(folder)
+    eye_centre = parameter_value(params, "eye_centre_ps") * 1e-12
 
     # reset released a quarter cycle after a clk0 edge, clear of both clock edges
     release = phase + measures.CLOCK_PERIOD * (np.ceil((RESET_RELEASE - phase) / measures.CLOCK_PERIOD) + 0.25)
     # The first word of sent bits is captured by DEMUX_ALLOWANCE after its last bit reaches the
     # CTLE output, or one word later, and COMPARED_WORDS follow it.
-    first_word = FIRST_BIT + 15 * UNIT_INTERVAL + codes["eye_centre_ps"] * 1e-12 + DEMUX_ALLOWANCE
+    first_word = FIRST_BIT + 15 * UNIT_INTERVAL + eye_centre + DEMUX_ALLOWANCE
     stop = max(first_word, release) + (COMPARED_WORDS + 0.1) * 16 * UNIT_INTERVAL
     cpu, table = lane_run(folder, header, netlist, codes, stop, release, pads)
 
     figures = check_lane(table, codes, vdd, release, process, phase)
+    figures["height_error_pct"] = abs(found["direct_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100
+    figures["width_error_pct"] = abs(found["direct_width_ps"] - figures["eye_width_ps"]) / figures["eye_width_ps"] * 100
     figures["bits_simulated"] = int((stop - FIRST_BIT) / UNIT_INTERVAL)
     figures["cpu_s"] = cpu
     report(figures)
@@ -447,9 +503,20 @@ def main():
                          "PRBS period, more than 5 mV: the AC coupling holds a baseline offset")
 
 
-if __name__ == "__main__":
+def run():
+    import fit
+    import model as lane_model
+
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, lane_model.RunError, fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    # through the module's own name, so that the errors raised by the model's scripts, which import
+    # this file as lane, are the classes caught here
+    import lane
+
+    lane.run()

@@ -1,17 +1,17 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 
 import numpy as np
 
-ROOT = os.getcwd()
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure.offset import read_search, search_control  # noqa: E402
 from measure.waveform import MeasureError, report  # noqa: E402
 
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 SEEDS = range(1, 51)
 
 # threshold sigma of a 1-fin device, divided by the square root of the fins, so that
@@ -25,8 +25,25 @@ SEARCH_STEPS = 10
 RESOLUTION = (SEARCH_HIGH - SEARCH_LOW) / 2**SEARCH_STEPS
 
 # two decisions a step, the second read just before the third clock edge
-STOP = 270e-12
+STOP = 300e-12
 TIMESTEP = 1e-12
+
+# the cells that the lane clock's clk_cmos and load slicers take from the netlist
+CLOCK_CELLS = ("slicer", "slicer_ref", "clk_cmos")
+
+# Every operating point of this deck needs gmin stepping, which drops .nodeset, and a latch
+# left to it settles at its metastable point with both sides near 0.34 V. The transient then
+# starts on a singular matrix. .ic holds each latch in a decided state while the point is
+# solved and releases it at time 0.
+HELD_LOW = ("q", "companion", "xclock.xload180.data", "xclock.xload180.error",
+            "xclock.xload180.xdata.outp", "xclock.xload180.xerror.outp")
+HELD_HIGH = ("qb", "companionb", "xclock.xload180.datab", "xclock.xload180.errorb",
+             "xclock.xload180.xdata.outn", "xclock.xload180.xerror.outn")
+
+# ngspice's own messages only, since the node tables print nets named error at line start
+NGSPICE_ERROR = re.compile(
+    r"^\s*error\s*:|^\s*error on (line|card)|simulation\(s\) aborted|timestep too small|no such vector|solution failed",
+    re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -40,13 +57,27 @@ def setting(name):
     return value
 
 
+def osdi_model():
+    path = os.path.join(setting("PDK_ROOT"), "asap7", "models", "osdi", "bsimcmg.osdi")
+    if not os.path.isfile(path):
+        raise BenchError(f"the kit's BSIM-CMG model {path} does not exist")
+    return path
+
+
 def slicer_cell(netlist):
+    # the slicer under test, renamed so that the netlist's own slicer still serves the lane clock's load
     with open(netlist) as handle:
         text = handle.read()
+    for cell in CLOCK_CELLS:
+        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE):
+            raise BenchError(f"{netlist} holds no .subckt {cell}, which the lane clock needs")
     match = re.search(r"^\.subckt\s+slicer\s.*?^\.ends\b[^\n]*", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise BenchError(f"{netlist} holds no .subckt slicer")
-    return match.group(0).splitlines()
+    lines = match.group(0).splitlines()
+    lines[0] = re.sub(r"^\.subckt\s+slicer\b", ".subckt slicer_under_test", lines[0], flags=re.IGNORECASE)
+    lines[-1] = ".ends slicer_under_test"
+    return lines
 
 
 def with_mismatch(cell, generator):
@@ -68,11 +99,13 @@ def with_mismatch(cell, generator):
     return lines
 
 
-def deck(seed, header, cell, records):
+def deck(seed, header, netlist, cell, records):
     generator = np.random.default_rng(seed)
     lines = [
         f"data slicer offset, seed {seed}",
         f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/lane_clock.inc",
         ".param cwire={0.15f*wire}",
         *with_mismatch(cell, generator),
         "",
@@ -86,25 +119,20 @@ def deck(seed, header, cell, records):
         "rinp sourcep inp {390*rscale}",
         "rinn sourcen inn {390*rscale}",
         "",
-        "* 8 GHz clock from 50 ohm through two inverters",
-        "vclock clocksource 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)",
-        "rclock clocksource clockin 50",
-        "nclockbup clockb clockin vdd vdd pmos_lvt l=21n nfin=8",
-        "nclockbdown clockb clockin 0 0 nmos_lvt l=21n nfin=6",
-        "nclockup clk clockb vdd vdd pmos_lvt l=21n nfin=16",
-        "nclockdown clk clockb 0 0 nmos_lvt l=21n nfin=12",
-        "",
-        "xslicer inp inn clk q qb vdd 0 slicer",
-        ".nodeset v(q)=0 v(qb)={vdd}",
+        "* clk0 of the lane through clk_cmos, with the even error slicer beside the one under test",
+        "xclock inp inn common clk clkb vdd 0 lane_clock delay=0",
+        "xslicer inp inn clk q qb vdd 0 slicer_under_test",
+        "xerror inp inn common common clk companion companionb vdd 0 slicer_ref",
+        ".ic " + " ".join([f"v({node})=0" for node in HELD_LOW] + [f"v({node})={{vdd}}" for node in HELD_HIGH]),
         "",
         "* demux latch input on q",
-        "nloadup load q vdd vdd pmos_lvt l=21n nfin=2",
-        "nloaddown load q 0 0 nmos_lvt l=21n nfin=2",
+        "nloadup load q vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}",
+        "nloaddown load q 0 0 nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}",
         "",
         "cwinp inp 0 {cwire}",
         "cwinn inn 0 {cwire}",
-        "cwclk clk 0 {cwire}",
-        "cwclockb clockb 0 {cwire}",
+        "cwcompanion companion 0 {cwire}",
+        "cwcompanionb companionb 0 {cwire}",
         "cwq q 0 {cwire}",
         "cwqb qb 0 {cwire}",
         "cwload load 0 {cwire}",
@@ -126,12 +154,23 @@ def simulate(folder, seed, text):
     with open(path, "w") as handle:
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as handle:
-        errors = [line.strip() for line in handle if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit code {result.returncode}"
-        raise BenchError(f"seed {seed}: ngspice failed ({detail}); see {log}")
+    check_log(log, result.returncode)
     return read_search(records, STOP, RESOLUTION)
+
+
+def ngspice_errors(log):
+    if not os.path.isfile(log):
+        raise BenchError(f"ngspice wrote no log {log}")
+    with open(log, errors="replace") as handle:
+        return [line.strip() for line in handle if NGSPICE_ERROR.search(line)]
+
+
+def check_log(log, returncode):
+    # an aborted run can still exit with code 0
+    errors = ngspice_errors(log)
+    if returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {returncode}"
+        raise BenchError(f"ngspice failed ({detail}); see {log}")
 
 
 def main():
@@ -139,14 +178,27 @@ def main():
     netlist = setting("SIGNOFF_NETLIST")
     folder = setting("SIGNOFF_DIR")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"osdi {OSDI}\nset num_threads=1\n")
+        handle.write(f"osdi {osdi_model()}\nset num_threads=1\n")
 
     cell = slicer_cell(netlist)
     offsets = []
+    failures = []
     for seed in SEEDS:
-        offset = simulate(folder, seed, deck(seed, header, cell, f"offset_seed{seed}.txt"))
+        try:
+            offset = simulate(folder, seed, deck(seed, header, netlist, cell, f"offset_seed{seed}.txt"))
+        except (BenchError, MeasureError) as error:
+            failures.append(f"seed {seed}: {error}")
+            print(failures[-1], file=sys.stderr)
+            continue
         print(f"seed {seed}: offset {offset * 1e3:+.3f} mV", file=sys.stderr)
         offsets.append(offset)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice took {usage.ru_utime + usage.ru_stime:.0f} CPU s for {len(SEEDS)} seeds", file=sys.stderr)
+
+    # a failed seed fails the bench, since the sigma of the rest is no sample of 50
+    if failures:
+        raise BenchError(f"{len(failures)} of {len(SEEDS)} seeds failed:\n" + "\n".join(failures))
 
     offsets = np.array(offsets)
     report({

@@ -51,8 +51,7 @@ vcode2 code2 0 pwl(0 0 1n 0)
 vcode1 code1 0 pwl(0 0 1n 0)
 vcode0 code0 0 pwl(0 0 1n 0)
 
-* a 3 ps ceiling moves the measured phases by about 0.1 deg from a 1 ps run
-.tran 3p 40.6n 0 3p
+.tran 1p 40.6n 0 1p
 
 .control
 * code 0 for 0.6 ns, then 1 to 63, the wrap to 0, back through 63 and down to 0,

@@ -1,6 +1,7 @@
 data slicer decision time for a 10 mV input
 
 .param cwire={0.15f*wire}
+.include benches/lane_clock.inc
 vdd vdd 0 {vdd}
 vslicer vdd_slicer 0 {vdd}
 
@@ -8,40 +9,40 @@ vslicer vdd_slicer 0 {vdd}
 * The 10 mV differential input changes sign in the clock's low phase, with runs of two
 * so that a held bit is checked as well as both output edges.
 vcommon common 0 {vdd-0.2}
-vinp sourcep common pwl(0 5m 245p 5m 255p -5m 495p -5m 505p 5m 620p 5m 630p -5m 745p -5m 755p 5m
-+ 995p 5m 1005p -5m 1120p -5m 1130p 5m 1245p 5m 1255p -5m)
-vinn sourcen common pwl(0 -5m 245p -5m 255p 5m 495p 5m 505p -5m 620p -5m 630p 5m 745p 5m 755p -5m
-+ 995p -5m 1005p 5m 1120p 5m 1130p -5m 1245p -5m 1255p 5m)
+vinp sourcep common pwl(0 5m 285p 5m 295p -5m 535p -5m 545p 5m 660p 5m 670p -5m 785p -5m 795p 5m
++ 1035p 5m 1045p -5m 1160p -5m 1170p 5m 1285p 5m 1295p -5m)
+vinn sourcen common pwl(0 -5m 285p -5m 295p 5m 535p 5m 545p -5m 660p -5m 670p 5m 785p 5m 795p -5m
++ 1035p -5m 1045p 5m 1160p 5m 1170p -5m 1285p -5m 1295p 5m)
 rinp sourcep inp {390*rscale}
 rinn sourcen inn {390*rscale}
 
-* 8 GHz clock from 50 ohm with 15 ps edges through two inverters
-vclock clocksource 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)
-rclock clocksource clockin 50
-nclockbup clockb clockin vdd vdd pmos_lvt l=21n nfin=8
-nclockbdown clockb clockin 0 0 nmos_lvt l=21n nfin=6
-nclockup clk clockb vdd vdd pmos_lvt l=21n nfin=16
-nclockdown clk clockb 0 0 nmos_lvt l=21n nfin=12
-
+* clk0 of the lane, from the interpolator's output through clk_cmos. It rises 31 ps plus
+* the clk_cmos delay (56 ps at ss) into each 8 GHz period, in 21 ps from 20 to 80% at ss,
+* so every input change falls in its low phase.
+xclock inp inn common clk clkb vdd 0 lane_clock delay=0
 xslicer inp inn clk q qb vdd_slicer 0 slicer
+xerror inp inn common common clk error errorb vdd 0 slicer_ref
 
-* The held bit has no preferred state at the operating point, and the operating point
-* does not converge at ff with q halfway and the demux behind it, so q starts low.
-.nodeset v(q)=0 v(qb)={vdd}
+* The held bits have no preferred state at the operating point, and the operating point
+* does not converge at ff with them halfway and the demux behind q, so they start low.
+* clk180 is high at the operating point, so its strongarms are given a side as well.
+.nodeset v(q)=0 v(qb)={vdd} v(error)=0 v(errorb)={vdd}
++ v(xclock.xload180.data)=0 v(xclock.xload180.datab)={vdd} v(xclock.xload180.error)=0 v(xclock.xload180.errorb)={vdd}
++ v(xclock.xload180.xdata.outp)=0 v(xclock.xload180.xdata.outn)={vdd} v(xclock.xload180.xerror.outp)=0 v(xclock.xload180.xerror.outn)={vdd}
 
 * demux2 on q, two latch inputs where the demux's first stage has one
-xload q clk clockb load0 load1 vdd 0 demux2
+xload q clk clkb load0 load1 vdd 0 demux2
 
 cwinp inp 0 {cwire}
 cwinn inn 0 {cwire}
-cwclk clk 0 {cwire}
-cwclockb clockb 0 {cwire}
 cwq q 0 {cwire}
 cwqb qb 0 {cwire}
+cwerror error 0 {cwire}
+cwerrorb errorb 0 {cwire}
 cwload0 load0 0 {cwire}
 cwload1 load1 0 {cwire}
 
-.tran 0.5p 1400p
+.tran 1p 1440p 0 1p
 
 .control
 run

@@ -3,11 +3,21 @@ error and monitor slicer threshold gain
 .param cwire={0.15f*wire}
 .param error_input=0 monitor_input=0
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+.param common_level=0.5
+.include benches/lane_clock.inc
+.include circuits/ctle.sp
 vdd vdd 0 {vdd}
+
+* the ctle behind its termination and bias, whose output common mode the control section
+* reads from the operating point and gives to the sources below
+ireference vdd iref 20u
+xbias iref nbias vdd 0 bias
+xterm padp padn termp termn vdd 0 rx_term
+xctle termp termn eqp eqn vdd 0 0 nbias vdd 0 ctle
 
 * ctle output, 390 ohm a side (its 650 ohm loads and 1.9 kohm shunt) at its common mode,
 * one for each slicer under test so that both searches run in the same transients
-vcommon common 0 {vdd-0.2}
+vcommon common 0 {common_level}
 verrorp errorsourcep common {error_input/2}
 verrorn errorsourcen common {-error_input/2}
 rerrorp errorsourcep errorp {390*rscale}
@@ -17,7 +27,7 @@ vmonitorn monitorsourcen common {-monitor_input/2}
 rmonitorp monitorsourcep monitorp {390*rscale}
 rmonitorn monitorsourcen monitorn {390*rscale}
 
-* both reference dacs on one code
+* both reference dacs on one code, each at its own output common mode
 vcode4 code4 0 {bit4*vdd}
 vcode3 code3 0 {bit3*vdd}
 vcode2 code2 0 {bit2*vdd}
@@ -26,26 +36,28 @@ vcode0 code0 0 {bit0*vdd}
 xdlev code4 code3 code2 code1 code0 dlevp dlevn vdd 0 ref_dac low=0 high=0.15
 xmlev code4 code3 code2 code1 code0 mlevp mlevn vdd 0 ref_dac low=-0.08 high=0.08
 
-* 8 GHz clock from 50 ohm with 15 ps edges through two inverters
-vclock clocksource 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)
-rclock clocksource clockin 50
-nclockbup clockb clockin vdd vdd pmos_lvt l=21n nfin=8
-nclockbdown clockb clockin 0 0 nmos_lvt l=21n nfin=6
-nclockup clk clockb vdd vdd pmos_lvt l=21n nfin=16
-nclockdown clk clockb 0 0 nmos_lvt l=21n nfin=12
+* clk0 of the lane through clk_cmos, carrying the even data slicer beside the error slicer,
+* and the monitor clock through its own clk_cmos, as in the lane
+xclock errorp errorn common clk clkb vdd 0 lane_clock delay=0
+xdata errorp errorn clk data datab vdd 0 slicer
+xmonitor_source monitorclockp monitorclockn vdd interpolator_source delay=0
+xmonitor_clock monitorclockp monitorclockn clkm clkmb vdd 0 clk_cmos
 
 * slicers with the refratio of each use
 xerror errorp errorn dlevp dlevn clk qerror qerrorb vdd 0 slicer_ref
-xmonitor monitorp monitorn mlevp mlevn clk qmonitor qmonitorb vdd 0 slicer_ref refratio=1.625
+xmonitor monitorp monitorn mlevp mlevn clkm qmonitor qmonitorb vdd 0 slicer_ref refratio=2.5
 
 * demux latch inputs on each output
-nloaderrorup loaderror qerror vdd vdd pmos_lvt l=21n nfin=2
-nloaderrordown loaderror qerror 0 0 nmos_lvt l=21n nfin=2
-nloadmonitorup loadmonitor qmonitor vdd vdd pmos_lvt l=21n nfin=2
-nloadmonitordown loadmonitor qmonitor 0 0 nmos_lvt l=21n nfin=2
+nloaderrorup loaderror qerror vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nloaderrordown loaderror qerror 0 0 nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nloadmonitorup loadmonitor qmonitor vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nloadmonitordown loadmonitor qmonitor 0 0 nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
 
-* the held bits start low, as the operating point does not converge with them halfway
-.nodeset v(qerror)=0 v(qerrorb)={vdd} v(qmonitor)=0 v(qmonitorb)={vdd}
+* The held bits start low, as the operating point does not converge with them halfway. clk180
+* is high at the operating point, so its strongarms are given a side as well.
+.nodeset v(qerror)=0 v(qerrorb)={vdd} v(qmonitor)=0 v(qmonitorb)={vdd} v(data)=0 v(datab)={vdd}
++ v(xclock.xload180.data)=0 v(xclock.xload180.datab)={vdd} v(xclock.xload180.error)=0 v(xclock.xload180.errorb)={vdd}
++ v(xclock.xload180.xdata.outp)=0 v(xclock.xload180.xdata.outn)={vdd} v(xclock.xload180.xerror.outp)=0 v(xclock.xload180.xerror.outn)={vdd}
 
 cwerrorp errorp 0 {cwire}
 cwerrorn errorn 0 {cwire}
@@ -55,8 +67,18 @@ cwdlevp dlevp 0 {cwire}
 cwdlevn dlevn 0 {cwire}
 cwmlevp mlevp 0 {cwire}
 cwmlevn mlevn 0 {cwire}
-cwclk clk 0 {cwire}
-cwclockb clockb 0 {cwire}
+cwclkm clkm 0 {cwire}
+cwclkmb clkmb 0 {cwire}
+cwmonitorclockp monitorclockp 0 {cwire}
+cwmonitorclockn monitorclockn 0 {cwire}
+cwdata data 0 {cwire}
+cwdatab datab 0 {cwire}
+cwiref iref 0 {cwire}
+cwnbias nbias 0 {cwire}
+cwtermp termp 0 {cwire}
+cwtermn termn 0 {cwire}
+cweqp eqp 0 {cwire}
+cweqn eqn 0 {cwire}
 cwqerror qerror 0 {cwire}
 cwqerrorb qerrorb 0 {cwire}
 cwqmonitor qmonitor 0 {cwire}
@@ -82,6 +104,12 @@ let record_monitor_input = vector(total)
 let record_monitor_output = vector(total)
 let record_supply = vector(total)
 let record_finish = vector(total)
+let record_common = vector(total)
+* the ctle output's common mode at this corner
+op
+let level = (v(eqp) + v(eqn)) / 2
+alterparam common_level = $&level
+destroy all
 let row = 0
 foreach code 0 8 16 31
   let value = $code
@@ -112,7 +140,7 @@ foreach code 0 8 16 31
     let monitor_sampled = -1
     let dlev_level = 0
     let mlev_level = 0
-    tran 1p 270p
+    tran 1p 300p 0 1p
     let last = length(time) - 1
     let reached = time[last]
     let rail = v(vdd)[last]
@@ -139,6 +167,7 @@ foreach code 0 8 16 31
     let record_monitor_output[row] = monitor_sampled
     let record_supply[row] = rail
     let record_finish[row] = reached
+    let record_common[row] = v(common)[last]
     destroy all
     let row = row + 1
     let step = step + 1
@@ -157,7 +186,8 @@ let monitor_input = const.record_monitor_input
 let monitor_output = const.record_monitor_output
 let supply = const.record_supply
 let finish = const.record_finish
-wrdata thresholds.txt code dlev error_input error_output mlev monitor_input monitor_output supply finish
+let common = const.record_common
+wrdata thresholds.txt code dlev error_input error_output mlev monitor_input monitor_output supply finish common
 .endc
 
 .end

@@ -11,15 +11,19 @@ rshunt outp outn {1.9k*rscale}
 cbandwidthp outp vss {10f*cscale}
 cbandwidthn outn vss {10f*cscale}
 
+* junctions a fin span one 27 nm fin pitch by the 34 nm between gates on their 54 nm pitch,
+* so asej and adej are 918e-18 m2 a fin and psej and pdej the whole 122 nm edge, because the
+* cards carry no gate-edge sidewall term (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5)
+
 * input pair
 * 96-fin slvt run near 3 uA a fin for gm/id near 17, and the low vgs leaves the tails 0.2 V
-ninp outn inp sourcep vss nmos_slvt l=21n nfin=96
-ninn outp inn sourcen vss nmos_slvt l=21n nfin=96
+ninp outn inp sourcep vss nmos_slvt l=21n nfin=96 asej={96*918e-18} adej={96*918e-18} psej={96*122e-9} pdej={96*122e-9}
+ninn outp inn sourcen vss nmos_slvt l=21n nfin=96 asej={96*918e-18} adej={96*918e-18} psej={96*122e-9} pdej={96*122e-9}
 
 * split tails
 * 32 fins mirror about 0.3 mA a side from nbias
-ntailp sourcep nbias vss vss nmos_lvt l=21n nfin=32
-ntailn sourcen nbias vss vss nmos_lvt l=21n nfin=32
+ntailp sourcep nbias vss vss nmos_lvt l=21n nfin=32 asej={32*918e-18} adej={32*918e-18} psej={32*122e-9} pdej={32*122e-9}
+ntailn sourcen nbias vss vss nmos_lvt l=21n nfin=32 asej={32*918e-18} adej={32*918e-18} psej={32*122e-9} pdej={32*122e-9}
 
 * degeneration
 rdegeneration sourcep sourcen {1k*rscale}
@@ -32,16 +36,16 @@ cfixedn sourcen vss {20f*cscale}
 * gated at vdd. One switch fin per 0.75 fF keeps every branch's rc near 6 ps at ss.
 cbit0p sourcep bit0p {24f*cscale}
 cbit0n sourcen bit0n {24f*cscale}
-nswitch0p bit0p b0 vss vss nmos_lvt l=21n nfin=32
-nswitch0n bit0n b0 vss vss nmos_lvt l=21n nfin=32
+nswitch0p bit0p b0 vss vss nmos_lvt l=21n nfin=32 asej={32*918e-18} adej={32*918e-18} psej={32*122e-9} pdej={32*122e-9}
+nswitch0n bit0n b0 vss vss nmos_lvt l=21n nfin=32 asej={32*918e-18} adej={32*918e-18} psej={32*122e-9} pdej={32*122e-9}
 cbit1p sourcep bit1p {48f*cscale}
 cbit1n sourcen bit1n {48f*cscale}
-nswitch1p bit1p b1 vss vss nmos_lvt l=21n nfin=64
-nswitch1n bit1n b1 vss vss nmos_lvt l=21n nfin=64
+nswitch1p bit1p b1 vss vss nmos_lvt l=21n nfin=64 asej={64*918e-18} adej={64*918e-18} psej={64*122e-9} pdej={64*122e-9}
+nswitch1n bit1n b1 vss vss nmos_lvt l=21n nfin=64 asej={64*918e-18} adej={64*918e-18} psej={64*122e-9} pdej={64*122e-9}
 cbit2p sourcep bit2p {96f*cscale}
 cbit2n sourcen bit2n {96f*cscale}
-nswitch2p bit2p b2 vss vss nmos_lvt l=21n nfin=128
-nswitch2n bit2n b2 vss vss nmos_lvt l=21n nfin=128
+nswitch2p bit2p b2 vss vss nmos_lvt l=21n nfin=128 asej={128*918e-18} adej={128*918e-18} psej={128*122e-9} pdej={128*122e-9}
+nswitch2n bit2n b2 vss vss nmos_lvt l=21n nfin=128 asej={128*918e-18} adej={128*918e-18} psej={128*122e-9} pdej={128*122e-9}
 
 cwiresourcep sourcep vss {cwire}
 cwiresourcen sourcen vss {cwire}

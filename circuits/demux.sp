@@ -3,66 +3,70 @@
 + err15 err14 err13 err12 err11 err10 err9 err8 err7 err6 err5 err4 err3 err2 err1 err0
 + mon7 mon6 mon5 mon4 mon3 mon2 mon1 mon0 clk1g vdd vss
 
+* junctions a fin span one 27 nm fin pitch by the 34 nm between gates on their 54 nm pitch,
+* so asej and adej are 918e-18 m2 a fin and psej and pdej the whole 122 nm edge, because the
+* cards carry no gate-edge sidewall term (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5)
+
 * local 8 GHz clocks
 * each comes from the opposite phase through one inverter, so the retiming latches
 * close within a gate delay of the slicers' decision
 * 8 fins drive thirteen latches and the first divider
-nclock8_up clock8 clk180 vdd vdd pmos_lvt l=21n nfin=8
-nclock8_down clock8 clk180 vss vss nmos_lvt l=21n nfin=8
-nclock8_b_up clock8_b clk0 vdd vdd pmos_lvt l=21n nfin=8
-nclock8_b_down clock8_b clk0 vss vss nmos_lvt l=21n nfin=8
+nclock8_up clock8 clk180 vdd vdd pmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nclock8_down clock8 clk180 vss vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nclock8_b_up clock8_b clk0 vdd vdd pmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nclock8_b_down clock8_b clk0 vss vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
 
 * even streams, flop on clk0 then a latch open while clk0 is low
 * dynamic clocked inverters with 2-fin stacks, as in demux2
-ndata_even_sample_up1 data_even_sample_up de vdd vdd pmos_lvt l=21n nfin=2
-ndata_even_sample_up2 data_even_sampled clock8 data_even_sample_up vdd pmos_lvt l=21n nfin=2
-ndata_even_sample_down2 data_even_sampled clock8_b data_even_sample_down vss nmos_lvt l=21n nfin=2
-ndata_even_sample_down1 data_even_sample_down de vss vss nmos_lvt l=21n nfin=2
-ndata_even_pass_up1 data_even_pass_up data_even_sampled vdd vdd pmos_lvt l=21n nfin=2
-ndata_even_pass_up2 data_even_passed clock8_b data_even_pass_up vdd pmos_lvt l=21n nfin=2
-ndata_even_pass_down2 data_even_passed clock8 data_even_pass_down vss nmos_lvt l=21n nfin=2
-ndata_even_pass_down1 data_even_pass_down data_even_sampled vss vss nmos_lvt l=21n nfin=2
-ndata_even_align_up1 data_even_align_up data_even_passed vdd vdd pmos_lvt l=21n nfin=2
-ndata_even_align_up2 data_even_retimed clock8 data_even_align_up vdd pmos_lvt l=21n nfin=2
-ndata_even_align_down2 data_even_retimed clock8_b data_even_align_down vss nmos_lvt l=21n nfin=2
-ndata_even_align_down1 data_even_align_down data_even_passed vss vss nmos_lvt l=21n nfin=2
+ndata_even_sample_up1 data_even_sample_up de vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_sample_up2 data_even_sampled clock8 data_even_sample_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_sample_down2 data_even_sampled clock8_b data_even_sample_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_sample_down1 data_even_sample_down de vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_pass_up1 data_even_pass_up data_even_sampled vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_pass_up2 data_even_passed clock8_b data_even_pass_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_pass_down2 data_even_passed clock8 data_even_pass_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_pass_down1 data_even_pass_down data_even_sampled vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_align_up1 data_even_align_up data_even_passed vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_align_up2 data_even_retimed clock8 data_even_align_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_align_down2 data_even_retimed clock8_b data_even_align_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_even_align_down1 data_even_align_down data_even_passed vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
 
-nerror_even_sample_up1 error_even_sample_up ee vdd vdd pmos_lvt l=21n nfin=2
-nerror_even_sample_up2 error_even_sampled clock8 error_even_sample_up vdd pmos_lvt l=21n nfin=2
-nerror_even_sample_down2 error_even_sampled clock8_b error_even_sample_down vss nmos_lvt l=21n nfin=2
-nerror_even_sample_down1 error_even_sample_down ee vss vss nmos_lvt l=21n nfin=2
-nerror_even_pass_up1 error_even_pass_up error_even_sampled vdd vdd pmos_lvt l=21n nfin=2
-nerror_even_pass_up2 error_even_passed clock8_b error_even_pass_up vdd pmos_lvt l=21n nfin=2
-nerror_even_pass_down2 error_even_passed clock8 error_even_pass_down vss nmos_lvt l=21n nfin=2
-nerror_even_pass_down1 error_even_pass_down error_even_sampled vss vss nmos_lvt l=21n nfin=2
-nerror_even_align_up1 error_even_align_up error_even_passed vdd vdd pmos_lvt l=21n nfin=2
-nerror_even_align_up2 error_even_retimed clock8 error_even_align_up vdd pmos_lvt l=21n nfin=2
-nerror_even_align_down2 error_even_retimed clock8_b error_even_align_down vss nmos_lvt l=21n nfin=2
-nerror_even_align_down1 error_even_align_down error_even_passed vss vss nmos_lvt l=21n nfin=2
+nerror_even_sample_up1 error_even_sample_up ee vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_sample_up2 error_even_sampled clock8 error_even_sample_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_sample_down2 error_even_sampled clock8_b error_even_sample_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_sample_down1 error_even_sample_down ee vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_pass_up1 error_even_pass_up error_even_sampled vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_pass_up2 error_even_passed clock8_b error_even_pass_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_pass_down2 error_even_passed clock8 error_even_pass_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_pass_down1 error_even_pass_down error_even_sampled vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_align_up1 error_even_align_up error_even_passed vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_align_up2 error_even_retimed clock8 error_even_align_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_align_down2 error_even_retimed clock8_b error_even_align_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_even_align_down1 error_even_align_down error_even_passed vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
 
 * odd streams, inverter then a flop on clk180
 * the 2-fin input inverter gives the odd paths the even paths' three inversions
-ndata_odd_input_up data_odd_input do vdd vdd pmos_lvt l=21n nfin=2
-ndata_odd_input_down data_odd_input do vss vss nmos_lvt l=21n nfin=2
-ndata_odd_sample_up1 data_odd_sample_up data_odd_input vdd vdd pmos_lvt l=21n nfin=2
-ndata_odd_sample_up2 data_odd_sampled clock8_b data_odd_sample_up vdd pmos_lvt l=21n nfin=2
-ndata_odd_sample_down2 data_odd_sampled clock8 data_odd_sample_down vss nmos_lvt l=21n nfin=2
-ndata_odd_sample_down1 data_odd_sample_down data_odd_input vss vss nmos_lvt l=21n nfin=2
-ndata_odd_align_up1 data_odd_align_up data_odd_sampled vdd vdd pmos_lvt l=21n nfin=2
-ndata_odd_align_up2 data_odd_retimed clock8 data_odd_align_up vdd pmos_lvt l=21n nfin=2
-ndata_odd_align_down2 data_odd_retimed clock8_b data_odd_align_down vss nmos_lvt l=21n nfin=2
-ndata_odd_align_down1 data_odd_align_down data_odd_sampled vss vss nmos_lvt l=21n nfin=2
+ndata_odd_input_up data_odd_input do vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_odd_input_down data_odd_input do vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_odd_sample_up1 data_odd_sample_up data_odd_input vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_odd_sample_up2 data_odd_sampled clock8_b data_odd_sample_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_odd_sample_down2 data_odd_sampled clock8 data_odd_sample_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_odd_sample_down1 data_odd_sample_down data_odd_input vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_odd_align_up1 data_odd_align_up data_odd_sampled vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_odd_align_up2 data_odd_retimed clock8 data_odd_align_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_odd_align_down2 data_odd_retimed clock8_b data_odd_align_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata_odd_align_down1 data_odd_align_down data_odd_sampled vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
 
-nerror_odd_input_up error_odd_input eo vdd vdd pmos_lvt l=21n nfin=2
-nerror_odd_input_down error_odd_input eo vss vss nmos_lvt l=21n nfin=2
-nerror_odd_sample_up1 error_odd_sample_up error_odd_input vdd vdd pmos_lvt l=21n nfin=2
-nerror_odd_sample_up2 error_odd_sampled clock8_b error_odd_sample_up vdd pmos_lvt l=21n nfin=2
-nerror_odd_sample_down2 error_odd_sampled clock8 error_odd_sample_down vss nmos_lvt l=21n nfin=2
-nerror_odd_sample_down1 error_odd_sample_down error_odd_input vss vss nmos_lvt l=21n nfin=2
-nerror_odd_align_up1 error_odd_align_up error_odd_sampled vdd vdd pmos_lvt l=21n nfin=2
-nerror_odd_align_up2 error_odd_retimed clock8 error_odd_align_up vdd pmos_lvt l=21n nfin=2
-nerror_odd_align_down2 error_odd_retimed clock8_b error_odd_align_down vss nmos_lvt l=21n nfin=2
-nerror_odd_align_down1 error_odd_align_down error_odd_sampled vss vss nmos_lvt l=21n nfin=2
+nerror_odd_input_up error_odd_input eo vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_odd_input_down error_odd_input eo vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_odd_sample_up1 error_odd_sample_up error_odd_input vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_odd_sample_up2 error_odd_sampled clock8_b error_odd_sample_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_odd_sample_down2 error_odd_sampled clock8 error_odd_sample_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_odd_sample_down1 error_odd_sample_down error_odd_input vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_odd_align_up1 error_odd_align_up error_odd_sampled vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_odd_align_up2 error_odd_retimed clock8 error_odd_align_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_odd_align_down2 error_odd_retimed clock8_b error_odd_align_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerror_odd_align_down1 error_odd_align_down error_odd_sampled vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
 
 * monitor stream
 * ms moves at any phase of clk0, so the sampling latch can be caught mid-transition.
@@ -72,38 +76,38 @@ nerror_odd_align_down1 error_odd_align_down error_odd_sampled vss vss nmos_lvt l
 * needs no phase information, so clkm is left unconnected.
 * a 2-fin inverter complements ms like the other streams, and the latches have 2-fin
 * input stacks and 1-fin keepers as in the divider
-nmonitor_input_up monitor_input ms vdd vdd pmos_lvt l=21n nfin=2
-nmonitor_input_down monitor_input ms vss vss nmos_lvt l=21n nfin=2
-nmonitor_sample_in_up1 monitor_sample_in_up monitor_input vdd vdd pmos_lvt l=21n nfin=2
-nmonitor_sample_in_up2 monitor_sample_store clock8 monitor_sample_in_up vdd pmos_lvt l=21n nfin=2
-nmonitor_sample_in_down2 monitor_sample_store clock8_b monitor_sample_in_down vss nmos_lvt l=21n nfin=2
-nmonitor_sample_in_down1 monitor_sample_in_down monitor_input vss vss nmos_lvt l=21n nfin=2
-nmonitor_sample_out_up monitor_sampled monitor_sample_store vdd vdd pmos_lvt l=21n nfin=2
-nmonitor_sample_out_down monitor_sampled monitor_sample_store vss vss nmos_lvt l=21n nfin=2
-nmonitor_sample_keep_up1 monitor_sample_keep_up monitor_sampled vdd vdd pmos_lvt l=21n nfin=1
-nmonitor_sample_keep_up2 monitor_sample_store clock8_b monitor_sample_keep_up vdd pmos_lvt l=21n nfin=1
-nmonitor_sample_keep_down2 monitor_sample_store clock8 monitor_sample_keep_down vss nmos_lvt l=21n nfin=1
-nmonitor_sample_keep_down1 monitor_sample_keep_down monitor_sampled vss vss nmos_lvt l=21n nfin=1
-nmonitor_pass_in_up1 monitor_pass_in_up monitor_sampled vdd vdd pmos_lvt l=21n nfin=2
-nmonitor_pass_in_up2 monitor_pass_store clock8_b monitor_pass_in_up vdd pmos_lvt l=21n nfin=2
-nmonitor_pass_in_down2 monitor_pass_store clock8 monitor_pass_in_down vss nmos_lvt l=21n nfin=2
-nmonitor_pass_in_down1 monitor_pass_in_down monitor_sampled vss vss nmos_lvt l=21n nfin=2
-nmonitor_pass_out_up monitor_passed monitor_pass_store vdd vdd pmos_lvt l=21n nfin=2
-nmonitor_pass_out_down monitor_passed monitor_pass_store vss vss nmos_lvt l=21n nfin=2
-nmonitor_pass_keep_up1 monitor_pass_keep_up monitor_passed vdd vdd pmos_lvt l=21n nfin=1
-nmonitor_pass_keep_up2 monitor_pass_store clock8 monitor_pass_keep_up vdd pmos_lvt l=21n nfin=1
-nmonitor_pass_keep_down2 monitor_pass_store clock8_b monitor_pass_keep_down vss nmos_lvt l=21n nfin=1
-nmonitor_pass_keep_down1 monitor_pass_keep_down monitor_passed vss vss nmos_lvt l=21n nfin=1
-nmonitor_align_in_up1 monitor_align_in_up monitor_passed vdd vdd pmos_lvt l=21n nfin=2
-nmonitor_align_in_up2 monitor_align_store clock8 monitor_align_in_up vdd pmos_lvt l=21n nfin=2
-nmonitor_align_in_down2 monitor_align_store clock8_b monitor_align_in_down vss nmos_lvt l=21n nfin=2
-nmonitor_align_in_down1 monitor_align_in_down monitor_passed vss vss nmos_lvt l=21n nfin=2
-nmonitor_align_out_up monitor_retimed monitor_align_store vdd vdd pmos_lvt l=21n nfin=2
-nmonitor_align_out_down monitor_retimed monitor_align_store vss vss nmos_lvt l=21n nfin=2
-nmonitor_align_keep_up1 monitor_align_keep_up monitor_retimed vdd vdd pmos_lvt l=21n nfin=1
-nmonitor_align_keep_up2 monitor_align_store clock8_b monitor_align_keep_up vdd pmos_lvt l=21n nfin=1
-nmonitor_align_keep_down2 monitor_align_store clock8 monitor_align_keep_down vss nmos_lvt l=21n nfin=1
-nmonitor_align_keep_down1 monitor_align_keep_down monitor_retimed vss vss nmos_lvt l=21n nfin=1
+nmonitor_input_up monitor_input ms vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_input_down monitor_input ms vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_sample_in_up1 monitor_sample_in_up monitor_input vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_sample_in_up2 monitor_sample_store clock8 monitor_sample_in_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_sample_in_down2 monitor_sample_store clock8_b monitor_sample_in_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_sample_in_down1 monitor_sample_in_down monitor_input vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_sample_out_up monitor_sampled monitor_sample_store vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_sample_out_down monitor_sampled monitor_sample_store vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_sample_keep_up1 monitor_sample_keep_up monitor_sampled vdd vdd pmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_sample_keep_up2 monitor_sample_store clock8_b monitor_sample_keep_up vdd pmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_sample_keep_down2 monitor_sample_store clock8 monitor_sample_keep_down vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_sample_keep_down1 monitor_sample_keep_down monitor_sampled vss vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_pass_in_up1 monitor_pass_in_up monitor_sampled vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_pass_in_up2 monitor_pass_store clock8_b monitor_pass_in_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_pass_in_down2 monitor_pass_store clock8 monitor_pass_in_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_pass_in_down1 monitor_pass_in_down monitor_sampled vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_pass_out_up monitor_passed monitor_pass_store vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_pass_out_down monitor_passed monitor_pass_store vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_pass_keep_up1 monitor_pass_keep_up monitor_passed vdd vdd pmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_pass_keep_up2 monitor_pass_store clock8 monitor_pass_keep_up vdd pmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_pass_keep_down2 monitor_pass_store clock8_b monitor_pass_keep_down vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_pass_keep_down1 monitor_pass_keep_down monitor_passed vss vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_align_in_up1 monitor_align_in_up monitor_passed vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_align_in_up2 monitor_align_store clock8 monitor_align_in_up vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_align_in_down2 monitor_align_store clock8_b monitor_align_in_down vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_align_in_down1 monitor_align_in_down monitor_passed vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_align_out_up monitor_retimed monitor_align_store vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_align_out_down monitor_retimed monitor_align_store vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmonitor_align_keep_up1 monitor_align_keep_up monitor_retimed vdd vdd pmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_align_keep_up2 monitor_align_store clock8_b monitor_align_keep_up vdd pmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_align_keep_down2 monitor_align_store clock8 monitor_align_keep_down vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+nmonitor_align_keep_down1 monitor_align_keep_down monitor_retimed vss vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
 
 * dividers
 * they toggle on clk0 and then on the falling edges of the 4 and 2 GHz clocks, half a bit
@@ -114,20 +118,20 @@ xdivider1 clock2_b clock2 rst divider1_q divider1_qb vdd vss div2
 
 * clock buffers
 * 8, 12 and 16 fins drive five, ten and twenty 1:2 stages, and 8 fins the root of the logic's clock
-nclock4_up clock4 divider4_qb vdd vdd pmos_lvt l=21n nfin=8
-nclock4_down clock4 divider4_qb vss vss nmos_lvt l=21n nfin=8
-nclock4_b_up clock4_b divider4_q vdd vdd pmos_lvt l=21n nfin=8
-nclock4_b_down clock4_b divider4_q vss vss nmos_lvt l=21n nfin=8
-nclock2_up clock2 divider2_qb vdd vdd pmos_lvt l=21n nfin=12
-nclock2_down clock2 divider2_qb vss vss nmos_lvt l=21n nfin=12
-nclock2_b_up clock2_b divider2_q vdd vdd pmos_lvt l=21n nfin=12
-nclock2_b_down clock2_b divider2_q vss vss nmos_lvt l=21n nfin=12
-nclock1_up clock1 divider1_qb vdd vdd pmos_lvt l=21n nfin=16
-nclock1_down clock1 divider1_qb vss vss nmos_lvt l=21n nfin=16
-nclock1_b_up clock1_b divider1_q vdd vdd pmos_lvt l=21n nfin=16
-nclock1_b_down clock1_b divider1_q vss vss nmos_lvt l=21n nfin=16
-nclk1g_up clk1g clock1 vdd vdd pmos_lvt l=21n nfin=8
-nclk1g_down clk1g clock1 vss vss nmos_lvt l=21n nfin=8
+nclock4_up clock4 divider4_qb vdd vdd pmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nclock4_down clock4 divider4_qb vss vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nclock4_b_up clock4_b divider4_q vdd vdd pmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nclock4_b_down clock4_b divider4_q vss vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nclock2_up clock2 divider2_qb vdd vdd pmos_lvt l=21n nfin=12 asej={12*918e-18} adej={12*918e-18} psej={12*122e-9} pdej={12*122e-9}
+nclock2_down clock2 divider2_qb vss vss nmos_lvt l=21n nfin=12 asej={12*918e-18} adej={12*918e-18} psej={12*122e-9} pdej={12*122e-9}
+nclock2_b_up clock2_b divider2_q vdd vdd pmos_lvt l=21n nfin=12 asej={12*918e-18} adej={12*918e-18} psej={12*122e-9} pdej={12*122e-9}
+nclock2_b_down clock2_b divider2_q vss vss nmos_lvt l=21n nfin=12 asej={12*918e-18} adej={12*918e-18} psej={12*122e-9} pdej={12*122e-9}
+nclock1_up clock1 divider1_qb vdd vdd pmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
+nclock1_down clock1 divider1_qb vss vss nmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
+nclock1_b_up clock1_b divider1_q vdd vdd pmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
+nclock1_b_down clock1_b divider1_q vss vss nmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
+nclk1g_up clk1g clock1 vdd vdd pmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nclk1g_down clk1g clock1 vss vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
 
 * data even tree
 xdata_even_4g data_even_retimed clock4 clock4_b data_even_4g0 data_even_4g1 vdd vss demux2
@@ -176,86 +180,86 @@ xmonitor_1g3 monitor_2g3 clock1 clock1_b monitor_1g3 monitor_1g7 vdd vss demux2
 
 * outputs
 * the trees carry complemented bits, so one 2-fin inverter drives each logic input
-ndata0_out_up data0 data_even_1g0 vdd vdd pmos_lvt l=21n nfin=2
-ndata0_out_down data0 data_even_1g0 vss vss nmos_lvt l=21n nfin=2
-ndata1_out_up data1 data_odd_1g0 vdd vdd pmos_lvt l=21n nfin=2
-ndata1_out_down data1 data_odd_1g0 vss vss nmos_lvt l=21n nfin=2
-ndata2_out_up data2 data_even_1g1 vdd vdd pmos_lvt l=21n nfin=2
-ndata2_out_down data2 data_even_1g1 vss vss nmos_lvt l=21n nfin=2
-ndata3_out_up data3 data_odd_1g1 vdd vdd pmos_lvt l=21n nfin=2
-ndata3_out_down data3 data_odd_1g1 vss vss nmos_lvt l=21n nfin=2
-ndata4_out_up data4 data_even_1g2 vdd vdd pmos_lvt l=21n nfin=2
-ndata4_out_down data4 data_even_1g2 vss vss nmos_lvt l=21n nfin=2
-ndata5_out_up data5 data_odd_1g2 vdd vdd pmos_lvt l=21n nfin=2
-ndata5_out_down data5 data_odd_1g2 vss vss nmos_lvt l=21n nfin=2
-ndata6_out_up data6 data_even_1g3 vdd vdd pmos_lvt l=21n nfin=2
-ndata6_out_down data6 data_even_1g3 vss vss nmos_lvt l=21n nfin=2
-ndata7_out_up data7 data_odd_1g3 vdd vdd pmos_lvt l=21n nfin=2
-ndata7_out_down data7 data_odd_1g3 vss vss nmos_lvt l=21n nfin=2
-ndata8_out_up data8 data_even_1g4 vdd vdd pmos_lvt l=21n nfin=2
-ndata8_out_down data8 data_even_1g4 vss vss nmos_lvt l=21n nfin=2
-ndata9_out_up data9 data_odd_1g4 vdd vdd pmos_lvt l=21n nfin=2
-ndata9_out_down data9 data_odd_1g4 vss vss nmos_lvt l=21n nfin=2
-ndata10_out_up data10 data_even_1g5 vdd vdd pmos_lvt l=21n nfin=2
-ndata10_out_down data10 data_even_1g5 vss vss nmos_lvt l=21n nfin=2
-ndata11_out_up data11 data_odd_1g5 vdd vdd pmos_lvt l=21n nfin=2
-ndata11_out_down data11 data_odd_1g5 vss vss nmos_lvt l=21n nfin=2
-ndata12_out_up data12 data_even_1g6 vdd vdd pmos_lvt l=21n nfin=2
-ndata12_out_down data12 data_even_1g6 vss vss nmos_lvt l=21n nfin=2
-ndata13_out_up data13 data_odd_1g6 vdd vdd pmos_lvt l=21n nfin=2
-ndata13_out_down data13 data_odd_1g6 vss vss nmos_lvt l=21n nfin=2
-ndata14_out_up data14 data_even_1g7 vdd vdd pmos_lvt l=21n nfin=2
-ndata14_out_down data14 data_even_1g7 vss vss nmos_lvt l=21n nfin=2
-ndata15_out_up data15 data_odd_1g7 vdd vdd pmos_lvt l=21n nfin=2
-ndata15_out_down data15 data_odd_1g7 vss vss nmos_lvt l=21n nfin=2
-nerr0_out_up err0 error_even_1g0 vdd vdd pmos_lvt l=21n nfin=2
-nerr0_out_down err0 error_even_1g0 vss vss nmos_lvt l=21n nfin=2
-nerr1_out_up err1 error_odd_1g0 vdd vdd pmos_lvt l=21n nfin=2
-nerr1_out_down err1 error_odd_1g0 vss vss nmos_lvt l=21n nfin=2
-nerr2_out_up err2 error_even_1g1 vdd vdd pmos_lvt l=21n nfin=2
-nerr2_out_down err2 error_even_1g1 vss vss nmos_lvt l=21n nfin=2
-nerr3_out_up err3 error_odd_1g1 vdd vdd pmos_lvt l=21n nfin=2
-nerr3_out_down err3 error_odd_1g1 vss vss nmos_lvt l=21n nfin=2
-nerr4_out_up err4 error_even_1g2 vdd vdd pmos_lvt l=21n nfin=2
-nerr4_out_down err4 error_even_1g2 vss vss nmos_lvt l=21n nfin=2
-nerr5_out_up err5 error_odd_1g2 vdd vdd pmos_lvt l=21n nfin=2
-nerr5_out_down err5 error_odd_1g2 vss vss nmos_lvt l=21n nfin=2
-nerr6_out_up err6 error_even_1g3 vdd vdd pmos_lvt l=21n nfin=2
-nerr6_out_down err6 error_even_1g3 vss vss nmos_lvt l=21n nfin=2
-nerr7_out_up err7 error_odd_1g3 vdd vdd pmos_lvt l=21n nfin=2
-nerr7_out_down err7 error_odd_1g3 vss vss nmos_lvt l=21n nfin=2
-nerr8_out_up err8 error_even_1g4 vdd vdd pmos_lvt l=21n nfin=2
-nerr8_out_down err8 error_even_1g4 vss vss nmos_lvt l=21n nfin=2
-nerr9_out_up err9 error_odd_1g4 vdd vdd pmos_lvt l=21n nfin=2
-nerr9_out_down err9 error_odd_1g4 vss vss nmos_lvt l=21n nfin=2
-nerr10_out_up err10 error_even_1g5 vdd vdd pmos_lvt l=21n nfin=2
-nerr10_out_down err10 error_even_1g5 vss vss nmos_lvt l=21n nfin=2
-nerr11_out_up err11 error_odd_1g5 vdd vdd pmos_lvt l=21n nfin=2
-nerr11_out_down err11 error_odd_1g5 vss vss nmos_lvt l=21n nfin=2
-nerr12_out_up err12 error_even_1g6 vdd vdd pmos_lvt l=21n nfin=2
-nerr12_out_down err12 error_even_1g6 vss vss nmos_lvt l=21n nfin=2
-nerr13_out_up err13 error_odd_1g6 vdd vdd pmos_lvt l=21n nfin=2
-nerr13_out_down err13 error_odd_1g6 vss vss nmos_lvt l=21n nfin=2
-nerr14_out_up err14 error_even_1g7 vdd vdd pmos_lvt l=21n nfin=2
-nerr14_out_down err14 error_even_1g7 vss vss nmos_lvt l=21n nfin=2
-nerr15_out_up err15 error_odd_1g7 vdd vdd pmos_lvt l=21n nfin=2
-nerr15_out_down err15 error_odd_1g7 vss vss nmos_lvt l=21n nfin=2
-nmon0_out_up mon0 monitor_1g0 vdd vdd pmos_lvt l=21n nfin=2
-nmon0_out_down mon0 monitor_1g0 vss vss nmos_lvt l=21n nfin=2
-nmon1_out_up mon1 monitor_1g1 vdd vdd pmos_lvt l=21n nfin=2
-nmon1_out_down mon1 monitor_1g1 vss vss nmos_lvt l=21n nfin=2
-nmon2_out_up mon2 monitor_1g2 vdd vdd pmos_lvt l=21n nfin=2
-nmon2_out_down mon2 monitor_1g2 vss vss nmos_lvt l=21n nfin=2
-nmon3_out_up mon3 monitor_1g3 vdd vdd pmos_lvt l=21n nfin=2
-nmon3_out_down mon3 monitor_1g3 vss vss nmos_lvt l=21n nfin=2
-nmon4_out_up mon4 monitor_1g4 vdd vdd pmos_lvt l=21n nfin=2
-nmon4_out_down mon4 monitor_1g4 vss vss nmos_lvt l=21n nfin=2
-nmon5_out_up mon5 monitor_1g5 vdd vdd pmos_lvt l=21n nfin=2
-nmon5_out_down mon5 monitor_1g5 vss vss nmos_lvt l=21n nfin=2
-nmon6_out_up mon6 monitor_1g6 vdd vdd pmos_lvt l=21n nfin=2
-nmon6_out_down mon6 monitor_1g6 vss vss nmos_lvt l=21n nfin=2
-nmon7_out_up mon7 monitor_1g7 vdd vdd pmos_lvt l=21n nfin=2
-nmon7_out_down mon7 monitor_1g7 vss vss nmos_lvt l=21n nfin=2
+ndata0_out_up data0 data_even_1g0 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata0_out_down data0 data_even_1g0 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata1_out_up data1 data_odd_1g0 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata1_out_down data1 data_odd_1g0 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata2_out_up data2 data_even_1g1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata2_out_down data2 data_even_1g1 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata3_out_up data3 data_odd_1g1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata3_out_down data3 data_odd_1g1 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata4_out_up data4 data_even_1g2 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata4_out_down data4 data_even_1g2 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata5_out_up data5 data_odd_1g2 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata5_out_down data5 data_odd_1g2 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata6_out_up data6 data_even_1g3 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata6_out_down data6 data_even_1g3 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata7_out_up data7 data_odd_1g3 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata7_out_down data7 data_odd_1g3 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata8_out_up data8 data_even_1g4 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata8_out_down data8 data_even_1g4 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata9_out_up data9 data_odd_1g4 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata9_out_down data9 data_odd_1g4 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata10_out_up data10 data_even_1g5 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata10_out_down data10 data_even_1g5 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata11_out_up data11 data_odd_1g5 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata11_out_down data11 data_odd_1g5 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata12_out_up data12 data_even_1g6 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata12_out_down data12 data_even_1g6 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata13_out_up data13 data_odd_1g6 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata13_out_down data13 data_odd_1g6 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata14_out_up data14 data_even_1g7 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata14_out_down data14 data_even_1g7 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata15_out_up data15 data_odd_1g7 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ndata15_out_down data15 data_odd_1g7 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr0_out_up err0 error_even_1g0 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr0_out_down err0 error_even_1g0 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr1_out_up err1 error_odd_1g0 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr1_out_down err1 error_odd_1g0 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr2_out_up err2 error_even_1g1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr2_out_down err2 error_even_1g1 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr3_out_up err3 error_odd_1g1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr3_out_down err3 error_odd_1g1 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr4_out_up err4 error_even_1g2 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr4_out_down err4 error_even_1g2 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr5_out_up err5 error_odd_1g2 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr5_out_down err5 error_odd_1g2 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr6_out_up err6 error_even_1g3 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr6_out_down err6 error_even_1g3 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr7_out_up err7 error_odd_1g3 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr7_out_down err7 error_odd_1g3 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr8_out_up err8 error_even_1g4 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr8_out_down err8 error_even_1g4 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr9_out_up err9 error_odd_1g4 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr9_out_down err9 error_odd_1g4 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr10_out_up err10 error_even_1g5 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr10_out_down err10 error_even_1g5 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr11_out_up err11 error_odd_1g5 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr11_out_down err11 error_odd_1g5 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr12_out_up err12 error_even_1g6 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr12_out_down err12 error_even_1g6 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr13_out_up err13 error_odd_1g6 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr13_out_down err13 error_odd_1g6 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr14_out_up err14 error_even_1g7 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr14_out_down err14 error_even_1g7 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr15_out_up err15 error_odd_1g7 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nerr15_out_down err15 error_odd_1g7 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon0_out_up mon0 monitor_1g0 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon0_out_down mon0 monitor_1g0 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon1_out_up mon1 monitor_1g1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon1_out_down mon1 monitor_1g1 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon2_out_up mon2 monitor_1g2 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon2_out_down mon2 monitor_1g2 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon3_out_up mon3 monitor_1g3 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon3_out_down mon3 monitor_1g3 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon4_out_up mon4 monitor_1g4 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon4_out_down mon4 monitor_1g4 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon5_out_up mon5 monitor_1g5 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon5_out_down mon5 monitor_1g5 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon6_out_up mon6 monitor_1g6 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon6_out_down mon6 monitor_1g6 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon7_out_up mon7 monitor_1g7 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+nmon7_out_down mon7 monitor_1g7 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
 
 cwire_clock8 clock8 vss {cwire}
 cwire_clock8_b clock8_b vss {cwire}

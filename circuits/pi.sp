@@ -1,27 +1,31 @@
 .subckt pi ip in qp qn code5 code4 code3 code2 code1 code0 outp outn nbias vdd vss
 
 .subckt pi_inverter a y vdd vss params: fins=1
+* junctions a fin span one 27 nm fin pitch by the 34 nm between gates on their 54 nm pitch,
+* so asej and adej are 918e-18 m2 a fin and psej and pdej the whole 122 nm edge, because the
+* cards carry no gate-edge sidewall term (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5)
+
 * fins follow the gate load, up to the transmission gates of the largest cell
-npull y a vdd vdd pmos_lvt l=21n nfin={fins}
-ndrop y a vss vss nmos_lvt l=21n nfin={fins}
+npull y a vdd vdd pmos_lvt l=21n nfin={fins} asej={fins*918e-18} adej={fins*918e-18} psej={fins*122e-9} pdej={fins*122e-9}
+ndrop y a vss vss nmos_lvt l=21n nfin={fins} asej={fins*918e-18} adej={fins*918e-18} psej={fins*122e-9} pdej={fins*122e-9}
 .ends pi_inverter
 
 .subckt pi_nand a b y vdd vss
 * 4 fins drive the switch gates of the largest cell through its transmission gate in about 10 ps
-npulla y a vdd vdd pmos_lvt l=21n nfin=4
-npullb y b vdd vdd pmos_lvt l=21n nfin=4
-ndropa y a stack vss nmos_lvt l=21n nfin=4
-ndropb stack b vss vss nmos_lvt l=21n nfin=4
+npulla y a vdd vdd pmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npullb y b vdd vdd pmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+ndropa y a stack vss nmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+ndropb stack b vss vss nmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
 cwstack stack vss {cwire}
 .ends pi_nand
 
 .subckt pi_pass zero one sel selb y vdd vss params: fins=1
 * transmission gates, y = one when sel is high, else zero
 * fins follow the weight of the cell whose switch gates y drives
-nzeron zero selb y vss nmos_lvt l=21n nfin={fins}
-nzerop zero sel y vdd pmos_lvt l=21n nfin={fins}
-nonen one sel y vss nmos_lvt l=21n nfin={fins}
-nonep one selb y vdd pmos_lvt l=21n nfin={fins}
+nzeron zero selb y vss nmos_lvt l=21n nfin={fins} asej={fins*918e-18} adej={fins*918e-18} psej={fins*122e-9} pdej={fins*122e-9}
+nzerop zero sel y vdd pmos_lvt l=21n nfin={fins} asej={fins*918e-18} adej={fins*918e-18} psej={fins*122e-9} pdej={fins*122e-9}
+nonen one sel y vss nmos_lvt l=21n nfin={fins} asej={fins*918e-18} adej={fins*918e-18} psej={fins*122e-9} pdej={fins*122e-9}
+nonep one selb y vdd pmos_lvt l=21n nfin={fins} asej={fins*918e-18} adej={fins*918e-18} psej={fins*122e-9} pdej={fins*122e-9}
 .ends pi_pass
 
 .subckt pi_select d0 d1 d2 d3 q0 q0b bit bitb ipos ineg qpos qneg seli selq vdd vss params: fins=1
@@ -37,32 +41,34 @@ xselq q0 q0b bit bitb selq vdd vss pi_pass fins={fins}
 .subckt pi_cell ip in qp qn ipos ineg qpos qneg seli selq outp outn nbias vdd vss params: units=1
 * ipos, ineg, qpos and qneg are active low and one-hot, seli or selq is high for the pair in use
 
-* shared tail, 7 uA a unit at 0.12 V
-ntail common nbias vss vss nmos_lvt l=21n nfin={units}
+* shared tail, 2 fins and 14 uA a unit, so that loads of half the resistance keep the swing
+* while the output pole moves past 8 GHz
+ntail common nbias vss vss nmos_lvt l=21n nfin={2*units} asej={2*units*918e-18} adej={2*units*918e-18} psej={2*units*122e-9} pdej={2*units*122e-9}
 
 * input pairs, one fin a unit keeps them near linear over the 0.1 V peak input
-ninp drainip ip common vss nmos_lvt l=21n nfin={units}
-ninn drainin in common vss nmos_lvt l=21n nfin={units}
-nqnp drainqp qp common vss nmos_lvt l=21n nfin={units}
-nqnn drainqn qn common vss nmos_lvt l=21n nfin={units}
+ninp drainip ip common vss nmos_lvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+ninn drainin in common vss nmos_lvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqnp drainqp qp common vss nmos_lvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqnn drainqn qn common vss nmos_lvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
 
 * select switches, pmos slvt because an nmos gated at vdd is near threshold at ss,
-* 2 fins a unit drop less than 50 mV at ss
-nipos1 drainip ipos outn vdd pmos_slvt l=21n nfin={2*units}
-nipos2 drainin ipos outp vdd pmos_slvt l=21n nfin={2*units}
-nineg1 drainip ineg outp vdd pmos_slvt l=21n nfin={2*units}
-nineg2 drainin ineg outn vdd pmos_slvt l=21n nfin={2*units}
-nqpos1 drainqp qpos outn vdd pmos_slvt l=21n nfin={2*units}
-nqpos2 drainqn qpos outp vdd pmos_slvt l=21n nfin={2*units}
-nqneg1 drainqp qneg outp vdd pmos_slvt l=21n nfin={2*units}
-nqneg2 drainqn qneg outn vdd pmos_slvt l=21n nfin={2*units}
+* 1 fin a unit because their drains are most of the output node's junction, and they
+* drop up to 0.2 V at ss when a cell steers its whole current to one side
+nipos1 drainip ipos outn vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nipos2 drainin ipos outp vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nineg1 drainip ineg outp vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nineg2 drainin ineg outn vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqpos1 drainqp qpos outn vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqpos2 drainqn qpos outp vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqneg1 drainqp qneg outp vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqneg2 drainqn qneg outn vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
 
 * the idle pair's drains are tied to the common source, so it carries no current and no node
 * floats, and one fin is enough since the ties only move the drain charge
-ntieip drainip selq common vss nmos_lvt l=21n nfin=1
-ntiein drainin selq common vss nmos_lvt l=21n nfin=1
-ntieqp drainqp seli common vss nmos_lvt l=21n nfin=1
-ntieqn drainqn seli common vss nmos_lvt l=21n nfin=1
+ntieip drainip selq common vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+ntiein drainin selq common vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+ntieqp drainqp seli common vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+ntieqn drainqn seli common vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
 
 cwcommon common vss {cwire}
 cwdrainip drainip vss {cwire}
@@ -73,19 +79,19 @@ cwdrainqn drainqn vss {cwire}
 
 .subckt pi_replica ip in qp qn seli selq dumpp dumpn nbias vdd vss params: units=1
 * the pairs of pi_cell, using the pair that the cell leaves idle, into a dummy load
-ntail common nbias vss vss nmos_lvt l=21n nfin={units}
-ninp drainip ip common vss nmos_lvt l=21n nfin={units}
-ninn drainin in common vss nmos_lvt l=21n nfin={units}
-nqnp drainqp qp common vss nmos_lvt l=21n nfin={units}
-nqnn drainqn qn common vss nmos_lvt l=21n nfin={units}
-nipass1 drainip seli dumpn vdd pmos_slvt l=21n nfin={2*units}
-nipass2 drainin seli dumpp vdd pmos_slvt l=21n nfin={2*units}
-nqpass1 drainqp selq dumpn vdd pmos_slvt l=21n nfin={2*units}
-nqpass2 drainqn selq dumpp vdd pmos_slvt l=21n nfin={2*units}
-ntieip drainip seli common vss nmos_lvt l=21n nfin=1
-ntiein drainin seli common vss nmos_lvt l=21n nfin=1
-ntieqp drainqp selq common vss nmos_lvt l=21n nfin=1
-ntieqn drainqn selq common vss nmos_lvt l=21n nfin=1
+ntail common nbias vss vss nmos_lvt l=21n nfin={2*units} asej={2*units*918e-18} adej={2*units*918e-18} psej={2*units*122e-9} pdej={2*units*122e-9}
+ninp drainip ip common vss nmos_lvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+ninn drainin in common vss nmos_lvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqnp drainqp qp common vss nmos_lvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqnn drainqn qn common vss nmos_lvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nipass1 drainip seli dumpn vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nipass2 drainin seli dumpp vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqpass1 drainqp selq dumpn vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+nqpass2 drainqn selq dumpp vdd pmos_slvt l=21n nfin={units} asej={units*918e-18} adej={units*918e-18} psej={units*122e-9} pdej={units*122e-9}
+ntieip drainip seli common vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+ntiein drainin seli common vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+ntieqp drainqp selq common vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
+ntieqn drainqn selq common vss nmos_lvt l=21n nfin=1 asej={1*918e-18} adej={1*918e-18} psej={1*122e-9} pdej={1*122e-9}
 cwcommon common vss {cwire}
 cwdrainip drainip vss {cwire}
 cwdrainin drainin vss {cwire}
@@ -128,11 +134,12 @@ xreplica1 ip in qp qn seli1 selq1 dumpp dumpn nbias vdd vss pi_replica units=2
 xreplica2 ip in qp qn seli2 selq2 dumpp dumpn nbias vdd vss pi_replica units=4
 xreplica3 ip in qp qn seli3 selq3 dumpp dumpn nbias vdd vss pi_replica units=8
 
-* loads, 0.3 Vppd at k = 8 at tt, 0.34 V at the full 112 uA, which the pairs never switch to one side
-rloadp vdd outp {3k*rscale}
-rloadn vdd outn {3k*rscale}
-rdumpp vdd dumpp {3k*rscale}
-rdumpn vdd dumpn {3k*rscale}
+* loads, 0.34 V at the full 224 uA, which the pairs never switch to one side, and 0.15 Vppd
+* at k = 8 at ss. With 3 kohm the junctions of the switches held the output pole near 3 GHz.
+rloadp vdd outp {1.5k*rscale}
+rloadn vdd outn {1.5k*rscale}
+rdumpp vdd dumpp {1.5k*rscale}
+rdumpn vdd dumpn {1.5k*rscale}
 
 cwq1b q1b vss {cwire}
 cwq0b q0b vss {cwire}

@@ -11,18 +11,22 @@
 .param ntop={string*(0.2+low/2)/0.7}
 .param nbottom={string-ntop-31*segment}
 
+* junctions a fin span one 27 nm fin pitch by the 34 nm between gates on their 54 nm pitch,
+* so asej and adej are 918e-18 m2 a fin and psej and pdej the whole 122 nm edge, because the
+* cards carry no gate-edge sidewall term (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5)
+
 * code complements
 * 2-fin inverters only drive switch gates
-ninvertup0 code0_bar code0 vdd vdd pmos_lvt l=21n nfin=2
-ninvertdown0 code0_bar code0 vss vss nmos_lvt l=21n nfin=2
-ninvertup1 code1_bar code1 vdd vdd pmos_lvt l=21n nfin=2
-ninvertdown1 code1_bar code1 vss vss nmos_lvt l=21n nfin=2
-ninvertup2 code2_bar code2 vdd vdd pmos_lvt l=21n nfin=2
-ninvertdown2 code2_bar code2 vss vss nmos_lvt l=21n nfin=2
-ninvertup3 code3_bar code3 vdd vdd pmos_lvt l=21n nfin=2
-ninvertdown3 code3_bar code3 vss vss nmos_lvt l=21n nfin=2
-ninvertup4 code4_bar code4 vdd vdd pmos_lvt l=21n nfin=2
-ninvertdown4 code4_bar code4 vss vss nmos_lvt l=21n nfin=2
+ninvertup0 code0_bar code0 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ninvertdown0 code0_bar code0 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ninvertup1 code1_bar code1 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ninvertdown1 code1_bar code1 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ninvertup2 code2_bar code2 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ninvertdown2 code2_bar code2 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ninvertup3 code3_bar code3 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ninvertdown3 code3_bar code3 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ninvertup4 code4_bar code4 vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
+ninvertdown4 code4_bar code4 vss vss nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
 
 * refp string, tap 0 at the bottom, so refp rises with the code
 rptop vdd ptap31 {ptop*rscale}
@@ -97,132 +101,132 @@ rnbottom ntap31 vss {nbottom*rscale}
 * refp tree, one level a code bit with code0 at the taps
 * The taps sit near 0.45 to 0.55 V, where an nmos gated at vdd hardly conducts, so the switches are slvt pmos.
 * 4 fins on the 32 and 16 switches of the lower levels and 8 fins above keep the tree near 13 kohm at ss.
-npswitch0_0 plevel0_0 code0 ptap0 vdd pmos_slvt l=21n nfin=4
-npswitch0_1 plevel0_0 code0_bar ptap1 vdd pmos_slvt l=21n nfin=4
-npswitch0_2 plevel0_1 code0 ptap2 vdd pmos_slvt l=21n nfin=4
-npswitch0_3 plevel0_1 code0_bar ptap3 vdd pmos_slvt l=21n nfin=4
-npswitch0_4 plevel0_2 code0 ptap4 vdd pmos_slvt l=21n nfin=4
-npswitch0_5 plevel0_2 code0_bar ptap5 vdd pmos_slvt l=21n nfin=4
-npswitch0_6 plevel0_3 code0 ptap6 vdd pmos_slvt l=21n nfin=4
-npswitch0_7 plevel0_3 code0_bar ptap7 vdd pmos_slvt l=21n nfin=4
-npswitch0_8 plevel0_4 code0 ptap8 vdd pmos_slvt l=21n nfin=4
-npswitch0_9 plevel0_4 code0_bar ptap9 vdd pmos_slvt l=21n nfin=4
-npswitch0_10 plevel0_5 code0 ptap10 vdd pmos_slvt l=21n nfin=4
-npswitch0_11 plevel0_5 code0_bar ptap11 vdd pmos_slvt l=21n nfin=4
-npswitch0_12 plevel0_6 code0 ptap12 vdd pmos_slvt l=21n nfin=4
-npswitch0_13 plevel0_6 code0_bar ptap13 vdd pmos_slvt l=21n nfin=4
-npswitch0_14 plevel0_7 code0 ptap14 vdd pmos_slvt l=21n nfin=4
-npswitch0_15 plevel0_7 code0_bar ptap15 vdd pmos_slvt l=21n nfin=4
-npswitch0_16 plevel0_8 code0 ptap16 vdd pmos_slvt l=21n nfin=4
-npswitch0_17 plevel0_8 code0_bar ptap17 vdd pmos_slvt l=21n nfin=4
-npswitch0_18 plevel0_9 code0 ptap18 vdd pmos_slvt l=21n nfin=4
-npswitch0_19 plevel0_9 code0_bar ptap19 vdd pmos_slvt l=21n nfin=4
-npswitch0_20 plevel0_10 code0 ptap20 vdd pmos_slvt l=21n nfin=4
-npswitch0_21 plevel0_10 code0_bar ptap21 vdd pmos_slvt l=21n nfin=4
-npswitch0_22 plevel0_11 code0 ptap22 vdd pmos_slvt l=21n nfin=4
-npswitch0_23 plevel0_11 code0_bar ptap23 vdd pmos_slvt l=21n nfin=4
-npswitch0_24 plevel0_12 code0 ptap24 vdd pmos_slvt l=21n nfin=4
-npswitch0_25 plevel0_12 code0_bar ptap25 vdd pmos_slvt l=21n nfin=4
-npswitch0_26 plevel0_13 code0 ptap26 vdd pmos_slvt l=21n nfin=4
-npswitch0_27 plevel0_13 code0_bar ptap27 vdd pmos_slvt l=21n nfin=4
-npswitch0_28 plevel0_14 code0 ptap28 vdd pmos_slvt l=21n nfin=4
-npswitch0_29 plevel0_14 code0_bar ptap29 vdd pmos_slvt l=21n nfin=4
-npswitch0_30 plevel0_15 code0 ptap30 vdd pmos_slvt l=21n nfin=4
-npswitch0_31 plevel0_15 code0_bar ptap31 vdd pmos_slvt l=21n nfin=4
-npswitch1_0 plevel1_0 code1 plevel0_0 vdd pmos_slvt l=21n nfin=4
-npswitch1_1 plevel1_0 code1_bar plevel0_1 vdd pmos_slvt l=21n nfin=4
-npswitch1_2 plevel1_1 code1 plevel0_2 vdd pmos_slvt l=21n nfin=4
-npswitch1_3 plevel1_1 code1_bar plevel0_3 vdd pmos_slvt l=21n nfin=4
-npswitch1_4 plevel1_2 code1 plevel0_4 vdd pmos_slvt l=21n nfin=4
-npswitch1_5 plevel1_2 code1_bar plevel0_5 vdd pmos_slvt l=21n nfin=4
-npswitch1_6 plevel1_3 code1 plevel0_6 vdd pmos_slvt l=21n nfin=4
-npswitch1_7 plevel1_3 code1_bar plevel0_7 vdd pmos_slvt l=21n nfin=4
-npswitch1_8 plevel1_4 code1 plevel0_8 vdd pmos_slvt l=21n nfin=4
-npswitch1_9 plevel1_4 code1_bar plevel0_9 vdd pmos_slvt l=21n nfin=4
-npswitch1_10 plevel1_5 code1 plevel0_10 vdd pmos_slvt l=21n nfin=4
-npswitch1_11 plevel1_5 code1_bar plevel0_11 vdd pmos_slvt l=21n nfin=4
-npswitch1_12 plevel1_6 code1 plevel0_12 vdd pmos_slvt l=21n nfin=4
-npswitch1_13 plevel1_6 code1_bar plevel0_13 vdd pmos_slvt l=21n nfin=4
-npswitch1_14 plevel1_7 code1 plevel0_14 vdd pmos_slvt l=21n nfin=4
-npswitch1_15 plevel1_7 code1_bar plevel0_15 vdd pmos_slvt l=21n nfin=4
-npswitch2_0 plevel2_0 code2 plevel1_0 vdd pmos_slvt l=21n nfin=8
-npswitch2_1 plevel2_0 code2_bar plevel1_1 vdd pmos_slvt l=21n nfin=8
-npswitch2_2 plevel2_1 code2 plevel1_2 vdd pmos_slvt l=21n nfin=8
-npswitch2_3 plevel2_1 code2_bar plevel1_3 vdd pmos_slvt l=21n nfin=8
-npswitch2_4 plevel2_2 code2 plevel1_4 vdd pmos_slvt l=21n nfin=8
-npswitch2_5 plevel2_2 code2_bar plevel1_5 vdd pmos_slvt l=21n nfin=8
-npswitch2_6 plevel2_3 code2 plevel1_6 vdd pmos_slvt l=21n nfin=8
-npswitch2_7 plevel2_3 code2_bar plevel1_7 vdd pmos_slvt l=21n nfin=8
-npswitch3_0 plevel3_0 code3 plevel2_0 vdd pmos_slvt l=21n nfin=8
-npswitch3_1 plevel3_0 code3_bar plevel2_1 vdd pmos_slvt l=21n nfin=8
-npswitch3_2 plevel3_1 code3 plevel2_2 vdd pmos_slvt l=21n nfin=8
-npswitch3_3 plevel3_1 code3_bar plevel2_3 vdd pmos_slvt l=21n nfin=8
-npswitch4_0 refp code4 plevel3_0 vdd pmos_slvt l=21n nfin=8
-npswitch4_1 refp code4_bar plevel3_1 vdd pmos_slvt l=21n nfin=8
+npswitch0_0 plevel0_0 code0 ptap0 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_1 plevel0_0 code0_bar ptap1 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_2 plevel0_1 code0 ptap2 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_3 plevel0_1 code0_bar ptap3 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_4 plevel0_2 code0 ptap4 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_5 plevel0_2 code0_bar ptap5 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_6 plevel0_3 code0 ptap6 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_7 plevel0_3 code0_bar ptap7 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_8 plevel0_4 code0 ptap8 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_9 plevel0_4 code0_bar ptap9 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_10 plevel0_5 code0 ptap10 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_11 plevel0_5 code0_bar ptap11 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_12 plevel0_6 code0 ptap12 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_13 plevel0_6 code0_bar ptap13 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_14 plevel0_7 code0 ptap14 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_15 plevel0_7 code0_bar ptap15 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_16 plevel0_8 code0 ptap16 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_17 plevel0_8 code0_bar ptap17 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_18 plevel0_9 code0 ptap18 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_19 plevel0_9 code0_bar ptap19 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_20 plevel0_10 code0 ptap20 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_21 plevel0_10 code0_bar ptap21 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_22 plevel0_11 code0 ptap22 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_23 plevel0_11 code0_bar ptap23 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_24 plevel0_12 code0 ptap24 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_25 plevel0_12 code0_bar ptap25 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_26 plevel0_13 code0 ptap26 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_27 plevel0_13 code0_bar ptap27 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_28 plevel0_14 code0 ptap28 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_29 plevel0_14 code0_bar ptap29 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_30 plevel0_15 code0 ptap30 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch0_31 plevel0_15 code0_bar ptap31 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_0 plevel1_0 code1 plevel0_0 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_1 plevel1_0 code1_bar plevel0_1 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_2 plevel1_1 code1 plevel0_2 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_3 plevel1_1 code1_bar plevel0_3 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_4 plevel1_2 code1 plevel0_4 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_5 plevel1_2 code1_bar plevel0_5 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_6 plevel1_3 code1 plevel0_6 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_7 plevel1_3 code1_bar plevel0_7 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_8 plevel1_4 code1 plevel0_8 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_9 plevel1_4 code1_bar plevel0_9 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_10 plevel1_5 code1 plevel0_10 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_11 plevel1_5 code1_bar plevel0_11 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_12 plevel1_6 code1 plevel0_12 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_13 plevel1_6 code1_bar plevel0_13 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_14 plevel1_7 code1 plevel0_14 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch1_15 plevel1_7 code1_bar plevel0_15 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+npswitch2_0 plevel2_0 code2 plevel1_0 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch2_1 plevel2_0 code2_bar plevel1_1 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch2_2 plevel2_1 code2 plevel1_2 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch2_3 plevel2_1 code2_bar plevel1_3 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch2_4 plevel2_2 code2 plevel1_4 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch2_5 plevel2_2 code2_bar plevel1_5 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch2_6 plevel2_3 code2 plevel1_6 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch2_7 plevel2_3 code2_bar plevel1_7 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch3_0 plevel3_0 code3 plevel2_0 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch3_1 plevel3_0 code3_bar plevel2_1 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch3_2 plevel3_1 code3 plevel2_2 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch3_3 plevel3_1 code3_bar plevel2_3 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch4_0 refp code4 plevel3_0 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+npswitch4_1 refp code4_bar plevel3_1 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
 
 * refn tree, switches as in the refp tree
-nnswitch0_0 nlevel0_0 code0 ntap0 vdd pmos_slvt l=21n nfin=4
-nnswitch0_1 nlevel0_0 code0_bar ntap1 vdd pmos_slvt l=21n nfin=4
-nnswitch0_2 nlevel0_1 code0 ntap2 vdd pmos_slvt l=21n nfin=4
-nnswitch0_3 nlevel0_1 code0_bar ntap3 vdd pmos_slvt l=21n nfin=4
-nnswitch0_4 nlevel0_2 code0 ntap4 vdd pmos_slvt l=21n nfin=4
-nnswitch0_5 nlevel0_2 code0_bar ntap5 vdd pmos_slvt l=21n nfin=4
-nnswitch0_6 nlevel0_3 code0 ntap6 vdd pmos_slvt l=21n nfin=4
-nnswitch0_7 nlevel0_3 code0_bar ntap7 vdd pmos_slvt l=21n nfin=4
-nnswitch0_8 nlevel0_4 code0 ntap8 vdd pmos_slvt l=21n nfin=4
-nnswitch0_9 nlevel0_4 code0_bar ntap9 vdd pmos_slvt l=21n nfin=4
-nnswitch0_10 nlevel0_5 code0 ntap10 vdd pmos_slvt l=21n nfin=4
-nnswitch0_11 nlevel0_5 code0_bar ntap11 vdd pmos_slvt l=21n nfin=4
-nnswitch0_12 nlevel0_6 code0 ntap12 vdd pmos_slvt l=21n nfin=4
-nnswitch0_13 nlevel0_6 code0_bar ntap13 vdd pmos_slvt l=21n nfin=4
-nnswitch0_14 nlevel0_7 code0 ntap14 vdd pmos_slvt l=21n nfin=4
-nnswitch0_15 nlevel0_7 code0_bar ntap15 vdd pmos_slvt l=21n nfin=4
-nnswitch0_16 nlevel0_8 code0 ntap16 vdd pmos_slvt l=21n nfin=4
-nnswitch0_17 nlevel0_8 code0_bar ntap17 vdd pmos_slvt l=21n nfin=4
-nnswitch0_18 nlevel0_9 code0 ntap18 vdd pmos_slvt l=21n nfin=4
-nnswitch0_19 nlevel0_9 code0_bar ntap19 vdd pmos_slvt l=21n nfin=4
-nnswitch0_20 nlevel0_10 code0 ntap20 vdd pmos_slvt l=21n nfin=4
-nnswitch0_21 nlevel0_10 code0_bar ntap21 vdd pmos_slvt l=21n nfin=4
-nnswitch0_22 nlevel0_11 code0 ntap22 vdd pmos_slvt l=21n nfin=4
-nnswitch0_23 nlevel0_11 code0_bar ntap23 vdd pmos_slvt l=21n nfin=4
-nnswitch0_24 nlevel0_12 code0 ntap24 vdd pmos_slvt l=21n nfin=4
-nnswitch0_25 nlevel0_12 code0_bar ntap25 vdd pmos_slvt l=21n nfin=4
-nnswitch0_26 nlevel0_13 code0 ntap26 vdd pmos_slvt l=21n nfin=4
-nnswitch0_27 nlevel0_13 code0_bar ntap27 vdd pmos_slvt l=21n nfin=4
-nnswitch0_28 nlevel0_14 code0 ntap28 vdd pmos_slvt l=21n nfin=4
-nnswitch0_29 nlevel0_14 code0_bar ntap29 vdd pmos_slvt l=21n nfin=4
-nnswitch0_30 nlevel0_15 code0 ntap30 vdd pmos_slvt l=21n nfin=4
-nnswitch0_31 nlevel0_15 code0_bar ntap31 vdd pmos_slvt l=21n nfin=4
-nnswitch1_0 nlevel1_0 code1 nlevel0_0 vdd pmos_slvt l=21n nfin=4
-nnswitch1_1 nlevel1_0 code1_bar nlevel0_1 vdd pmos_slvt l=21n nfin=4
-nnswitch1_2 nlevel1_1 code1 nlevel0_2 vdd pmos_slvt l=21n nfin=4
-nnswitch1_3 nlevel1_1 code1_bar nlevel0_3 vdd pmos_slvt l=21n nfin=4
-nnswitch1_4 nlevel1_2 code1 nlevel0_4 vdd pmos_slvt l=21n nfin=4
-nnswitch1_5 nlevel1_2 code1_bar nlevel0_5 vdd pmos_slvt l=21n nfin=4
-nnswitch1_6 nlevel1_3 code1 nlevel0_6 vdd pmos_slvt l=21n nfin=4
-nnswitch1_7 nlevel1_3 code1_bar nlevel0_7 vdd pmos_slvt l=21n nfin=4
-nnswitch1_8 nlevel1_4 code1 nlevel0_8 vdd pmos_slvt l=21n nfin=4
-nnswitch1_9 nlevel1_4 code1_bar nlevel0_9 vdd pmos_slvt l=21n nfin=4
-nnswitch1_10 nlevel1_5 code1 nlevel0_10 vdd pmos_slvt l=21n nfin=4
-nnswitch1_11 nlevel1_5 code1_bar nlevel0_11 vdd pmos_slvt l=21n nfin=4
-nnswitch1_12 nlevel1_6 code1 nlevel0_12 vdd pmos_slvt l=21n nfin=4
-nnswitch1_13 nlevel1_6 code1_bar nlevel0_13 vdd pmos_slvt l=21n nfin=4
-nnswitch1_14 nlevel1_7 code1 nlevel0_14 vdd pmos_slvt l=21n nfin=4
-nnswitch1_15 nlevel1_7 code1_bar nlevel0_15 vdd pmos_slvt l=21n nfin=4
-nnswitch2_0 nlevel2_0 code2 nlevel1_0 vdd pmos_slvt l=21n nfin=8
-nnswitch2_1 nlevel2_0 code2_bar nlevel1_1 vdd pmos_slvt l=21n nfin=8
-nnswitch2_2 nlevel2_1 code2 nlevel1_2 vdd pmos_slvt l=21n nfin=8
-nnswitch2_3 nlevel2_1 code2_bar nlevel1_3 vdd pmos_slvt l=21n nfin=8
-nnswitch2_4 nlevel2_2 code2 nlevel1_4 vdd pmos_slvt l=21n nfin=8
-nnswitch2_5 nlevel2_2 code2_bar nlevel1_5 vdd pmos_slvt l=21n nfin=8
-nnswitch2_6 nlevel2_3 code2 nlevel1_6 vdd pmos_slvt l=21n nfin=8
-nnswitch2_7 nlevel2_3 code2_bar nlevel1_7 vdd pmos_slvt l=21n nfin=8
-nnswitch3_0 nlevel3_0 code3 nlevel2_0 vdd pmos_slvt l=21n nfin=8
-nnswitch3_1 nlevel3_0 code3_bar nlevel2_1 vdd pmos_slvt l=21n nfin=8
-nnswitch3_2 nlevel3_1 code3 nlevel2_2 vdd pmos_slvt l=21n nfin=8
-nnswitch3_3 nlevel3_1 code3_bar nlevel2_3 vdd pmos_slvt l=21n nfin=8
-nnswitch4_0 refn code4 nlevel3_0 vdd pmos_slvt l=21n nfin=8
-nnswitch4_1 refn code4_bar nlevel3_1 vdd pmos_slvt l=21n nfin=8
+nnswitch0_0 nlevel0_0 code0 ntap0 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_1 nlevel0_0 code0_bar ntap1 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_2 nlevel0_1 code0 ntap2 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_3 nlevel0_1 code0_bar ntap3 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_4 nlevel0_2 code0 ntap4 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_5 nlevel0_2 code0_bar ntap5 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_6 nlevel0_3 code0 ntap6 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_7 nlevel0_3 code0_bar ntap7 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_8 nlevel0_4 code0 ntap8 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_9 nlevel0_4 code0_bar ntap9 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_10 nlevel0_5 code0 ntap10 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_11 nlevel0_5 code0_bar ntap11 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_12 nlevel0_6 code0 ntap12 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_13 nlevel0_6 code0_bar ntap13 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_14 nlevel0_7 code0 ntap14 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_15 nlevel0_7 code0_bar ntap15 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_16 nlevel0_8 code0 ntap16 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_17 nlevel0_8 code0_bar ntap17 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_18 nlevel0_9 code0 ntap18 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_19 nlevel0_9 code0_bar ntap19 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_20 nlevel0_10 code0 ntap20 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_21 nlevel0_10 code0_bar ntap21 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_22 nlevel0_11 code0 ntap22 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_23 nlevel0_11 code0_bar ntap23 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_24 nlevel0_12 code0 ntap24 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_25 nlevel0_12 code0_bar ntap25 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_26 nlevel0_13 code0 ntap26 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_27 nlevel0_13 code0_bar ntap27 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_28 nlevel0_14 code0 ntap28 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_29 nlevel0_14 code0_bar ntap29 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_30 nlevel0_15 code0 ntap30 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch0_31 nlevel0_15 code0_bar ntap31 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_0 nlevel1_0 code1 nlevel0_0 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_1 nlevel1_0 code1_bar nlevel0_1 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_2 nlevel1_1 code1 nlevel0_2 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_3 nlevel1_1 code1_bar nlevel0_3 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_4 nlevel1_2 code1 nlevel0_4 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_5 nlevel1_2 code1_bar nlevel0_5 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_6 nlevel1_3 code1 nlevel0_6 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_7 nlevel1_3 code1_bar nlevel0_7 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_8 nlevel1_4 code1 nlevel0_8 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_9 nlevel1_4 code1_bar nlevel0_9 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_10 nlevel1_5 code1 nlevel0_10 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_11 nlevel1_5 code1_bar nlevel0_11 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_12 nlevel1_6 code1 nlevel0_12 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_13 nlevel1_6 code1_bar nlevel0_13 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_14 nlevel1_7 code1 nlevel0_14 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch1_15 nlevel1_7 code1_bar nlevel0_15 vdd pmos_slvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nnswitch2_0 nlevel2_0 code2 nlevel1_0 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch2_1 nlevel2_0 code2_bar nlevel1_1 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch2_2 nlevel2_1 code2 nlevel1_2 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch2_3 nlevel2_1 code2_bar nlevel1_3 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch2_4 nlevel2_2 code2 nlevel1_4 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch2_5 nlevel2_2 code2_bar nlevel1_5 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch2_6 nlevel2_3 code2 nlevel1_6 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch2_7 nlevel2_3 code2_bar nlevel1_7 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch3_0 nlevel3_0 code3 nlevel2_0 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch3_1 nlevel3_0 code3_bar nlevel2_1 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch3_2 nlevel3_1 code3 nlevel2_2 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch3_3 nlevel3_1 code3_bar nlevel2_3 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch4_0 refn code4 nlevel3_0 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+nnswitch4_1 refn code4_bar nlevel3_1 vdd pmos_slvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
 
 * decoupling
 * 100 fF hold each output against the kickback of the slicers' reference pairs

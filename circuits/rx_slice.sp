@@ -25,10 +25,12 @@ xerror_even eqp eqn dlevp dlevn clk0 ee eeb vdd vss slicer_ref
 xerror_odd eqp eqn dlevp dlevn clk180 eo eob vdd vss slicer_ref
 
 * monitor slicer
-* its reference pair is 1.625 times the signal pair, which stretches the 80 mV DAC by a
-* threshold gain near 1.8
+* its reference pair is 2.5 times the signal pair, which stretches the 80 mV DAC by a
+* threshold gain of 2.7 to 3.1 from ss to ff. At ss that reaches 205 mV, which less three
+* sigma of the monitor's offset (33 mV) still clears the largest data level over all
+* phases (160 mV).
 xmlev mlev4 mlev3 mlev2 mlev1 mlev0 mlevp mlevn vdd vss ref_dac low=-0.08 high=0.08
-xmonitor eqp eqn mlevp mlevn clkm ms msb vdd vss slicer_ref refratio=1.625
+xmonitor eqp eqn mlevp mlevn clkm ms msb vdd vss slicer_ref refratio=2.5
 
 * clocks
 xclk_rx ckip ckin ckqp ckqn clkip clkin clkqp clkqn nbias vdd vss clk_rx

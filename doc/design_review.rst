@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R1
      - A bang-bang CDR with a 12-cycle latency keeps moving for 13 cycles past lock, about 50 ps of dither against a 25 ps eye at the slow corner.
      - high
-     - Latency of at most 6 cycles, a proportional step of 1/8 code on a fractional accumulator, the 300 ppm offset carried by the integral path, and the lane run with the mean code of the 0 ppm run.
-     - Not yet covered. The logic and the model are not built, and rows model_training and model_tracking stand in signoff/pending.
+     - Latency of at most 6 cycles, a proportional step of 1/8 code on a fractional accumulator, the 300 ppm offset carried by the integral path, and the lane run with the mean code of the 0 ppm run. The logic's own part of the latency is at most 2.25 enabled cycles (3.5 to 4.5 ns from the data port to pi_code), and a pull-in gear of 1/2 code for the first 512 updates fills the integral before lock is judged.
+     - Logic bench cases lock_0ppm, lock_+300ppm and lock_-300ppm, which hold the peak-to-peak pi_code dither to 4 codes, and the model bench's rows model_training and model_tracking with its dither figure.
    * - R2
      - Sign-sign LMS settles above zero on a closed eye, so a 40 dB channel would be declared trained.
      - high
      - Training is done only after an open-eye check with the error slicers at half of dLev, and a code at either rail never passes. The too-lossy case is the same stripline at 2.5 times the length (channel/channel_long.sp).
-     - Not yet covered. The logic is not built, and rows logic_bench and the key open_eye_check stand in signoff/pending.
+     - Logic bench cases too_lossy (must end on the dLev time-out flag, never trained) and open_eye_check (the nominal channel passes).
    * - R3
      - The height and width budgets were taken at different points of the eye.
      - medium
      - A joint budget at the decision level. At the slow corner the eye must stay above 23 mV either side of zero for 10 ps either side of the lock point.
-     - The eye bench prints width_23mv_ui beside the locked height and width. The model figure (lock-to-centre offset) comes with the model.
+     - The eye bench prints width_23mv_ui beside the locked height and width, and the model bench prints the lock-to-centre offset (lock_to_centre_ps) at every corner.
    * - R4
      - Interpolator INL is set by the shape of its input edges, and a merely stiff clk_rx can pass at the slow corner while its largest step is three nominal steps at the fast one.
      - medium
@@ -40,8 +40,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R6
      - The outer data levels at the typical corner lie beyond the monitor DAC's 80 mV, so real scans are truncated.
      - medium
-     - The monitor slicer's reference pair has 1.5 to 2 times the transconductance of its signal pair.
-     - The slicer_ref bench prints the monitor's threshold gain. The scan test at the fast corner comes with the model.
+     - The monitor slicer's reference pair has 2.5 times the transconductance of its signal pair (raised from 1.625 by C2), so its threshold gain is 2.7 to 3.1.
+     - The slicer_ref bench prints the monitor's threshold gain, and the model bench's scan at every corner, which the C code refuses unless its counts saturate at both ends.
    * - R7
      - A transmitter that sits at its first bit during the operating point charges the coupling capacitors and offsets the baseline for many bits.
      - medium
@@ -51,12 +51,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - rst stops clk1g, so a synchronous reset or an unreset divide-by-two stays unknown, and a test with a free-running clock would pass anyway.
      - medium
      - Every flop of the logic is reset asynchronously from rst, released in step with clk1g. div2 in the slice resets asynchronously.
-     - Not yet covered. The logic and its Icarus reset test are not built, and row logic_reset stands in signoff/pending.
+     - The reset bench (Icarus, clk1g held still during rst), row logic_reset, and tests/test_reset.py with a planted flop that lacks its reset.
    * - S1
      - With a broken or very lossy channel both data slicers read a constant, the dLev loop never moves from code 16, and an open-eye check that counts only low ones passes.
      - high
-     - The check must count both ones and zeros in its window and refuse a dLev code whose half is not above the worst relative offset of the data and error slicers.
-     - Not yet covered. The rule stands with the key open_eye_check in signoff/pending until the logic is built.
+     - The check counts both ones and zeros in its window, refuses a dLev code below DLEV_FLOOR, whose half would not clear the worst relative offset of the data and error slicers, and refuses both rails. A constant input gives no phase votes, so it never locks.
+     - Logic bench cases constant_zeros and constant_ones, which must time out and flag, and the unit cases of tests/test_logic_units.py.
    * - S2
      - Swapped even and odd error streams, an error tree one bit late, or a dead error or monitor slicer leave the data word correct, so every row would pass while the CDR could not lock.
      - high
@@ -65,13 +65,13 @@ The plan was reviewed before design work by readers who had only the requirement
    * - C1
      - The 2-fin reference device of the bias block has about 7 mV of threshold sigma, and every tail copies it. At 3 sigma every tail current rises by 21 to 30%, which leaves the second CTLE stage's tail in triode at the slow corner.
      - medium
-     - Not fixed yet. The reference must run at the tails' current density with 16 fins or more and hold its drain at the tails' 0.12 V, and the CTLE, interpolator and clk_rx benches must draw their bias from the bias block.
-     - Not yet covered. The key bias_reference stands in signoff/pending.
+     - The reference is 16 fins at the tails' 8 uA a fin under a cascode that holds its drain at 0.11 to 0.14 V, fed by a degenerated mirror, so a tail's current sigma from the bias block is 1.4 to 3.4% over 30 seeds. The CTLE, interpolator and clk_rx benches draw their bias from the bias block.
+     - The 30-seed mismatch run of the bias block in doc/failures.rst, and every bench that holds the bias block.
    * - C2
      - The monitor's reach (full-scale mlev times a threshold gain of 1.78 to 1.84, less 3 sigma of its offset) falls short of the highest data level over all 64 phases at the slow and typical corners, so real scans would not saturate and the C code would refuse them.
      - medium
-     - Not fixed yet. The reach must cover the largest level over all phases plus 3 sigma of offset, about 180 mV at slow, which needs a threshold gain near 2.4 or a wider DAC.
-     - Not yet covered. The key monitor_reach stands in signoff/pending, with the scan test that comes with the model.
+     - The reference pair is 2.5 times the signal pair, which gives a full-scale monitor threshold of 205 mV at the slow corner, above the largest data level of 160 mV plus three sigma of the monitor's 10.9 mV offset.
+     - The slicer_ref bench at each corner, and the model bench's scan, which must saturate at both ends.
    * - C3
      - Codes from a search on block runs mark prbs_typical met, while the specification asks for the codes that the logic finds on the model, and the Mueller-Muller point lies 5 to 7 ps before the best eye.
      - high
@@ -80,45 +80,85 @@ The plan was reviewed before design work by readers who had only the requirement
    * - L1
      - The whole-lane transient breaks on the time step. With the step free to grow to 4 ps a device evaluation turns to NaN, and the run stops with the timestep too small after 0.15 to 3.5 ns.
      - high
-     - Every transient of the lane bench holds its largest step to 1 ps, and the eye run of its code search sets a nodeset on each slicer output. The block runs with channel_long in place of the channel are not run yet.
-     - Lane bench at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c, at wire=1 and wire=2. The run with channel_long stands as the key long_channel_search in signoff/pending.
+     - Every transient in every bench holds its largest step to 1 ps. The eye runs of the model and lane benches clock their slicers from the bench and drive the references from the DACs, because with junction areas the runs with slicers held in reset and ideal reference sources stopped with the timestep too small, and the lane bench runs the eye run with channel_long as well.
+     - Lane and model benches at every corner and wire load, whose block runs include the eye run with channel_long.
    * - L2
      - Under mismatch the spacing of clk0 and clk180 has a sigma of 3.6 ps at the slow corner, against 1 ps a side in the timing budget.
      - high
-     - Not fixed yet. The clock path must be sized for matching or get a skew correction set from a register.
-     - Not yet covered. The key clock_spacing stands in signoff/pending.
+     - Not fixed yet. Sizing clk_cmos did not help, because the interpolator's pairs set the spacing error. A skew or duty correction set from a register is the next attempt.
+     - The clock_spacing bench (30 seeds at ss and ff) and its project row clock_spacing_3sigma, which stands in signoff/pending.
    * - L3
      - The threshold gains and DAC levels are measured at a common mode that the lane never has, and the lane uses the DAC step of 0.7 V at every corner.
      - medium
-     - Not fixed yet. The DAC common mode must track the CTLE output, or each bench must sit at the CTLE output's common mode of its corner.
-     - Not yet covered. The key threshold_common_mode stands in signoff/pending.
+     - The slicer_ref bench measures the gains at the CTLE output's own common mode of each corner and prints the DAC step of that corner. The lane predicts the error and monitor words from the DAC outputs measured over the compared words and the gains of its corner, and the model takes the DAC tables of its corner from the fit's DAC run.
+     - The slicer_ref bench, the lane bench's err and mon rows, and the model bench's fit. The key threshold_common_mode stays until the slicer_ref bench completes at tt and ff.
    * - L4
      - The slicer rows are measured with a 6 ps clock edge, while the lane's clk0 rises in 21 ps at the slow corner.
      - medium
-     - Not fixed yet. The slicer and offset benches must clock the slicer through clk_cmos carrying the lane's clk0 load.
-     - Not yet covered. The key slicer_clock_edge stands in signoff/pending.
+     - The slicer and offset benches clock the slicer through clk_cmos carrying the lane's clk0 load (benches/lane_clock.inc).
+     - Rows slicer_resolve, slicer_offset and offset_samples with their wire-load repeats.
    * - L5
      - The lane runs the monitor clock behind the data clock, the opposite of its worst case for kickback.
      - medium
-     - Not fixed yet. The lane must run mon_code = pi_code - 4, modulo 64.
-     - Not yet covered. The key monitor_lead stands in signoff/pending.
+     - The lane runs mon_code = pi_code - 4, modulo 64, and so does the logic outside a scan.
+     - The lane bench prints clkm - clk0 (figure monitor_offset_ps) at every corner.
    * - L6
      - No device carries junction areas, so no device has junction capacitance. A trial with a rough rule slowed the slicer's decision for 10 mV from 33 to 65 ps and grew the largest interpolator step to 29.5 deg.
      - high
-     - Not fixed yet. Every device needs ASEJ, ADEJ, PSEJ and PDEJ from one per-fin rule, and the slicer and interpolator must then be resized.
-     - Not yet covered. The key junction_areas stands in signoff/pending.
+     - Every device carries ASEJ, ADEJ, PSEJ and PDEJ from one per-fin rule (918e-18 m2 and 122 nm a fin, ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5). The data slicer, slicer_ref, clk_rx and the interpolator were resized for it.
+     - Every bench, and tests/test_junctions.py, which checks every device line in circuits/ and benches/ against the rule.
    * - L7
      - The DAC outputs settle with a time constant near 1 ns, so a dLev step is not complete for about two 500 MHz cycles.
      - medium
-     - Not fixed yet. The model must carry the DAC's step response, and the dLev loop must update no faster than the DAC settles to half a step.
-     - Not yet covered. The model and the logic are not built (keys model and rtl).
+     - The model carries the DAC's first-order step response with the time constant fitted from a step run of both DACs at its corner. The dLev loop changes its code at most once every 17 enabled cycles and discards the votes of the 8 cycles after a change.
+     - The model bench's training runs, and the lane bench, which compares words only when the DAC outputs over them moved by less than half a step.
    * - CK1
      - A register access that ends on a cycle whose enable is low is never sampled, and a three-cycle read spans two enabled edges.
      - high
      - pready is asserted only in enabled cycles, the bench waits for pready, and the C code measures time from the block's cycle counter.
-     - Not yet covered. The logic is not built (key rtl, row logic_bench).
+     - Logic bench case registers (accesses started on both phases of the enable, checked by value and by CYCLES, and 128 scan points each read once) and tests/test_logic_units.py.
    * - CK2
      - A 1:2 stage that fills its halves on alternate phases of the toggle puts the older word in bits 31 to 16, so the PRBS checkers never lock.
      - medium
-     - The stage shifts on every edge, so the earlier word is always bits 15 to 0, and the two-cycle constraint names the 500 MHz registers by instance.
-     - Not yet covered. The logic is not built (key rtl, row logic_bench).
+     - The stage shifts on every edge, so the earlier word is always bits 15 to 0. The 500 MHz registers are the flops under named instances of reumon_logic, listed in doc/registers.rst for the two-cycle constraint.
+     - Logic bench cases prbs7 and prbs31 with the reset released early and late, which land on different phases of the toggle, and tests/test_logic_bench.py with a planted swap of the halves.
+   * - A1
+     - The loop locks about 10 ps before the eye centre, where the first pre- and post-cursors are equal. On an eye of the plan's design target (0.55 UI at the slow corner) the lock point plus the static timing errors would leave almost no opening.
+     - high
+     - None yet. The eye at the slow corner is 0.815 UI wide and 0.658 UI at 23 mV either side, so the early side keeps about 10.6 ps against the 10 ps one-side budget. A bias on the net vote, set from a register, would move the lock point if a lane misses.
+     - Lane bench at every corner and wire load (rows prbs_corners and prbs_corners_wire2), and the model bench's lock_to_centre_ps.
+   * - A2
+     - A rounded arithmetic mean of pi_code across the wrap from 63 to 0 lands half a UI from the lock point.
+     - high
+     - The model's loop monitor takes a circular mean of the code over the last 2000 cycles and rounds it modulo 64.
+     - Model and lane benches, which print mean_pi_code beside pi_code.
+   * - A3
+     - Sign-sign LMS settles dLev at the median of the ones, so an eye whose inner level is below a third of its top level fails the open-eye check at half of dLev on every try.
+     - high
+     - None yet. The eyes of this channel pass the check at the typical corner (CHECK_LOW 0 of a limit of 4). A fixed check level from a register is the fix if a corner fails.
+     - Model bench at every corner (row model_training) and logic bench case open_eye_check.
+   * - A4
+     - The check window could count samples compared at the full dLev before the halved level reached the slicers.
+     - medium
+     - No change needed. The sequencer waits 12 enabled cycles after halving dLev and 12 more after restoring it, with the CDR held, which covers the 3 to 4 cycles of latency and the DAC's settling.
+     - Logic bench case open_eye_check and the unit cases of tests/test_logic_units.py.
+   * - A5
+     - The spacing of clk0 and clk180 under mismatch is 3.15 ps at the fast corner and clk0 loses edges at the slow corner, against 2 ps.
+     - high
+     - Not fixed yet, as L2.
+     - The clock_spacing bench and its row clock_spacing_3sigma, which stands in signoff/pending.
+   * - A6
+     - If the interpolator's tails ran at the reference's density, a fully steered side would drop 0.44 V across its load at the slow corner, leaving too little for the switch, pair and tail.
+     - medium
+     - No change. The tails run at 7 uA a fin (14 uA a unit), and the output swing at the slow corner is 146 mVppd with no reversal.
+     - The pi bench at ss and ff, rows pi_codes, pi_monotonic, pi_inl and pi_step with their wire-load repeats.
+   * - A7
+     - The quoted monitor reach and step disagree with 80 mV times the gain, because the DAC's levels scale with the supply.
+     - low
+     - No change. The model and the C code take every level from the DAC table that the fit measures at each corner.
+     - The model bench's DAC run and fit at every corner.
+   * - A8
+     - A scan step of 13 mV at the slow corner is more than a fifth of a 60 mVppd eye.
+     - low
+     - The C code places each edge of the opening by linear interpolation of the density between levels.
+     - The model bench's scan_error_pct (the stretch row scan_height) and the density tests of tests/test_training_code.py.

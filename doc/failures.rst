@@ -85,3 +85,48 @@ The whole-lane transient stopped with the timestep too small, at 0.15 to 3.5 ns 
 With the step held, the eye run of the code search still stopped at the slow corner, 0.44 ns into the run (0.38 ns with doubled wire loads), after ngspice had warned of a singular matrix at the transmitter output. The slicers are held in reset in that run, and their set-reset latches started halfway in the operating point and flipped 0.4 ns later. The run completed without the wire loads on the slicer outputs, or with the slicers clocked, so the fault depended on how the latches left the operating point. A nodeset on every slicer output gives them a held bit, as the slicer benches already do, and the run completes at both wire loads.
 
 The lane then ran past the bench's 30-minute limit at the typical and fast corners. With a longer limit and six lanes running together on 8 cores, each transient took 2500 to 2950 CPU seconds, and the whole bench, with its code search, 49 to 56 minutes. The time limit is now 90 minutes, and the lane keeps only the vectors that it writes out, which saves about 1.5 GB of memory a run.
+
+With junction areas on every device, the clock path started some 6 ns after the supply ramp, and the phase run of the model's fit saw no clk0 edge for its first codes. The bias block's 2 kohm and 2 pF filter charged from zero with the supply, and clk_rx stayed too weak to switch clk_cmos until nbias came near its level. The lane and its phase run now start the filter capacitor at the bias block's own operating level (an operating point of the block at the corner), and clk0 runs from 0.2 ns.
+
+The block run with channel_long in place of the channel stops with the timestep too small once every device carries junction areas, at 2.82 ns at the typical corner (2.30 ns with doubled wire loads), after warnings of a singular matrix at the transmitter output. The same deck with the nominal channel completes, and channel_long alone with the transmitter and 50 ohm loads runs through. Gear integration, a 0.5 ps step, a 1 Tohm shunt on every node, KLU and clocked slicers each stopped it earlier (0.15 to 1.63 ns). With the slicers clocked from the bench, the same run stopped at 0.12 ns at the typical corner, while it completed at the slow and fast corners, and the nominal eye run stopped at the fast corner (0.57 ns) with the slicers in reset. In every failing run ngspice named the branch of an ideal source on the reference gates of slicer_ref. With the slicers clocked and the reference DACs driving those gates at the lane's codes, the eye runs complete at every corner, the long channel's included.
+
+A 4 ns piece of the typical lane took 7358 time points and 23875 Newton iterations in 1058 CPU s. Loosening the truncation tolerance (trtol 20) gave the same time points, because the step is bound by the 1 ps ceiling and the breakpoints of the clock and transmitter sources, gear saved 6% and reltol 3e-3 saved 2%. Device evaluation is 80% of the time, so a lane run stays near 8 CPU s a simulated bit.
+
+Junction areas
+--------------
+
+The rule gives each fin's source and drain one fin pitch (27 nm) by the 34 nm between gates on their 54 nm pitch, so ASEJ and ADEJ are 918e-18 m2 a fin and PSEJ and PDEJ the whole 122 nm edge, since the cards carry no gate-edge sidewall term (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5).
+
+The data slicer's decision for 10 mV at the slow corner slowed from 33.0 to 65.3 ps (71.6 ps with doubled wire loads), against 60 ps. The 32-fin pair puts about 2 fF of junction on each integrating node, which the 8-fin tail pulled down slowly, and the minimum set and reset inverters added another 25 ps. A 24-fin tail and 4-fin set, reset and latch devices brought the decision to 49.2 ps (52.8 ps), clocked through clk_cmos with the lane's clk0 load, and the offset devices kept their sizes.
+
+The interpolator gave 58 distinct codes, 18 reversals, INL 15.6 deg and a largest step of 30.6 deg at the slow corner. About 16 fF of switch and pair junctions on each output node with the 3 kohm loads put the output pole near 3 GHz, and the swing fell to 71 mVppd, which clk_cmos sliced at under 2 mV/ps. Tripling the interpolator's current alone did not help, because clk_rx's 0.42 V common mode left its tails in triode. clk_rx now has two near-equal poles of about 6 GHz from a 130-fin tail with its loads tied to vdd, and the interpolator runs 2 fins a unit with 1.5 kohm loads. At the slow corner the rows hold at wire=1 (INL 6.33 deg, largest step 9.41 deg) and the INL holds at wire=2 (7.04 deg), but the largest step at wire=2 is 13.07 deg, taken 180 ps after a quadrant carry while the phase still settles.
+
+With the monitor's reference pair at 2.25 times the signal pair the threshold gain at the slow corner was 2.41, and its reach less three sigma of its 11 mV offset came to 150 mV, under the largest data level of 160 mV. A ratio of 2.5 gives a gain of 2.68 and a full-scale threshold of 205 mV. At that scale a 2 mV net input took 63 ps to resolve while clkm falls after 65 ps, so both pairs of slicer_ref got 16-fin split tails and the data slicer's output stage.
+
+Bias reference
+--------------
+
+The 2-fin reference gave every tail a 5.7% current sigma at the typical corner. A 16-fin reference at the tails' 8 uA a fin under an SLVT cascode, fed by a degenerated 6.5 times mirror, gives 2.4% (1.4% at the slow corner and 3.4% at the fast one, 30 seeds). With it, one operating point of the slicer_ref bench's search failed at tt and at ff, and 1 Mohm on its internal nodes made it worse.
+
+Clock spacing under mismatch
+----------------------------
+
+The seeded clock path bench lost clk0 edges at 13 of 30 seeds at the slow corner, and the other seeds gave a spacing sigma of 7.4 ps. Four times the fins in clk_cmos left 4.5 ps over six seeds, so clk_cmos does not set it. The interpolator's 1-fin pairs leave a DC offset at its output, which moves its rising and falling crossings in opposite directions where the slope is under 4 mV/ps. A coupling capacitor and bias resistor at clk_cmos's input removed the offsets, but its 350 ps time constant left several picoseconds of start-up error after 1.5 ns.
+
+Logic
+-----
+
+Registering the phase votes between the word capture and the accumulator made the logic's sample-to-code latency 6.5 ns. The votes now feed the accumulator directly, a two-cycle path, which gives 3.5 to 4.5 ns.
+
+A STATUS read right after the write of train_start returned train_busy = 0, because the sequencer takes the start one enabled cycle later, so C code polling for the end of training would have stopped at once. STATUS now shows a pending start as busy, with the flags that it clears already cleared.
+
+At -300 ppm the CDR pulled in slowly, and during the slip its up and down votes balanced over a lock window, so a window with the phase still slipping was declared locked. The open-eye check then failed, and training took 5.75 to 8.88 us over noise seeds 1 to 8. A window now locks only if no run of cycles with the same net vote is longer than LOCK_RUN (32), and the CDR steps 1/2 code for the first 512 updates after train_start. Training then takes 3.14 to 3.65 us at either offset.
+
+Model
+-----
+
+The pulse sum first read the transmitter's bit history through a class handle inside its loop, which Verilator copies with an atomic count on every access, and the model ran at 290 kbit/s. The pulse response keeps its own copy of the bits in fixed tables, and bits are held as real, which gave about 1 Mbit/s.
+
+A bench that started rst at 1 fired no asynchronous reset in Verilator, which sees no edge at time 0, so the logic began from its initial values. The benches raise rst at 1 ps.
+
+The fit first took clk180's spacing from its first rising edge after clk0's last edge of each dwell, which falls after the code has moved for clk0 phases beyond half a period. It now takes clk180's edge before clk0's, a period on.

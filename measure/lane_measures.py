@@ -202,3 +202,33 @@ def monitor_positions(monitor_edges, even_edges, even_positions, samples_per_wor
         if abs(monitor_edges[nearest] - edge) <= CLOCK_PERIOD / 2:
             positions[nearest] = position // ratio
     return positions
+
+
+def clock_offset(edges, reference, period=CLOCK_PERIOD):
+    # median time from each reference edge to the nearest edge of the other clock
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if len(edges) == 0 or len(reference) == 0:
+        raise MeasureError("a clock has no edge, so the offset between the clocks is unknown")
+    _finite("clock edges", edges, reference)
+    nearest = edges[np.argmin(np.abs(edges[None, :] - reference[:, None]), axis=1)]
+    offsets = nearest - reference
+    offsets = offsets[np.abs(offsets) <= period / 2]
+    if len(offsets) == 0:
+        raise MeasureError("no edge of the other clock lies within half a period of a reference edge")
+    return float(np.median(offsets))
+
+
+def settled_level(times, signal, start, stop, tolerance):
+    # mean over the window, refused if the first and last tenth differ by more than the tolerance
+    times = np.asarray(times, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    _finite("DAC output", times, signal)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the run")
+    tenth = (stop - start) / 10
+    moved = window_mean(times, signal, stop - tenth, stop) - window_mean(times, signal, start, start + tenth)
+    if abs(moved) > tolerance:
+        raise MeasureError(f"the DAC output moved {moved * 1e3:.2f} mV across the compared words, more than "
+                           f"{tolerance * 1e3:.2f} mV, so it had not settled")
+    return window_mean(times, signal, start, stop)

@@ -26,7 +26,7 @@ def search_control(parameter, probe, low, high, steps, stop, timestep, records):
         "  let sampled = -1",
         "  let rail = 0",
         "  let reached = 0",
-        f"  tran {timestep!r} {stop!r}",
+        f"  tran {timestep!r} {stop!r} 0 {timestep!r}",
         "  let last = length(time) - 1",
         "  let reached = time[last]",
         f"  let sampled = {probe}[last]",

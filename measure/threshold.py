@@ -5,13 +5,15 @@ import numpy as np
 from measure.offset import decide, flip_point
 from measure.waveform import MeasureError, main_guard, read_table, report, run_folder
 
-COLUMNS = ["code", "dlev", "error_input", "error_output", "mlev", "monitor_input", "monitor_output", "supply", "finish"]
+COLUMNS = ["code", "dlev", "error_input", "error_output", "mlev", "monitor_input", "monitor_output", "supply", "finish",
+           "common"]
 
-# as in benches/slicer_ref.sp: +-300 mV in 10 steps, outputs read at 270 ps
+# as in benches/slicer_ref.sp: +-300 mV in 10 steps, outputs read at 300 ps
 SEARCH_SPAN = 0.6
 SEARCH_STEPS = 10
 RESOLUTION = SEARCH_SPAN / 2**SEARCH_STEPS
-STOP = 270e-12
+STOP = 300e-12
+DAC_CODES = 31
 
 USES = (("error", "dlev"), ("monitor", "mlev"))
 
@@ -50,11 +52,29 @@ def fit(points):
     return gain, offset, np.abs(residual).max()
 
 
+def common_mode(table):
+    levels = table["common"]
+    if np.ptp(levels) > 1e-4:
+        raise MeasureError(f"the input common mode moved by {np.ptp(levels) * 1e3:.2f} mV between search steps")
+    level = float(levels.mean())
+    if not 0 < level < float(np.min(table["supply"])):
+        raise MeasureError(f"the input common mode {level * 1e3:.1f} mV lies outside the supply")
+    return level
+
+
+def dac_step(points):
+    # the mean step over the whole ladder, from the levels at codes 0 and 31
+    if 0 not in points or DAC_CODES not in points:
+        raise MeasureError(f"the DAC step needs codes 0 and {DAC_CODES}, the search has {sorted(points)}")
+    return (points[DAC_CODES][0] - points[0][0]) / DAC_CODES
+
+
 def measure(table):
-    figures = {}
+    figures = {"common_mv": common_mode(table) * 1e3}
     for use, level_name in USES:
         points = thresholds(table, use, level_name)
         gain, offset, worst = fit(points)
+        figures[f"{level_name}_step_mv"] = dac_step(points) * 1e3
         figures[f"gain_{use}"] = gain
         figures[f"offset_{use}_mv"] = offset * 1e3
         figures[f"nonlinearity_{use}_mv"] = worst * 1e3

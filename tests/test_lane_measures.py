@@ -245,3 +245,41 @@ def test_monitor_edge_before_clk0_pairs_too():
     even = FIRST_BIT + np.arange(4) * measures.CLOCK_PERIOD
     positions = measures.monitor_positions(even - 20e-12, even, np.array([0, 2, 4, 6]))
     assert positions.tolist() == [0, 1, 2, 3]
+
+
+def square_clock(phase, cycles=20, period=measures.CLOCK_PERIOD):
+    return phase + np.arange(cycles) * period
+
+
+@pytest.mark.parametrize("lead", [7.8e-12, -7.8e-12, 31e-12])
+def test_clock_offset_of_a_known_lead(lead):
+    reference = square_clock(40e-12)
+    assert measures.clock_offset(reference - lead, reference) == pytest.approx(-lead, abs=1e-15)
+
+
+def test_clock_offset_changes_sign_with_the_order():
+    early, late = square_clock(30e-12), square_clock(35e-12)
+    assert measures.clock_offset(early, late) == pytest.approx(-5e-12, abs=1e-15)
+    assert measures.clock_offset(late, early) == pytest.approx(5e-12, abs=1e-15)
+
+
+def test_clock_offset_without_edges_fails():
+    with pytest.raises(MeasureError):
+        measures.clock_offset([], square_clock(0))
+    with pytest.raises(MeasureError):
+        measures.clock_offset(square_clock(0), [np.nan])
+
+
+def test_settled_level_of_a_flat_signal():
+    times = np.linspace(0, 10e-9, 1001)
+    level = measures.settled_level(times, np.full_like(times, 0.0232), 2e-9, 9e-9, 1e-3)
+    assert level == pytest.approx(0.0232, rel=1e-9)
+
+
+def test_settled_level_refuses_a_moving_signal():
+    times = np.linspace(0, 10e-9, 1001)
+    rising = 0.030 * (1 - np.exp(-times / 3e-9))
+    with pytest.raises(MeasureError):
+        measures.settled_level(times, rising, 1e-9, 9e-9, 2.4e-3)
+    with pytest.raises(MeasureError):
+        measures.settled_level(times, rising, 5e-9, 11e-9, 2.4e-3)

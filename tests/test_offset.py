@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -8,7 +9,12 @@ import pytest
 from measure.offset import decide, flip_point, read_search, search_control
 from measure.waveform import MeasureError
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import offset as bench  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
 LOW, HIGH, STEPS = -0.040, 0.040, 10
 RESOLUTION = (HIGH - LOW) / 2**STEPS
 STOP = 10e-12
@@ -77,3 +83,54 @@ def test_aborted_transient_fails():
 def test_missing_records_fail(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         read_search(str(tmp_path / "records.txt"), 270e-12, RESOLUTION)
+
+
+def divider_log(tmp_path, control):
+    # nets named error and errorb, as in the lane clock's load, print at the start of node table lines
+    deck = "\n".join([
+        "divider with nets named error",
+        "vsupply error 0 0.35",
+        "rtop error errorb 1k",
+        "rbottom errorb 0 1k",
+        ".control",
+        "tran 1p 10p 0 1p",
+        "print v(error)[0] v(errorb)[0]",
+        *control,
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "divider.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", "divider.log", "divider.sp"], cwd=tmp_path,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    return str(tmp_path / "divider.log"), result.returncode
+
+
+def test_log_with_a_net_named_error_passes(tmp_path):
+    log, returncode = divider_log(tmp_path, [])
+    with open(log) as handle:
+        assert any(line.split()[:1] == ["error"] for line in handle)
+    bench.check_log(log, returncode)
+
+
+def test_log_with_an_ngspice_error_fails(tmp_path):
+    log, returncode = divider_log(tmp_path, ["let missing = v(nothere)"])
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.check_log(log, returncode)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no log"):
+        bench.check_log(str(tmp_path / "missing.log"), 0)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: Transient op failed, timestep too small",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-11, timestep = 1.25e-23: trouble with node \"q\"",
+    "tran simulation(s) aborted",
+    "Error: no such vector v(q)",
+    "Error on line 12 :",
+])
+def test_ngspice_messages_are_errors(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"Initial Transient Solution\nerror    0.347461\n{line}\n")
+    assert bench.ngspice_errors(str(log)) == [line]

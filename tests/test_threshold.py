@@ -30,7 +30,7 @@ def bisect(threshold):
     return inputs, outputs
 
 
-def records(error_gain, monitor_gain, codes=(0, 8, 16, 31), error_offset=0.0, monitor_offset=0.0):
+def records(error_gain, monitor_gain, codes=(0, 8, 16, 31), error_offset=0.0, monitor_offset=0.0, common=0.454):
     rows = {name: [] for name in COLUMNS}
     for code in codes:
         dlev = code * 4.84e-3
@@ -46,6 +46,7 @@ def records(error_gain, monitor_gain, codes=(0, 8, 16, 31), error_offset=0.0, mo
         rows["monitor_output"] += monitor_outputs
         rows["supply"] += [SUPPLY] * SEARCH_STEPS
         rows["finish"] += [STOP] * SEARCH_STEPS
+        rows["common"] += [common] * SEARCH_STEPS
     return {name: np.array(values, dtype=float) for name, values in rows.items()}
 
 
@@ -57,6 +58,30 @@ def test_known_gains(error_gain, monitor_gain):
     assert figures["offset_error_mv"] == pytest.approx(4, abs=0.5)
     assert figures["offset_monitor_mv"] == pytest.approx(-6, abs=0.5)
     assert figures["threshold_monitor_code31_mv"] == pytest.approx((monitor_gain * 0.0800 - 0.006) * 1e3, abs=0.5)
+
+
+def test_dac_steps_and_common_mode():
+    figures = measure(records(1.0, 1.75, common=0.562))
+    assert figures["dlev_step_mv"] == pytest.approx(4.84, abs=0.01)
+    assert figures["mlev_step_mv"] == pytest.approx(5.16, abs=0.01)
+    assert figures["common_mv"] == pytest.approx(562, abs=0.1)
+
+
+def test_dac_step_needs_both_ends():
+    with pytest.raises(MeasureError, match="codes 0 and 31"):
+        measure(records(1.0, 1.75, codes=(0, 8, 16)))
+
+
+def test_moving_common_mode_fails():
+    table = records(1.0, 1.75)
+    table["common"][5] += 0.001
+    with pytest.raises(MeasureError, match="common mode moved"):
+        measure(table)
+
+
+def test_common_mode_outside_supply_fails():
+    with pytest.raises(MeasureError, match="outside the supply"):
+        measure(records(1.0, 1.75, common=0.0))
 
 
 def test_codes_in_either_order():

@@ -1,0 +1,56 @@
+`timescale 1ps / 1ps
+
+module reset_tb;
+
+    logic        clk1g = 1'b0;
+    logic        rst = 1'b0;
+    logic        running = 1'b0;
+    logic [15:0] data = '0;
+    logic [15:0] err = '0;
+    logic [7:0]  mon = '0;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    wire  [5:0]  pi_code, mon_code;
+    wire  [4:0]  dlev, mlev;
+    wire  [2:0]  boost;
+    wire  [31:0] prdata;
+    wire         pready;
+
+    reumon_logic dut (.*);
+
+    always #500 if (running) clk1g = ~clk1g;
+
+    // an x or z in any bit makes the reduction x
+    task automatic report_output(input string stage, input string name, input logic unknown);
+        if (unknown) $display("output %s %s unknown", stage, name);
+        else $display("output %s %s known", stage, name);
+    endtask
+
+    task automatic check(input string stage);
+        report_output(stage, "pi_code", (^pi_code) === 1'bx);
+        report_output(stage, "mon_code", (^mon_code) === 1'bx);
+        report_output(stage, "dlev", (^dlev) === 1'bx);
+        report_output(stage, "mlev", (^mlev) === 1'bx);
+        report_output(stage, "boost", (^boost) === 1'bx);
+        report_output(stage, "prdata", (^prdata) === 1'bx);
+        report_output(stage, "pready", (^pready) === 1'bx);
+    endtask
+
+    // rst stops clk1g in the slice, so the first check sees no clock edge at all
+    initial begin
+        #1000 rst = 1'b1;
+        #20000 check("held");
+        rst = 1'b0;
+        #3000 running = 1'b1;
+        repeat (40) @(posedge clk1g);
+        data = 16'hA5C3;
+        err = 16'h0F0F;
+        mon = 8'h5A;
+        repeat (40) @(posedge clk1g);
+        #100 check("released");
+        $display("reset test complete");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,4 @@
+.subckt junctions_missing a b vdd vss
+nfull a b vss vss nmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+nshort a b vdd vdd pmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9}
+.ends junctions_missing

@@ -1,6 +1,6 @@
 # Reumon
 
-Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 predictive FinFET kit at 0.7 V. It takes the differential signal at the pads through a two-stage CTLE to half-rate StrongARM slicers, places their clock with a baud-rate Mueller-Muller CDR through a gm-linear phase interpolator, watches the eye with a monitor slicer on a second interpolator, and delivers 16-bit words at 1 GHz through a latch-tree demultiplexer. The analog slice is hand-written SPICE in `circuits/`, one block a file. It is a pre-layout design on predictive models, and every figure below comes from the schematic.
+Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 predictive FinFET kit at 0.7 V. It takes the differential signal at the pads through a two-stage CTLE to half-rate StrongARM slicers, places their clock with a baud-rate Mueller-Muller CDR through a gm-linear phase interpolator, watches the eye with a monitor slicer on a second interpolator, and delivers 16-bit words at 1 GHz through a latch-tree demultiplexer. The analog slice is hand-written SPICE in `circuits/`, one block a file. It is a pre-layout design on predictive models. The logic in `rtl/` is synthesisable SystemVerilog on clk1g with an enable for its 500 MHz side: the 1:2 stage to 32 bits, PRBS-7 and PRBS-31 checkers, a sign-sign Mueller-Muller detector with a second-order CDR loop, the dLev loop, the training sequencer with its open-eye check, the eye scan and the register block (`doc/registers.rst`). The C training code in `sw/` drives it over DPI (`doc/training.rst`), and a real-number SystemVerilog model of the slice in `model/`, fitted from block runs of each corner, stands in for the transistors in Verilator (`model/README.md`). The lane on transistors runs at the codes that the logic finds on the model.
 
 ```
  padp,padn ─► rx_term ─► ctle_stage ─► ctle_stage ─┬─► slicer      data, clk0      ─┐
@@ -56,18 +56,21 @@ Two commands do all set-up on a fresh machine (a Python environment in `build/ve
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the whole transistor lane at the typical corner through `signoff sim` (the main job) |
-| `make test` | runs the tests of the measurement code and the channel |
+| `make lane` | runs the corner's block runs, the model fit, training on the model with the logic and the C code, and the whole transistor lane at its codes, at the typical corner through `signoff sim` (the main job) |
+| `make test` | runs the tests of the measurement code, the channel, the logic, the training code and the model |
 
-`make signoff` runs the whole sign-off, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
+`make signoff` runs the whole sign-off, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, `make model` builds the model alone, `make model-speed` measures its simulated bits a second, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
 
-The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met yet stand in `signoff/pending`, with their reasons, and CI prints that list before it runs the sign-off.
+The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5.046, Icarus Verilog 13, gcc, g++ and patch, and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met yet stand in `signoff/pending`, with their reasons, and CI prints that list before it runs the sign-off.
 
 ## Documents
 
 | File | Contents |
 |---|---|
-| `doc/design_review.rst` | the review findings R1 to R8, S1, S2, C1 to C3, L1 to L7, CK1 and CK2, with their fixes and the runs that cover them |
+| `doc/design_review.rst` | the review findings R1 to R8, S1, S2, C1 to C3, L1 to L7, CK1, CK2 and A1 to A8, with their fixes and the runs that cover them |
 | `doc/failures.rst` | the design failures met so far, with their causes and fixes |
+| `doc/registers.rst` | the logic's register map, loops and sequences |
+| `doc/training.rst` | the C training code, its register sequence, the density and eye definitions, its refusals and tests |
+| `model/README.md` | the real-number model, its equations, its fit and its figures at the typical corner |
 | `channel/README.md` | the channel model and its figures |
 | `doc/channel_loss.png`, `doc/eye_ss.png`, `doc/eye_tt.png`, `doc/pi_phase.png` | channel loss, CTLE output eyes and the interpolator's phase and INL |

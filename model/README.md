@@ -1,0 +1,109 @@
+# Real-number model of the lane
+
+The model stands in for the transistor slice when the logic and the C training code run in Verilator. It is SystemVerilog with real numbers, one block a file, and every block takes its figures from one parameter file that `model/fit.py` writes from block runs of a corner. Time is in picoseconds in the bench's absolute frame: the transmitter's first bit starts at 250 ps and the I clock rises at n times 125 ps.
+
+## Blocks
+
+| File | Block | Equation or rule |
+|---|---|---|
+| transmitter.sv | PRBS-7 or PRBS-31 source | bit j starts at t(j) = 250 ps + j UI(tx) with UI(tx) = 62.5 ps (1 - ppm 1e-6), b(j) = +1 or -1, and 0 before the first bit |
+| pulse_response.sv | transmitter, channel, pads, termination and CTLE | y(t) = offset + sum over j of b(j) p(t - t(j)), with p tabulated on 1/64 UI and linear between samples |
+| slicer.sv | StrongARM | decides y + noise > threshold + offset at the edge plus the aperture delay, and at random within the metastable window |
+| interpolator.sv | interpolator with the clock path | clk0 rises at n 125 ps + phase(code), unwrapped, so a code change moves the edge by the table's difference taken the short way round |
+| reference_dac.sv | dLev and mLev ladders | level(t) = target + (start - target) exp(-(t - change) / tau) |
+| demux.sv | latch-tree demux | a word leaves on the falling edge of clk1g a fixed number of words after the cycle in which it was sampled |
+| slice_model.sv | slice_model, the top | clk1g rises on every eighth clk0 edge, so it runs in the recovered clock's frame |
+| loop_monitor.sv | assertions on loop state | codes never unknown, dither within a bound, dLev off the rails once trained, and the lock-to-centre offset |
+
+The error slicers compare with error_gain times the dLev level and the monitor slicer with monitor_gain times the mLev level, the threshold gains that the slicer_ref bench measures. clk180 samples the odd bits at clk0 plus the measured spacing of its code. The monitor clock is placed from its own phase table relative to clk0, within half a cycle either side, so mon[m] pairs with the data bits 2m and 2m + 1. Codes are read on each falling edge of clk1g and take effect from the next word, the DAC codes from that word's first clk0 edge.
+
+While rst is high clk1g is held low, and after its release the model starts on a clk0 edge at least two clock periods later. The boost code is not modelled: the model keeps the pulse of the boost code it was fitted at and says so once if the logic drives another.
+
+## Fit
+
+`model/fit.py` reads the block runs of `benches/model_runs.py` and writes the parameter file.
+
+| Block run | What the fit takes from it |
+|---|---|
+| eye (transmitter, channel, CTLE, slicers as loads, 190 PRBS-7 bits) | pulse response by least squares for each of 64 phases a UI, 40 taps from 3 UI before the first arrival, and one offset for all phases |
+| eye_long (the same with channel_long) | the same pulse for the too-lossy case, whose eye is closed |
+| phases (all 64 codes, three clock cycles each, as the lane's code search, after `--clock-settle-ns` when given) | clk0's phase of each code modulo 125 ps, clk180's spacing, and the monitor clock's phase of each monitor code |
+| dac_levels (one operating point a code) | both DACs' differential output for codes 0 to 31 |
+| dac_step (codes 16 to 17, 17 to 0, 0 to 31 on both DACs) | the DAC time constant, the median of six first-order fits |
+
+The fit is least squares on the whole burst rather than on an isolated pulse, so the pulse carries the compression of the long runs. It then builds the model, runs it with `+waveform=FILE` for the same burst on a 1 ps grid, measures that waveform with `measure.lane_measures.eye_centre` as the transistors' eye is measured, and writes the model's own eye centre, its direct eye and the codes nearest that centre into the file.
+
+Figures that no block run gives are stated in the fit. The aperture delay is 0 ps, since the lane's error and monitor words match the decisions predicted at the clock's crossing. The metastable window is 0.05 mV, the demux latency is 2.0 ns from the last bit at the CTLE output to the clk1g rising edge that reads its word (two words), and the offset sigma drawn with `+slicer_offsets=1` is the offset bench's 3.53 mV at tt.
+
+## Results at the typical corner
+
+model/params/tt.txt was fitted from block runs of the schematic at tt (0.70 V, 25 C, wire = 1, boost code 4) with junction areas on every device. Its phase run measured the first code 14 ns after the supply ramp (`--clock-settle-ns 14`), because the clock path of these circuits starts about 6.2 ns after the ramp and its phase settles with a time constant near 1 ns. model/params/tt_long.txt for channel_long still comes from the circuits before the junction areas, since the eye run with channel_long on the newer circuits stopped at 2.82 ns with the time step too small (node vmlevp#branch), before any signal arrived.
+
+| Figure | Value | Source |
+|---|---|---|
+| fit residual, rms and peak over all phases | 2.83 mV and 16.4 mV, the peak at the bit edges | eye run and fit |
+| main cursor, first pre-cursor, first post-cursor at the eye centre | 106.0, 4.7 and -11.2 mV | fit |
+| long-run level (sum of every cursor), gain against 400 mV | 110.1 mV, -11.2 dB | fit |
+| transistors' level after five equal bits against the fit | -0.53 mV for ones, 0.26 mV for zeros, so no compression beyond half a millivolt | eye run and fit |
+| DAC time constant | 901 ps (six steps within 21 ps) | DAC step run |
+| clk180 against clk0 | 62.50 to 62.54 ps | phase run |
+| CTLE output eye, transistors | 161.6 mV high, 53.0 ps wide, centre 2190.75 ps after the bit leaves | eye run, 190 bits |
+| CTLE output eye, model | 159.3 mV high, 53.0 ps wide, centre 2191.25 ps | model, same burst |
+| height and width error | 1.4% and 0.0% | fit |
+| model alone, simulated bits a second | 0.9 to 1.2 Mbit/s on one core, as the machine is loaded | `make -C model speed`, 1.6 Mbit |
+| model with the logic and the C code | about 0.66 Mbit/s | the 0 ppm run of benches/model.py |
+
+benches/model.py on tt.txt gave these figures, each from the model with 1 mV rms noise and 0.3 ps rms jitter, seed 1, 3.28 Mbit simulated in all. The error counts are estimates under that noise and jitter.
+
+| Figure | Value |
+|---|---|
+| train_us (worst of +300, -300 and 0 ppm) | 3.14 us |
+| tracking_errors (summed) | 0 |
+| tracking_bits (least of the three runs) | 262144 |
+| scan_error_pct | 5.7% (150.2 mV scanned, 159.3 mV direct) |
+| lock_to_centre_ps at 0 ppm | -9.9 ps (10.1 ps at worst) |
+| dither_codes | 3.09 codes peak to peak |
+| mean pi_code and dLev code over the 0 ppm run's last 2000 enabled cycles | 49.6 and 20.2 |
+
+The loop locks about 10 ps ahead of the eye centre, where the first pre- and post-cursors are equal, so pi_code 50 lies four codes before the code nearest the centre (54). On channel_long, training ends with the dLev time-out flag and the program refuses, as the too-lossy case must.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `python3 benches/model_runs.py` (through signoff, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST) | the block runs, two ngspice runs at a time, each in its own folder |
+| `python3 model/fit.py --runs FOLDER --corner tt_0v70_25c --output model/params/tt.txt` | the fit, with `--channel long` for channel_long |
+| `make -C model speed PARAMS=$PWD/model/params/tt.txt` | the model alone at fixed codes, with its direct eye, bit errors and simulated bits a second |
+| `python3 benches/model.py --params model/params/tt.txt` | training, tracking and the scan with the logic and the C code |
+
+Every build goes into its own folder under `build/model` (set BUILD to change it). benches/model.py runs training and tracking at +300 and -300 ppm and training, tracking and the scan at 0 ppm, each tracking 8192 words of 32 bits, with 1 mV rms noise at the CTLE output and 0.3 ps rms jitter on every sampling instant, seed 1. Any error count it prints is an estimate under that noise and jitter. Without `--params` it runs the block runs and the fit of the corner that signoff names first.
+
+| Plusarg | Meaning |
+|---|---|
+| +params=FILE | parameter file from the fit |
+| +ppm=REAL | transmitter frequency offset |
+| +noise_mv=REAL | differential rms noise at the CTLE output, a fresh draw at every sampling instant |
+| +jitter_ps=REAL | rms random jitter of every sampling instant |
+| +seed=INT | seed of the noise, the jitter, the metastable decisions and the slicer offsets |
+| +pattern=7 or 31 | transmitter PRBS |
+| +stuck=1 | data, error and monitor words held at zero |
+| +slicer_offsets=1 | slicer offsets drawn from the offset sigma (zero otherwise, as in the lane deck) |
+| +waveform=FILE | write the CTLE output for the PRBS-7 burst on a 1 ps grid and stop |
+| +dither_limit_codes=REAL | the loop monitor's dither bound, 4 codes unless given |
+
+benches/model.py prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| train_us | the slowest training of the three runs, from the CYCLES register |
+| tracking_errors | PRBS errors while tracking, summed over the three runs |
+| tracking_bits | bits checked while tracking, the least of the three runs |
+| scan_error_pct | scanned eye height of the 0 ppm run against the model's direct eye |
+| lock_to_centre_ps | mean sampling instant against the centre of the model's own eye in the 0 ppm run (negative is early) |
+| lock_to_centre_worst_ps | the largest of the three runs' offsets |
+| dither_codes | the largest peak-to-peak pi_code over 128 enabled cycles after a straight line is taken out, over all runs |
+| mean_pi_code, pi_code | circular mean of pi_code over the 0 ppm run's last 2000 enabled cycles, and its nearest code |
+| mean_dlev, dlev_code | mean dLev code over the same cycles, and its nearest code |
+| noise_mv, jitter_ps | the noise and jitter assumed |
+
+The dither figure includes one code of rounding, as the plan's 2(D+1)Kp + 1 does.
