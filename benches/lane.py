@@ -39,8 +39,6 @@ LONGEST_DELAY = 3.0e-9
 SUPPLY_RAMP = 100e-12
 CLOCK_SETTLE = 1.5e-9
 CODE_DWELL = 3 * measures.CLOCK_PERIOD
-ANCHOR_CODES = (0, 16, 32, 48)
-NEAR_CODES = 2
 RESET_RELEASE = 1.6e-9
 DEMUX_ALLOWANCE = 2.0e-9
 COMPARED_WORDS = 16
@@ -442,7 +440,8 @@ def model_codes(folder, header, netlist, vdd):
     # the corner's block runs, the fit and the model runs with the logic and the training code
     import model as lane_model
 
-    params = lane_model.fit_here(folder)
+    # with the eye run of the long channel too, which must complete though its eye is closed
+    params = lane_model.fit_here(folder, extra_runs=("eye_long",))
     binary = lane_model.build_lane(os.path.join(folder, "build"))
     height, width = lane_model.direct_eye(params)
     runs = {}
@@ -464,10 +463,6 @@ def main():
         if not os.path.isfile(path):
             raise BenchError(f"{path} does not exist")
     write_spiceinit(folder)
-
-    # the block runs once more with the long channel, which must complete though its eye is closed
-    import model_runs
-    model_runs.run_blocks(folder, header, netlist, vdd, ["eye_long"], 1)
 
     found, params = model_codes(folder, header, netlist, vdd)
     report(found)

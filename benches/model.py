@@ -109,13 +109,13 @@ def figures_of(runs, direct_height):
     }
 
 
-def fit_here(folder):
-    # block runs and fit of the corner that signoff names
+def fit_here(folder, extra_runs=()):
+    # block runs and fit of the corner that signoff names, the two longest runs first
     header = model_runs.setting("SIGNOFF_HEADER")
     netlist = model_runs.setting("SIGNOFF_NETLIST")
     vdd = float(model_runs.setting("SIGNOFF_VDD"))
     corner = model_runs.setting("SIGNOFF_CORNER")
-    model_runs.run_blocks(folder, header, netlist, vdd, ["phases", "eye", "dac_step", "dac_levels"], 2)
+    model_runs.run_blocks(folder, header, netlist, vdd, ["phases", *extra_runs, "eye", "dac_step", "dac_levels"], 2)
     params = os.path.join(folder, "params.txt")
     results = fit.fit(folder, "eye", "nominal", corner.split("_")[0], corner, params, os.path.join(folder, "build"),
                       model_runs.BOOST_CODE, fit.DEMUX_LATENCY_PS)

@@ -103,19 +103,6 @@ def nearest_code(phases, target, period=CLOCK_PERIOD):
     return codes[best], float(wrap(phases[codes[best]] - target, period))
 
 
-def estimate_code(anchor_code, anchor_phase, target, codes=PI_CODES, period=CLOCK_PERIOD):
-    # first guess from one measured code and the nominal step
-    step = period / codes
-    return int(np.round(anchor_code + wrap(target - anchor_phase, period) / step)) % codes
-
-
-def dac_code(level, low, step, gain=1.0, codes=32):
-    # code whose threshold, gain times the DAC level, is nearest the level asked for
-    if not (np.isfinite(level) and step > 0 and gain > 0):
-        raise MeasureError(f"no DAC code for a level of {level} with a step of {step} and a gain of {gain}")
-    return int(np.clip(np.round((level / gain - low) / step), 0, codes - 1))
-
-
 def energy_pj(times, current, vdd, start, stop, bit_rate=BIT_RATE):
     # current is the supply source's branch current, negative while it delivers power
     times = np.asarray(times, dtype=float)

@@ -95,24 +95,6 @@ def test_nearest_code_reports_the_signed_miss():
     assert measures.nearest_code({5: 1e-12}, 124e-12)[1] == pytest.approx(2e-12)
 
 
-def test_estimate_code_from_an_anchor():
-    step = measures.CLOCK_PERIOD / 64
-    assert measures.estimate_code(16, 60e-12, 60e-12 + 5 * step) == 21
-    assert measures.estimate_code(0, 120e-12, 120e-12 + 10 * step) == 10
-    assert measures.estimate_code(0, 30e-12, 30e-12 - 3 * step) == 61
-
-
-def test_dac_code():
-    step = 0.15 / 31
-    assert measures.dac_code(0.0968, 0.0, step) == 20
-    assert measures.dac_code(0.0968, 0.0, step, gain=2.0) == 10
-    assert measures.dac_code(0.3, 0.0, step) == 31
-    assert measures.dac_code(-0.01, 0.0, step) == 0
-    assert measures.dac_code(0.0, -0.08, 0.16 / 31) == 16
-    with pytest.raises(MeasureError):
-        measures.dac_code(np.nan, 0.0, step)
-
-
 def test_energy_of_a_known_current():
     times = np.linspace(0, 10e-9, 1001)
     current = np.full_like(times, -10e-3)

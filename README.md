@@ -16,39 +16,39 @@ Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 p
 
 ## Results
 
-Every figure comes from the schematic (the kit's SPICE models with the wire loads of the deck, no layout), from the whole `signoff run signoff/reumon.toml` at the corner named, unless the source column says otherwise. wire=2 doubles every wire load.
+The figures below come from the whole `signoff run signoff/reumon.toml` of commit 30b86de in `.ci/run` on a clean clone (8 cores), unless the source column says otherwise. Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Return loss, DC to 8 GHz | at least 10 dB | 10.23 dB (10.23 dB at wire=2), 12.07 dB, 13.44 dB | ss, tt, ff | rl bench |
-| CTLE boost at code 7 | at least 10 dB | 13.81 dB (13.80 dB at wire=2), peak at 8.6 GHz, DC gain -9.7 dB | ss | ctle_ac bench |
-| CTLE output eye height | at least 60 mVppd | 172.4 mVppd (169.8 at wire=2), 273 bits | ss | eye bench, boost code 5 |
-| CTLE output eye width | at least 0.40 UI | 0.853 UI (0.853 at wire=2), 273 bits | ss | eye bench |
-| Eye width at 23 mV either side | design target | 0.709 UI, 273 bits | ss | eye bench |
-| Baseline wander, first against last PRBS-7 period | at most 5 mV | 0.07 mV, 273 bits | ss | eye bench |
-| Interpolator codes a cycle | 64 | 64 | ss, ff | pi bench |
-| Interpolator reversals | 0 | 0, with no lost or extra clock edge | ss, ff | pi bench |
-| Interpolator INL | at most 15 deg | 6.19 deg (6.50 at wire=2) | ss | pi bench |
-| Largest interpolator step | at most 11.25 deg | 7.61 deg at ss (8.24 at wire=2), 7.72 deg at ff (7.29 at wire=2) | ss, ff | pi bench |
-| Data slicer decision for 10 mV | at most 60 ps | 33.0 ps (39.2 ps at wire=2) | ss | slicer bench |
-| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.59 mV (3.46 mV at wire=2) | tt | offset bench |
-| Error and monitor threshold gain | monitor 1.5 to 2 | error 1.01 to 1.03, monitor 1.78 to 1.84 | tt, ss, ff | slicer_ref bench, `signoff sim` |
-| Demux words against the streams sent | no error | 0 errors in 17 words (272 bits a stream, 136 monitor samples) | tt, ss, ff | demux bench, `signoff sim` |
-| PRBS-7 through the lane | no error, at least 254 bits | 0 errors in 272 bits at every corner, at wire=1 and wire=2 (339 bits simulated a run) | tt, ss, ff | lane bench, interim codes |
-| Error and monitor words against the CTLE output | no mismatch | 0 of 157 error and 0 of 136 monitor samples differ | tt | lane bench |
-| Energy per bit | at most 1.4 pJ/bit | 0.219 pJ/bit (0.223 at wire=2), over 272 bits | tt | lane bench |
+| Return loss, DC to 8 GHz | at least 10 dB | 10.24 dB, 12.07 dB, 13.44 dB | ss, tt, ff | rl bench, schematic |
+| CTLE boost at code 7 | at least 10 dB | 13.42 dB, peak at 7.3 GHz, DC gain -10.1 dB | ss | ctle_ac bench, schematic |
+| CTLE output eye height | at least 60 mVppd | 156.0 mVppd, 273 bits | ss | eye bench, schematic, boost code 5 |
+| CTLE output eye width | at least 0.40 UI | 0.815 UI, 273 bits | ss | eye bench, schematic |
+| Eye width at 23 mV either side | design target | 0.658 UI, 273 bits | ss | eye bench, schematic |
+| Baseline wander, first against last PRBS-7 period | at most 5 mV | 0.06 mV, 273 bits | ss | eye bench, schematic |
+| Interpolator codes, reversals, INL | 64, 0, at most 15 deg | 64, 0, 6.33 deg at ss and 5.04 deg at ff | ss, ff | pi bench, schematic |
+| Largest interpolator step | at most 11.25 deg | 9.41 deg at ss, 7.42 deg at ff, and 13.07 deg at ss with wire=2 (`signoff sim`, not met) | ss, ff | pi bench, schematic |
+| Data slicer decision for 10 mV | at most 60 ps | 49.2 ps (52.8 ps at wire=2 in `signoff sim`), clocked through clk_cmos with the lane's clk0 load | ss | slicer bench, schematic |
+| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.01 mV (3.06 mV at wire=2 in `signoff sim`) | tt | offset bench, schematic |
+| Clock spacing of clk0 and clk180, mean plus 3 sigma | at most 2 ps (project row) | 3.15 ps at ff over 20 seeds, lost clk0 edges at 13 of 30 seeds at ss (`signoff sim`, not met) | ss, ff | clock_spacing bench, schematic |
+| Lock and dLev adaptation, worst of +300, -300 and 0 ppm | at most 10 us | 3.14 us | tt, ss | model bench, model |
+| Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss | model bench, model |
+| Scanned eye height against the model's direct eye | stretch, at most 20% | 8.4% at tt, 16.4% at ss | tt, ss | model bench, model |
+| Logic bench failures | none | 0 of 13 cases | model at typical parameters | logic bench, RTL with the model |
+| Unknown outputs after reset | none | 0 | RTL | reset bench, Icarus |
 
-The lane bench finds its codes on block runs of its own corner (an eye run of transmitter, channel and CTLE, and a phase table of the clock path), which take about five CPU minutes. These codes are interim, because the specification asks for the codes that the logic finds on the model, and the logic and the model are not built yet. The codes found are given below, with the CPU time of each whole-lane transient in the whole sign-off run, where the six lane runs shared an 8-core machine with the other benches.
+Every model figure assumes 1 mV rms of noise at the CTLE output and 0.3 ps rms of jitter on every sampling instant (seed 1), and its error counts are estimates under them. Each model bench simulates 3.28 Mbit. The model alone runs at 1.09 Mbit/s on one core while the machine ran CI (`make model-speed`, 1,048,576 bits).
 
-| Corner | pi_code | mon_code | dLev code | Lane transient | CPU a simulated bit |
-|---|---|---|---|---|---|
-| tt | 57 (56 at wire=2) | 61 (60) | 20 (20) | 2813 CPU s (2632 at wire=2) | 8.3 s |
-| ss | 54 (52 at wire=2) | 58 (56) | 20 (21) | 2599 CPU s (2495 at wire=2) | 7.7 s |
-| ff | 61 (59 at wire=2) | 1 (63) | 17 (17) | 2985 CPU s (2839 at wire=2) | 8.8 s |
+The model's fit at each corner reproduces the transistors' CTLE output eye within a few percent, from a 190-bit PRBS-7 burst of the schematic.
 
-Each transient holds its largest time step to 1 ps. In a separate 3 ns piece of the typical deck, ngspice's own error control kept the median step at 0.4 ps, about 2,000 time points a nanosecond. A lane run therefore costs about 8 CPU seconds a simulated bit here, and the bench's time limit is 90 minutes. The whole CI run took 60 minutes on 8 cores, 58 of them in the sign-off. The six lane runs alone take about 5 CPU hours with their code searches, so a machine of 2 cores would need about 2.5 hours, more than CI's 2 hours.
+| Corner | Transistor eye height | Model eye height | Height error | Width error | Lock to eye centre | Dither, peak to peak | pi_code and dLev code |
+|---|---|---|---|---|---|---|---|
+| tt | 153.1 mV | 151.6 mV | 1.0% | 0.0% | -9.6 ps | 2.94 codes | 50 and 19 |
+| ss | 152.7 mV | 151.2 mV | 1.0% | 2.3% | -7.3 ps | 3.61 codes | 11 and 19 |
 
-Rows that are not met, and every part of the specification not built yet (the logic, the model, the training code, the budget and the planted faults), are listed with their reasons in `signoff/pending`. Block power at the typical corner, from the block runs, is 0.84 mW for the CTLE, 1.24 mW for clk_rx, 0.33 and 0.31 mW for the two interpolators with their clock converters, 0.11 mW for the five slicers, 0.49 mW for the two DACs and 0.13 mW for the dividers and demux.
+The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. A lane bench takes about 100 minutes on a loaded 8-core machine, and the whole sign-off with its six lane runs takes more than CI's 2 hours, so no whole run has yet completed the lane on the model's codes. The lane rows (prbs_typical, prbs_corners, prbs_corners_wire2, prbs_bits, energy, agree_height, agree_width and the project's err and mon rows) have no figure from such a run here. The cost stands as lane_cost in `signoff/pending`.
+
+Rows that are not met, and every part of the specification not built yet (the flow, the budget, the planted faults and the DFE), are listed with their reasons in `signoff/pending`.
 
 ## Use
 
