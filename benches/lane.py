@@ -30,6 +30,9 @@ MONITOR_REFRATIO = 2.5
 ERROR_GAIN = {"tt": 1.089, "ss": 1.062, "ff": 1.133}
 MONITOR_GAIN = {"tt": 2.890, "ss": 2.678, "ff": 3.081}
 
+# source impedance of the code inputs
+CODE_SOURCE_RESISTANCE = "1k"
+
 # demux clock input, the pin charge of its clock inverter at tt
 DEMUX_CLOCK_LOAD = "1.0f"
 
@@ -61,11 +64,17 @@ def bus(name, width):
 
 
 def code_sources(name, width, code):
-    return [f"v{name}{index} {name}{index} 0 {'{vdd}' if code >> index & 1 else '0'}" for index in range(width)]
+    # Each bit comes from a source behind 1 kohm, as from a logic output. With junction areas an
+    # ideal source straight on the gates stopped runs with the timestep too small at its branch.
+    lines = []
+    for index in range(width):
+        lines.append(f"v{name}{index} {name}{index}source 0 {'{vdd}' if code >> index & 1 else '0'}")
+        lines.append(f"r{name}{index} {name}{index}source {name}{index} {CODE_SOURCE_RESISTANCE}")
+    return lines
 
 
 def stepped_code_sources(name, width, codes, starts):
-    # every bit moves with a 15 ps edge at each start, all bits together
+    # every bit moves with a 15 ps edge at each start, all bits together, behind 1 kohm
     lines = []
     for index in range(width):
         levels = [code >> index & 1 for code in codes]
@@ -73,7 +82,8 @@ def stepped_code_sources(name, width, codes, starts):
         for start, before, after in zip(starts[1:], levels, levels[1:]):
             points.append(f"{start:.6g} {'{vdd}' if before else '0'}")
             points.append(f"{start + 15e-12:.6g} {'{vdd}' if after else '0'}")
-        lines.append(f"v{name}{index} {name}{index} 0 pwl({' '.join(points)})")
+        lines.append(f"v{name}{index} {name}{index}source 0 pwl({' '.join(points)})")
+        lines.append(f"r{name}{index} {name}{index}source {name}{index} {CODE_SOURCE_RESISTANCE}")
     return lines
 
 

@@ -147,7 +147,7 @@ Tests
 Results
 -------
 
-The training code has not been run on the model yet.
+The runs below are the model bench at tt_0v70_25c in the whole sign-off run of commit 30b86de (parameters fitted from that corner's block runs of the schematic), and the logic bench's too-lossy case (model/params/tt_long.txt). Each assumes 1 mV rms of noise at the CTLE output and 0.3 ps rms of jitter (seed 1), so the error counts are model estimates.
 
 .. list-table::
    :header-rows: 1
@@ -161,30 +161,30 @@ The training code has not been run on the model yet.
      - Eye width
      - Corner
    * - +300 ppm
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     -
+     - 3.140
+     - yes
+     - 262144, 0
+     - not scanned
+     - not scanned
+     - tt
    * - -300 ppm
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     -
+     - 3.140
+     - yes
+     - 262144, 0
+     - not scanned
+     - not scanned
+     - tt
    * - 0 ppm with scan
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     -
+     - 2.116
+     - yes
+     - 262144, 0
+     - 138.86 mV
+     - 0.8125 UI
+     - tt
    * - Too-lossy channel
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     -
+     - 9.820
+     - no, dLev time-out
+     - not tracked
+     - not scanned
+     - not scanned
+     - tt

@@ -31,20 +31,21 @@ The figures below come from the whole `signoff run signoff/reumon.toml` of commi
 | Data slicer decision for 10 mV | at most 60 ps | 49.2 ps (52.8 ps at wire=2 in `signoff sim`), clocked through clk_cmos with the lane's clk0 load | ss | slicer bench, schematic |
 | Data slicer offset sigma, 50 seeds | at most 5 mV | 3.01 mV (3.06 mV at wire=2 in `signoff sim`) | tt | offset bench, schematic |
 | Clock spacing of clk0 and clk180, mean plus 3 sigma | at most 2 ps (project row) | 3.15 ps at ff over 20 seeds, lost clk0 edges at 13 of 30 seeds at ss (`signoff sim`, not met) | ss, ff | clock_spacing bench, schematic |
-| Lock and dLev adaptation, worst of +300, -300 and 0 ppm | at most 10 us | 3.14 us | tt, ss | model bench, model |
-| Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss | model bench, model |
-| Scanned eye height against the model's direct eye | stretch, at most 20% | 8.4% at tt, 16.4% at ss | tt, ss | model bench, model |
+| Lock and dLev adaptation, worst of +300, -300 and 0 ppm | at most 10 us | 3.14 us | tt, ss, ff | model bench (ff from the lane bench's model runs), model |
+| Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss, ff | model bench (ff from the lane bench's model runs), model |
+| Scanned eye height against the model's direct eye | stretch, at most 20% | 8.4% at tt, 16.4% at ss, 13.6% at ff | tt, ss, ff | model bench (ff from the lane bench's model runs), model |
 | Logic bench failures | none | 0 of 13 cases | model at typical parameters | logic bench, RTL with the model |
 | Unknown outputs after reset | none | 0 | RTL | reset bench, Icarus |
 
 Every model figure assumes 1 mV rms of noise at the CTLE output and 0.3 ps rms of jitter on every sampling instant (seed 1), and its error counts are estimates under them. Each model bench simulates 3.28 Mbit. The model alone runs at 1.09 Mbit/s on one core while the machine ran CI (`make model-speed`, 1,048,576 bits).
 
-The model's fit at each corner reproduces the transistors' CTLE output eye within a few percent, from a 190-bit PRBS-7 burst of the schematic.
+The model's fit at each corner reproduces the transistors' CTLE output eye within a few percent, from a 190-bit PRBS-7 burst of the schematic (the ff row comes from the lane bench's own fit).
 
 | Corner | Transistor eye height | Model eye height | Height error | Width error | Lock to eye centre | Dither, peak to peak | pi_code and dLev code |
 |---|---|---|---|---|---|---|---|
 | tt | 153.1 mV | 151.6 mV | 1.0% | 0.0% | -9.6 ps | 2.94 codes | 50 and 19 |
 | ss | 152.7 mV | 151.2 mV | 1.0% | 2.3% | -7.3 ps | 3.61 codes | 11 and 19 |
+| ff | 138.3 mV | 138.6 mV | 0.2% | 1.4% | -7.3 ps | 3.11 codes | 55 and 15 |
 
 The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. A lane bench takes about 100 minutes on a loaded 8-core machine, and the whole sign-off with its six lane runs takes more than CI's 2 hours, so no whole run has yet completed the lane on the model's codes. The lane rows (prbs_typical, prbs_corners, prbs_corners_wire2, prbs_bits, energy, agree_height, agree_width and the project's err and mon rows) have no figure from such a run here. The cost stands as lane_cost in `signoff/pending`.
 
