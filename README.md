@@ -49,6 +49,8 @@ The model's fit at each corner reproduces the transistors' CTLE output eye withi
 
 The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. A lane bench takes about 100 minutes on a loaded 8-core machine, and the whole sign-off with its six lane runs takes more than CI's 2 hours, so no whole run has yet completed the lane on the model's codes. The lane rows (prbs_typical, prbs_corners, prbs_corners_wire2, prbs_bits, energy, agree_height, agree_width and the project's err and mon rows) have no figure from such a run here. The cost stands as lane_cost in `signoff/pending`.
 
+In that CI run `make test` took 6.4 minutes (359 tests), and the sign-off began its lane benches at once beside the other benches. A model bench took about 21 minutes, and a lane bench spends about 30 minutes on the same block runs, fit and training with the channel_long eye run before its transient, so the sign-off runs well past the 30 minutes that CI aims at, and past its 2 hours.
+
 Rows that are not met, and every part of the specification not built yet (the flow, the budget, the planted faults and the DFE), are listed with their reasons in `signoff/pending`.
 
 ## Use
