@@ -130,3 +130,5 @@ The pulse sum first read the transmitter's bit history through a class handle in
 A bench that started rst at 1 fired no asynchronous reset in Verilator, which sees no edge at time 0, so the logic began from its initial values. The benches raise rst at 1 ps.
 
 The fit first took clk180's spacing from its first rising edge after clk0's last edge of each dwell, which falls after the code has moved for clk0 phases beyond half a period. It now takes clk180's edge before clk0's, a period on.
+
+In the first lane runs on the model's codes the dLev DAC output started about 25 mV above its level (120 mV at 3 ns against 92 mV at the typical corner) and settled over some 10 ns, far slower than its 0.9 to 1.4 ns step response, so over the compared words it still moved 3.9 mV at tt and 17.0 mV at ss, more than half a step. The lane bench stopped at its settling check. The fix is not in yet.
