@@ -13,6 +13,7 @@ sys.path.insert(0, ROOT)
 
 from measure import clock_spacing as measures  # noqa: E402
 from measure.waveform import MeasureError, read_table, report  # noqa: E402
+from bench_setup import BenchError, osdi_model, setting  # noqa: E402
 
 SEEDS = range(1, 31)
 
@@ -37,24 +38,6 @@ CELLS = ("bias", "clk_rx", "pi", "clk_cmos", "slicer", "slicer_ref")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run the bench through signoff")
-    return value
-
-
-def osdi_model():
-    path = os.path.join(setting("PDK_ROOT"), "asap7", "models", "osdi", "bsimcmg.osdi")
-    if not os.path.isfile(path):
-        raise BenchError(f"the kit's BSIM-CMG model {path} does not exist")
-    return path
 
 
 def logical_lines(text):

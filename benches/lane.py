@@ -15,6 +15,7 @@ from measure import prbs_check  # noqa: E402
 from measure.demux_check import crossings, sample_bus, words_to_stream  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL, prbs7  # noqa: E402
 from measure.waveform import MeasureError, read_table, report  # noqa: E402
+from bench_setup import BenchError, osdi_model, setting  # noqa: E402
 
 SENT = prbs7(prbs_check.SENT_BITS)
 
@@ -46,17 +47,6 @@ RESET_RELEASE = 1.6e-9
 DEMUX_ALLOWANCE = 2.0e-9
 COMPARED_WORDS = 16
 GUARD = 0.015
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run the bench through signoff")
-    return value
 
 
 def bus(name, width):
@@ -153,13 +143,6 @@ def slicer_loads(clocks=("clk0", "clk180", "clkm"), references=None):
         ".nodeset v(de)=0 v(deb)={vdd} v(do)=0 v(dob)={vdd} v(ee)=0 v(eeb)={vdd} v(eo)=0 v(eob)={vdd} "
         "v(ms)=0 v(msb)={vdd}",
     ]
-
-
-def osdi_model():
-    path = os.path.join(setting("PDK_ROOT"), "asap7", "models", "osdi", "bsimcmg.osdi")
-    if not os.path.isfile(path):
-        raise BenchError(f"the kit's BSIM-CMG model {path} does not exist")
-    return path
 
 
 def write_spiceinit(folder):

@@ -11,6 +11,7 @@ sys.path.insert(0, ROOT)
 
 from measure.offset import read_search, search_control  # noqa: E402
 from measure.waveform import MeasureError, report  # noqa: E402
+from bench_setup import BenchError, osdi_model, setting  # noqa: E402
 
 SEEDS = range(1, 51)
 
@@ -44,24 +45,6 @@ HELD_HIGH = ("qb", "companionb", "xclock.xload180.datab", "xclock.xload180.error
 NGSPICE_ERROR = re.compile(
     r"^\s*error\s*:|^\s*error on (line|card)|simulation\(s\) aborted|timestep too small|no such vector|solution failed",
     re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run the bench through signoff")
-    return value
-
-
-def osdi_model():
-    path = os.path.join(setting("PDK_ROOT"), "asap7", "models", "osdi", "bsimcmg.osdi")
-    if not os.path.isfile(path):
-        raise BenchError(f"the kit's BSIM-CMG model {path} does not exist")
-    return path
 
 
 def slicer_cell(netlist):
