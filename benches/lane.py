@@ -54,12 +54,14 @@ def bus(name, width):
 
 
 def code_sources(name, width, code):
-    # Each bit comes from a source behind 1 kohm, as from a logic output. With junction areas an
-    # ideal source straight on the gates stopped runs with the timestep too small at its branch.
+    # Each bit comes from a source behind 1 kohm and its net's wire, as from a logic output. With
+    # junction areas, an ideal source straight on the gates stopped the fast corner's lane, and 1 kohm
+    # without the wire stopped its eye run, each with the timestep too small at a source's branch.
     lines = []
     for index in range(width):
         lines.append(f"v{name}{index} {name}{index}source 0 {'{vdd}' if code >> index & 1 else '0'}")
         lines.append(f"r{name}{index} {name}{index}source {name}{index} {CODE_SOURCE_RESISTANCE}")
+        lines.append(f"cw{name}{index} {name}{index} 0 {{cwire}}")
     return lines
 
 
@@ -74,6 +76,7 @@ def stepped_code_sources(name, width, codes, starts):
             points.append(f"{start + 15e-12:.6g} {'{vdd}' if after else '0'}")
         lines.append(f"v{name}{index} {name}{index}source 0 pwl({' '.join(points)})")
         lines.append(f"r{name}{index} {name}{index}source {name}{index} {CODE_SOURCE_RESISTANCE}")
+        lines.append(f"cw{name}{index} {name}{index} 0 {{cwire}}")
     return lines
 
 
@@ -102,6 +105,20 @@ def bias_start(node, level):
     # The bias filter (2 kohm and 2 pF) delays the clocks' start by some 6 ns after the supply
     # ramp, so its capacitor starts at its operating level.
     return [f".ic v({node})={level:.6g}"]
+
+
+def dac_level(code, low, high, vdd):
+    # a ref_dac's outputs at a code, from its two strings, which divide vdd
+    scale = vdd / 0.7
+    step = (high - low) / 62
+    return scale * (0.5 + low / 2 + code * step), vdd - scale * (0.2 + low / 2 + code * step)
+
+
+def dac_start(instance, code, low, high, vdd):
+    # A DAC output holds 100 fF behind some 13 kohm of switches, and from 0 V it settled over some
+    # 8 ns into the compared words, so both outputs start at their levels.
+    positive, negative = dac_level(code, low, high, vdd)
+    return [f".ic v({instance}p)={positive:.6g} v({instance}n)={negative:.6g}"]
 
 
 def reference_sources():
@@ -263,7 +280,7 @@ def phase_run(folder, header, netlist, vdd, codes, name):
     return phases
 
 
-def lane_run(folder, header, netlist, codes, stop, release, pads):
+def lane_run(folder, header, netlist, vdd, codes, stop, release, pads):
     probes = " ".join([f"v(data{index})" for index in range(16)] + [f"v(err{index})" for index in range(16)]
                       + [f"v(mon{index})" for index in range(8)])
     outputs = f"{bus('data', 16)} {bus('err', 16)} {bus('mon', 8)} clk1g"
@@ -285,6 +302,8 @@ def lane_run(folder, header, netlist, codes, stop, release, pads):
         "* into the unpowered termination. The slice's own supply ramps up after it.",
         f".ic v(padp)={pads:.6g} v(padn)={pads:.6g} v(xrx.xterm.common)={pads:.6g}",
         *bias_start("xrx.nbias", bias_level(folder, header, netlist)),
+        *dac_start("xrx.dlev", codes["dlev_code"], DLEV_LOW, DLEV_HIGH, vdd),
+        *dac_start("xrx.mlev", codes["mlev_code"], MLEV_LOW, MLEV_HIGH, vdd),
         "",
         "xtx txp txn bench tx_prbs7",
         "xchannel txp txn padp padn channel",
@@ -478,7 +497,7 @@ def main():
     # CTLE output, or one word later, and COMPARED_WORDS follow it.
     first_word = FIRST_BIT + 15 * UNIT_INTERVAL + eye_centre + DEMUX_ALLOWANCE
     stop = max(first_word, release) + (COMPARED_WORDS + 0.1) * 16 * UNIT_INTERVAL
-    cpu, table = lane_run(folder, header, netlist, codes, stop, release, pads)
+    cpu, table = lane_run(folder, header, netlist, vdd, codes, stop, release, pads)
 
     figures = check_lane(table, codes, vdd, release, process, phase)
     figures["height_error_pct"] = abs(found["direct_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100

@@ -1,0 +1,42 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import lane  # noqa: E402
+
+
+def test_dac_level_at_a_code():
+    positive, negative = lane.dac_level(19, 0.0, 0.150, 0.7)
+    assert positive - negative == pytest.approx(0.150 * 19 / 31, abs=1e-9)
+    assert (positive + negative) / 2 == pytest.approx(0.5, abs=1e-9)
+
+
+def test_dac_level_of_a_signed_range_crosses_zero():
+    low = lane.dac_level(0, -0.080, 0.080, 0.7)
+    high = lane.dac_level(31, -0.080, 0.080, 0.7)
+    assert low[0] - low[1] == pytest.approx(-0.080, abs=1e-9)
+    assert high[0] - high[1] == pytest.approx(0.080, abs=1e-9)
+
+
+def test_dac_level_scales_with_the_supply():
+    positive, negative = lane.dac_level(31, 0.0, 0.150, 0.665)
+    assert positive - negative == pytest.approx(0.150 * 0.665 / 0.7, abs=1e-9)
+    assert (positive + negative) / 2 == pytest.approx(0.665 * 5 / 7, abs=1e-9)
+
+
+def test_dac_start_names_both_outputs():
+    line, = lane.dac_start("xrx.dlev", 19, 0.0, 0.150, 0.7)
+    assert line == ".ic v(xrx.dlevp)=0.545968 v(xrx.dlevn)=0.454032"
+
+
+def test_code_source_carries_resistance_and_wire():
+    lines = lane.code_sources("dlev", 2, 2)
+    assert "vdlev1 dlev1source 0 {vdd}" in lines
+    assert "vdlev0 dlev0source 0 0" in lines
+    assert "rdlev0 dlev0source dlev0 1k" in lines
+    assert "cwdlev1 dlev1 0 {cwire}" in lines
