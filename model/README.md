@@ -37,7 +37,7 @@ Figures that no block run gives are stated in the fit. The aperture delay is 0 p
 
 ## Results at the typical corner
 
-model/params/tt.txt was fitted from block runs of the schematic at tt (0.70 V, 25 C, wire = 1, boost code 4) with junction areas on every device. Its phase run measured the first code 14 ns after the supply ramp (`--clock-settle-ns 14`), because the clock path of these circuits starts about 6.2 ns after the ramp and its phase settles with a time constant near 1 ns. model/params/tt_long.txt for channel_long still comes from the circuits before the junction areas, since the eye run with channel_long on the newer circuits stopped at 2.82 ns with the time step too small (node vmlevp#branch), before any signal arrived.
+model/params/tt.txt was fitted from block runs of the schematic at tt (0.70 V, 25 C, wire = 1, boost code 4) with junction areas on every device. Its phase run measured the first code 14 ns after the supply ramp (`--clock-settle-ns 14`), because the clock path of these circuits starts about 6.2 ns after the ramp and its phase settles with a time constant near 1 ns. model/params/tt_long.txt for channel_long was fitted from the block runs eye_long, phases, dac_levels and dac_step of the same circuits at tt, with the lane's clock settling time, since the phase run now starts the bias filter at its operating level. Its eye on transistors is closed at every delay (best inner height -29.8 mV over 190 bits), and on it the logic bench's too-lossy case ends on the dLev time-out after 9.82 us.
 
 | Figure | Value | Source |
 |---|---|---|
