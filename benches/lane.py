@@ -31,8 +31,11 @@ MONITOR_REFRATIO = 2.5
 ERROR_GAIN = {"tt": 1.089, "ss": 1.062, "ff": 1.133}
 MONITOR_GAIN = {"tt": 2.890, "ss": 2.678, "ff": 3.081}
 
-# source impedance of the code inputs
+# source impedance of the stepped code inputs
 CODE_SOURCE_RESISTANCE = "1k"
+
+# junctions of a 2-fin code driver, by the rule of the cells (918e-18 m2 and 122 nm a fin)
+DRIVER_JUNCTIONS = "asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}"
 
 # demux clock input, the pin charge of its clock inverter at tt
 DEMUX_CLOCK_LOAD = "1.0f"
@@ -54,13 +57,14 @@ def bus(name, width):
 
 
 def code_sources(name, width, code):
-    # Each bit comes from a source behind 1 kohm and its net's wire, as from a logic output. With
-    # junction areas, an ideal source straight on the gates stopped the fast corner's lane, and 1 kohm
-    # without the wire stopped its eye run, each with the timestep too small at a source's branch.
+    # Each bit comes from a 2-fin inverter on the bench supply, as from a register's output. An
+    # ideal source on the gates, or one behind 1 kohm, stopped runs at one corner or another with
+    # the timestep too small at its branch.
     lines = []
     for index in range(width):
-        lines.append(f"v{name}{index} {name}{index}source 0 {'{vdd}' if code >> index & 1 else '0'}")
-        lines.append(f"r{name}{index} {name}{index}source {name}{index} {CODE_SOURCE_RESISTANCE}")
+        gate = "0" if code >> index & 1 else "bench"
+        lines.append(f"n{name}{index}up {name}{index} {gate} bench bench pmos_lvt l=21n nfin=2 {DRIVER_JUNCTIONS}")
+        lines.append(f"n{name}{index}down {name}{index} {gate} 0 0 nmos_lvt l=21n nfin=2 {DRIVER_JUNCTIONS}")
         lines.append(f"cw{name}{index} {name}{index} 0 {{cwire}}")
     return lines
 

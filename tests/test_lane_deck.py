@@ -34,9 +34,16 @@ def test_dac_start_names_both_outputs():
     assert line == ".ic v(xrx.dlevp)=0.545968 v(xrx.dlevn)=0.454032"
 
 
-def test_code_source_carries_resistance_and_wire():
+def test_code_driver_sets_each_bit():
     lines = lane.code_sources("dlev", 2, 2)
-    assert "vdlev1 dlev1source 0 {vdd}" in lines
-    assert "vdlev0 dlev0source 0 0" in lines
-    assert "rdlev0 dlev0source dlev0 1k" in lines
+    assert lines[0].startswith("ndlev0up dlev0 bench bench bench pmos_lvt ")
+    assert lines[1].startswith("ndlev0down dlev0 bench 0 0 nmos_lvt ")
+    assert lines[3].startswith("ndlev1up dlev1 0 bench bench pmos_lvt ")
+    assert lines[4].startswith("ndlev1down dlev1 0 0 0 nmos_lvt ")
     assert "cwdlev1 dlev1 0 {cwire}" in lines
+
+
+def test_code_driver_carries_junctions():
+    for line in lane.code_sources("boost", 3, 5):
+        if line.startswith("n"):
+            assert "asej={2*918e-18}" in line and "pdej={2*122e-9}" in line
