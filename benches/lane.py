@@ -174,7 +174,17 @@ def write_spiceinit(folder):
         handle.write(f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
 
 
-def run_ngspice(folder, name, lines, marker):
+# Runs stopped with the timestep too small within the slicers' first decisions, at one corner
+# or another as the code inputs or the offsets changed, and the same decks ran through with these
+# tolerances. They cost more Newton iterations, so they are taken only for such a repeat.
+TIGHT_TOLERANCES = ".options reltol=1e-4 vntol=1e-7"
+
+
+class StepFailure(BenchError):
+    pass
+
+
+def run_once(folder, name, lines, marker):
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
@@ -189,9 +199,20 @@ def run_ngspice(folder, name, lines, marker):
                           r"no such vector|unable to open).*$", text)
     if done.returncode != 0 or failures or marker not in text:
         reason = failures[0].strip() if failures else f"exit code {done.returncode}, no '{marker}' in the log"
-        raise BenchError(f"ngspice run {name} failed: {reason}; see {log}")
+        kind = StepFailure if re.search(r"(?i)timestep too small", text) else BenchError
+        raise kind(f"ngspice run {name} failed: {reason}; see {log}")
     print(f"ngspice run {name}: {cpu:.0f} CPU seconds", file=sys.stderr)
     return cpu
+
+
+def run_ngspice(folder, name, lines, marker):
+    # one repeat with tighter tolerances after a stopped step, keeping the first log
+    try:
+        return run_once(folder, name, lines, marker)
+    except StepFailure as failure:
+        os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}_first.log"))
+        print(f"{failure}; repeated with {TIGHT_TOLERANCES}", file=sys.stderr)
+        return run_once(folder, name, lines + [TIGHT_TOLERANCES], marker)
 
 
 def read_run(folder, name, columns, stop):

@@ -80,7 +80,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - L1
      - The whole-lane transient breaks on the time step. With the step free to grow to 4 ps a device evaluation turns to NaN, and the run stops with the timestep too small after 0.15 to 3.5 ns.
      - high
-     - Every transient in every bench holds its largest step to 1 ps. The eye runs of the model and lane benches clock their slicers from the bench and drive the references from the DACs, because with junction areas the runs with slicers held in reset and ideal reference sources stopped with the timestep too small, and the lane bench runs the eye run with channel_long as well. The static code inputs of the lane and of the eye runs come from 2-fin inverters on the bench supply, and the stepped ones of the phase runs through 1 kohm and the net's wire, since ideal sources on the DAC switch gates, and then 1 kohm sources, each stopped a run at one corner.
+     - Every transient in every bench holds its largest step to 1 ps. The eye runs of the model and lane benches clock their slicers from the bench and drive the references from the DACs, because with junction areas the runs with slicers held in reset and ideal reference sources stopped with the timestep too small, and the lane bench runs the eye run with channel_long as well. The static code inputs of the lane and of the eye runs come from 2-fin inverters on the bench supply, and the stepped ones of the phase runs through 1 kohm and the net's wire, since ideal sources on the DAC switch gates, and then 1 kohm sources, each stopped a run at one corner. A run of the lane or model bench that stops with the timestep too small is repeated once with reltol 1e-4 and vntol 0.1 uV, because such stops within the slicers' first decisions still move between runs and corners (key first_decisions in signoff/pending).
      - Lane and model benches at every corner and wire load, whose block runs include the eye run with channel_long.
    * - L2
      - Under mismatch the spacing of clk0 and clk180 has a sigma of 3.6 ps at the slow corner, against 1 ps a side in the timing budget.

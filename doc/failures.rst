@@ -88,7 +88,7 @@ The lane then ran past the bench's 30-minute limit at the typical and fast corne
 
 With junction areas on every device, the clock path started some 6 ns after the supply ramp, and the phase run of the model's fit saw no clk0 edge for its first codes. The bias block's 2 kohm and 2 pF filter charged from zero with the supply, and clk_rx stayed too weak to switch clk_cmos until nbias came near its level. The lane and its phase run now start the filter capacitor at the bias block's own operating level (an operating point of the block at the corner), and clk0 runs from 0.2 ns.
 
-The block run with channel_long in place of the channel stops with the timestep too small once every device carries junction areas, at 2.82 ns at the typical corner (2.30 ns with doubled wire loads), after warnings of a singular matrix at the transmitter output. The same deck with the nominal channel completes, and channel_long alone with the transmitter and 50 ohm loads runs through. Gear integration, a 0.5 ps step, a 1 Tohm shunt on every node, KLU and clocked slicers each stopped it earlier (0.15 to 1.63 ns). With the slicers clocked from the bench, the same run stopped at 0.12 ns at the typical corner, while it completed at the slow and fast corners, and the nominal eye run stopped at the fast corner (0.57 ns) with the slicers in reset. In every failing run ngspice named the branch of an ideal source on the reference gates of slicer_ref. With the slicers clocked and the reference DACs driving those gates at the lane's codes, the eye runs complete at every corner, the long channel's included. The lane itself then stopped at the fast corner 0.115 ns into its transient, at the branch of the source that drives bit 4 of the mlev code, again an ideal source straight on gates. Every code input of the lane and of the phase runs is now driven through 1 kohm, as from a logic output, and the same deck then runs through the point where it stopped. With 1 kohm alone on the code inputs the fast corner's eye run then stopped 0.177 ns in, at the supply's branch. With the net's wire capacitance beside the 1 kohm that run completed, but the slow corner's eye run on channel_long stopped 0.135 ns in, at both wire loads. Every failure came within the slicers' first decisions, on a CTLE output with no signal yet. A 0.1 mV offset at the data slicers' inputs, or a tighter reltol, carried the same run past that point, so the runs were on the edge of convergence there rather than broken by one element. The static code inputs now come from 2-fin inverters on the bench supply, as from a register's outputs, with the net's wire. With them the fast corner's eye run and the slow corner's channel_long eye runs at both wire loads complete, and the first 1.5 ns of the lane runs through at every corner.
+The block run with channel_long in place of the channel stops with the timestep too small once every device carries junction areas, at 2.82 ns at the typical corner (2.30 ns with doubled wire loads), after warnings of a singular matrix at the transmitter output. The same deck with the nominal channel completes, and channel_long alone with the transmitter and 50 ohm loads runs through. Gear integration, a 0.5 ps step, a 1 Tohm shunt on every node, KLU and clocked slicers each stopped it earlier (0.15 to 1.63 ns). With the slicers clocked from the bench, the same run stopped at 0.12 ns at the typical corner, while it completed at the slow and fast corners, and the nominal eye run stopped at the fast corner (0.57 ns) with the slicers in reset. In every failing run ngspice named the branch of an ideal source on the reference gates of slicer_ref. With the slicers clocked and the reference DACs driving those gates at the lane's codes, the eye runs complete at every corner, the long channel's included. The lane itself then stopped at the fast corner 0.115 ns into its transient, at the branch of the source that drives bit 4 of the mlev code, again an ideal source straight on gates. Every code input of the lane and of the phase runs is now driven through 1 kohm, as from a logic output, and the same deck then runs through the point where it stopped. With 1 kohm alone on the code inputs the fast corner's eye run then stopped 0.177 ns in, at the supply's branch. With the net's wire capacitance beside the 1 kohm that run completed, but the slow corner's eye run on channel_long stopped 0.135 ns in, at both wire loads. Every failure came within the slicers' first decisions, on a CTLE output with no signal yet. A 0.1 mV offset at the data slicers' inputs, or a tighter reltol, carried the same run past that point, so the runs were on the edge of convergence there rather than broken by one element. The static code inputs now come from 2-fin inverters on the bench supply, as from a register's outputs, with the net's wire. With them the fast corner's eye run and the slow corner's channel_long eye runs at both wire loads complete, and the first 1.5 ns of the lane runs through at every corner. In the whole sign-off run of that change the fast corner's channel_long eye run then stopped 0.145 ns in. Each change of the code inputs moved the failure to another run, always within the slicers' first decisions and before the first bit reaches the CTLE output, where the data slicers decide on an exactly balanced input. A bench pull of about 1 mV on padp carried two of four such decks through their first 0.4 ns. Reltol 1e-4 with vntol 0.1 uV carried four of six through their first 0.3 to 0.4 ns, while one stopped at 0.115 ns and one failed at its operating point. The cause is not found. Every ngspice run of the lane and model benches that stops with the timestep too small is now repeated once with those tolerances, its first log kept, and a second stop fails the bench.
 
 A 4 ns piece of the typical lane took 7358 time points and 23875 Newton iterations in 1058 CPU s. Loosening the truncation tolerance (trtol 20) gave the same time points, because the step is bound by the 1 ps ceiling and the breakpoints of the clock and transmitter sources, gear saved 6% and reltol 3e-3 saved 2%. Device evaluation is 80% of the time, so a lane run stays near 8 CPU s a simulated bit.
 

@@ -47,3 +47,48 @@ def test_code_driver_carries_junctions():
     for line in lane.code_sources("boost", 3, 5):
         if line.startswith("n"):
             assert "asej={2*918e-18}" in line and "pdej={2*122e-9}" in line
+
+
+FAKE_NGSPICE = """#!/bin/sh
+deck="$2"
+echo call >> calls.txt
+if grep -q reltol "$deck" && [ "$MODE" = repeat ]; then echo run_done; exit 0; fi
+if [ "$MODE" = error ]; then echo "Error: no such model"; exit 1; fi
+echo "doAnalyses: TRAN:  Timestep too small; time = 1.35e-10"
+echo run_done
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    script = binary / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_stopped_step_is_repeated_with_tight_tolerances(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("MODE", "repeat")
+    lane.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
+    assert (fake_ngspice / "calls.txt").read_text().count("call") == 2
+    assert lane.TIGHT_TOLERANCES in (fake_ngspice / "eye.sp").read_text()
+    assert "Timestep too small" in (fake_ngspice / "eye_first.log").read_text()
+
+
+def test_step_stopped_twice_fails(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("MODE", "twice")
+    with pytest.raises(lane.BenchError, match="timestep too small|Timestep too small"):
+        lane.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
+    assert (fake_ngspice / "calls.txt").read_text().count("call") == 2
+
+
+def test_other_failure_is_not_repeated(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("MODE", "error")
+    with pytest.raises(lane.BenchError, match="no such model"):
+        lane.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
+    assert (fake_ngspice / "calls.txt").read_text().count("call") == 1
