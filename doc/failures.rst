@@ -132,3 +132,5 @@ A bench that started rst at 1 fired no asynchronous reset in Verilator, which se
 The fit first took clk180's spacing from its first rising edge after clk0's last edge of each dwell, which falls after the code has moved for clk0 phases beyond half a period. It now takes clk180's edge before clk0's, a period on.
 
 In the first lane runs on the model's codes the dLev DAC output started about 25 mV above its level (120 mV at 3 ns against 92 mV at the typical corner) and settled over some 10 ns, far slower than its 0.9 to 1.4 ns step response, so over the compared words it still moved 3.9 mV at tt and 17.0 mV at ss, more than half a step. The lane bench stopped at its settling check. With the supply ramped from 0 V, both outputs charged through switches that hardly conduct while the taps are low. The lane now starts both DAC outputs at their levels at the operating point. They then dip by 15 mV during the 100 ps supply ramp and recover with a time constant near 1.5 ns, and in 8 ns runs dLev moved 0.35 mV at tt, 0.94 mV at ss and 0.05 mV at ff between 4 ns, where the compared words begin, and 8 ns.
+
+With the DAC outputs started at their levels, the lane at tt on the logic's codes held 0 errors in 272 bits, but 3 of 144 error samples differed from their prediction. Each was a sample of 83.5 to 84.8 mV on the rising edge after a negative bit, 15.3 to 16.6 mV below the predicted threshold, which the slicer read as above it. The prediction reads the input at the clock's crossing, while the slicer samples a little later, when a rising input is higher. The fix, a prediction at the slicer's own sampling instant, is not in yet.

@@ -47,7 +47,9 @@ The model's fit at each corner reproduces the transistors' CTLE output eye withi
 | ss | 152.7 mV | 151.2 mV | 1.0% | 2.3% | -7.3 ps | 3.61 codes | 11 and 19 |
 | ff | 138.3 mV | 138.6 mV | 0.2% | 1.4% | -7.3 ps | 3.11 codes | 55 and 15 |
 
-The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. A lane bench takes about 100 minutes on a loaded 8-core machine, and the whole sign-off with its six lane runs takes more than CI's 2 hours, so no whole run has yet completed the lane on the model's codes. In that CI run the lane transients at tt and ss ran to their end on the model's codes (pi_code 50 and 11, dLev code 19), but the bench stopped at its check that the DAC outputs had settled over the compared words: dLev moved 3.9 mV at tt and 17.0 mV at ss, against half a step of 2.42 mV, because the DAC output starts some 25 mV high and settles over about 10 ns. The same waveforms, checked outside the bench with its PRBS checker, hold 0 errors in 272 bits at tt and at ss (schematic, 339 bits simulated). The lane rows (prbs_typical, prbs_corners, prbs_corners_wire2, prbs_bits, energy, agree_height, agree_width and the project's err and mon rows) have no figure from such a run here. The cost stands as lane_cost in `signoff/pending`.
+The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. Its DAC outputs start at their levels at the operating point, and its static code inputs come from 2-fin inverters on the bench supply. In the whole sign-off run of commit 0e36542 (8 cores, stopped before its end, see below) the lane on the logic's codes gave 0 errors in 272 compared PRBS-7 bits at tt (pi_code 50, dLev code 19) and at ss (pi_code 11, dLev code 19), 339 bits simulated each, from the schematic, with energy 0.289 pJ/bit at tt and 0.234 pJ/bit at ss. The monitor samples matched their predictions (0 of 136 at each), and the lane's CTLE eye agreed with the model's within 0.1% in height at tt and 3.4% at ss. At tt 3 of 144 error samples differed from their prediction, all just outside its 15 mV guard on rising edges, and that row stands in `signoff/pending` as err_words. The fast corner's lane bench stopped in its channel_long eye run 0.145 ns in, and the wire=2 lanes had not finished. The cost stands as lane_cost in `signoff/pending`.
+
+Eye runs and lanes still stop now and then with the timestep too small within the slicers' first decisions, before the first bit arrives, at a corner that moves with any change of the code inputs or the bench (key first_decisions in `signoff/pending`, and `doc/failures.rst`). The lane and model benches repeat such a run once with reltol 1e-4 and vntol 0.1 uV and keep the first log. That repeat came after the last whole run here. Run alone on the deck that had stopped, the fast corner's channel_long eye run stopped again at 0.145 ns and its repeat ran through its 18.6 ns (795 CPU seconds against about 500 for a run without the repeat).
 
 In that CI run `make test` took 6.4 minutes (359 tests), and the sign-off began its lane benches at once beside the other benches. A model bench took about 21 minutes, and a lane bench spends about 30 minutes on the same block runs, fit and training with the channel_long eye run before its transient, so the sign-off runs well past the 30 minutes that CI aims at, and past its 2 hours.
 
