@@ -210,8 +210,10 @@ def run_ngspice(folder, name, lines, marker):
     try:
         return run_once(folder, name, lines, marker)
     except StepFailure as failure:
-        os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}_first.log"))
-        print(f"{failure}; repeated with {TIGHT_TOLERANCES}", file=sys.stderr)
+        first = os.path.join(folder, f"{name}_first.log")
+        os.replace(os.path.join(folder, f"{name}.log"), first)
+        print(f"{str(failure).split('; see ')[0]}; log kept as {first}; repeated with {TIGHT_TOLERANCES}",
+              file=sys.stderr)
         return run_once(folder, name, lines + [TIGHT_TOLERANCES], marker)
 
 
