@@ -217,10 +217,13 @@ def deck(seed, header, netlist, definitions, vdd, records):
         "",
         "* Every slicer sees equal inputs, and one of the clocks is high at the operating point, which",
         "* does not converge at ff with the strongarms and held bits halfway, so each is given a side.",
+        "* The interpolator starts with clk0 low, and clk_cmos is given that side too, because seeds",
+        "* whose offsets leave its comparators near balance at the operating point failed there at ff.",
         ".nodeset " + " ".join(f"v({load}.{cell}.outp)=0 v({load}.{cell}.outn)={{vdd}} v({load}.{bit})=0 "
                                f"v({load}.{bit}b)={{vdd}}"
                                for load in ("xload0", "xload180") for cell, bit in (("xdata", "data"), ("xerror", "error"))),
         "+ v(xmonitor.outp)=0 v(xmonitor.outn)={vdd} v(ms)=0 v(msb)={vdd}",
+        "+ v(clk0)=0 v(clk180)={vdd} v(xcmos_data_inverta)={vdd} v(xcmos_data_invertb)=0",
         "",
         *code_sources(vdd),
         "",

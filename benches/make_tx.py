@@ -10,17 +10,13 @@ BIT_COUNT = 520
 SWING = 0.4
 EDGE = 15e-12
 SOURCE_RESISTANCE = 50
-# 10 nF rather than the board's usual 100 nF: with 100 nF ngspice found the matrix singular at the
-# channel input and stopped the transient at the first clock edge. 10 nF behind 100 ohm still
-# corners at 160 kHz, far below any PRBS-7 content.
-COUPLING_CAPACITANCE = "10n"
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tx_prbs7.inc")
 
 
 def breakpoints(bits, swing):
     # Every edge is a 0 to 100% linear ramp of EDGE centred on the bit boundary,
     # so a full edge crosses zero at FIRST_BIT + k*UI. The first edge starts from
-    # zero differential, so nothing is stored on the coupling capacitors at the
+    # zero differential, so the line holds no charge of the pattern at the
     # operating point.
     levels = [0.0] + [swing if bit else -swing for bit in bits]
     points = [(0.0, 0.0)]
@@ -51,19 +47,21 @@ def netlist(count=BIT_COUNT):
         ".subckt tx_prbs7 outp outn vdd",
         "",
         "* data sources",
-        "* returned to ground, the coupling capacitors block the level and rx_term sets its own",
-        "vsourcep sourcep 0 pwl(",
+        "* Both float on a common node, which rx_term sets through the line, as the board's 100 nF",
+        "* coupling would above 16 kHz. Coupling capacitors in the deck swamped the channel input",
+        "* whenever a slicer's decision drove the step down to attoseconds, and ngspice found the",
+        "* matrix singular there. 100 nF stopped every run at its first clock edge, 10 nF stopped",
+        "* some within the slicers' first decisions, and 1 nF crawled through them.",
+        "vsourcep sourcep common pwl(",
     ]
     lines += pwl_lines(breakpoints(bits, SWING))
-    lines += ["vsourcen sourcen 0 pwl("]
+    lines += ["vsourcen sourcen common pwl("]
     lines += pwl_lines(breakpoints(bits, -SWING))
     lines += [
         "",
-        "* source impedance and board coupling capacitors",
-        f"rsourcep sourcep seriesp {SOURCE_RESISTANCE}",
-        f"rsourcen sourcen seriesn {SOURCE_RESISTANCE}",
-        f"ccouplep seriesp outp {COUPLING_CAPACITANCE}",
-        f"ccouplen seriesn outn {COUPLING_CAPACITANCE}",
+        "* source impedance",
+        f"rsourcep sourcep outp {SOURCE_RESISTANCE}",
+        f"rsourcen sourcen outn {SOURCE_RESISTANCE}",
         "",
         ".ends tx_prbs7",
     ]

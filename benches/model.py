@@ -109,16 +109,16 @@ def figures_of(runs, direct_height):
     }
 
 
-def fit_here(folder, extra_runs=()):
-    # block runs and fit of the corner that signoff names, the two longest runs first
+def fit_here(folder, extra_runs=(), jobs=2):
+    # block runs and fit of the corner that signoff names, the longest run first
     header = model_runs.setting("SIGNOFF_HEADER")
     netlist = model_runs.setting("SIGNOFF_NETLIST")
     vdd = float(model_runs.setting("SIGNOFF_VDD"))
     corner = model_runs.setting("SIGNOFF_CORNER")
-    model_runs.run_blocks(folder, header, netlist, vdd, ["phases", *extra_runs, "eye", "dac_step", "dac_levels"], 2)
+    model_runs.run_blocks(folder, header, netlist, vdd, ["clocked_eye", *extra_runs, "dac_step", "dac_levels"], jobs)
     params = os.path.join(folder, "params.txt")
-    results = fit.fit(folder, "eye", "nominal", corner.split("_")[0], corner, params, os.path.join(folder, "build"),
-                      model_runs.BOOST_CODE, fit.DEMUX_LATENCY_PS)
+    results = fit.fit(folder, "clocked_eye", "nominal", corner.split("_")[0], corner, params,
+                      os.path.join(folder, "build"), model_runs.BOOST_CODE, fit.DEMUX_LATENCY_PS, "clocked_eye")
     report(results)
     return params
 

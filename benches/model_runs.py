@@ -8,8 +8,9 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
-from lane import (BOOST_CODE, BenchError, bus, code_sources, deck_head, read_run, reference_dacs,  # noqa: E402
-                  run_ngspice, setting, slicer_loads, stepped_code_sources, wire_loads, write_spiceinit)
+from lane import (BOOST_CODE, BenchError, bias_level, bias_start, bus, code_sources, dac_start,  # noqa: E402
+                  deck_head, read_run, reference_dacs, run_ngspice, setting, slicer_loads, stepped_code_sources,
+                  wire_loads, write_spiceinit)
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -79,6 +80,82 @@ def eye_run(folder, header, netlist, channel):
     read_run(folder, "eye", vectors, stop)
 
 
+def clocked_eye_run(folder, header, netlist, vdd):
+    # The nominal channel's eye and the phase table come from one run, in which the slicers take
+    # the CTLE output and the DACs' levels and are clocked by the lane's own clock path while its
+    # codes step. Its length is the phase sweep's, which holds more bits than the fit needs.
+    eye_stop = FIRST_BIT + lane.EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY["nominal"]
+    starts = [0.0] + [lane.CLOCK_SETTLE + index * lane.CODE_DWELL for index in range(len(PHASE_CODES) - 1)]
+    stop = max(eye_stop, lane.CLOCK_SETTLE + (len(PHASE_CODES) - 1) * lane.CODE_DWELL)
+    monitor = [(code - lane.MONITOR_LEAD) % 64 for code in PHASE_CODES]
+    eye_vectors = "v(eqp) v(eqn) v(padp)"
+    phase_vectors = "v(clk0) v(clk180) v(clkm)"
+    path, subcircuit = CHANNELS["nominal"]
+    lines = deck_head(f"* model fit, transmitter through {subcircuit} to the CTLE output and the sampling clocks",
+                      header, netlist) + [
+        f".include {ROOT}/benches/tx_prbs7.inc",
+        f".include {ROOT}/{path}",
+        f".include {ROOT}/circuits/ctle.sp",
+        f".include {ROOT}/benches/clock_source.inc",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "vbench bench 0 {vdd}",
+        "ireference bench iref 20u",
+        "xbias iref nbias vdd 0 bias",
+        *bias_start("nbias", bias_level(folder, header, netlist)),
+        "",
+        "* front end",
+        "xtx txp txn bench tx_prbs7",
+        f"xchannel txp txn padp padn {subcircuit}",
+        "xterm padp padn termp termn vdd 0 rx_term",
+        f"xctle termp termn eqp eqn {bus('boost', 3)} nbias vdd 0 ctle",
+        *code_sources("boost", 3, BOOST_CODE),
+        "",
+        "* clock path",
+        "xclock ckip ckin ckqp ckqn bench clock_source delay=0",
+        "xclk_rx ckip ckin ckqp ckqn clkip clkin clkqp clkqn nbias vdd 0 clk_rx",
+        f"xpi_data clkip clkin clkqp clkqn {bus('pi_code', 6)} pidatap pidatan nbias vdd 0 pi",
+        "xcmos_data pidatap pidatan clk0 clk180 vdd 0 clk_cmos",
+        f"xpi_monitor clkip clkin clkqp clkqn {bus('mon_code', 6)} pimonp pimonn nbias vdd 0 pi",
+        "xcmos_monitor pimonp pimonn clkm clkmb vdd 0 clk_cmos",
+        "",
+        "* codes stepped together, each held two and a half clock cycles after the first settles",
+        *stepped_code_sources("pi_code", 6, PHASE_CODES, starts),
+        *stepped_code_sources("mon_code", 6, monitor, starts),
+        "",
+        "* the slicers on the CTLE output, the DACs and the clocks, and the demux clock inverters",
+        *slicer_loads(references=reference_dacs()),
+        *dac_start("dlev", 20, DLEV_RANGE[0], DLEV_RANGE[1], vdd),
+        *dac_start("mlev", lane.MLEV_CODE, MLEV_RANGE[0], MLEV_RANGE[1], vdd),
+        f"cdemux0 clk0 0 {{{lane.DEMUX_CLOCK_LOAD}*cscale}}",
+        f"cdemux180 clk180 0 {{{lane.DEMUX_CLOCK_LOAD}*cscale}}",
+        *wire_loads(("nbias", "termp", "termn", "eqp", "eqn", "clkip", "clkin", "clkqp", "clkqn", "pidatap",
+                     "pidatan", "pimonp", "pimonn", "clk0", "clk180", "clkm", "clkmb", "de", "deb", "do", "dob",
+                     "ee", "eeb", "eo", "eob", "ms", "msb", "dlevp", "dlevn", "mlevp", "mlevn")),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {eye_vectors} {phase_vectors}",
+        f"tran 1p {stop:.4g} 0 1p",
+        f"wrdata eye.txt {eye_vectors}",
+        f"wrdata phases.txt {phase_vectors}",
+        "echo eye_run_done",
+        ".endc",
+    ]
+    run_ngspice(folder, "eye", lines, "eye_run_done")
+    read_run(folder, "eye", eye_vectors.split(), stop)
+    read_run(folder, "phases", phase_vectors.split(), stop)
+    write_phase_codes(folder, starts, monitor)
+
+
+def write_phase_codes(folder, starts, monitor):
+    with open(os.path.join(folder, "phases_codes.txt"), "w") as handle:
+        handle.write("start code monitor_code\n")
+        for start, code, monitor_code in zip(starts, PHASE_CODES, monitor):
+            handle.write(f"{start:.6g} {code} {monitor_code}\n")
+
+
 def phase_run(folder, header, netlist, vdd, settle=None):
     # lane.phase_run writes phases.txt with clk0, clk180 and clkm, which the fit reads whole. The
     # monitor codes follow lane.phase_run's, and the fit refuses a monitor table that does not
@@ -88,11 +165,8 @@ def phase_run(folder, header, netlist, vdd, settle=None):
     if settle is not None:
         lane.CLOCK_SETTLE = settle
     lane.phase_run(folder, header, netlist, vdd, PHASE_CODES, "phases")
-    with open(os.path.join(folder, "phases_codes.txt"), "w") as handle:
-        handle.write("start code monitor_code\n")
-        for index, code in enumerate(PHASE_CODES):
-            start = 0.0 if index == 0 else lane.CLOCK_SETTLE + (index - 1) * lane.CODE_DWELL
-            handle.write(f"{start:.6g} {code} {(code - lane.MONITOR_LEAD) % 64}\n")
+    starts = [0.0] + [lane.CLOCK_SETTLE + index * lane.CODE_DWELL for index in range(len(PHASE_CODES) - 1)]
+    write_phase_codes(folder, starts, [(code - lane.MONITOR_LEAD) % 64 for code in PHASE_CODES])
 
 
 def dac_deck(header, netlist, vdd):
@@ -190,6 +264,7 @@ def dac_step_run(folder, header, netlist, vdd):
 
 
 RUNS = {
+    "clocked_eye": clocked_eye_run,
     "eye": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, "nominal"),
     "eye_long": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, "long"),
     "phases": phase_run,

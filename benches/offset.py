@@ -29,8 +29,19 @@ RESOLUTION = (SEARCH_HIGH - SEARCH_LOW) / 2**SEARCH_STEPS
 STOP = 300e-12
 TIMESTEP = 1e-12
 
-# the cells that the lane clock's clk_cmos and load slicers take from the netlist
-CLOCK_CELLS = ("slicer", "slicer_ref", "clk_cmos")
+# the cells that the lane clock, the companion error slicer and its reference DAC take from the netlist
+CLOCK_CELLS = ("slicer", "slicer_ref", "clk_cmos", "ref_dac")
+
+# The companion error slicer sits at a dLev code, as in the lane, where the phase detector takes
+# error samples at +dLev only. At a reference of zero it decided with the slicer under test.
+DLEV_CODE = 20
+DLEV_LOW, DLEV_HIGH = 0.0, 0.150
+CODE_SOURCE_RESISTANCE = "1k"
+
+# The clk180 slicers sample a constant one from their own copy of the CTLE output. On the input
+# under test their decisions followed the search, since they carry no mismatch, and their kickback
+# at the clk0 edge pulled the threshold of every seed within about 0.5 mV onto their own.
+ODD_INPUT = 0.020
 
 # Every operating point of this deck needs gmin stepping, which drops .nodeset, and a latch
 # left to it settles at its metastable point with both sides near 0.34 V. The transient then
@@ -82,6 +93,16 @@ def with_mismatch(cell, generator):
     return lines
 
 
+def code_sources(name, width, code):
+    # each bit from a source behind 1 kohm and its net's wire, as from a logic output
+    lines = []
+    for index in range(width):
+        lines.append(f"v{name}{index} {name}{index}source 0 {'{vdd}' if code >> index & 1 else '0'}")
+        lines.append(f"r{name}{index} {name}{index}source {name}{index} {CODE_SOURCE_RESISTANCE}")
+        lines.append(f"cw{name}{index} {name}{index} 0 {{cwire}}")
+    return lines
+
+
 def deck(seed, header, netlist, cell, records):
     generator = np.random.default_rng(seed)
     lines = [
@@ -102,10 +123,20 @@ def deck(seed, header, netlist, cell, records):
         "rinp sourcep inp {390*rscale}",
         "rinn sourcen inn {390*rscale}",
         "",
+        "* the clk180 slicers' input, a constant one behind the same 390 ohm",
+        f"voddp oddsourcep common {ODD_INPUT / 2:g}",
+        f"voddn oddsourcen common {-ODD_INPUT / 2:g}",
+        "roddp oddsourcep oddp {390*rscale}",
+        "roddn oddsourcen oddn {390*rscale}",
+        "",
+        "* dLev from its DAC",
+        *code_sources("dlev", 5, DLEV_CODE),
+        f"xdlev dlev4 dlev3 dlev2 dlev1 dlev0 dlevp dlevn vdd 0 ref_dac low={DLEV_LOW:g} high={DLEV_HIGH:g}",
+        "",
         "* clk0 of the lane through clk_cmos, with the even error slicer beside the one under test",
-        "xclock inp inn common clk clkb vdd 0 lane_clock delay=0",
+        "xclock oddp oddn common clk clkb vdd 0 lane_clock delay=0",
         "xslicer inp inn clk q qb vdd 0 slicer_under_test",
-        "xerror inp inn common common clk companion companionb vdd 0 slicer_ref",
+        "xerror inp inn dlevp dlevn clk companion companionb vdd 0 slicer_ref",
         ".ic " + " ".join([f"v({node})=0" for node in HELD_LOW] + [f"v({node})={{vdd}}" for node in HELD_HIGH]),
         "",
         "* demux latch input on q",
@@ -114,6 +145,10 @@ def deck(seed, header, netlist, cell, records):
         "",
         "cwinp inp 0 {cwire}",
         "cwinn inn 0 {cwire}",
+        "cwoddp oddp 0 {cwire}",
+        "cwoddn oddn 0 {cwire}",
+        "cwdlevp dlevp 0 {cwire}",
+        "cwdlevn dlevn 0 {cwire}",
         "cwcompanion companion 0 {cwire}",
         "cwcompanionb companionb 0 {cwire}",
         "cwq q 0 {cwire}",

@@ -27,18 +27,32 @@ vmonitorn monitorsourcen common {-monitor_input/2}
 rmonitorp monitorsourcep monitorp {390*rscale}
 rmonitorn monitorsourcen monitorn {390*rscale}
 
-* both reference dacs on one code, each at its own output common mode
-vcode4 code4 0 {bit4*vdd}
-vcode3 code3 0 {bit3*vdd}
-vcode2 code2 0 {bit2*vdd}
-vcode1 code1 0 {bit1*vdd}
-vcode0 code0 0 {bit0*vdd}
+* both reference dacs on one code, each at its own output common mode, with every bit
+* behind 1 kohm and its net's wire, as from a logic output
+vcode4 codesource4 0 {bit4*vdd}
+vcode3 codesource3 0 {bit3*vdd}
+vcode2 codesource2 0 {bit2*vdd}
+vcode1 codesource1 0 {bit1*vdd}
+vcode0 codesource0 0 {bit0*vdd}
+rcode4 codesource4 code4 1k
+rcode3 codesource3 code3 1k
+rcode2 codesource2 code2 1k
+rcode1 codesource1 code1 1k
+rcode0 codesource0 code0 1k
 xdlev code4 code3 code2 code1 code0 dlevp dlevn vdd 0 ref_dac low=0 high=0.15
 xmlev code4 code3 code2 code1 code0 mlevp mlevn vdd 0 ref_dac low=-0.08 high=0.08
 
+* The clk180 slicers sample a constant one from their own copy of the ctle output. On the error
+* input they evaluated a balanced input while clk180 was high in the operating point, and their
+* kickback at the clk0 edge followed the search's own steps.
+voddp oddsourcep common 0.01
+voddn oddsourcen common -0.01
+roddp oddsourcep oddp {390*rscale}
+roddn oddsourcen oddn {390*rscale}
+
 * clk0 of the lane through clk_cmos, carrying the even data slicer beside the error slicer,
 * and the monitor clock through its own clk_cmos, as in the lane
-xclock errorp errorn common clk clkb vdd 0 lane_clock delay=0
+xclock oddp oddn common clk clkb vdd 0 lane_clock delay=0
 xdata errorp errorn clk data datab vdd 0 slicer
 xmonitor_source monitorclockp monitorclockn vdd interpolator_source delay=0
 xmonitor_clock monitorclockp monitorclockn clkm clkmb vdd 0 clk_cmos
@@ -54,13 +68,18 @@ nloadmonitorup loadmonitor qmonitor vdd vdd pmos_lvt l=21n nfin=2 asej={2*918e-1
 nloadmonitordown loadmonitor qmonitor 0 0 nmos_lvt l=21n nfin=2 asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}
 
 * The held bits start low, as the operating point does not converge with them halfway. clk180
-* is high at the operating point, so its strongarms are given a side as well.
-.nodeset v(qerror)=0 v(qerrorb)={vdd} v(qmonitor)=0 v(qmonitorb)={vdd} v(data)=0 v(datab)={vdd}
+* is high at the operating point, so its strongarms are given a side as well. Every operating
+* point of this deck needs gmin stepping, which drops a .nodeset, so the latches settled halfway
+* (0.34 V on both outputs of the clk180 error slicer) and the search's second point failed. .ic
+* holds each side while the point is solved and releases it at time 0.
+.ic v(qerror)=0 v(qerrorb)={vdd} v(qmonitor)=0 v(qmonitorb)={vdd} v(data)=0 v(datab)={vdd}
 + v(xclock.xload180.data)=0 v(xclock.xload180.datab)={vdd} v(xclock.xload180.error)=0 v(xclock.xload180.errorb)={vdd}
 + v(xclock.xload180.xdata.outp)=0 v(xclock.xload180.xdata.outn)={vdd} v(xclock.xload180.xerror.outp)=0 v(xclock.xload180.xerror.outn)={vdd}
 
 cwerrorp errorp 0 {cwire}
 cwerrorn errorn 0 {cwire}
+cwoddp oddp 0 {cwire}
+cwoddn oddn 0 {cwire}
 cwmonitorp monitorp 0 {cwire}
 cwmonitorn monitorn 0 {cwire}
 cwdlevp dlevp 0 {cwire}
@@ -73,6 +92,11 @@ cwmonitorclockp monitorclockp 0 {cwire}
 cwmonitorclockn monitorclockn 0 {cwire}
 cwdata data 0 {cwire}
 cwdatab datab 0 {cwire}
+cwcode4 code4 0 {cwire}
+cwcode3 code3 0 {cwire}
+cwcode2 code2 0 {cwire}
+cwcode1 code1 0 {cwire}
+cwcode0 code0 0 {cwire}
 cwiref iref 0 {cwire}
 cwnbias nbias 0 {cwire}
 cwtermp termp 0 {cwire}

@@ -4,24 +4,25 @@
 * so asej and adej are 918e-18 m2 a fin and psej and pdej the whole 122 nm edge, because the
 * cards carry no gate-edge sidewall term (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5)
 
-* preamplifier, gain near 2.5 with its pole far above 8 GHz
+* preamplifier, gain near 2.1 at ss with its pole above 8 GHz
 * the cell has no bias input, so resistors set every tail
-* 8 fins at 30 uA a side keep the input load on the interpolator below 0.5 fF
-npreinp prean inp pretail vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
-npreinn preap inn pretail vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+* 16 fins at 30 uA a side raise the gain and halve the offset, so that the weak lobe after an
+* interpolator carry still switches both comparators under mismatch
+npreinp prean inp pretail vss nmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
+npreinn preap inn pretail vss nmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
 rpreloadp vdd preap {6k*rscale}
 rpreloadn vdd prean {6k*rscale}
 rpretail pretail vss {4k*rscale}
 
 * two mirror comparators, one for each clock, so that clk and clkb rise through equal paths
-* 4 fins at 25 uA a side slew the output 0.5 V in about 5 ps
-ndiodea diodea preap taila vss nmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
-noutputa outa prean taila vss nmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+* input pairs of 8 fins at 25 uA a side for offset, the 4-fin mirrors slew the output 0.5 V in about 5 ps
+ndiodea diodea preap taila vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+noutputa outa prean taila vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
 nmirrora1 diodea diodea vdd vdd pmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
 nmirrora2 outa diodea vdd vdd pmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
 rtaila taila vss {4.4k*rscale}
-ndiodeb diodeb prean tailb vss nmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
-noutputb outb preap tailb vss nmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+ndiodeb diodeb prean tailb vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
+noutputb outb preap tailb vss nmos_lvt l=21n nfin=8 asej={8*918e-18} adej={8*918e-18} psej={8*122e-9} pdej={8*122e-9}
 nmirrorb1 diodeb diodeb vdd vdd pmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
 nmirrorb2 outb diodeb vdd vdd pmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
 rtailb tailb vss {4.4k*rscale}

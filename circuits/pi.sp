@@ -11,11 +11,13 @@ ndrop y a vss vss nmos_lvt l=21n nfin={fins} asej={fins*918e-18} adej={fins*918e
 .ends pi_inverter
 
 .subckt pi_nand a b y vdd vss
-* 4 fins drive the switch gates of the largest cell through its transmission gate in about 10 ps
-npulla y a vdd vdd pmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
-npullb y b vdd vdd pmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
-ndropa y a stack vss nmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
-ndropb stack b vss vss nmos_lvt l=21n nfin=4 asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}
+* 16 fins hold each decode line within 0.1 V of its rail while a carry dumps the switch and
+* replica gates of every cell onto it. With 4 fins the largest cell's switch gates took over
+* 100 ps to settle at ss, and clk_cmos lost clock edges after the carry under mismatch.
+npulla y a vdd vdd pmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
+npullb y b vdd vdd pmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
+ndropa y a stack vss nmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
+ndropb stack b vss vss nmos_lvt l=21n nfin=16 asej={16*918e-18} adej={16*918e-18} psej={16*122e-9} pdej={16*122e-9}
 cwstack stack vss {cwire}
 .ends pi_nand
 
@@ -99,10 +101,10 @@ cwdrainqp drainqp vss {cwire}
 cwdrainqn drainqn vss {cwire}
 .ends pi_replica
 
-* code inverters
-xq1b code5 q1b vdd vss pi_inverter fins=2
-xq0b code4 q0b vdd vss pi_inverter fins=4
-xq0 q0b q0 vdd vss pi_inverter fins=4
+* code inverters, those of the quadrant bits sized for the decode gates and the select lines
+xq1b code5 q1b vdd vss pi_inverter fins=8
+xq0b code4 q0b vdd vss pi_inverter fins=16
+xq0 q0b q0 vdd vss pi_inverter fins=16
 xk3b code3 k3b vdd vss pi_inverter fins=4
 xk2b code2 k2b vdd vss pi_inverter fins=2
 xk1b code1 k1b vdd vss pi_inverter fins=1

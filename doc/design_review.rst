@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The change of ref_dac from resistor strings with switch trees to R-2R ladders was read by one more reviewer who had only the requirements, the plan and the two netlists with their measured levels, and its findings are D1 to D5. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -80,18 +80,18 @@ The plan was reviewed before design work by readers who had only the requirement
    * - L1
      - The whole-lane transient breaks on the time step. With the step free to grow to 4 ps a device evaluation turns to NaN, and the run stops with the timestep too small after 0.15 to 3.5 ns.
      - high
-     - Every transient in every bench holds its largest step to 1 ps. The eye runs of the model and lane benches clock their slicers from the bench and drive the references from the DACs, because with junction areas the runs with slicers held in reset and ideal reference sources stopped with the timestep too small, and the lane bench runs the eye run with channel_long as well. The static code inputs of the lane and of the eye runs come from 2-fin inverters on the bench supply, and the stepped ones of the phase runs through 1 kohm and the net's wire, since ideal sources on the DAC switch gates, and then 1 kohm sources, each stopped a run at one corner. A run of the lane or model bench that stops with the timestep too small is repeated once with reltol 1e-4 and vntol 0.1 uV, because such stops within the slicers' first decisions still move between runs and corners (key first_decisions in signoff/pending).
+     - Every transient in every bench holds its largest step to 1 ps. The nominal channel's eye run of the model and lane benches is one run with the phase table, whose slicers are clocked by the lane's clock path, and the channel_long eye run clocks its slicers from the bench. Both drive the references from the DACs, because with junction areas the runs with slicers held in reset and ideal reference sources stopped with the timestep too small, and the lane bench runs the eye run with channel_long as well. The static code inputs of the lane and of the eye runs come from 2-fin inverters on the bench supply, and the stepped ones of the phase runs through 1 kohm and the net's wire, since ideal sources on the DAC switch gates, and then 1 kohm sources, each stopped a run at one corner. The bench transmitter's sources float on a common node with no coupling capacitor, since the capacitor's conductance at attosecond steps made the matrix singular at the channel input. A run of the lane or model bench that stops with the timestep too small is repeated once with reltol 1e-4 and vntol 0.1 uV, because such stops within the slicers' first decisions still move between runs and corners (key first_decisions in signoff/pending).
      - Lane and model benches at every corner and wire load, whose block runs include the eye run with channel_long.
    * - L2
      - Under mismatch the spacing of clk0 and clk180 has a sigma of 3.6 ps at the slow corner, against 1 ps a side in the timing budget.
      - high
-     - Not fixed yet. Sizing clk_cmos did not help, because the interpolator's pairs set the spacing error. A skew or duty correction set from a register is the next attempt.
+     - Not fixed yet. The interpolator's decode gates and clk_cmos's input pairs, sized for the carry's charge, keep every clk0 edge at all 30 seeds at ss, but the spacing is 18.5 ps at mean plus 3 sigma at ss and 3.12 ps at ff. A clk_cmos input free of DC offset and a skew correction set from a register are the next attempts.
      - The clock_spacing bench (30 seeds at ss and ff) and its project row clock_spacing_3sigma, which stands in signoff/pending.
    * - L3
      - The threshold gains and DAC levels are measured at a common mode that the lane never has, and the lane uses the DAC step of 0.7 V at every corner.
      - medium
      - The slicer_ref bench measures the gains at the CTLE output's own common mode of each corner and prints the DAC step of that corner. The lane predicts the error and monitor words from the DAC outputs measured over the compared words and the gains of its corner, and the model takes the DAC tables of its corner from the fit's DAC run.
-     - The slicer_ref bench, the lane bench's err and mon rows, and the model bench's fit. The key threshold_common_mode stays until the slicer_ref bench completes at tt and ff.
+     - The slicer_ref bench, the lane bench's err and mon rows, and the model bench's fit. The key threshold_common_mode stays until the slicer_ref bench completes at ss and the lane takes the gains of the whole runs.
    * - L4
      - The slicer rows are measured with a 6 ps clock edge, while the lane's clk0 rises in 21 ps at the slow corner.
      - medium
@@ -162,3 +162,28 @@ The plan was reviewed before design work by readers who had only the requirement
      - low
      - The C code places each edge of the opening by linear interpolation of the density between levels.
      - The model bench's scan_error_pct (the stretch row scan_height) and the density tests of tests/test_training_code.py.
+   * - D1
+     - The plan's ref_dac row still names a switch tree, its power line gives 0.5 mW for the DACs against about 0.12 mW now, and its lane cost no longer holds. A bench, fit or fault that named the removed tap or tree nodes would stop.
+     - medium
+     - No project file names a removed node (benches, model, tests and signoff were searched). The README and doc/failures.rst give the ladder DAC and the measured cost, and the lane's energy row carries the lower power.
+     - The lane bench's energy row and the whole sign-off run.
+   * - D2
+     - An R-2R ladder is not monotonic by construction, and switch resistance in its legs shortens the middle step.
+     - low
+     - 8-fin switches on 64 kohm legs hold the largest step error to 0.12 of a step at ss. The fit refuses a DAC table that does not rise or whose step leaves 0.5 to 1.5 of the mean, and the model and the C code take every level from that table.
+     - The model bench's DAC run and fit at every corner, and the DAC table tests of tests/test_fit.py.
+   * - D3
+     - Kickback from the reference pairs on a 4 kohm output has a shorter memory than on the trees, so its data-dependent ripple may grow by about half, and no bench measures it.
+     - low
+     - Not measured on its own. The DACs drive the references in the lane, the model's fit runs and the offset bench, and the lane's error and monitor words are compared with predictions made without any ripple.
+     - The lane bench's rows err_words and mon_words at tt.
+   * - D4
+     - The open-eye check's move to half of dLev and the scan's return from code 31 take up to 2.2 ns to settle at ss, more than one enabled cycle.
+     - low
+     - Not changed. The time constant fell from 0.9 to 0.40 ns at tt, and the model carries the measured step response, so the logic's pacing is checked against it.
+     - The model bench's training and scan runs at every corner.
+   * - D5
+     - The series resistor of a ladder turns negative above a span of about 169 mV, which ngspice would still run.
+     - low
+     - A test holds it positive for both DAC ranges and negative at 170 mV.
+     - tests/test_lane_deck.py.

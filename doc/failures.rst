@@ -33,10 +33,18 @@ The slicer with a demux latch behind it failed the operating point at the fast c
 
 A DAC switch tree of 2-fin devices was 36 kohm at the slow corner. Switches of 4 and 8 fins brought it to 13 kohm.
 
+The switch-tree DAC, 134 devices, was over half of the transistors of the model fit's eye runs and a sixth of the lane, and its 13 kohm of switches behind 100 fF gave a 0.9 ns time constant. Two R-2R ladders with 8-fin inverter switches, each summed into a divider between vdd and vss, use 30 devices. Their levels stay within 0.6 mV of the strings', the largest step error is 0.12 of a step at the middle code at ss, and the time constant is 0.40 ns at tt. With 4-fin switches and 16 kohm ladders the middle step came out about half a step short at ss, because the switches' resistance broke the ladder's ratios.
+
+Eleven of the offset bench's 50 seeds at the typical corner returned exactly +0.430 or +0.508 mV at both wire loads. The clk180 data and error slicers of the lane clock's load sat on the same input as the slicer under test and carry no mismatch, so their decisions flipped at their own threshold near +0.47 mV as the search crossed it. Their kickback at the clk0 edge then moved the threshold of the slicer under test by about 0.54 mV towards their decision, and every seed within that distance of +0.47 mV was pulled onto it. The clk180 slicers now sample a constant one from their own copy of the CTLE output, and the companion error slicer sits at dLev code 20 from its DAC, as in the lane. Seeds above +0.47 mV then moved up by 0.55 mV on average and seeds below it down by 0.49 mV, the eleven seeds spread from -0.12 to +0.82 mV, no value repeats more than twice, and the sigma at wire=1 is 3.40 mV. The DAC doubles the bench's time, to about 45 CPU s a seed under CI's load.
+
+The slicer_ref bench's operating point failed at the second step of its first search at the typical and fast corners. Each point needs gmin stepping, which drops a .nodeset, so the set-reset latches and the clk180 strongarms, which evaluate a balanced input while clk180 is high in the operating point, settled halfway (0.34 V on both outputs of the clk180 error slicer). The bench now holds each side with .ic, feeds the clk180 slicers a constant one from their own input, and drives the code inputs through 1 kohm and their wire. It then runs whole at the typical and fast corners at both wire loads and at the slow corner with doubled wire loads. The error slicer's gain at the typical corner rose from 1.082 to 1.108 once the clk180 slicers left its input, since their kickback had followed the search there as well. At the slow corner with wire=1 one step of the code-31 error search fell 0.29 mV from the threshold and left q at 0.466 V when it was read, which the search refuses.
+
 Bench transmitter
 -----------------
 
 The eye bench stopped its transient at the first clock edge with the timestep too small, after ngspice had warned of a singular matrix at the channel input. The transmitter's 100 nF board coupling capacitors, in series with 50 ohm and the channel's lossless line, left that node nearly undetermined. With 10 nF, which still corners at 160 kHz, the run completes at every corner.
+
+With 10 nF the eye and lane runs still stopped now and then with the timestep too small within the slicers' first decisions (key first_decisions). The slow corner's model eye run stopped 0.167 ns in, after two warnings of a singular matrix at txn and txp, with ngspice naming the transmitter's series node. When a slicer's decision drives the step down to attoseconds, a coupling capacitor's companion conductance swamps the channel input. The same deck ran its first 3 ns with 100 pF, while with 1 nF it spent more than ten CPU minutes on its first 0.4 ns. The transmitter's sources now float on a common node that rx_term sets through the line, as the board's 100 nF coupling would above 16 kHz, so no coupling capacitor is left in the deck.
 
 Dividers and demux
 ------------------
@@ -92,6 +100,8 @@ The block run with channel_long in place of the channel stops with the timestep 
 
 A 4 ns piece of the typical lane took 7358 time points and 23875 Newton iterations in 1058 CPU s. Loosening the truncation tolerance (trtol 20) gave the same time points, because the step is bound by the 1 ps ceiling and the breakpoints of the clock and transmitter sources, gear saved 6% and reltol 3e-3 saved 2%. Device evaluation is 80% of the time, so a lane run stays near 8 CPU s a simulated bit.
 
+The whole sign-off of commit 0e36542 did not finish within CI's two hours on 8 cores. Each of the six lane benches ran the model's block runs, fit and training before its transient, 6955 CPU s in all at tt, and the lanes with doubled wire loads waited for a slot behind every bench with single wire loads, because signoff starts them in that order. The reference DACs now use R-2R ladders (see Slicers and reference DAC). The nominal channel's eye and the phase table now come from one run, whose slicers take the CTLE output and the DACs' levels and are clocked by the lane's clock path while its codes step two and a half cycles each, so the phase run no longer holds the slicer inputs on ideal sources. The lane starts its four block runs at once. In a `signoff sim` of the typical lane those runs took 1660 CPU s for the combined run and 463 CPU s for the channel_long eye, and the lane transient 2560 CPU s, against 3138, 669 and 2917 CPU s for the separate runs with the switch-tree DAC in the whole sign-off of 0e36542. With the slicers firing at every phase of the sweep, the fit's residual rose from 2.9 to 3.5 mV rms at tt and the model's eye came out 3.8% above the transistors' (1.0% from the separate runs), and 0.5% at ss. CI now starts every bench at once at a lowered priority, which the lane bench takes back for itself, because each lane's transient waits for its own fit and is the longest run of all.
+
 Junction areas
 --------------
 
@@ -112,6 +122,8 @@ Clock spacing under mismatch
 ----------------------------
 
 The seeded clock path bench lost clk0 edges at 13 of 30 seeds at the slow corner, and the other seeds gave a spacing sigma of 7.4 ps. Four times the fins in clk_cmos left 4.5 ps over six seeds, so clk_cmos does not set it. The interpolator's 1-fin pairs leave a DC offset at its output, which moves its rising and falling crossings in opposite directions where the slope is under 4 mV/ps. A coupling capacitor and bias resistor at clk_cmos's input removed the offsets, but its 350 ps time constant left several picoseconds of start-up error after 1.5 ns.
+
+The lost edges came from the interpolator's carry from code 7 to 8, not from offset against the steady swing. Its 4-fin decode gates let the largest cell's switch gates settle over more than 100 ps at the slow corner, so the output kept about half its swing for one lobe after the carry, and clk_cmos made a runt in place of an edge at the seeds whose offsets opposed that lobe. Decode gates of 16 fins, quadrant inverters of 8 and 16 fins, a 16-fin preamplifier and 8-fin comparator pairs keep every edge at all 30 seeds at ss (3 seeds still lose one with doubled wire loads), and the bench now gives clk_cmos the side of its input at the operating point, which seed 2 needed at ff. The spacing still misses (18.5 ps mean plus 3 sigma at ss, 3.1 ps at ff), because the code-8 edge that the bench takes comes 120 ps after the carry and keeps 5.6 ps of its transient with no mismatch at ss, and because the settled spacing (8 seeds held 500 ps longer at ss, before the resize) adds clk_cmos's own offsets, 6.0 ps sigma and equal at codes 7 and 8, to those of the interpolator and clk_rx, 3.2 ps sigma at code 7 and 6.8 ps at code 8, which no single register code cancels.
 
 Logic
 -----

@@ -228,8 +228,13 @@ def dac_levels(folder):
     if list(table["code"].astype(int)) != list(range(DAC_CODES)):
         raise FitError("the DAC run does not hold codes 0 to 31 in order")
     for name in ("dlev", "mlev"):
-        if np.any(np.diff(table[name]) <= 0):
+        steps = np.diff(table[name])
+        if np.any(steps <= 0):
             raise FitError(f"the {name} DAC's levels do not rise with the code")
+        # a ladder's worst step sits at the middle code, and one off by half a step means a broken leg
+        worst = int(np.argmax(np.abs(steps / steps.mean() - 1)))
+        if not 0.5 <= steps[worst] / steps.mean() <= 1.5:
+            raise FitError(f"the {name} DAC's step from code {worst} is {steps[worst] / steps.mean():.2f} of its mean")
     return table["dlev"], table["mlev"]
 
 
@@ -327,7 +332,7 @@ def read_eye(folder):
     return table["time"], table["v(eqp)"] - table["v(eqn)"]
 
 
-def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_latency_ps):
+def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_latency_ps, phase_folder="phases"):
     times, differential = read_eye(os.path.join(runs, eye_folder))
     pulse = fit_pulse(times, differential)
     check_polarity(pulse)
@@ -336,7 +341,7 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
     centre = eye.centre if eye else main_cursor_delay(pulse)
     figures = pulse_figures(pulse, times, differential, centre)
 
-    phase, spacing, monitor = phase_table(os.path.join(runs, "phases"))
+    phase, spacing, monitor = phase_table(os.path.join(runs, phase_folder))
     dlev, mlev = dac_levels(os.path.join(runs, "dac_levels"))
     tau, constants = dac_time_constant(os.path.join(runs, "dac_step"))
     level = measures.level_of_ones(times, differential, SENT, centre) if eye else figures.main
@@ -374,7 +379,8 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         "direct_eye_height_mv": 0.0,
         "direct_eye_width_ps": 0.0,
     }
-    note = f"from the block runs {eye_folder}, phases, dac_levels and dac_step of benches/model_runs.py at {corner}"
+    runs_read = f"{eye_folder} (eye and phases)" if eye_folder == phase_folder else f"{eye_folder}, {phase_folder}"
+    note = f"from the block runs {runs_read}, dac_levels and dac_step of benches/model_runs.py at {corner}"
     write_parameters(output, values, note)
 
     # the model's own eye, measured as the transistors' is, sets its eye centre
@@ -427,13 +433,16 @@ def main():
     parser.add_argument("--output", required=True)
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "model"))
     parser.add_argument("--demux-latency-ps", type=float, default=DEMUX_LATENCY_PS)
+    parser.add_argument("--eye-folder", help="run folder holding eye.txt (default eye, or eye_long for channel_long)")
+    parser.add_argument("--phase-folder", default="phases",
+                        help="run folder holding phases.txt, clocked_eye for the model and lane benches' runs")
     arguments = parser.parse_args()
     process = arguments.corner.split("_")[0]
     if process not in lane.MONITOR_GAIN:
         raise FitError(f"no threshold gain for process {process}")
-    eye_folder = "eye" if arguments.channel == "nominal" else "eye_long"
+    eye_folder = arguments.eye_folder or ("eye" if arguments.channel == "nominal" else "eye_long")
     results = fit(arguments.runs, eye_folder, arguments.channel, process, arguments.corner, arguments.output,
-                  arguments.build, lane.BOOST_CODE, arguments.demux_latency_ps)
+                  arguments.build, lane.BOOST_CODE, arguments.demux_latency_ps, arguments.phase_folder)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

@@ -133,6 +133,38 @@ def test_garbled_dac_levels_fail():
         fit.dac_levels(os.path.join(CASES, "fit_garbled"))
 
 
+def dac_table(folder, dlev, mlev):
+    with open(os.path.join(folder, "dac_levels.txt"), "w") as handle:
+        handle.write("code dlev mlev\n")
+        for code in range(32):
+            handle.write(f"{code} {dlev[code]:.9g} {mlev[code]:.9g}\n")
+
+
+def test_dac_levels_pass_a_small_step_error(tmp_path):
+    dlev = 0.0048 * np.arange(32)
+    dlev[16:] -= 0.0006
+    dac_table(tmp_path, dlev, np.linspace(-0.08, 0.08, 32))
+    found, _ = fit.dac_levels(str(tmp_path))
+    assert found[16] - found[15] == pytest.approx(0.0042)
+
+
+@pytest.mark.parametrize("side", ["dlev", "mlev"])
+def test_dac_step_of_double_size_fails(tmp_path, side):
+    levels = {"dlev": 0.0048 * np.arange(32), "mlev": np.linspace(-0.08, 0.08, 32)}
+    levels[side][16:] += levels[side][1] - levels[side][0]
+    dac_table(tmp_path, levels["dlev"], levels["mlev"])
+    with pytest.raises(fit.FitError, match=f"{side} DAC's step from code 15"):
+        fit.dac_levels(str(tmp_path))
+
+
+def test_dac_step_of_a_fifth_fails(tmp_path):
+    dlev = 0.0048 * np.arange(32)
+    dlev[8:] -= 0.8 * 0.0048
+    dac_table(tmp_path, dlev, np.linspace(-0.08, 0.08, 32))
+    with pytest.raises(fit.FitError, match="dlev DAC's step from code 7"):
+        fit.dac_levels(str(tmp_path))
+
+
 def test_parameter_file_is_marked_generated(tmp_path):
     path = tmp_path / "params.txt"
     fit.write_parameters(path, {"corner": "tt_0v70_25c", "boost": 4, "offset_mv": 0.5, "dlev_mv": np.arange(3.0)}, "test")

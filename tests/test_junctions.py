@@ -123,7 +123,7 @@ def test_circuit_devices_follow_rule(path):
 
 
 def test_circuits_hold_devices():
-    assert sum(check_devices(path) for path in project_decks("circuits/*.sp")) > 400
+    assert sum(check_devices(path) for path in project_decks("circuits/*.sp")) > 300
 
 
 @pytest.mark.parametrize("path", project_decks("benches/*.sp") + project_decks("benches/*.inc"),

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -92,3 +93,13 @@ def test_other_failure_is_not_repeated(fake_ngspice, monkeypatch):
     with pytest.raises(lane.BenchError, match="no such model"):
         lane.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
     assert (fake_ngspice / "calls.txt").read_text().count("call") == 1
+
+
+def test_dac_ladder_series_resistor_is_positive_for_both_ranges():
+    text = open(os.path.join(ROOT, "circuits", "ref_dac.sp")).read()
+    values = dict(re.findall(r"^\.param (rladder|rout)=(\d+)k$", text, re.MULTILINE))
+    ladder, output = float(values["rladder"]), float(values["rout"])
+    for low, high in ((lane.DLEV_LOW, lane.DLEV_HIGH), (lane.MLEV_LOW, lane.MLEV_HIGH)):
+        share = 32 * (high - low) / (62 * 0.7)
+        assert output / share - ladder > 0
+    assert output / (32 * 0.170 / (62 * 0.7)) - ladder < 0

@@ -134,3 +134,29 @@ def test_ngspice_messages_are_errors(tmp_path, line):
     log = tmp_path / "run.log"
     log.write_text(f"Initial Transient Solution\nerror    0.347461\n{line}\n")
     assert bench.ngspice_errors(str(log)) == [line]
+
+
+def cells_text(names):
+    return "\n".join(f".subckt {name} a b\nrload a b 1k\n.ends {name}" for name in names) + "\n"
+
+
+def test_netlist_without_the_reference_dac_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(["slicer", "slicer_ref", "clk_cmos"]))
+    with pytest.raises(bench.BenchError, match="ref_dac"):
+        bench.slicer_cell(str(netlist))
+
+
+def test_deck_keeps_the_clk180_slicers_and_the_companion_off_the_search(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text(["slicer", "slicer_ref", "clk_cmos", "ref_dac"]).replace(
+        "rload a b 1k", "ninp a b a a nmos_lvt l=21n nfin=32", 1))
+    text = bench.deck(1, "header.spice", str(netlist), bench.slicer_cell(str(netlist)), "records.txt")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    assert lines["xclock"][1:3] == ["oddp", "oddn"]
+    assert lines["xslicer"][1:3] == ["inp", "inn"]
+    assert lines["xerror"][1:5] == ["inp", "inn", "dlevp", "dlevn"]
+    assert float(lines["voddp"][3]) == pytest.approx(bench.ODD_INPUT / 2)
+    assert float(lines["voddn"][3]) == pytest.approx(-bench.ODD_INPUT / 2)
+    bits = [lines[f"vdlev{index}"][3] != "0" for index in range(5)]
+    assert sum(bit << index for index, bit in enumerate(bits)) == bench.DLEV_CODE

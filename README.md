@@ -26,11 +26,11 @@ The figures below come from the whole `signoff run signoff/reumon.toml` of commi
 | CTLE output eye width | at least 0.40 UI | 0.815 UI, 273 bits | ss | eye bench, schematic |
 | Eye width at 23 mV either side | design target | 0.658 UI, 273 bits | ss | eye bench, schematic |
 | Baseline wander, first against last PRBS-7 period | at most 5 mV | 0.06 mV, 273 bits | ss | eye bench, schematic |
-| Interpolator codes, reversals, INL | 64, 0, at most 15 deg | 64, 0, 6.33 deg at ss and 5.04 deg at ff | ss, ff | pi bench, schematic |
-| Largest interpolator step | at most 11.25 deg | 9.41 deg at ss, 7.42 deg at ff, and 13.07 deg at ss with wire=2 (`signoff sim`, not met) | ss, ff | pi bench, schematic |
+| Interpolator codes, reversals, INL | 64, 0, at most 15 deg | 64, 0, 5.76 deg at ss and 4.92 deg at ff (`signoff sim`) | ss, ff | pi bench, schematic |
+| Largest interpolator step | at most 11.25 deg | 8.04 deg at ss, 7.34 deg at ff, and 9.31 deg at ss with wire=2 (`signoff sim`) | ss, ff | pi bench, schematic |
 | Data slicer decision for 10 mV | at most 60 ps | 49.2 ps (52.8 ps at wire=2 in `signoff sim`), clocked through clk_cmos with the lane's clk0 load | ss | slicer bench, schematic |
-| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.01 mV (3.06 mV at wire=2 in `signoff sim`) | tt | offset bench, schematic |
-| Clock spacing of clk0 and clk180, mean plus 3 sigma | at most 2 ps (project row) | 3.15 ps at ff over 20 seeds, lost clk0 edges at 13 of 30 seeds at ss (`signoff sim`, not met) | ss, ff | clock_spacing bench, schematic |
+| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.40 mV, and 3.40 mV at wire=2 (`signoff sim`) | tt | offset bench, schematic |
+| Clock spacing of clk0 and clk180, mean plus 3 sigma | at most 2 ps (project row) | 18.5 ps at ss with no lost edge over 30 seeds, 3.12 ps at ff (`signoff sim`, not met) | ss, ff | clock_spacing bench, schematic |
 | Lock and dLev adaptation, worst of +300, -300 and 0 ppm | at most 10 us | 3.14 us | tt, ss, ff | model bench (ff from the lane bench's model runs), model |
 | Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss, ff | model bench (ff from the lane bench's model runs), model |
 | Scanned eye height against the model's direct eye | stretch, at most 20% | 8.4% at tt, 16.4% at ss, 13.6% at ff | tt, ss, ff | model bench (ff from the lane bench's model runs), model |
@@ -72,7 +72,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG 
 
 | File | Contents |
 |---|---|
-| `doc/design_review.rst` | the review findings R1 to R8, S1, S2, C1 to C3, L1 to L7, CK1, CK2 and A1 to A8, with their fixes and the runs that cover them |
+| `doc/design_review.rst` | the review findings R1 to R8, S1, S2, C1 to C3, L1 to L7, CK1, CK2, A1 to A8 and D1 to D5, with their fixes and the runs that cover them |
 | `doc/failures.rst` | the design failures met so far, with their causes and fixes |
 | `doc/registers.rst` | the logic's register map, loops and sequences |
 | `doc/training.rst` | the C training code, its register sequence, the density and eye definitions, its refusals and tests |

@@ -25,9 +25,9 @@ While rst is high clk1g is held low, and after its release the model starts on a
 
 | Block run | What the fit takes from it |
 |---|---|
-| eye (transmitter, channel, CTLE, slicers as loads, 190 PRBS-7 bits) | pulse response by least squares for each of 64 phases a UI, 40 taps from 3 UI before the first arrival, and one offset for all phases |
-| eye_long (the same with channel_long) | the same pulse for the too-lossy case, whose eye is closed |
-| phases (all 64 codes, three clock cycles each, as the lane's code search, after `--clock-settle-ns` when given) | clk0's phase of each code modulo 125 ps, clk180's spacing, and the monitor clock's phase of each monitor code |
+| clocked_eye (transmitter, channel, CTLE, the five slicers on the CTLE output with the DACs on their references, clocked by the lane's clock path while all 64 codes step two and a half clock cycles each, 21.2 ns) | pulse response by least squares for each of 64 phases a UI, 40 taps from 3 UI before the first arrival, and one offset for all phases, then clk0's phase of each code modulo 125 ps from its last edge in the code, clk180's spacing, and the monitor clock's phase of each monitor code |
+| eye_long (channel_long, with the slicers clocked from the bench, 160 PRBS-7 bits) | the same pulse for the too-lossy case, whose eye is closed |
+| eye and phases (the same two parts in separate runs, for a fit by hand with `--phase-folder phases`) | as above |
 | dac_levels (one operating point a code) | both DACs' differential output for codes 0 to 31 |
 | dac_step (codes 16 to 17, 17 to 0, 0 to 31 on both DACs) | the DAC time constant, the median of six first-order fits |
 
@@ -37,42 +37,44 @@ Figures that no block run gives are stated in the fit. The aperture delay is 0 p
 
 ## Results at the typical corner
 
-model/params/tt.txt was fitted from block runs of the schematic at tt (0.70 V, 25 C, wire = 1, boost code 4) with junction areas on every device. Its phase run measured the first code 14 ns after the supply ramp (`--clock-settle-ns 14`), because the clock path of these circuits starts about 6.2 ns after the ramp and its phase settles with a time constant near 1 ns. model/params/tt_long.txt for channel_long was fitted from the block runs eye_long, phases, dac_levels and dac_step of the same circuits at tt, with the lane's clock settling time, since the phase run now starts the bias filter at its operating level. Its eye on transistors is closed at every delay (best inner height -29.8 mV over 190 bits), and on it the logic bench's too-lossy case ends on the dLev time-out after 9.82 us.
+model/params/tt.txt was fitted from the block runs of a `signoff sim` of the lane bench at tt (0.70 V, 25 C, wire = 1, boost code 4), schematic with junction areas on every device, and model/params/tt_long.txt for channel_long from the eye_long run of the same bench with the same phase table and DACs (`--phase-folder clocked_eye`). The long channel's eye on transistors is closed at every delay (best inner height -26.3 mV).
 
 | Figure | Value | Source |
 |---|---|---|
-| fit residual, rms and peak over all phases | 2.83 mV and 16.4 mV, the peak at the bit edges | eye run and fit |
-| main cursor, first pre-cursor, first post-cursor at the eye centre | 106.0, 4.7 and -11.2 mV | fit |
-| long-run level (sum of every cursor), gain against 400 mV | 110.1 mV, -11.2 dB | fit |
-| transistors' level after five equal bits against the fit | -0.53 mV for ones, 0.26 mV for zeros, so no compression beyond half a millivolt | eye run and fit |
-| DAC time constant | 901 ps (six steps within 21 ps) | DAC step run |
-| clk180 against clk0 | 62.50 to 62.54 ps | phase run |
-| CTLE output eye, transistors | 161.6 mV high, 53.0 ps wide, centre 2190.75 ps after the bit leaves | eye run, 190 bits |
-| CTLE output eye, model | 159.3 mV high, 53.0 ps wide, centre 2191.25 ps | model, same burst |
-| height and width error | 1.4% and 0.0% | fit |
-| model alone, simulated bits a second | 0.9 to 1.2 Mbit/s on one core, as the machine is loaded | `make -C model speed`, 1.6 Mbit |
-| model with the logic and the C code | about 0.66 Mbit/s | the 0 ppm run of benches/model.py |
+| fit residual, rms and peak over all phases | 3.48 mV and 16.1 mV | clocked_eye run and fit |
+| main cursor, first pre-cursor, first post-cursor at the eye centre | 104.7, 4.9 and -9.8 mV | fit |
+| long-run level (sum of every cursor), gain against 400 mV | 110.9 mV, -11.1 dB | fit |
+| transistors' level after five equal bits against the fit | -0.25 mV for ones, 1.43 mV for zeros | clocked_eye run and fit |
+| DAC time constant | 403 ps (six steps within 0.5 ps) | DAC step run |
+| clk180 against clk0 | 62.26 to 62.57 ps | clocked_eye run |
+| CTLE output eye, transistors | 153.1 mV high, 52.75 ps wide, centre 2191.38 ps after the bit leaves | clocked_eye run, 21.2 ns |
+| CTLE output eye, model | 159.0 mV high, 52.75 ps wide, centre 2191.87 ps | model, same burst |
+| height and width error | 3.9% and 0.0% | fit |
+| model alone, simulated bits a second | 0.9 to 1.2 Mbit/s on one core, as the machine is loaded | `make -C model speed` on the earlier tt.txt, 1.6 Mbit |
+| model with the logic and the C code | about 0.66 Mbit/s | the 0 ppm run of benches/model.py on the earlier tt.txt |
 
-benches/model.py on tt.txt gave these figures, each from the model with 1 mV rms noise and 0.3 ps rms jitter, seed 1, 3.28 Mbit simulated in all. The error counts are estimates under that noise and jitter.
+The slicers of the clocked_eye run fire at every phase of the code sweep, so their kickback is part of the burst that the pulse is fitted to. The pulse carries part of it, and the model's eye stands 3.9% above the eye measured on the same run (1.0% from an eye run with the slicers clocked from the bench).
+
+The lane bench's model runs on these parameters gave these figures, each from the model with 1 mV rms noise and 0.3 ps rms jitter, seed 1, 3.28 Mbit simulated in all. The error counts are estimates under that noise and jitter.
 
 | Figure | Value |
 |---|---|
 | train_us (worst of +300, -300 and 0 ppm) | 3.14 us |
 | tracking_errors (summed) | 0 |
 | tracking_bits (least of the three runs) | 262144 |
-| scan_error_pct | 5.7% (150.2 mV scanned, 159.3 mV direct) |
-| lock_to_centre_ps at 0 ppm | -9.9 ps (10.1 ps at worst) |
-| dither_codes | 3.09 codes peak to peak |
-| mean pi_code and dLev code over the 0 ppm run's last 2000 enabled cycles | 49.6 and 20.2 |
+| scan_error_pct | 12.5% (139.1 mV scanned, 159.0 mV direct) |
+| lock_to_centre_ps at 0 ppm | -9.4 ps (9.8 ps at worst) |
+| dither_codes | 3.42 codes peak to peak |
+| mean pi_code and dLev code over the 0 ppm run's last 2000 enabled cycles | 48.3 and 18.7 |
 
-The loop locks about 10 ps ahead of the eye centre, where the first pre- and post-cursors are equal, so pi_code 50 lies four codes before the code nearest the centre (54). On channel_long, training ends with the dLev time-out flag and the program refuses, as the too-lossy case must.
+The loop locks about 9 ps ahead of the eye centre, where the first pre- and post-cursors are equal, so pi_code 48 lies five codes before the code nearest the centre (53). On channel_long, training ends with the dLev time-out flag and the program refuses, as the too-lossy case must.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `python3 benches/model_runs.py` (through signoff, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST) | the block runs, two ngspice runs at a time, each in its own folder |
-| `python3 model/fit.py --runs FOLDER --corner tt_0v70_25c --output model/params/tt.txt` | the fit, with `--channel long` for channel_long |
+| `python3 model/fit.py --runs FOLDER --corner tt_0v70_25c --output model/params/tt.txt --eye-folder clocked_eye --phase-folder clocked_eye` | the fit of a model or lane bench's runs, with `--channel long` and no eye folder for channel_long |
 | `make -C model speed PARAMS=$PWD/model/params/tt.txt` | the model alone at fixed codes, with its direct eye, bit errors and simulated bits a second |
 | `python3 benches/model.py --params model/params/tt.txt` | training, tracking and the scan with the logic and the C code |
 
