@@ -16,42 +16,50 @@ Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 p
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/reumon.toml` of commit 30b86de in `.ci/run` on a clean clone (8 cores), unless the source column says otherwise. Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
+The figures below come from the whole `signoff run signoff/reumon.toml` of commit 4dfd508 in `.ci/run` on a clean clone with an empty HOME (8 cores), unless the source column says otherwise. Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Return loss, DC to 8 GHz | at least 10 dB | 10.24 dB, 12.07 dB, 13.44 dB | ss, tt, ff | rl bench, schematic |
-| CTLE boost at code 7 | at least 10 dB | 13.42 dB, peak at 7.3 GHz, DC gain -10.1 dB | ss | ctle_ac bench, schematic |
-| CTLE output eye height | at least 60 mVppd | 156.0 mVppd, 273 bits | ss | eye bench, schematic, boost code 5 |
-| CTLE output eye width | at least 0.40 UI | 0.815 UI, 273 bits | ss | eye bench, schematic |
+| Return loss, DC to 8 GHz | at least 10 dB | 10.24 dB, 12.07 dB, 13.44 dB (10.23, 12.06 and 13.43 dB at wire=2) | ss, tt, ff | rl bench, schematic |
+| CTLE boost at code 7 | at least 10 dB | 13.42 dB (13.42 dB at wire=2) | ss | ctle_ac bench, schematic |
+| CTLE output eye height | at least 60 mVppd | 156.0 mVppd (155.7 mVppd at wire=2), 273 bits | ss | eye bench, schematic, boost code 5 |
+| CTLE output eye width | at least 0.40 UI | 0.814 UI (0.814 UI at wire=2), 273 bits | ss | eye bench, schematic |
 | Eye width at 23 mV either side | design target | 0.658 UI, 273 bits | ss | eye bench, schematic |
-| Baseline wander, first against last PRBS-7 period | at most 5 mV | 0.06 mV, 273 bits | ss | eye bench, schematic |
-| Interpolator codes, reversals, INL | 64, 0, at most 15 deg | 64, 0, 5.76 deg at ss and 4.92 deg at ff (`signoff sim`) | ss, ff | pi bench, schematic |
-| Largest interpolator step | at most 11.25 deg | 8.04 deg at ss, 7.34 deg at ff, and 9.31 deg at ss with wire=2 (`signoff sim`) | ss, ff | pi bench, schematic |
-| Data slicer decision for 10 mV | at most 60 ps | 49.2 ps (52.8 ps at wire=2 in `signoff sim`), clocked through clk_cmos with the lane's clk0 load | ss | slicer bench, schematic |
-| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.40 mV, and 3.40 mV at wire=2 (`signoff sim`) | tt | offset bench, schematic |
-| Clock spacing of clk0 and clk180, mean plus 3 sigma | at most 2 ps (project row) | 18.5 ps at ss with no lost edge over 30 seeds, 3.12 ps at ff (`signoff sim`, not met) | ss, ff | clock_spacing bench, schematic |
-| Lock and dLev adaptation, worst of +300, -300 and 0 ppm | at most 10 us | 3.14 us | tt, ss, ff | model bench (ff from the lane bench's model runs), model |
-| Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss, ff | model bench (ff from the lane bench's model runs), model |
-| Scanned eye height against the model's direct eye | stretch, at most 20% | 8.4% at tt, 16.4% at ss, 13.6% at ff | tt, ss, ff | model bench (ff from the lane bench's model runs), model |
+| Baseline wander, first against last PRBS-7 period | at most 5 mV | 0.08 mV, 273 bits | ss | eye bench, schematic |
+| Interpolator codes, reversals, INL | 64, 0, at most 15 deg | 64, 0, 5.76 deg (5.98 deg at wire=2) | ss | pi bench, schematic |
+| Largest interpolator step | at most 11.25 deg | 8.04 deg at ss and 7.34 deg at ff, 9.31 and 7.25 deg at wire=2 | ss, ff | pi bench, schematic |
+| Data slicer decision for 10 mV | at most 60 ps | 49.2 ps (52.8 ps at wire=2), clocked through clk_cmos with the lane's clk0 load | ss | slicer bench, schematic |
+| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.40 mV (3.40 mV at wire=2) | tt | offset bench, schematic |
+| Clock spacing of clk0 and clk180, mean plus 3 sigma, 30 seeds | at most 2 ps (project row) | 18.5 ps at ss with no clk0 edge lost, 3.12 ps at ff (not met) | ss, ff | clock_spacing bench, schematic |
+| Lock and dLev adaptation, worst of +300, -300 and 0 ppm | at most 10 us | 3.14 us | tt, ss, ff | model bench, model |
+| Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss, ff | model bench, model |
+| Scanned eye height against the model's direct eye | stretch, at most 20% | 12.5% at tt, 15.6% at ss, 18.4% at ff | tt, ss, ff | model bench, model |
 | Logic bench failures | none | 0 of 13 cases | model at typical parameters | logic bench, RTL with the model |
 | Unknown outputs after reset | none | 0 | RTL | reset bench, Icarus |
 
-Every model figure assumes 1 mV rms of noise at the CTLE output and 0.3 ps rms of jitter on every sampling instant (seed 1), and its error counts are estimates under them. Each model bench simulates 3.28 Mbit. The model alone runs at 1.09 Mbit/s on one core while the machine ran CI (`make model-speed`, 1,048,576 bits).
+Every model figure assumes 1 mV rms of noise at the CTLE output and 0.3 ps rms of jitter on every sampling instant (seed 1), and its error counts are estimates under them. Each model bench simulates 3.28 Mbit. The model alone runs at 1.09 Mbit/s on one core while the machine ran an earlier CI (`make model-speed`, 1,048,576 bits).
 
-The model's fit at each corner reproduces the transistors' CTLE output eye within a few percent, from a 190-bit PRBS-7 burst of the schematic (the ff row comes from the lane bench's own fit).
+The model's fit at each corner takes the nominal channel's eye and the phase table from one run of the schematic, 21.2 ns long, whose slicers are clocked by the lane's own clock path while its codes step, and reproduces the transistors' CTLE output eye within a few percent.
 
 | Corner | Transistor eye height | Model eye height | Height error | Width error | Lock to eye centre | Dither, peak to peak | pi_code and dLev code |
 |---|---|---|---|---|---|---|---|
-| tt | 153.1 mV | 151.6 mV | 1.0% | 0.0% | -9.6 ps | 2.94 codes | 50 and 19 |
-| ss | 152.7 mV | 151.2 mV | 1.0% | 2.3% | -7.3 ps | 3.61 codes | 11 and 19 |
-| ff | 138.3 mV | 138.6 mV | 0.2% | 1.4% | -7.3 ps | 3.11 codes | 55 and 15 |
+| tt | 153.1 mV | 159.0 mV | 3.9% | 0.0% | -9.4 ps | 3.42 codes | 48 and 19 |
+| ss | 149.8 mV | 150.6 mV | 0.5% | 0.9% | -7.2 ps | 3.43 codes | 10 and 20 |
+| ff | 141.9 mV | 145.5 mV | 2.5% | 1.9% | -7.3 ps | 3.17 codes | 54 and 15 |
 
-The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. Its DAC outputs start at their levels at the operating point, and its static code inputs come from 2-fin inverters on the bench supply. In the whole sign-off run of commit 0e36542 (8 cores, stopped before its end, see below) the lane on the logic's codes gave 0 errors in 272 compared PRBS-7 bits at tt (pi_code 50, dLev code 19) and at ss (pi_code 11, dLev code 19), 339 bits simulated each, from the schematic, with energy 0.289 pJ/bit at tt and 0.234 pJ/bit at ss. The monitor samples matched their predictions (0 of 136 at each), and the lane's CTLE eye agreed with the model's within 0.1% in height at tt and 3.4% at ss. At tt 3 of 144 error samples differed from their prediction, all just outside its 15 mV guard on rising edges, and that row stands in `signoff/pending` as err_words. The fast corner's lane bench stopped in its channel_long eye run 0.145 ns in, and the wire=2 lanes had not finished. The cost stands as lane_cost in `signoff/pending`.
+The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. On those codes the lane gave these figures, from the schematic, each over 272 compared PRBS-7 bits of 339 simulated.
 
-Eye runs and lanes still stop now and then with the timestep too small within the slicers' first decisions, before the first bit arrives, at a corner that moves with any change of the code inputs or the bench (key first_decisions in `signoff/pending`, and `doc/failures.rst`). The lane and model benches repeat such a run once with reltol 1e-4 and vntol 0.1 uV and keep the first log. That repeat came after the last whole run here. Run alone on the deck that had stopped, the fast corner's channel_long eye run stopped again at 0.145 ns and its repeat ran through its 18.6 ns (795 CPU seconds against about 500 for a run without the repeat).
+| Corner | Errors | Energy | Lane eye against the model's | Error samples off their prediction | Monitor samples off their prediction |
+|---|---|---|---|---|---|
+| tt | 0 | 0.267 pJ/bit | 4.9% in height, 0.0% in width | 3 of 145 (not met, err_words) | 0 of 136 |
+| ff | 0 | 0.317 pJ/bit | 9.9% and 1.4% | 0 of 138 | 0 of 136 |
+| ff, wire=2 | 0 | 0.322 pJ/bit | 9.3% and 0.9% | 0 of 138 | 0 of 136 |
+| tt, wire=2 | 0, voided by signoff | 0.271 pJ/bit, voided by signoff | 5.3% and 0.5% | 0 of 142 | 0 of 136 |
+| ss, both wire loads | no figure | no figure | no figure | no figure | no figure |
 
-In that CI run `make test` took 6.4 minutes (359 tests), and the sign-off began its lane benches at once beside the other benches. A model bench took about 21 minutes, and a lane bench spends about 30 minutes on the same block runs, fit and training with the channel_long eye run before its transient, so the sign-off runs well past the 30 minutes that CI aims at, and past its 2 hours.
+At ss the lane bench stopped in its channel_long eye run with the timestep too small, 0.19 to 0.21 ns in at both wire loads, also when the run was repeated with reltol 1e-4 and vntol 0.1 uV. At tt with wire=2 the same run stopped 0.157 ns in and its repeat ran through, but signoff voids a bench run that reports a stopped ngspice run, so the lane figures of that run count for nothing. Those rows stand in `signoff/pending` (keys first_decisions, prbs_corners, prbs_bits, agree_height, agree_width, prbs_corners_wire2 and energy_wire2). With the bench clocks of that run driven through two inverters, the three stopped decks ran past their stops, and the one at ss with wire=1 through its whole 16.75 ns (`doc/failures.rst`).
+
+In that CI run `make test` took 5.7 minutes (373 tests), and the whole of `.ci/run` took 90 minutes. The sign-off starts every bench at once at a lowered priority, and the lane benches take the normal priority back, since each lane's transient waits for its own fit. A lane transient took 2405 to 2582 CPU s and the fit's combined eye and phase run 1635 to 2175 CPU s under that load.
 
 Rows that are not met, and every part of the specification not built yet (the flow, the budget, the planted faults and the DFE), are listed with their reasons in `signoff/pending`.
 
