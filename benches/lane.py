@@ -87,6 +87,22 @@ def stepped_code_sources(name, width, codes, starts):
     return lines
 
 
+def stepped_clock_path(codes, monitor, starts):
+    # the lane's clock source, clk_rx and both interpolators with their clk_cmos
+    return [
+        "xclock ckip ckin ckqp ckqn bench clock_source delay=0",
+        "xclk_rx ckip ckin ckqp ckqn clkip clkin clkqp clkqn nbias vdd 0 clk_rx",
+        f"xpi_data clkip clkin clkqp clkqn {bus('pi_code', 6)} pidatap pidatan nbias vdd 0 pi",
+        "xcmos_data pidatap pidatan clk0 clk180 vdd 0 clk_cmos",
+        f"xpi_monitor clkip clkin clkqp clkqn {bus('mon_code', 6)} pimonp pimonn nbias vdd 0 pi",
+        "xcmos_monitor pimonp pimonn clkm clkmb vdd 0 clk_cmos",
+        "",
+        "* codes stepped together, each held two and a half clock cycles after the first settles",
+        *stepped_code_sources("pi_code", 6, codes, starts),
+        *stepped_code_sources("mon_code", 6, monitor, starts),
+    ]
+
+
 def deck_head(title, header, netlist):
     return [
         title,
@@ -265,16 +281,7 @@ def phase_run(folder, header, netlist, vdd, codes, name):
         "ireference bench iref 20u",
         "xbias iref nbias vdd 0 bias",
         *bias_start("nbias", bias_level(folder, header, netlist)),
-        "xclock ckip ckin ckqp ckqn bench clock_source delay=0",
-        "xclk_rx ckip ckin ckqp ckqn clkip clkin clkqp clkqn nbias vdd 0 clk_rx",
-        f"xpi_data clkip clkin clkqp clkqn {bus('pi_code', 6)} pidatap pidatan nbias vdd 0 pi",
-        "xcmos_data pidatap pidatan clk0 clk180 vdd 0 clk_cmos",
-        f"xpi_monitor clkip clkin clkqp clkqn {bus('mon_code', 6)} pimonp pimonn nbias vdd 0 pi",
-        "xcmos_monitor pimonp pimonn clkm clkmb vdd 0 clk_cmos",
-        "",
-        "* codes stepped together, each held two and a half clock cycles after the first settles",
-        *stepped_code_sources("pi_code", 6, codes, starts),
-        *stepped_code_sources("mon_code", 6, monitor, starts),
+        *stepped_clock_path(codes, monitor, starts),
         "",
         "* the slicers on the clocks, inputs at the CTLE output common mode, and the demux clock inverters",
         "vcommonp eqp 0 {vdd - 0.2}",

@@ -9,8 +9,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
 from lane import (BOOST_CODE, BenchError, bias_level, bias_start, bus, code_sources, dac_start,  # noqa: E402
-                  deck_head, read_run, reference_dacs, run_ngspice, setting, slicer_loads, stepped_code_sources,
-                  wire_loads, write_spiceinit)
+                  deck_head, read_run, reference_dacs, run_ngspice, setting, slicer_loads, stepped_clock_path,
+                  stepped_code_sources, wire_loads, write_spiceinit)
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -112,16 +112,7 @@ def clocked_eye_run(folder, header, netlist, vdd):
         *code_sources("boost", 3, BOOST_CODE),
         "",
         "* clock path",
-        "xclock ckip ckin ckqp ckqn bench clock_source delay=0",
-        "xclk_rx ckip ckin ckqp ckqn clkip clkin clkqp clkqn nbias vdd 0 clk_rx",
-        f"xpi_data clkip clkin clkqp clkqn {bus('pi_code', 6)} pidatap pidatan nbias vdd 0 pi",
-        "xcmos_data pidatap pidatan clk0 clk180 vdd 0 clk_cmos",
-        f"xpi_monitor clkip clkin clkqp clkqn {bus('mon_code', 6)} pimonp pimonn nbias vdd 0 pi",
-        "xcmos_monitor pimonp pimonn clkm clkmb vdd 0 clk_cmos",
-        "",
-        "* codes stepped together, each held two and a half clock cycles after the first settles",
-        *stepped_code_sources("pi_code", 6, PHASE_CODES, starts),
-        *stepped_code_sources("mon_code", 6, monitor, starts),
+        *stepped_clock_path(PHASE_CODES, monitor, starts),
         "",
         "* the slicers on the CTLE output, the DACs and the clocks, and the demux clock inverters",
         *slicer_loads(references=reference_dacs()),
