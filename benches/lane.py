@@ -72,6 +72,17 @@ def code_sources(name, width, code):
     return lines
 
 
+def clock_drivers(source, net):
+    # two inverters on the bench supply, 4 and 8 fins, as a clock buffer would drive the slicers
+    lines = []
+    for stage, (gate, output, fins) in enumerate(((source, f"{net}middle", 4), (f"{net}middle", net, 8))):
+        junctions = f"asej={{{fins}*918e-18}} adej={{{fins}*918e-18}} psej={{{fins}*122e-9}} pdej={{{fins}*122e-9}}"
+        lines.append(f"n{net}driver{stage}up {output} {gate} bench bench pmos_lvt l=21n nfin={fins} {junctions}")
+        lines.append(f"n{net}driver{stage}down {output} {gate} 0 0 nmos_lvt l=21n nfin={fins} {junctions}")
+        lines.append(f"cw{net}driver{stage} {output} 0 {{cwire}}")
+    return lines
+
+
 def stepped_code_sources(name, width, codes, starts):
     # every bit moves with a 15 ps edge at each start, all bits together, behind 1 kohm
     lines = []

@@ -8,9 +8,9 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
-from lane import (BOOST_CODE, BenchError, bias_level, bias_start, bus, code_sources, dac_start,  # noqa: E402
-                  deck_head, read_run, reference_dacs, run_ngspice, setting, slicer_loads, stepped_clock_path,
-                  stepped_code_sources, wire_loads, write_spiceinit)
+from lane import (BOOST_CODE, BenchError, bias_level, bias_start, bus, clock_drivers, code_sources,  # noqa: E402
+                  dac_start, deck_head, read_run, reference_dacs, run_ngspice, setting, slicer_loads,
+                  stepped_clock_path, stepped_code_sources, wire_loads, write_spiceinit)
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -48,15 +48,16 @@ def eye_deck(header, netlist, channel, stop):
         f"xctle termp termn eqp eqn {bus('boost', 3)} nbias vdd 0 ctle",
         *code_sources("boost", 3, BOOST_CODE),
         "",
-        "* The slicers are clocked as in the eye bench, and the DACs drive their references. With",
-        "* junction areas, runs with the slicers held in reset or with ideal sources on the reference",
-        "* gates stopped with the timestep too small.",
+        "* The slicers are clocked from the bench through two inverters each, and the DACs drive their",
+        "* references. With junction areas, runs with the slicers held in reset or with ideal sources on",
+        "* the reference gates stopped with the timestep too small, and so did runs at ss and tt with",
+        "* doubled wire loads whose pulse sources drove the clock pins through 50 ohm.",
         "vclock0 clocksource0 0 pulse(0 {vdd} 49.5p 15p 15p 47.5p 125p)",
         "vclock180 clocksource180 0 pulse(0 {vdd} 112p 15p 15p 47.5p 125p)",
         "vclockmonitor clocksourcemonitor 0 pulse(0 {vdd} 41.7p 15p 15p 47.5p 125p)",
-        "rclock0 clocksource0 clk0 50",
-        "rclock180 clocksource180 clk180 50",
-        "rclockmonitor clocksourcemonitor clkm 50",
+        *clock_drivers("clocksource0", "clk0"),
+        *clock_drivers("clocksource180", "clk180"),
+        *clock_drivers("clocksourcemonitor", "clkm"),
         *slicer_loads(clocks=("clk0", "clk180", "clkm"), references=reference_dacs()),
         *wire_loads(("nbias", "termp", "termn", "eqp", "eqn", "de", "deb", "do", "dob", "ee", "eeb", "eo", "eob",
                      "ms", "msb", "dlevp", "dlevn", "mlevp", "mlevn")),

@@ -103,3 +103,11 @@ def test_dac_ladder_series_resistor_is_positive_for_both_ranges():
         share = 32 * (high - low) / (62 * 0.7)
         assert output / share - ladder > 0
     assert output / (32 * 0.170 / (62 * 0.7)) - ladder < 0
+
+
+def test_clock_drivers_keep_the_polarity_and_grow():
+    lines = lane.clock_drivers("clocksource0", "clk0")
+    assert lines[0].startswith("nclk0driver0up clk0middle clocksource0 bench bench pmos_lvt l=21n nfin=4 ")
+    assert lines[3].startswith("nclk0driver1up clk0 clk0middle bench bench pmos_lvt l=21n nfin=8 ")
+    assert lines[4].startswith("nclk0driver1down clk0 clk0middle 0 0 nmos_lvt l=21n nfin=8 ")
+    assert all("asej=" in line for line in lines if line.startswith("n"))
