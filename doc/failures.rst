@@ -102,7 +102,7 @@ A 4 ns piece of the typical lane took 7358 time points and 23875 Newton iteratio
 
 The whole sign-off of commit 0e36542 did not finish within CI's two hours on 8 cores. Each of the six lane benches ran the model's block runs, fit and training before its transient, 6955 CPU s in all at tt, and the lanes with doubled wire loads waited for a slot behind every bench with single wire loads, because signoff starts them in that order. The reference DACs now use R-2R ladders (see Slicers and reference DAC). The nominal channel's eye and the phase table now come from one run, whose slicers take the CTLE output and the DACs' levels and are clocked by the lane's clock path while its codes step two and a half cycles each, so the phase run no longer holds the slicer inputs on ideal sources. The lane starts its four block runs at once. In a `signoff sim` of the typical lane those runs took 1660 CPU s for the combined run and 463 CPU s for the channel_long eye, and the lane transient 2560 CPU s, against 3138, 669 and 2917 CPU s for the separate runs with the switch-tree DAC in the whole sign-off of 0e36542. With the slicers firing at every phase of the sweep, the fit's residual rose from 2.9 to 3.5 mV rms at tt and the model's eye came out 3.8% above the transistors' (1.0% from the separate runs), and 0.5% at ss. CI now starts every bench at once at a lowered priority, which the lane bench takes back for itself, because each lane's transient waits for its own fit and is the longest run of all. The whole .ci/run of commit 4dfd508 then took 90 minutes on 8 cores, with `make test` 5.7 of them.
 
-In that run the lane bench's channel_long eye run stopped with the timestep too small within the slicers' first decisions at ss, 0.19 to 0.21 ns in at both wire loads and again in the repeat with tight tolerances, and at tt with wire=2, 0.157 ns in, where the repeat ran through. ngspice named the bench supply's branch, and no singular matrix was reported. That run clocks its slicers straight from pulse sources behind 50 ohm, while the combined eye and phase run and the lane, whose slicers take the lane's clock path, ran through at every corner. signoff voids a bench run that reports a stopped ngspice run even when its repeat runs through, so the lane figures at tt with wire=2 count for nothing and the repeat saves no row. With each bench clock driven through two inverters on the bench supply (4 and 8 fins), the three stopped decks ran through their whole 16.75 ns, each run alone. That change has not been through a whole run yet.
+In that run the lane bench's channel_long eye run stopped with the timestep too small within the slicers' first decisions at ss, 0.19 to 0.21 ns in at both wire loads and again in the repeat with tight tolerances, and at tt with wire=2, 0.157 ns in, where the repeat ran through. ngspice named the bench supply's branch, and no singular matrix was reported. That run clocks its slicers straight from pulse sources behind 50 ohm, while the combined eye and phase run and the lane, whose slicers take the lane's clock path, ran through at every corner. signoff voids a bench run that reports a stopped ngspice run even when its repeat runs through, so the lane figures at tt with wire=2 count for nothing and the repeat saves no row. Each bench clock of that run is now driven through two inverters on the bench supply (4 and 8 fins). The three stopped decks then ran through their whole 16.75 ns, each run alone, and a `signoff sim` of the lane bench at ss completed at both wire loads with no stop and no repeat.
 
 Junction areas
 --------------

@@ -57,7 +57,7 @@ The lane bench runs the same block runs, fit and training as the model bench, wi
 | tt, wire=2 | 0, voided by signoff | 0.271 pJ/bit, voided by signoff | 5.3% and 0.5% | 0 of 142 | 0 of 136 |
 | ss, both wire loads | no figure | no figure | no figure | no figure | no figure |
 
-At ss the lane bench stopped in its channel_long eye run with the timestep too small, 0.19 to 0.21 ns in at both wire loads, also when the run was repeated with reltol 1e-4 and vntol 0.1 uV. At tt with wire=2 the same run stopped 0.157 ns in and its repeat ran through, but signoff voids a bench run that reports a stopped ngspice run, so the lane figures of that run count for nothing. Those rows stand in `signoff/pending` (keys first_decisions, prbs_corners, prbs_bits, agree_height, agree_width, prbs_corners_wire2 and energy_wire2). With the bench clocks of that run driven through two inverters, the three stopped decks ran through their whole 16.75 ns, each run alone (`doc/failures.rst`). That change has not been through a whole run.
+At ss the lane bench stopped in its channel_long eye run with the timestep too small, 0.19 to 0.21 ns in at both wire loads, also when the run was repeated with reltol 1e-4 and vntol 0.1 uV. At tt with wire=2 the same run stopped 0.157 ns in and its repeat ran through, but signoff voids a bench run that reports a stopped ngspice run, so the lane figures of that run count for nothing. That run's bench clocks now reach the slicers through two inverters (`doc/failures.rst`). In a `signoff sim` of the lane bench at ss with that change, both wire loads ran through with no stop, 0 errors in 272 compared bits, 0.216 and 0.220 pJ/bit, the lane eye within 2.9% of the model's, 0 of 175 error samples and 0 of 136 monitor samples off their prediction, at pi_code 8 and dLev code 19. Those figures come from that run alone, not from a whole run.
 
 In that CI run `make test` took 5.7 minutes (373 tests), and the whole of `.ci/run` took 90 minutes. The sign-off starts every bench at once at a lowered priority, and the lane benches take the normal priority back, since each lane's transient waits for its own fit. A lane transient took 2405 to 2582 CPU s and the fit's combined eye and phase run 1635 to 2175 CPU s under that load.
 
