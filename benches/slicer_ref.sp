@@ -111,21 +111,28 @@ cwloaderror loaderror 0 {cwire}
 cwloadmonitor loadmonitor 0 {cwire}
 
 * Each code gets a bisection of both inputs over +-300 mV in 10 steps (0.59 mV). A step
-* runs two decisions and reads the outputs just before the third clock edge, because the
-* first decision from the operating point starts with the source nodes fully charged and
-* gave thresholds 5% higher than the second. The records are cleared before each transient,
-* so an aborted run leaves a record that the post script refuses.
+* runs two decisions, because the first decision from the operating point starts with the
+* source nodes fully charged and gave thresholds 5% higher than the second. Each output is
+* read, with its DAC's output, at the last point before its clock's third rising edge
+* crosses half the supply, after its set-reset latch has had the whole low phase to settle.
+* An input within a few uV of the threshold still leaves q halfway at ss, where the latch's
+* 1-fin keepers barely regenerate, so such a step is run once more with its input moved up
+* by an eighth of the resolution (73 uV). The records are cleared before each transient, so
+* an aborted run leaves a record that the post script refuses.
 .control
 let steps = 10
 let searches = 4
 let total = steps * searches
+let move = 0.6 / 2^steps / 8
 let record_code = vector(total)
 let record_dlev = vector(total)
 let record_error_input = vector(total)
 let record_error_output = vector(total)
+let record_error_time = vector(total)
 let record_mlev = vector(total)
 let record_monitor_input = vector(total)
 let record_monitor_output = vector(total)
+let record_monitor_time = vector(total)
 let record_supply = vector(total)
 let record_finish = vector(total)
 let record_common = vector(total)
@@ -155,23 +162,69 @@ foreach code 0 8 16 31
   while step lt steps
     let error_middle = (error_low + error_high) / 2
     let monitor_middle = (monitor_low + monitor_high) / 2
-    alterparam error_input = $&error_middle
-    alterparam monitor_input = $&monitor_middle
-    reset
-    let reached = 0
-    let rail = 0
-    let error_sampled = -1
-    let monitor_sampled = -1
-    let dlev_level = 0
-    let mlev_level = 0
-    tran 1p 300p 0 1p
-    let last = length(time) - 1
-    let reached = time[last]
-    let rail = v(vdd)[last]
-    let error_sampled = v(qerror)[last]
-    let monitor_sampled = v(qmonitor)[last]
-    let dlev_level = v(dlevp)[last] - v(dlevn)[last]
-    let mlev_level = v(mlevp)[last] - v(mlevn)[last]
+    let attempt = 0
+    let again = 1
+    while again gt 0
+      alterparam error_input = $&error_middle
+      alterparam monitor_input = $&monitor_middle
+      reset
+      let reached = 0
+      let rail = 0
+      let error_sampled = -1
+      let monitor_sampled = -1
+      let error_instant = -1
+      let monitor_instant = -1
+      let dlev_level = 0
+      let mlev_level = 0
+      tran 1p 360p 0 1p
+      let last = length(time) - 1
+      let reached = time[last]
+      let rail = v(vdd)[last]
+      let half = rail / 2
+      let error_rising = (v(clk) gt half)[1,last] - (v(clk) gt half)[0,last-1]
+      let monitor_rising = (v(clkm) gt half)[1,last] - (v(clkm) gt half)[0,last-1]
+      let error_edges = 0
+      let monitor_edges = 0
+      let point = 0
+      while point lt last
+        if error_rising[point] gt 0
+          let error_edges = error_edges + 1
+          if error_edges eq 3
+            let error_sampled = v(qerror)[point]
+            let error_instant = time[point]
+            let dlev_level = v(dlevp)[point] - v(dlevn)[point]
+          end
+        end
+        if monitor_rising[point] gt 0
+          let monitor_edges = monitor_edges + 1
+          if monitor_edges eq 3
+            let monitor_sampled = v(qmonitor)[point]
+            let monitor_instant = time[point]
+            let mlev_level = v(mlevp)[point] - v(mlevn)[point]
+          end
+        end
+        let point = point + 1
+      end
+      let again = 0
+      if attempt eq 0
+        if error_sampled gt 0.2 * rail
+          if error_sampled lt 0.8 * rail
+            let error_middle = error_middle + move
+            let again = 1
+          end
+        end
+        if monitor_sampled gt 0.2 * rail
+          if monitor_sampled lt 0.8 * rail
+            let monitor_middle = monitor_middle + move
+            let again = 1
+          end
+        end
+      end
+      let attempt = attempt + 1
+      if again gt 0
+        destroy all
+      end
+    end
     if error_sampled gt rail / 2
       let error_high = error_middle
     else
@@ -186,9 +239,11 @@ foreach code 0 8 16 31
     let record_dlev[row] = dlev_level
     let record_error_input[row] = error_middle
     let record_error_output[row] = error_sampled
+    let record_error_time[row] = error_instant
     let record_mlev[row] = mlev_level
     let record_monitor_input[row] = monitor_middle
     let record_monitor_output[row] = monitor_sampled
+    let record_monitor_time[row] = monitor_instant
     let record_supply[row] = rail
     let record_finish[row] = reached
     let record_common[row] = v(common)[last]
@@ -205,13 +260,15 @@ let code = const.record_code
 let dlev = const.record_dlev
 let error_input = const.record_error_input
 let error_output = const.record_error_output
+let error_time = const.record_error_time
 let mlev = const.record_mlev
 let monitor_input = const.record_monitor_input
 let monitor_output = const.record_monitor_output
+let monitor_time = const.record_monitor_time
 let supply = const.record_supply
 let finish = const.record_finish
 let common = const.record_common
-wrdata thresholds.txt code dlev error_input error_output mlev monitor_input monitor_output supply finish common
+wrdata thresholds.txt code dlev error_input error_output error_time mlev monitor_input monitor_output monitor_time supply finish common
 .endc
 
 .end

@@ -5,14 +5,16 @@ import numpy as np
 from measure.offset import decide, flip_point
 from measure.waveform import MeasureError, main_guard, read_table, report, run_folder
 
-COLUMNS = ["code", "dlev", "error_input", "error_output", "mlev", "monitor_input", "monitor_output", "supply", "finish",
-           "common"]
+COLUMNS = ["code", "dlev", "error_input", "error_output", "error_time", "mlev", "monitor_input", "monitor_output",
+           "monitor_time", "supply", "finish", "common"]
 
-# as in benches/slicer_ref.sp: +-300 mV in 10 steps, outputs read at 300 ps
+# as in benches/slicer_ref.sp: +-300 mV in 10 steps in transients of 360 ps, and a step
+# left halfway is run again an eighth of the resolution higher
 SEARCH_SPAN = 0.6
 SEARCH_STEPS = 10
 RESOLUTION = SEARCH_SPAN / 2**SEARCH_STEPS
-STOP = 300e-12
+MOVE = RESOLUTION / 8
+STOP = 360e-12
 DAC_CODES = 31
 
 USES = (("error", "dlev"), ("monitor", "mlev"))
@@ -23,6 +25,10 @@ def thresholds(table, use, level_name):
     short = np.flatnonzero(table["finish"] < STOP * 0.999)
     if short.size:
         raise MeasureError(f"search step {short[0]} stopped at {table['finish'][short[0]]:.4g} s of {STOP:.4g} s")
+    instants = table[f"{use}_time"]
+    unread = np.flatnonzero((instants <= 0) | (instants > table["finish"]))
+    if unread.size:
+        raise MeasureError(f"search step {unread[0]} of the {use} slicer found no third clock edge to read its output at")
     decisions = decide(table[f"{use}_output"], table["supply"])
     result = {}
     for code in np.unique(codes):
@@ -33,7 +39,8 @@ def thresholds(table, use, level_name):
         if np.ptp(levels) > 1e-3:
             raise MeasureError(f"the {level_name} level moved by {np.ptp(levels) * 1e3:.2f} mV during the search at code {code:g}")
         try:
-            flip = flip_point(table[f"{use}_input"][rows], decisions[rows], RESOLUTION)
+            # one moved step can widen the final bracket by the move
+            flip = flip_point(table[f"{use}_input"][rows], decisions[rows], RESOLUTION + MOVE)
         except MeasureError as error:
             raise MeasureError(f"{use} slicer at code {code:g}: {error}") from None
         result[int(round(code))] = (float(levels.mean()), flip)

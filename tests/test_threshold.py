@@ -6,37 +6,49 @@ import sys
 import numpy as np
 import pytest
 
-from measure.threshold import COLUMNS, SEARCH_SPAN, SEARCH_STEPS, STOP, measure
+from measure.threshold import COLUMNS, MOVE, RESOLUTION, SEARCH_SPAN, SEARCH_STEPS, STOP, measure
 from measure.waveform import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SUPPLY = 0.7
+READ = 339e-12
 
 
-def bisect(threshold):
-    # the bench's bisection against an ideal slicer with the given threshold
+def output(middle, threshold, window):
+    # an ideal slicer whose latch is left halfway within the window about its threshold
+    if abs(middle - threshold) < window:
+        return SUPPLY / 2
+    return SUPPLY if middle > threshold else 0.0
+
+
+def bisect(threshold, window=0.0, moves=1):
+    # the bench's bisection, which runs a step left halfway once more, moved up
     low, high = -SEARCH_SPAN / 2, SEARCH_SPAN / 2
     inputs, outputs = [], []
     for _ in range(SEARCH_STEPS):
         middle = (low + high) / 2
-        decision = middle > threshold
+        sampled = output(middle, threshold, window)
+        if sampled == SUPPLY / 2 and moves > 0:
+            middle += MOVE
+            sampled = output(middle, threshold, window)
         inputs.append(middle)
-        outputs.append(SUPPLY if decision else 0.0)
-        if decision:
+        outputs.append(sampled)
+        if sampled > SUPPLY / 2:
             high = middle
         else:
             low = middle
     return inputs, outputs
 
 
-def records(error_gain, monitor_gain, codes=(0, 8, 16, 31), error_offset=0.0, monitor_offset=0.0, common=0.454):
+def records(error_gain, monitor_gain, codes=(0, 8, 16, 31), error_offset=0.0, monitor_offset=0.0, common=0.454,
+            window=0.0, moves=1):
     rows = {name: [] for name in COLUMNS}
     for code in codes:
         dlev = code * 4.84e-3
         mlev = -0.080 + code * 5.16e-3
-        error_inputs, error_outputs = bisect(error_gain * dlev + error_offset)
-        monitor_inputs, monitor_outputs = bisect(monitor_gain * mlev + monitor_offset)
+        error_inputs, error_outputs = bisect(error_gain * dlev + error_offset, window, moves)
+        monitor_inputs, monitor_outputs = bisect(monitor_gain * mlev + monitor_offset, window, moves)
         rows["code"] += [code] * SEARCH_STEPS
         rows["dlev"] += [dlev] * SEARCH_STEPS
         rows["mlev"] += [mlev] * SEARCH_STEPS
@@ -44,6 +56,8 @@ def records(error_gain, monitor_gain, codes=(0, 8, 16, 31), error_offset=0.0, mo
         rows["error_output"] += error_outputs
         rows["monitor_input"] += monitor_inputs
         rows["monitor_output"] += monitor_outputs
+        rows["error_time"] += [READ] * SEARCH_STEPS
+        rows["monitor_time"] += [READ - 1e-12] * SEARCH_STEPS
         rows["supply"] += [SUPPLY] * SEARCH_STEPS
         rows["finish"] += [STOP] * SEARCH_STEPS
         rows["common"] += [common] * SEARCH_STEPS
@@ -58,6 +72,46 @@ def test_known_gains(error_gain, monitor_gain):
     assert figures["offset_error_mv"] == pytest.approx(4, abs=0.5)
     assert figures["offset_monitor_mv"] == pytest.approx(-6, abs=0.5)
     assert figures["threshold_monitor_code31_mv"] == pytest.approx((monitor_gain * 0.0800 - 0.006) * 1e3, abs=0.5)
+
+
+def grid_point(step):
+    # the input that the bisection towards 155 mV tests at this step
+    inputs, _ = bisect(0.155)
+    return inputs[step]
+
+
+@pytest.mark.parametrize("step", [3, SEARCH_STEPS - 1])
+def test_step_left_halfway_is_moved(step):
+    # the error threshold at code 31 sits on a tested input, within the latch's window
+    threshold = grid_point(step)
+    gain = threshold / (31 * 4.84e-3)
+    inputs, _ = bisect(threshold, window=5e-6)
+    assert threshold + MOVE in inputs
+    figures = measure(records(gain, 1.75, window=5e-6))
+    assert figures["gain_error"] == pytest.approx(gain, rel=0.01)
+    assert figures["threshold_error_code31_mv"] == pytest.approx(threshold * 1e3, abs=(RESOLUTION + MOVE) * 1e3 / 2)
+
+
+def test_step_left_halfway_fails():
+    threshold = grid_point(SEARCH_STEPS - 1)
+    gain = threshold / (31 * 4.84e-3)
+    with pytest.raises(MeasureError, match="not at a rail"):
+        measure(records(gain, 1.75, window=5e-6, moves=0))
+
+
+@pytest.mark.parametrize("use", ["error", "monitor"])
+def test_missing_clock_edge_fails(use):
+    table = records(1.0, 1.75)
+    table[f"{use}_time"][7] = -1
+    with pytest.raises(MeasureError, match=f"step 7 of the {use} slicer found no third clock edge"):
+        measure(table)
+
+
+def test_short_transient_fails():
+    table = records(1.0, 1.75)
+    table["finish"][12] = 300e-12
+    with pytest.raises(MeasureError, match="stopped"):
+        measure(table)
 
 
 def test_dac_steps_and_common_mode():
