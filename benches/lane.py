@@ -28,8 +28,9 @@ MONITOR_LEAD = 4
 DLEV_LOW, DLEV_HIGH = 0.0, 0.150
 MLEV_LOW, MLEV_HIGH = -0.080, 0.080
 MONITOR_REFRATIO = 2.5
-ERROR_GAIN = {"tt": 1.089, "ss": 1.062, "ff": 1.133}
-MONITOR_GAIN = {"tt": 2.890, "ss": 2.678, "ff": 3.081}
+# from the slicer_ref bench's whole runs with wire=1
+ERROR_GAIN = {"tt": 1.105, "ss": 1.095, "ff": 1.148}
+MONITOR_GAIN = {"tt": 2.859, "ss": 2.680, "ff": 3.044}
 
 # source impedance of the stepped code inputs
 CODE_SOURCE_RESISTANCE = "1k"
