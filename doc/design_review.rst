@@ -90,8 +90,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - L3
      - The threshold gains and DAC levels are measured at a common mode that the lane never has, and the lane uses the DAC step of 0.7 V at every corner.
      - medium
-     - The slicer_ref bench measures the gains at the CTLE output's own common mode of each corner and prints the DAC step of that corner. The lane predicts the error and monitor words from the DAC outputs measured over the compared words and the gains of its corner, and the model takes the DAC tables of its corner from the fit's DAC run.
-     - The slicer_ref bench, the lane bench's err and mon rows, and the model bench's fit. The key threshold_common_mode stays until the slicer_ref bench completes at ss and the lane takes the gains of the whole runs.
+     - The slicer_ref bench measures the gains at the CTLE output's own common mode of each corner and prints the DAC step of that corner. Its search reads each output just before its clock's next rising edge and runs a step left halfway once more, 73 uV higher. The lane predicts the error and monitor words from the DAC outputs measured over the compared words and the gains of its corner from the slicer_ref runs with wire=1, and the model takes the DAC tables of its corner from the fit's DAC run.
+     - The slicer_ref bench, whole at every corner and wire load, the lane bench's err and mon rows, and the model bench's fit.
    * - L4
      - The slicer rows are measured with a 6 ps clock edge, while the lane's clk0 rises in 21 ps at the slow corner.
      - medium

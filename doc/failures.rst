@@ -39,6 +39,8 @@ Eleven of the offset bench's 50 seeds at the typical corner returned exactly +0.
 
 The slicer_ref bench's operating point failed at the second step of its first search at the typical and fast corners. Each point needs gmin stepping, which drops a .nodeset, so the set-reset latches and the clk180 strongarms, which evaluate a balanced input while clk180 is high in the operating point, settled halfway (0.34 V on both outputs of the clk180 error slicer). The bench now holds each side with .ic, feeds the clk180 slicers a constant one from their own input, and drives the code inputs through 1 kohm and their wire. It then runs whole at the typical and fast corners at both wire loads and at the slow corner with doubled wire loads. The error slicer's gain at the typical corner rose from 1.082 to 1.108 once the clk180 slicers left its input, since their kickback had followed the search there as well. At the slow corner with wire=1 one step of the code-31 error search fell 0.29 mV from the threshold and left q at 0.466 V when it was read, which the search refuses.
 
+A step leaves q there only when its input lies within about 10 uV of the threshold. The StrongARM has then not resolved when its clock falls and leaves the set-reset latch partly set, and the latch's 1-fin keepers barely regenerate it at the slow corner. The search read q at 300 ps, 21 ps after that fall. In a sweep of the code-31 error input at the slow corner q sat between a fifth and four fifths of the supply over about 10 uV of input at 300 ps, and over less than 5 uV just before the next rising clock edge, where 155.358 mV held q at 0.339 V through the whole low phase. The search now reads each output, and its DAC's output, at the last point before its clock's third rising edge, and runs a step still left halfway once more with its input moved up by an eighth of the resolution (73 uV). The step at 155.358 mV then read 0.672 V at 155.431 mV. With the ladder DACs the old search also ran through at the slow corner, but with steps left 10.5% (monitor, wire=1) and 8.2% (error, wire=2) of the supply from a rail. With the new reading the bench runs whole at every corner and wire load, every output lies within 2.5% of a rail, no step needs the move, and every threshold is the old search's. Each DAC level also moves less between the steps of a search, 0.03 mV instead of 0.19 mV for dlev and 0.05 mV instead of 0.58 mV for mlev at code 31 at the slow corner.
+
 Bench transmitter
 -----------------
 
