@@ -391,7 +391,7 @@ def words_of(table, prefix, width, edges, vdd):
     return sample_bus(table["time"], columns, edges, vdd / 2)
 
 
-def check_lane(table, codes, vdd, release, process, phase):
+def check_lane(table, codes, vdd, release, process, phase, apertures):
     times = table["time"]
     differential = table["v(xrx.eqp)"] - table["v(xrx.eqn)"]
     eye = measures.eye_centre(times, differential, SENT, longest=LONGEST_DELAY)
@@ -437,17 +437,18 @@ def check_lane(table, codes, vdd, release, process, phase):
     monitor_offset = measures.clock_offset(monitor_edges[monitor_edges > start], settled[settled > start])
     print(f"clkm - clk0 = {monitor_offset * 1e12:+.2f} ps at mon_code {codes['mon_code']}", file=sys.stderr)
 
-    # error words predicted from the CTLE output at the clk0 and clk180 edges
+    # error words predicted from the CTLE output at the error slicers' instants after the clk0 and clk180 edges
     edges = np.sort(np.concatenate([even, odd]))
     threshold = ERROR_GAIN[process] * dlev
-    predicted, usable = measures.predict_samples(times, differential, edges, threshold, GUARD)
+    predicted, usable = measures.predict_samples(times, differential, edges, threshold, GUARD, *apertures["error"])
     positions = measures.error_positions(edges, eye.centre, found.offset, found.first_word, found.words)
     errors = words_to_stream(words_of(table, "err", 16, word_edges, vdd)[chosen])
     error_check = measures.compare_stream(errors, positions, predicted, usable)
 
-    # monitor words predicted at the clkm edges
+    # monitor words predicted at the monitor slicer's instants after the clkm edges
     threshold = MONITOR_GAIN[process] * mlev
-    predicted, usable = measures.predict_samples(times, differential, monitor_edges, threshold, GUARD)
+    predicted, usable = measures.predict_samples(times, differential, monitor_edges, threshold, GUARD,
+                                                 *apertures["monitor"])
     even_positions = measures.error_positions(even, eye.centre, found.offset, found.first_word, found.words)
     positions = measures.monitor_positions(monitor_edges, even, even_positions)
     monitor = words_to_stream(words_of(table, "mon", 8, word_edges, vdd)[chosen])
@@ -501,8 +502,8 @@ def model_codes(folder, header, netlist, vdd):
     import model as lane_model
 
     # With the eye run of the long channel too, which must complete though its eye is closed. The
-    # lane transient waits for the fit and is the longest run of the sign-off, so all four runs
-    # that set the fit's start run at once.
+    # lane transient waits for the fit and is the longest run of the sign-off, so the four runs
+    # that set the fit's start run at once, and the short aperture run follows the DAC runs.
     params = lane_model.fit_here(folder, extra_runs=("eye_long",), jobs=4)
     binary = lane_model.build_lane(os.path.join(folder, "build"))
     height, width = lane_model.direct_eye(params)
@@ -559,7 +560,10 @@ def main():
     stop = max(first_word, release) + (COMPARED_WORDS + 0.1) * 16 * UNIT_INTERVAL
     cpu, table = lane_run(folder, header, netlist, vdd, codes, stop, release, pads)
 
-    figures = check_lane(table, codes, vdd, release, process, phase)
+    apertures = {name: tuple(parameter_value(params, f"aperture_{name}_{edge}_ps") * 1e-12
+                             for edge in ("rising", "falling"))
+                 for name in ("error", "monitor")}
+    figures = check_lane(table, codes, vdd, release, process, phase, apertures)
     figures["height_error_pct"] = abs(found["direct_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100
     figures["width_error_pct"] = abs(found["direct_width_ps"] - figures["eye_width_ps"]) / figures["eye_width_ps"] * 100
     figures["bits_simulated"] = int((stop - FIRST_BIT) / UNIT_INTERVAL)

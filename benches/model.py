@@ -115,7 +115,8 @@ def fit_here(folder, extra_runs=(), jobs=2):
     netlist = model_runs.setting("SIGNOFF_NETLIST")
     vdd = float(model_runs.setting("SIGNOFF_VDD"))
     corner = model_runs.setting("SIGNOFF_CORNER")
-    model_runs.run_blocks(folder, header, netlist, vdd, ["clocked_eye", *extra_runs, "dac_step", "dac_levels"], jobs)
+    model_runs.run_blocks(folder, header, netlist, vdd, ["clocked_eye", *extra_runs, "dac_step", "dac_levels", "aperture"],
+                          jobs)
     params = os.path.join(folder, "params.txt")
     results = fit.fit(folder, "clocked_eye", "nominal", corner.split("_")[0], corner, params,
                       os.path.join(folder, "build"), model_runs.BOOST_CODE, fit.DEMUX_LATENCY_PS, "clocked_eye")

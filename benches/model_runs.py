@@ -8,6 +8,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
+from measure.demux_check import crossings  # noqa: E402
 from lane import (BOOST_CODE, BenchError, bias_level, bias_start, bus, clock_drivers, code_sources,  # noqa: E402
                   dac_start, deck_head, read_run, reference_dacs, run_ngspice, setting, slicer_loads,
                   stepped_clock_path, stepped_code_sources, wire_loads, write_spiceinit)
@@ -255,6 +256,151 @@ def dac_step_run(folder, header, netlist, vdd):
             handle.write(f"{start:.6g} {code}\n")
 
 
+# Data transitions at the CTLE output cross 0 at 5.3 mV/ps and 100 mV, near the level of ones
+# where the error slicers decide, at 1.8 mV/ps (medians of the lane at tt). The bench edge is
+# fast within 80 mV of 0 and slow from there to 130 mV, and the three slicers share it as they
+# share the CTLE output, so that each one's kickback reaches the others.
+APERTURE_FAST_SLOPE = 5.3e9
+APERTURE_SLOW_SLOPE = 1.8e9
+APERTURE_KNEE = 0.080
+APERTURE_SWING = 0.130
+
+# The error threshold is crossed some 26 ps after 0 on rising edges and as much before 0 on
+# falling ones, so the falling edges sweep 26 ps later than the rising ones, and each range
+# holds every slicer's instant with some 10 ps to spare.
+APERTURE_FIRST = -36e-12
+APERTURE_FALLING_LAG = 26e-12
+APERTURE_STEP = 1e-12
+APERTURE_STEPS = 55
+APERTURE_SETTLE_CYCLES = 2
+APERTURE_PROBE_CYCLES = 4
+APERTURE_DLEV_CODE = 19
+
+# slicer, its clock and its output
+APERTURE_SLICERS = {"data": ("clk0", "de"), "error": ("clk0", "ee"), "monitor": ("clkm", "ms")}
+
+
+def aperture_thresholds(process, dlev, mlev):
+    return {"data": 0.0, "error": lane.ERROR_GAIN[process] * dlev, "monitor": lane.MONITOR_GAIN[process] * mlev}
+
+
+def aperture_edge(crossing, rising):
+    # the edge's corners, each a time and a differential level, about its zero crossing
+    fast = APERTURE_KNEE / APERTURE_FAST_SLOPE
+    slow = (APERTURE_SWING - APERTURE_KNEE) / APERTURE_SLOW_SLOPE
+    sign = 1 if rising else -1
+    return [(crossing - fast - slow, -sign * APERTURE_SWING), (crossing - fast, -sign * APERTURE_KNEE),
+            (crossing + fast, sign * APERTURE_KNEE), (crossing + fast + slow, sign * APERTURE_SWING)]
+
+
+def aperture_edges(phase, period=lane.measures.CLOCK_PERIOD):
+    # rising edges on even cycles and falling ones on odd cycles, each pair a step later
+    points = [(0.0, -APERTURE_SWING)]
+    for index in range(2 * APERTURE_STEPS):
+        rising = index % 2 == 0
+        crossing = ((APERTURE_SETTLE_CYCLES + index) * period + phase + APERTURE_FIRST + (index // 2) * APERTURE_STEP
+                    + (0 if rising else APERTURE_FALLING_LAG))
+        points += aperture_edge(crossing, rising)
+    return points
+
+
+def aperture_sources(points, vdd):
+    # the differential edge about the CTLE output's common mode, both sides behind 390 ohm
+    common = vdd - 0.2
+    positive = " ".join(f"{time:.6g} {common + level / 2:.6g}" for time, level in points)
+    negative = " ".join(f"{time:.6g} {common - level / 2:.6g}" for time, level in points)
+    return [
+        f"vinputp inputsourcep 0 pwl({positive})",
+        f"vinputn inputsourcen 0 pwl({negative})",
+        "rinputp inputsourcep eqp {390*rscale}",
+        "rinputn inputsourcen eqn {390*rscale}",
+    ]
+
+
+def aperture_deck(header, netlist, vdd, points, stop, name="aperture"):
+    dlevp, dlevn = lane.dac_level(APERTURE_DLEV_CODE, DLEV_RANGE[0], DLEV_RANGE[1], vdd)
+    mlevp, mlevn = lane.dac_level(lane.MLEV_CODE, MLEV_RANGE[0], MLEV_RANGE[1], vdd)
+    # clkm leads clk0 by the monitor's codes, as in the lane
+    period = lane.measures.CLOCK_PERIOD
+    monitor_delay = period - lane.MONITOR_LEAD * period / lane.measures.PI_CODES
+    vectors = "v(clk0) v(clkm) v(eqp) v(eqn) v(dlevp) v(dlevn) v(mlevp) v(mlevn) v(de) v(ee) v(ms)"
+    lines = deck_head("* model fit, slicer sampling instants against their clock crossings", header, netlist) + [
+        f".include {ROOT}/benches/lane_clock.inc",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "",
+        "* the CTLE output",
+        *aperture_sources(points, vdd),
+        "",
+        "* the DACs' levels at their codes behind their 4 kohm outputs and 100 fF",
+        f"vdlevp dlevsourcep 0 {dlevp:.6g}",
+        f"vdlevn dlevsourcen 0 {dlevn:.6g}",
+        f"vmlevp mlevsourcep 0 {mlevp:.6g}",
+        f"vmlevn mlevsourcen 0 {mlevn:.6g}",
+        "rdlevp dlevsourcep dlevp {4k*rscale}",
+        "rdlevn dlevsourcen dlevn {4k*rscale}",
+        "rmlevp mlevsourcep mlevp {4k*rscale}",
+        "rmlevn mlevsourcen mlevn {4k*rscale}",
+        *[f"c{net} {net} 0 {{100f*cscale}}" for net in ("dlevp", "dlevn", "mlevp", "mlevn")],
+        "",
+        "* clk0 and clk180 through clk_cmos with the lane's loads, and clkm through its own clk_cmos. Net",
+        "* names here avoid the word error, which the log check takes for a failure in the printed",
+        "* initial solution.",
+        "xclocksource clocksourcep clocksourcen vdd interpolator_source delay=0",
+        "xcmos clocksourcep clocksourcen clk0 clk180 vdd 0 clk_cmos",
+        "xdemux0 clk0 vdd 0 demux_clock_input",
+        "xdemux180 clk180 vdd 0 demux_clock_input",
+        "xdata_odd eqp eqn clk180 do dob vdd 0 slicer",
+        "xthreshold_odd eqp eqn dlevp dlevn clk180 eo eob vdd 0 slicer_ref",
+        f"xmonitor_source monitorclockp monitorclockn vdd interpolator_source delay={monitor_delay:.6g}",
+        "xmonitor_clock monitorclockp monitorclockn clkm clkmb vdd 0 clk_cmos",
+        "",
+        "* the slicers under test",
+        "xdata eqp eqn clk0 de deb vdd 0 slicer",
+        "xthreshold eqp eqn dlevp dlevn clk0 ee eeb vdd 0 slicer_ref",
+        f"xmonitor eqp eqn mlevp mlevn clkm ms msb vdd 0 slicer_ref refratio={lane.MONITOR_REFRATIO:g}",
+        *[f"cload{net} {net} 0 {{0.5f*cscale}}" for net in ("de", "deb", "do", "dob", "ee", "eeb", "eo", "eob",
+                                                             "ms", "msb")],
+        *wire_loads(("eqp", "eqn", "dlevp", "dlevn", "mlevp", "mlevn", "clocksourcep", "clocksourcen", "clk0",
+                     "clk180", "monitorclockp", "monitorclockn", "clkm", "clkmb", "de", "deb", "do", "dob", "ee",
+                     "eeb", "eo", "eob", "ms", "msb")),
+        "* clk180 is high at the operating point, so its slicers are given a side as well",
+        ".nodeset v(de)=0 v(deb)={vdd} v(do)=0 v(dob)={vdd} v(ee)=0 v(eeb)={vdd} v(eo)=0 v(eob)={vdd} v(ms)=0",
+        "+ v(msb)={vdd} v(xdata_odd.outp)=0 v(xdata_odd.outn)={vdd} v(xthreshold_odd.outp)=0",
+        "+ v(xthreshold_odd.outn)={vdd}",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran 1p {stop:.4g} 0 1p",
+        f"wrdata {name}.txt {vectors}",
+        f"echo {name}_run_done",
+        ".endc",
+    ]
+    return lines, vectors.split()
+
+
+def aperture_run(folder, header, netlist, vdd):
+    period = lane.measures.CLOCK_PERIOD
+
+    # a short probe with a held input places the clock's crossings
+    stop = APERTURE_PROBE_CYCLES * period
+    lines, vectors = aperture_deck(header, netlist, vdd, [(0.0, -APERTURE_SWING), (stop, -APERTURE_SWING)], stop,
+                                   "aperture_probe")
+    run_ngspice(folder, "aperture_probe", lines, "aperture_probe_run_done")
+    probe = read_run(folder, "aperture_probe", vectors, stop)
+    edges = crossings(probe["time"], probe["v(clk0)"], vdd / 2)
+    if len(edges) < 2:
+        raise BenchError("clk0 rose fewer than twice in the aperture run's probe; see aperture_probe.log")
+    phase = float(lane.measures.edge_phase(edges[-2:]))
+
+    # the sweep
+    stop = (APERTURE_SETTLE_CYCLES + 2 * APERTURE_STEPS + 1) * period
+    lines, vectors = aperture_deck(header, netlist, vdd, aperture_edges(phase), stop)
+    run_ngspice(folder, "aperture", lines, "aperture_run_done")
+    read_run(folder, "aperture", vectors, stop)
+
 RUNS = {
     "clocked_eye": clocked_eye_run,
     "eye": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, "nominal"),
@@ -262,6 +408,7 @@ RUNS = {
     "phases": phase_run,
     "dac_levels": dac_levels_run,
     "dac_step": dac_step_run,
+    "aperture": aperture_run,
 }
 
 

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from measure.aperture import sampled_values
 from measure.pattern import FIRST_BIT, PRBS7_PERIOD, UNIT_INTERVAL
 from measure.waveform import MeasureError
 
@@ -148,11 +149,12 @@ class WordCheck:
     skipped: int
 
 
-def predict_samples(times, differential, edges, threshold, guard):
+def predict_samples(times, differential, edges, threshold, guard, rising=0.0, falling=0.0):
+    # the input read at each clock crossing plus the slicer's sampling instant for its direction
     times = np.asarray(times, dtype=float)
     differential = np.asarray(differential, dtype=float)
     _finite("slicer input", times, differential)
-    values = np.interp(edges, times, differential)
+    values = sampled_values(times, differential, edges, rising, falling)
     return (values > threshold).astype(np.int8), np.abs(values - threshold) >= guard
 
 

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lane  # noqa: E402
 import model_runs  # noqa: E402
 from measure import lane_measures as measures  # noqa: E402
+from measure.aperture import sampling_instants  # noqa: E402
 from measure.demux_check import crossings  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL, prbs7  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
@@ -40,9 +41,10 @@ OFFSET_SIGMA_MV = 3.53
 # unresolved when the demux latch samples lies far below 0.05 mV, which is taken as an upper figure.
 METASTABLE_MV = 0.05
 
-# The lane's error and monitor words match decisions predicted from the CTLE output at the
-# clock's crossing, so the sampling instant is taken at the crossing.
-APERTURE_PS = 0.0
+# A slicer samples its input this long after its clock's mid-rail crossing, for a rising and
+# for a falling input, as the aperture run of benches/model_runs.py measures it. An instant
+# further than this from the crossing means the run was misread.
+LARGEST_APERTURE = 30e-12
 
 # last bit at the CTLE output to the clk1g edge that reads its word, as the lane bench prints it
 # less the eye centre's delay
@@ -238,6 +240,30 @@ def dac_levels(folder):
     return table["dlev"], table["mlev"]
 
 
+def apertures(folder, process):
+    # each slicer's rising and falling sampling instants against its clock's crossing
+    table = read_table(os.path.join(folder, "aperture.txt"), ["time", "v(eqp)", "v(eqn)", "v(dlevp)", "v(dlevn)",
+                                                             "v(mlevp)", "v(mlevn)", "v(clk0)", "v(clkm)",
+                                                             "v(de)", "v(ee)", "v(ms)"])
+    dlev = float(np.mean(table["v(dlevp)"] - table["v(dlevn)"]))
+    mlev = float(np.mean(table["v(mlevp)"] - table["v(mlevn)"]))
+    thresholds = model_runs.aperture_thresholds(process, dlev, mlev)
+    differential = table["v(eqp)"] - table["v(eqn)"]
+    found = {}
+    for name, (clock, output) in model_runs.APERTURE_SLICERS.items():
+        try:
+            instants = sampling_instants(table["time"], differential, table[f"v({clock})"], table[f"v({output})"],
+                                         thresholds[name], 2 * model_runs.APERTURE_STEP)
+        except MeasureError as error:
+            raise FitError(f"the {name} slicer's sampling instant cannot be measured: {error}") from None
+        for value, edge in ((instants.rising, "rising"), (instants.falling, "falling")):
+            if abs(value) > LARGEST_APERTURE:
+                raise FitError(f"the {name} slicer samples a {edge} input {value * 1e12:.1f} ps from its clock's "
+                               f"crossing, further than {LARGEST_APERTURE * 1e12:.0f} ps")
+        found[name] = instants
+    return found
+
+
 def step_time_constant(times, level, start, stop):
     # first-order fit of the remaining fraction between 80% and 5% of the step
     inside = (times >= start) & (times <= stop)
@@ -276,8 +302,9 @@ def transistor_eye(times, differential, channel):
         raise
 
 
-def centre_codes(phase, dlev_mv, error_gain, centre, level_of_ones):
-    target = np.mod(FIRST_BIT + centre, measures.CLOCK_PERIOD)
+def centre_codes(phase, dlev_mv, error_gain, centre, level_of_ones, aperture=0.0):
+    # the code whose data slicers sample at the centre, their clock crossing an aperture earlier
+    target = np.mod(FIRST_BIT + centre - aperture, measures.CLOCK_PERIOD)
     code, _ = measures.nearest_code(dict(enumerate(phase)), target)
     dlev = int(np.argmin(np.abs(error_gain * np.asarray(dlev_mv) - level_of_ones * 1e3)))
     return code, dlev
@@ -344,8 +371,10 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
     phase, spacing, monitor = phase_table(os.path.join(runs, phase_folder))
     dlev, mlev = dac_levels(os.path.join(runs, "dac_levels"))
     tau, constants = dac_time_constant(os.path.join(runs, "dac_step"))
+    instants = apertures(os.path.join(runs, "aperture"), process)
     level = measures.level_of_ones(times, differential, SENT, centre) if eye else figures.main
-    code, dlev_code = centre_codes(phase, dlev * 1e3, lane.ERROR_GAIN[process], centre, level)
+    code, dlev_code = centre_codes(phase, dlev * 1e3, lane.ERROR_GAIN[process], centre, level,
+                                   instants["data"].mean)
 
     values = {
         "corner": corner,
@@ -367,7 +396,12 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         "error_gain": lane.ERROR_GAIN[process],
         "monitor_gain": lane.MONITOR_GAIN[process],
         "dac_tau_ps": tau * 1e12,
-        "aperture_ps": APERTURE_PS,
+        "aperture_data_rising_ps": instants["data"].rising * 1e12,
+        "aperture_data_falling_ps": instants["data"].falling * 1e12,
+        "aperture_error_rising_ps": instants["error"].rising * 1e12,
+        "aperture_error_falling_ps": instants["error"].falling * 1e12,
+        "aperture_monitor_rising_ps": instants["monitor"].rising * 1e12,
+        "aperture_monitor_falling_ps": instants["monitor"].falling * 1e12,
         "metastable_mv": METASTABLE_MV,
         "offset_sigma_mv": OFFSET_SIGMA_MV,
         "demux_latency_ps": demux_latency_ps,
@@ -380,7 +414,7 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         "direct_eye_width_ps": 0.0,
     }
     runs_read = f"{eye_folder} (eye and phases)" if eye_folder == phase_folder else f"{eye_folder}, {phase_folder}"
-    note = f"from the block runs {runs_read}, dac_levels and dac_step of benches/model_runs.py at {corner}"
+    note = f"from the block runs {runs_read}, dac_levels, dac_step and aperture of benches/model_runs.py at {corner}"
     write_parameters(output, values, note)
 
     # the model's own eye, measured as the transistors' is, sets its eye centre
@@ -394,7 +428,7 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         values["direct_eye_width_ps"] = model_eye.width * 1e12
         model_level = measures.level_of_ones(model_times, model_differential, SENT, model_eye.centre)
         values["centre_code"], values["centre_dlev"] = centre_codes(phase, dlev * 1e3, lane.ERROR_GAIN[process], model_eye.centre,
-                                                                    model_level)
+                                                                    model_level, instants["data"].mean)
         write_parameters(output, values, note)
 
     results = {
@@ -412,6 +446,8 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         "dac_tau_spread_ps": (max(constants) - min(constants)) * 1e12,
         "centre_code": values["centre_code"],
         "centre_dlev": values["centre_dlev"],
+        **{f"aperture_{name}_{edge}_ps": getattr(instants[name], edge) * 1e12
+           for name in ("data", "error", "monitor") for edge in ("rising", "falling")},
     }
     if eye:
         results.update({"transistor_eye_height_mv": eye.height * 1e3, "transistor_eye_width_ps": eye.width * 1e12,

@@ -21,7 +21,12 @@ package model_parameters;
     real error_gain;
     real monitor_gain;
     real dac_tau_ps;
-    real aperture_ps;
+    real aperture_data_rising_ps;
+    real aperture_data_falling_ps;
+    real aperture_error_rising_ps;
+    real aperture_error_falling_ps;
+    real aperture_monitor_rising_ps;
+    real aperture_monitor_falling_ps;
     real metastable_mv;
     real offset_sigma_mv;
     real demux_latency_ps;
@@ -90,7 +95,12 @@ package model_parameters;
           "error_gain": error_gain = number(handle, key);
           "monitor_gain": monitor_gain = number(handle, key);
           "dac_tau_ps": dac_tau_ps = number(handle, key);
-          "aperture_ps": aperture_ps = number(handle, key);
+          "aperture_data_rising_ps": aperture_data_rising_ps = number(handle, key);
+          "aperture_data_falling_ps": aperture_data_falling_ps = number(handle, key);
+          "aperture_error_rising_ps": aperture_error_rising_ps = number(handle, key);
+          "aperture_error_falling_ps": aperture_error_falling_ps = number(handle, key);
+          "aperture_monitor_rising_ps": aperture_monitor_rising_ps = number(handle, key);
+          "aperture_monitor_falling_ps": aperture_monitor_falling_ps = number(handle, key);
           "metastable_mv": metastable_mv = number(handle, key);
           "offset_sigma_mv": offset_sigma_mv = number(handle, key);
           "demux_latency_ps": demux_latency_ps = number(handle, key);
@@ -113,7 +123,9 @@ package model_parameters;
       string required[$] = '{"corner", "channel", "boost", "unit_interval_ps", "first_bit_ps", "clock_period_ps",
                              "pulse_phases", "pulse_taps", "pulse_start_ps", "offset_mv", "pulse_mv", "phase_ps",
                              "spacing_ps", "monitor_phase_ps", "dlev_mv", "mlev_mv", "error_gain", "monitor_gain",
-                             "dac_tau_ps", "aperture_ps", "metastable_mv", "offset_sigma_mv", "demux_latency_ps",
+                             "dac_tau_ps", "aperture_data_rising_ps", "aperture_data_falling_ps",
+                             "aperture_error_rising_ps", "aperture_error_falling_ps", "aperture_monitor_rising_ps",
+                             "aperture_monitor_falling_ps", "metastable_mv", "offset_sigma_mv", "demux_latency_ps",
                              "clk1g_delay_ps", "eye_centre_ps", "waveform_stop_ps", "centre_code", "centre_dlev",
                              "direct_eye_height_mv", "direct_eye_width_ps"};
       foreach (required[index])

@@ -70,27 +70,51 @@ module slice_model (
     return (bits - $floor(bits + 0.5)) * source.unit_interval_ps;
   endfunction
 
+  // A slicer takes a rising input at its rising instant and a falling one at its falling
+  // instant after the clock's crossing. The input rises where it is higher at the later of the
+  // two instants than at the earlier.
+  function real slicer_input(real instant_ps, real rising_ps, real falling_ps);
+    real chosen_ps;
+    chosen_ps = rising_ps;
+    if (rising_ps != falling_ps &&
+        (front_end.output_at(instant_ps + rising_ps) - front_end.output_at(instant_ps + falling_ps))
+        * (rising_ps - falling_ps) <= 0.0)
+      chosen_ps = falling_ps;
+    return sample_at(instant_ps + chosen_ps);
+  endfunction
+
   // the 16 data and error decisions and 8 monitor decisions of the word whose first clk0 edge is at edge_ps
   function void sample_word(real edge_ps);
-    real even_ps, odd_ps, monitor_ps, value, offset_sum, monitor_lead_ps;
+    real even_ps, odd_ps, monitor_ps, offset_sum, monitor_lead_ps, data_aperture_ps, instant_ps;
     monitor_lead_ps = monitor_clock.wrapped(monitor_clock.phase_ps[monitor_clock.code] - data_clock.phase_ps[data_clock.code]);
+    data_aperture_ps = (settings.aperture_data_rising_ps + settings.aperture_data_falling_ps) / 2.0;
     offset_sum = 0.0;
     for (int cycle = 0; cycle < 8; cycle++) begin
-      even_ps = edge_ps + cycle * settings.clock_period_ps + settings.aperture_ps;
+      // clock crossings, which the phase table gives
+      even_ps = edge_ps + cycle * settings.clock_period_ps;
       odd_ps = even_ps + settings.spacing_ps[data_clock.code];
       monitor_ps = even_ps + monitor_lead_ps;
-      offset_sum += from_centre(even_ps) + from_centre(odd_ps);
+      offset_sum += from_centre(even_ps + data_aperture_ps) + from_centre(odd_ps + data_aperture_ps);
 
-      value = sample_at(jittered(even_ps));
-      next_data[2 * cycle] = data_even.decide(value, 0.0);
-      next_error[2 * cycle] = error_even.decide(value, settings.error_gain * dlev_dac.level_at(even_ps));
+      // the data and error slicers of one clock share its jitter
+      instant_ps = jittered(even_ps);
+      next_data[2 * cycle] = data_even.decide(
+          slicer_input(instant_ps, settings.aperture_data_rising_ps, settings.aperture_data_falling_ps), 0.0);
+      next_error[2 * cycle] = error_even.decide(
+          slicer_input(instant_ps, settings.aperture_error_rising_ps, settings.aperture_error_falling_ps),
+          settings.error_gain * dlev_dac.level_at(even_ps));
 
-      value = sample_at(jittered(odd_ps));
-      next_data[2 * cycle + 1] = data_odd.decide(value, 0.0);
-      next_error[2 * cycle + 1] = error_odd.decide(value, settings.error_gain * dlev_dac.level_at(odd_ps));
+      instant_ps = jittered(odd_ps);
+      next_data[2 * cycle + 1] = data_odd.decide(
+          slicer_input(instant_ps, settings.aperture_data_rising_ps, settings.aperture_data_falling_ps), 0.0);
+      next_error[2 * cycle + 1] = error_odd.decide(
+          slicer_input(instant_ps, settings.aperture_error_rising_ps, settings.aperture_error_falling_ps),
+          settings.error_gain * dlev_dac.level_at(odd_ps));
 
-      value = sample_at(jittered(monitor_ps));
-      next_monitor[cycle] = monitor.decide(value, settings.monitor_gain * mlev_dac.level_at(monitor_ps));
+      instant_ps = jittered(monitor_ps);
+      next_monitor[cycle] = monitor.decide(
+          slicer_input(instant_ps, settings.aperture_monitor_rising_ps, settings.aperture_monitor_falling_ps),
+          settings.monitor_gain * mlev_dac.level_at(monitor_ps));
     end
     if (stuck != 0) begin
       next_data = '0;

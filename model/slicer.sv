@@ -1,8 +1,8 @@
 package slicer;
   import random_source::*;
 
-  // decides y > threshold + offset at the clock edge plus the aperture delay; a sample within the
-  // metastable window of its threshold resolves at random
+  // decides y > threshold + offset, with y read at the slicer's sampling instant; a sample within
+  // the metastable window of its threshold resolves at random
   class strongarm;
     real offset_mv;
     real metastable_mv;

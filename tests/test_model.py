@@ -46,7 +46,9 @@ def parameters(path, pulse, **changes):
         "pulse_start_ps": pulse.start * 1e12, "offset_mv": pulse.offset * 1e3, "pulse_mv": pulse.samples * 1e3,
         "phase_ps": codes * 125.0 / 64, "spacing_ps": np.full(64, 62.5), "monitor_phase_ps": codes * 125.0 / 64, "dlev_mv": np.arange(32) * 150.0 / 31,
         "mlev_mv": -80.0 + np.arange(32) * 160.0 / 31, "error_gain": 1.0, "monitor_gain": 1.8, "dac_tau_ps": 900.0,
-        "aperture_ps": 0.0, "metastable_mv": 0.05, "offset_sigma_mv": 3.59, "demux_latency_ps": 2000.0,
+        "aperture_data_rising_ps": 0.0, "aperture_data_falling_ps": 0.0, "aperture_error_rising_ps": 0.0,
+        "aperture_error_falling_ps": 0.0, "aperture_monitor_rising_ps": 0.0, "aperture_monitor_falling_ps": 0.0,
+        "metastable_mv": 0.05, "offset_sigma_mv": 3.59, "demux_latency_ps": 2000.0,
         "clk1g_delay_ps": 0.0, "eye_centre_ps": DELAY * 1e12, "waveform_stop_ps": 6000.0, "centre_code": 0,
         "centre_dlev": 20, "direct_eye_height_mv": 0.0, "direct_eye_width_ps": 0.0,
     }
