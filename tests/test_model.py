@@ -107,6 +107,20 @@ def test_data_at_fixed_codes(binary, tmp_path, code, errors):
     assert (int(found.group(2)) > 1000) == errors
 
 
+@pytest.mark.parametrize("code, aperture, errors", [(8, -15.625, False), (8, 15.625, True), (24, 15.625, False),
+                                                     (24, -15.625, True)])
+def test_data_slicers_sample_an_aperture_after_the_crossing(binary, tmp_path, code, aperture, errors):
+    # Code 8 crosses a quarter unit interval after an eye centre and code 24 a quarter before the
+    # next, so an aperture of a quarter unit interval moves the sample to a centre or a crossing.
+    params = parameters(tmp_path / "params.txt", known_pulse(), aperture_data_rising_ps=aperture,
+                        aperture_data_falling_ps=aperture)
+    done = run(binary, f"+params={params}", f"+pi={code}", "+words=2000", folder=tmp_path)
+    assert done.returncode == 0, done.stdout
+    found = re.search(r"(\d+) bits checked, (\d+) errors", done.stdout)
+    assert found and int(found.group(1)) > 30000
+    assert (int(found.group(2)) > 1000) == errors
+
+
 def test_missing_parameter_fails(binary, tmp_path):
     params = parameters(tmp_path / "params.txt", known_pulse())
     text = (tmp_path / "params.txt").read_text().replace("dac_tau_ps 900\n", "")
