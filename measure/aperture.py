@@ -14,6 +14,7 @@ READ_AT = 0.8
 # fewest edges of each direction that a sweep must hold
 FEWEST_EDGES = 4
 
+# a clock or an output that swings less holds no decision
 SMALLEST_SWING = 0.1
 
 
@@ -52,7 +53,7 @@ def _flip(early, late, name):
 
 def sampling_instants(times, differential, clock, output, threshold, resolution, period=CLOCK_PERIOD):
     # The input crosses the threshold once a clock cycle, rising and falling in turn, and each
-    # edge arrives a little later against the clock's mid-rail crossing than the one before. A
+    # edge arrives a little later against the clock's mid-level crossing than the one before. A
     # slicer decides a rising edge high while it crosses before the sampling instant, and a
     # falling one low, so the instant lies between the last edge decided as moved and the first
     # decided as not.

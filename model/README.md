@@ -8,14 +8,14 @@ The model stands in for the transistor slice when the logic and the C training c
 |---|---|---|
 | transmitter.sv | PRBS-7 or PRBS-31 source | bit j starts at t(j) = 250 ps + j UI(tx) with UI(tx) = 62.5 ps (1 - ppm 1e-6), b(j) = +1 or -1, and 0 before the first bit |
 | pulse_response.sv | transmitter, channel, pads, termination and CTLE | y(t) = offset + sum over j of b(j) p(t - t(j)), with p tabulated on 1/64 UI and linear between samples |
-| slicer.sv | StrongARM | decides y + noise > threshold + offset at the edge plus the aperture delay, and at random within the metastable window |
+| slicer.sv | StrongARM | decides y(t + a) + noise > threshold + offset, where t is the clock's crossing and a the slicer's sampling instant after it for a rising or a falling input, and at random within the metastable window |
 | interpolator.sv | interpolator with the clock path | clk0 rises at n 125 ps + phase(code), unwrapped, so a code change moves the edge by the table's difference taken the short way round |
 | reference_dac.sv | dLev and mLev ladders | level(t) = target + (start - target) exp(-(t - change) / tau) |
 | demux.sv | latch-tree demux | a word leaves on the falling edge of clk1g a fixed number of words after the cycle in which it was sampled |
 | slice_model.sv | slice_model, the top | clk1g rises on every eighth clk0 edge, so it runs in the recovered clock's frame |
 | loop_monitor.sv | assertions on loop state | codes never unknown, dither within a bound, dLev off the rails once trained, and the lock-to-centre offset |
 
-The error slicers compare with error_gain times the dLev level and the monitor slicer with monitor_gain times the mLev level, the threshold gains that the slicer_ref bench measures. clk180 samples the odd bits at clk0 plus the measured spacing of its code. The monitor clock is placed from its own phase table relative to clk0, within half a cycle either side, so mon[m] pairs with the data bits 2m and 2m + 1. Codes are read on each falling edge of clk1g and take effect from the next word, the DAC codes from that word's first clk0 edge.
+Each slicer reads the CTLE output at its clock's crossing plus its own sampling instant, a(rising) where the input rises and a(falling) where it falls. The input counts as rising where it is higher at the later of the two instants than at the earlier. The phase table gives the crossings alone, so each instant is added once, in slice_model.sv. The error slicers compare with error_gain times the dLev level and the monitor slicer with monitor_gain times the mLev level, the threshold gains that the slicer_ref bench measures. clk180 samples the odd bits at clk0 plus the measured spacing of its code. The monitor clock is placed from its own phase table relative to clk0, within half a cycle either side, so mon[m] pairs with the data bits 2m and 2m + 1. Codes are read on each falling edge of clk1g and take effect from the next word, the DAC codes from that word's first clk0 edge.
 
 While rst is high clk1g is held low, and after its release the model starts on a clk0 edge at least two clock periods later. The boost code is not modelled: the model keeps the pulse of the boost code it was fitted at and says so once if the logic drives another.
 
@@ -30,10 +30,13 @@ While rst is high clk1g is held low, and after its release the model starts on a
 | eye and phases (the same two parts in separate runs, for a fit by hand with `--phase-folder phases`) | as above |
 | dac_levels (one operating point a code) | both DACs' differential output for codes 0 to 31 |
 | dac_step (codes 16 to 17, 17 to 0, 0 to 31 on both DACs) | the DAC time constant, the median of six first-order fits |
+| aperture (a data, an error and a monitor slicer on one CTLE output behind 390 ohm, clocked through clk_cmos with the lane's loads, clkm four codes ahead, 110 edges, 14 ns) | each slicer's sampling instants after its clock's mid-level crossing, for rising and for falling inputs |
 
 The fit is least squares on the whole burst rather than on an isolated pulse, so the pulse carries the compression of the long runs. It then builds the model, runs it with `+waveform=FILE` for the same burst on a 1 ps grid, measures that waveform with `measure.lane_measures.eye_centre` as the transistors' eye is measured, and writes the model's own eye centre, its direct eye and the codes nearest that centre into the file.
 
-Figures that no block run gives are stated in the fit. The aperture delay is 0 ps, since the lane's error and monitor words match the decisions predicted at the clock's crossing. The metastable window is 0.05 mV, the demux latency is 2.0 ns from the last bit at the CTLE output to the clk1g rising edge that reads its word (two words), and the offset sigma drawn with `+slicer_offsets=1` is the offset bench's 3.53 mV at tt.
+The aperture run feeds the three slicers one edge a clock cycle, rising and falling in turn, each pair 1 ps later against the clock than the one before, from 36 ps before the crossing. The edge crosses 0 at 5.3 mV/ps and slows to 1.8 mV/ps beyond 80 mV, as the lane's data transitions do at 0 and near the level of ones, where the error slicers decide, and swings 130 mV either side. The dLev DAC sits at code 19, the mLev DAC at code 16, each level behind 4 kohm and 100 fF. A slicer decides a rising edge high while the edge crosses its threshold (error_gain times dLev for the error slicer) before its sampling instant, and a falling edge low likewise, so the instant lies between the last edge decided as moved and the first decided as not. `measure/aperture.py` takes it there, from the CTLE output as the slicers see it, kickback included, as the lane's prediction reads it. The fit refuses a sweep whose decisions flip more than once, that does not bracket the instant, whose bracket is wider than 2 ps, or that gives an instant more than 30 ps from the crossing. The instants shift the lock point and the codes that training finds, since the clock now crosses an instant earlier than the slicers sample.
+
+Figures that no block run gives are stated in the fit. The metastable window is 0.05 mV, the demux latency is 2.0 ns from the last bit at the CTLE output to the clk1g rising edge that reads its word (two words), and the offset sigma drawn with `+slicer_offsets=1` is the offset bench's 3.53 mV at tt.
 
 ## Results at the typical corner
 
