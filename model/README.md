@@ -40,7 +40,7 @@ Figures that no block run gives are stated in the fit. The metastable window is 
 
 ## Results at the typical corner
 
-model/params/tt.txt was fitted from the block runs of a `signoff sim` of the lane bench at tt (0.70 V, 25 C, wire = 1, boost code 4), schematic with junction areas on every device, and model/params/tt_long.txt for channel_long from the eye_long run of the same bench with the same phase table and DACs (`--phase-folder clocked_eye`). The long channel's eye on transistors is closed at every delay (best inner height -26.3 mV).
+model/params/tt.txt was fitted from the block runs of a `signoff sim` of the lane bench at tt (0.70 V, 25 C, wire = 1, boost code 4), schematic with junction areas on every device, and model/params/tt_long.txt for channel_long from the eye_long run of the same bench with the same phase table, DACs and sampling instants (`--phase-folder clocked_eye`). The long channel's eye on transistors is closed at every delay (best inner height -29.0 mV).
 
 | Figure | Value | Source |
 |---|---|---|
@@ -50,6 +50,7 @@ model/params/tt.txt was fitted from the block runs of a `signoff sim` of the lan
 | transistors' level after five equal bits against the fit | -0.25 mV for ones, 1.43 mV for zeros | clocked_eye run and fit |
 | DAC time constant | 403 ps (six steps within 0.5 ps) | DAC step run |
 | clk180 against clk0 | 62.26 to 62.57 ps | clocked_eye run |
+| sampling instants after the clock's crossing, rising and falling input | data slicer 7.24 and 7.41 ps, error slicer 10.81 and 3.81 ps, monitor slicer 4.16 and 4.32 ps | aperture run |
 | CTLE output eye, transistors | 153.1 mV high, 52.75 ps wide, centre 2191.38 ps after the bit leaves | clocked_eye run, 21.2 ns |
 | CTLE output eye, model | 159.0 mV high, 52.75 ps wide, centre 2191.87 ps | model, same burst |
 | height and width error | 3.9% and 0.0% | fit |
@@ -65,12 +66,12 @@ The lane bench's model runs on these parameters gave these figures, each from th
 | train_us (worst of +300, -300 and 0 ppm) | 3.14 us |
 | tracking_errors (summed) | 0 |
 | tracking_bits (least of the three runs) | 262144 |
-| scan_error_pct | 12.5% (139.1 mV scanned, 159.0 mV direct) |
-| lock_to_centre_ps at 0 ppm | -9.4 ps (9.8 ps at worst) |
-| dither_codes | 3.42 codes peak to peak |
-| mean pi_code and dLev code over the 0 ppm run's last 2000 enabled cycles | 48.3 and 18.7 |
+| scan_error_pct | 12.2% (139.5 mV scanned, 159.0 mV direct) |
+| lock_to_centre_ps at 0 ppm | -11.5 ps (11.7 ps at worst) |
+| dither_codes | 2.65 codes peak to peak |
+| mean pi_code and dLev code over the 0 ppm run's last 2000 enabled cycles | 42.5 and 19.5 |
 
-The loop locks about 9 ps ahead of the eye centre, where the first pre- and post-cursors are equal, so pi_code 48 lies five codes before the code nearest the centre (53). On channel_long, training ends with the dLev time-out flag and the program refuses, as the too-lossy case must.
+The data slicers sample about 11.5 ps ahead of the eye centre, where the first pre- and post-cursors are equal, so pi_code 43 lies seven codes before the code whose data slicers sample nearest the centre (50). On channel_long, training ends with the dLev time-out flag and the program refuses, as the too-lossy case must.
 
 ## Use
 
