@@ -104,6 +104,8 @@ The whole sign-off of commit 0e36542 did not finish within CI's two hours on 8 c
 
 In that run the lane bench's channel_long eye run stopped with the timestep too small within the slicers' first decisions at ss, 0.19 to 0.21 ns in at both wire loads and again in the repeat with tight tolerances, and at tt with wire=2, 0.157 ns in, where the repeat ran through. ngspice named the bench supply's branch, and no singular matrix was reported. That run clocks its slicers straight from pulse sources behind 50 ohm, while the combined eye and phase run and the lane, whose slicers take the lane's clock path, ran through at every corner. signoff voids a bench run that reports a stopped ngspice run even when its repeat runs through, so the lane figures at tt with wire=2 count for nothing and the repeat saves no row. Each bench clock of that run is now driven through two inverters on the bench supply (4 and 8 fins). The three stopped decks then ran through their whole 16.75 ns, each run alone, and a `signoff sim` of the lane bench at ss completed at both wire loads with no stop and no repeat.
 
+In the whole run of 4dfd508 at tt, 3 of 145 compared error samples differed from their prediction, each just outside the 15 mV guard on a rising edge after a negative bit. The prediction read the CTLE output at the clock's mid-level crossing, and so did the model, while a StrongARM samples later. A block run of the model fit now measures each slicer's sampling instant after its clock's crossing. The data, error and monitor slicers share one input behind 390 ohm at the CTLE output's common mode and take their clocks through clk_cmos with the lane's loads, and each clock cycle brings an edge, rising and falling in turn, 1 ps later against the clock than the pair before. At tt the data slicer samples a rising input 7.24 ps after clk0's crossing and a falling one 7.41 ps after it, the error slicer 10.81 and 3.81 ps, and the monitor slicer 4.16 and 4.32 ps after clkm's (schematic, wire=1). The error slicer, which decides some 100 mV from the input's zero, reads a rising input 7 ps later than a falling one. At ss the instants are 8.43 and 8.51, 9.91 and 6.79, and 2.23 and 4.65 ps, and at ff 5.18 and 5.41, 9.78 and 2.03, and 3.30 and 3.12 ps, from the same run alone. The fit writes the instants into the model's parameters, the model's slicers read the CTLE output at the crossing plus the instant for the input's direction, and the lane predicts its error and monitor samples the same way. In a `signoff sim` of the lane bench at tt on that change, with the codes that the logic found on the refitted model (pi_code 43, dLev code 19), 0 of 142 error samples and 0 of 134 monitor samples differed from their prediction, and with doubled wire loads (pi_code 9, dLev code 20) 0 of 161 and 0 of 128, each over 272 compared bits from the schematic. Read at the clock's crossings, the same two runs would have given 16 of 221 and 6 of 213 error samples off their prediction.
+
 Junction areas
 --------------
 

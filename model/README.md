@@ -34,7 +34,7 @@ While rst is high clk1g is held low, and after its release the model starts on a
 
 The fit is least squares on the whole burst rather than on an isolated pulse, so the pulse carries the compression of the long runs. It then builds the model, runs it with `+waveform=FILE` for the same burst on a 1 ps grid, measures that waveform with `measure.lane_measures.eye_centre` as the transistors' eye is measured, and writes the model's own eye centre, its direct eye and the codes nearest that centre into the file.
 
-The aperture run feeds the three slicers one edge a clock cycle, rising and falling in turn, each pair 1 ps later against the clock than the one before, from 36 ps before the crossing. The edge crosses 0 at 5.3 mV/ps and slows to 1.8 mV/ps beyond 80 mV, as the lane's data transitions do at 0 and near the level of ones, where the error slicers decide, and swings 130 mV either side. The dLev DAC sits at code 19, the mLev DAC at code 16, each level behind 4 kohm and 100 fF. A slicer decides a rising edge high while the edge crosses its threshold (error_gain times dLev for the error slicer) before its sampling instant, and a falling edge low likewise, so the instant lies between the last edge decided as moved and the first decided as not. `measure/aperture.py` takes it there, from the CTLE output as the slicers see it, kickback included, as the lane's prediction reads it. The fit refuses a sweep whose decisions flip more than once, that does not bracket the instant, whose bracket is wider than 2 ps, or that gives an instant more than 30 ps from the crossing. The instants shift the lock point and the codes that training finds, since the clock now crosses an instant earlier than the slicers sample.
+The aperture run feeds the three slicers one edge a clock cycle, rising and falling in turn, each pair 1 ps later against the clock than the one before, from 36 ps before the crossing. The edge crosses 0 at 5.3 mV/ps and slows to 1.8 mV/ps beyond 80 mV, as the lane's data transitions do at 0 and near the level of ones, where the error slicers decide, and swings 130 mV either side. The dLev DAC sits at code 19, the mLev DAC at code 16, each level behind 4 kohm and 100 fF. A slicer decides a rising edge high while the edge crosses its threshold (error_gain times dLev for the error slicer) before its sampling instant, and a falling edge low likewise, so the instant lies between the last edge decided as moved and the first decided as not. `measure/aperture.py` takes it there, from the CTLE output as the slicers see it, kickback included, as the lane's prediction reads it. The fit refuses a sweep whose decisions flip more than once, that does not bracket the instant, whose bracket is wider than 2 ps, or that gives an instant more than 30 ps from the crossing. The instants shift the lock point and the codes that training finds, since the clock now crosses an instant earlier than the slicers sample. In the model bench at tt the aperture run took 79 CPU s, against 1063 CPU s for the clocked_eye run beside it.
 
 Figures that no block run gives are stated in the fit. The metastable window is 0.05 mV, the demux latency is 2.0 ns from the last bit at the CTLE output to the clk1g rising edge that reads its word (two words), and the offset sigma drawn with `+slicer_offsets=1` is the offset bench's 3.53 mV at tt.
 
