@@ -46,7 +46,9 @@ def parameters(path, pulse, **changes):
         "pulse_start_ps": pulse.start * 1e12, "offset_mv": pulse.offset * 1e3, "pulse_mv": pulse.samples * 1e3,
         "phase_ps": codes * 125.0 / 64, "spacing_ps": np.full(64, 62.5), "monitor_phase_ps": codes * 125.0 / 64, "dlev_mv": np.arange(32) * 150.0 / 31,
         "mlev_mv": -80.0 + np.arange(32) * 160.0 / 31, "error_gain": 1.0, "monitor_gain": 1.8, "dac_tau_ps": 900.0,
-        "aperture_ps": 0.0, "metastable_mv": 0.05, "offset_sigma_mv": 3.59, "demux_latency_ps": 2000.0,
+        "aperture_data_rising_ps": 0.0, "aperture_data_falling_ps": 0.0, "aperture_error_rising_ps": 0.0,
+        "aperture_error_falling_ps": 0.0, "aperture_monitor_rising_ps": 0.0, "aperture_monitor_falling_ps": 0.0,
+        "metastable_mv": 0.05, "offset_sigma_mv": 3.59, "demux_latency_ps": 2000.0,
         "clk1g_delay_ps": 0.0, "eye_centre_ps": DELAY * 1e12, "waveform_stop_ps": 6000.0, "centre_code": 0,
         "centre_dlev": 20, "direct_eye_height_mv": 0.0, "direct_eye_width_ps": 0.0,
     }
@@ -98,6 +100,20 @@ def test_data_at_fixed_codes(binary, tmp_path, code, errors):
     # 1250 + 250 ps and every 62.5 ps on, so codes 0 and 32 sample at the centre and codes 16
     # and 48 at the crossing.
     params = parameters(tmp_path / "params.txt", known_pulse())
+    done = run(binary, f"+params={params}", f"+pi={code}", "+words=2000", folder=tmp_path)
+    assert done.returncode == 0, done.stdout
+    found = re.search(r"(\d+) bits checked, (\d+) errors", done.stdout)
+    assert found and int(found.group(1)) > 30000
+    assert (int(found.group(2)) > 1000) == errors
+
+
+@pytest.mark.parametrize("code, aperture, errors", [(8, -15.625, False), (8, 15.625, True), (24, 15.625, False),
+                                                     (24, -15.625, True)])
+def test_data_slicers_sample_an_aperture_after_the_crossing(binary, tmp_path, code, aperture, errors):
+    # Code 8 crosses a quarter unit interval after an eye centre and code 24 a quarter before the
+    # next, so an aperture of a quarter unit interval moves the sample to a centre or a crossing.
+    params = parameters(tmp_path / "params.txt", known_pulse(), aperture_data_rising_ps=aperture,
+                        aperture_data_falling_ps=aperture)
     done = run(binary, f"+params={params}", f"+pi={code}", "+words=2000", folder=tmp_path)
     assert done.returncode == 0, done.stdout
     found = re.search(r"(\d+) bits checked, (\d+) errors", done.stdout)

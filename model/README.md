@@ -8,14 +8,14 @@ The model stands in for the transistor slice when the logic and the C training c
 |---|---|---|
 | transmitter.sv | PRBS-7 or PRBS-31 source | bit j starts at t(j) = 250 ps + j UI(tx) with UI(tx) = 62.5 ps (1 - ppm 1e-6), b(j) = +1 or -1, and 0 before the first bit |
 | pulse_response.sv | transmitter, channel, pads, termination and CTLE | y(t) = offset + sum over j of b(j) p(t - t(j)), with p tabulated on 1/64 UI and linear between samples |
-| slicer.sv | StrongARM | decides y + noise > threshold + offset at the edge plus the aperture delay, and at random within the metastable window |
+| slicer.sv | StrongARM | decides y(t + a) + noise > threshold + offset, where t is the clock's crossing and a the slicer's sampling instant after it for a rising or a falling input, and at random within the metastable window |
 | interpolator.sv | interpolator with the clock path | clk0 rises at n 125 ps + phase(code), unwrapped, so a code change moves the edge by the table's difference taken the short way round |
 | reference_dac.sv | dLev and mLev ladders | level(t) = target + (start - target) exp(-(t - change) / tau) |
 | demux.sv | latch-tree demux | a word leaves on the falling edge of clk1g a fixed number of words after the cycle in which it was sampled |
 | slice_model.sv | slice_model, the top | clk1g rises on every eighth clk0 edge, so it runs in the recovered clock's frame |
 | loop_monitor.sv | assertions on loop state | codes never unknown, dither within a bound, dLev off the rails once trained, and the lock-to-centre offset |
 
-The error slicers compare with error_gain times the dLev level and the monitor slicer with monitor_gain times the mLev level, the threshold gains that the slicer_ref bench measures. clk180 samples the odd bits at clk0 plus the measured spacing of its code. The monitor clock is placed from its own phase table relative to clk0, within half a cycle either side, so mon[m] pairs with the data bits 2m and 2m + 1. Codes are read on each falling edge of clk1g and take effect from the next word, the DAC codes from that word's first clk0 edge.
+Each slicer reads the CTLE output at its clock's crossing plus its own sampling instant, a(rising) where the input rises and a(falling) where it falls. The input counts as rising where it is higher at the later of the two instants than at the earlier. The phase table gives the crossings alone, so each instant is added once, in slice_model.sv. The error slicers compare with error_gain times the dLev level and the monitor slicer with monitor_gain times the mLev level, the threshold gains that the slicer_ref bench measures. clk180 samples the odd bits at clk0 plus the measured spacing of its code. The monitor clock is placed from its own phase table relative to clk0, within half a cycle either side, so mon[m] pairs with the data bits 2m and 2m + 1. Codes are read on each falling edge of clk1g and take effect from the next word, the DAC codes from that word's first clk0 edge.
 
 While rst is high clk1g is held low, and after its release the model starts on a clk0 edge at least two clock periods later. The boost code is not modelled: the model keeps the pulse of the boost code it was fitted at and says so once if the logic drives another.
 
@@ -30,14 +30,17 @@ While rst is high clk1g is held low, and after its release the model starts on a
 | eye and phases (the same two parts in separate runs, for a fit by hand with `--phase-folder phases`) | as above |
 | dac_levels (one operating point a code) | both DACs' differential output for codes 0 to 31 |
 | dac_step (codes 16 to 17, 17 to 0, 0 to 31 on both DACs) | the DAC time constant, the median of six first-order fits |
+| aperture (a data, an error and a monitor slicer on one CTLE output behind 390 ohm, clocked through clk_cmos with the lane's loads, clkm four codes ahead, 110 edges, 14 ns) | each slicer's sampling instants after its clock's mid-level crossing, for rising and for falling inputs |
 
 The fit is least squares on the whole burst rather than on an isolated pulse, so the pulse carries the compression of the long runs. It then builds the model, runs it with `+waveform=FILE` for the same burst on a 1 ps grid, measures that waveform with `measure.lane_measures.eye_centre` as the transistors' eye is measured, and writes the model's own eye centre, its direct eye and the codes nearest that centre into the file.
 
-Figures that no block run gives are stated in the fit. The aperture delay is 0 ps, since the lane's error and monitor words match the decisions predicted at the clock's crossing. The metastable window is 0.05 mV, the demux latency is 2.0 ns from the last bit at the CTLE output to the clk1g rising edge that reads its word (two words), and the offset sigma drawn with `+slicer_offsets=1` is the offset bench's 3.53 mV at tt.
+The aperture run feeds the three slicers one edge a clock cycle, rising and falling in turn, each pair 1 ps later against the clock than the one before, from 36 ps before the crossing. The edge crosses 0 at 5.3 mV/ps and slows to 1.8 mV/ps beyond 80 mV, as the lane's data transitions do at 0 and near the level of ones, where the error slicers decide, and swings 130 mV either side. The dLev DAC sits at code 19, the mLev DAC at code 16, each level behind 4 kohm and 100 fF. A slicer decides a rising edge high while the edge crosses its threshold (error_gain times dLev for the error slicer) before its sampling instant, and a falling edge low likewise, so the instant lies between the last edge decided as moved and the first decided as not. `measure/aperture.py` takes it there, from the CTLE output as the slicers see it, kickback included, as the lane's prediction reads it. The fit refuses a sweep whose decisions flip more than once, that does not bracket the instant, whose bracket is wider than 2 ps, or that gives an instant more than 30 ps from the crossing. The instants shift the lock point and the codes that training finds, since the clock now crosses an instant earlier than the slicers sample. In the model bench at tt the aperture run took 79 CPU s, against 1063 CPU s for the clocked_eye run beside it.
+
+Figures that no block run gives are stated in the fit. The metastable window is 0.05 mV, the demux latency is 2.0 ns from the last bit at the CTLE output to the clk1g rising edge that reads its word (two words), and the offset sigma drawn with `+slicer_offsets=1` is the offset bench's 3.53 mV at tt.
 
 ## Results at the typical corner
 
-model/params/tt.txt was fitted from the block runs of a `signoff sim` of the lane bench at tt (0.70 V, 25 C, wire = 1, boost code 4), schematic with junction areas on every device, and model/params/tt_long.txt for channel_long from the eye_long run of the same bench with the same phase table and DACs (`--phase-folder clocked_eye`). The long channel's eye on transistors is closed at every delay (best inner height -26.3 mV).
+model/params/tt.txt was fitted from the block runs of a `signoff sim` of the lane bench at tt (0.70 V, 25 C, wire = 1, boost code 4), schematic with junction areas on every device, and model/params/tt_long.txt for channel_long from the eye_long run of the same bench with the same phase table, DACs and sampling instants (`--phase-folder clocked_eye`). The long channel's eye on transistors is closed at every delay (best inner height -29.0 mV).
 
 | Figure | Value | Source |
 |---|---|---|
@@ -47,6 +50,7 @@ model/params/tt.txt was fitted from the block runs of a `signoff sim` of the lan
 | transistors' level after five equal bits against the fit | -0.25 mV for ones, 1.43 mV for zeros | clocked_eye run and fit |
 | DAC time constant | 403 ps (six steps within 0.5 ps) | DAC step run |
 | clk180 against clk0 | 62.26 to 62.57 ps | clocked_eye run |
+| sampling instants after the clock's crossing, rising and falling input | data slicer 7.24 and 7.41 ps, error slicer 10.81 and 3.81 ps, monitor slicer 4.16 and 4.32 ps | aperture run |
 | CTLE output eye, transistors | 153.1 mV high, 52.75 ps wide, centre 2191.38 ps after the bit leaves | clocked_eye run, 21.2 ns |
 | CTLE output eye, model | 159.0 mV high, 52.75 ps wide, centre 2191.87 ps | model, same burst |
 | height and width error | 3.9% and 0.0% | fit |
@@ -62,12 +66,12 @@ The lane bench's model runs on these parameters gave these figures, each from th
 | train_us (worst of +300, -300 and 0 ppm) | 3.14 us |
 | tracking_errors (summed) | 0 |
 | tracking_bits (least of the three runs) | 262144 |
-| scan_error_pct | 12.5% (139.1 mV scanned, 159.0 mV direct) |
-| lock_to_centre_ps at 0 ppm | -9.4 ps (9.8 ps at worst) |
-| dither_codes | 3.42 codes peak to peak |
-| mean pi_code and dLev code over the 0 ppm run's last 2000 enabled cycles | 48.3 and 18.7 |
+| scan_error_pct | 12.2% (139.5 mV scanned, 159.0 mV direct) |
+| lock_to_centre_ps at 0 ppm | -11.5 ps (11.7 ps at worst) |
+| dither_codes | 2.65 codes peak to peak |
+| mean pi_code and dLev code over the 0 ppm run's last 2000 enabled cycles | 42.5 and 19.5 |
 
-The loop locks about 9 ps ahead of the eye centre, where the first pre- and post-cursors are equal, so pi_code 48 lies five codes before the code nearest the centre (53). On channel_long, training ends with the dLev time-out flag and the program refuses, as the too-lossy case must.
+The data slicers sample about 11.5 ps ahead of the eye centre, where the first pre- and post-cursors are equal, so pi_code 43 lies seven codes before the code whose data slicers sample nearest the centre (50). On channel_long, training ends with the dLev time-out flag and the program refuses, as the too-lossy case must.
 
 ## Use
 
