@@ -50,7 +50,7 @@ model/params/tt.txt was fitted from the block runs of a `signoff sim` of the lan
 | transistors' level after five equal bits against the fit | -0.25 mV for ones, 1.43 mV for zeros | clocked_eye run and fit |
 | DAC time constant | 403 ps (six steps within 0.5 ps) | DAC step run |
 | clk180 against clk0 | 62.26 to 62.57 ps | clocked_eye run |
-| sampling instants after the clock's crossing, rising and falling input | data slicer 7.24 and 7.41 ps, error slicer 10.81 and 3.81 ps, monitor slicer 4.16 and 4.32 ps | aperture run |
+| sampling instants after the clock's crossing, rising and falling input | data slicer 7.24 and 7.41 ps, error slicer 11.26 and 3.37 ps, monitor slicer 4.15 and 4.34 ps | aperture run |
 | CTLE output eye, transistors | 153.1 mV high, 52.75 ps wide, centre 2191.38 ps after the bit leaves | clocked_eye run, 21.2 ns |
 | CTLE output eye, model | 159.0 mV high, 52.75 ps wide, centre 2191.87 ps | model, same burst |
 | height and width error | 3.9% and 0.0% | fit |
@@ -59,7 +59,7 @@ model/params/tt.txt was fitted from the block runs of a `signoff sim` of the lan
 
 The slicers of the clocked_eye run fire at every phase of the code sweep, so their kickback is part of the burst that the pulse is fitted to. The pulse carries part of it, and the model's eye stands 3.9% above the eye measured on the same run (1.0% from an eye run with the slicers clocked from the bench).
 
-The lane bench's model runs on these parameters gave these figures, each from the model with 1 mV rms noise and 0.3 ps rms jitter, seed 1, 3.28 Mbit simulated in all. The error counts are estimates under that noise and jitter.
+The fit was then run again on the same block runs with the threshold gains of the slicer_ref bench's whole runs (error 1.105, monitor 2.859), because the error and monitor slicers' instants are found at their thresholds. That moved the error slicer's instants from 10.81 and 3.81 ps to the values above, and channel_long's centre dLev code from 7 to 6, and the logic bench passes 13 of 13 cases on the files so written. The lane bench's model runs on the parameters of the first fit gave these figures, each from the model with 1 mV rms noise and 0.3 ps rms jitter, seed 1, 3.28 Mbit simulated in all. The error counts are estimates under that noise and jitter.
 
 | Figure | Value |
 |---|---|
