@@ -85,7 +85,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - L2
      - Under mismatch the spacing of clk0 and clk180 has a sigma of 3.6 ps at the slow corner, against 1 ps a side in the timing budget.
      - high
-     - Not fixed yet. The interpolator's decode gates and clk_cmos's input pairs, sized for the carry's charge, keep every clk0 edge at all 30 seeds at ss, but the spacing is 18.5 ps at mean plus 3 sigma at ss and 3.12 ps at ff. A clk_cmos input free of DC offset and a skew correction set from a register are the next attempts.
+     - Not fixed. The interpolator's decode gates and clk_cmos's input pairs, sized for the carry's charge, keep every clk0 edge at all 30 seeds at ss, but the spacing is 18.5 ps at mean plus 3 sigma at ss and 3.12 ps at ff. A skew trim from a register, a buffer before each clk_cmos driver with switched resistors in its pull-down, left 2.97 ps at ss after calibrating each seed once and stopped the seeded runs at ff at their operating point, so it is not in the design. Three attempts are recorded in doc/failures.rst.
      - The clock_spacing bench (30 seeds at ss and ff) and its project row clock_spacing_3sigma, which stands in signoff/pending.
    * - L3
      - The threshold gains and DAC levels are measured at a common mode that the lane never has, and the lane uses the DAC step of 0.7 V at every corner.

@@ -131,6 +131,8 @@ The seeded clock path bench lost clk0 edges at 13 of 30 seeds at the slow corner
 
 The lost edges came from the interpolator's carry from code 7 to 8, not from offset against the steady swing. Its 4-fin decode gates let the largest cell's switch gates settle over more than 100 ps at the slow corner, so the output kept about half its swing for one lobe after the carry, and clk_cmos made a runt in place of an edge at the seeds whose offsets opposed that lobe. Decode gates of 16 fins, quadrant inverters of 8 and 16 fins, a 16-fin preamplifier and 8-fin comparator pairs keep every edge at all 30 seeds at ss (3 seeds still lose one with doubled wire loads), and the bench now gives clk_cmos the side of its input at the operating point, which seed 2 needed at ff. The spacing still misses (18.5 ps mean plus 3 sigma at ss, 3.1 ps at ff), because the code-8 edge that the bench takes comes 120 ps after the carry and keeps 5.6 ps of its transient with no mismatch at ss, and because the settled spacing (8 seeds held 500 ps longer at ss, before the resize) adds clk_cmos's own offsets, 6.0 ps sigma and equal at codes 7 and 8, to those of the interpolator and clk_rx, 3.2 ps sigma at code 7 and 6.8 ps at code 8, which no single register code cancels.
 
+A third attempt trimmed the spacing from a register (a signed code from -31 to +31), and the clock_spacing bench calibrated each seed with it. A trim on the preamplifier's outputs came first, binary-weighted currents from preap or prean to ground. Without mismatch at ss, 16 of its 0.7 ps steps lost the clk0 edge after the 7-to-8 carry, and an offset near 100 mV stopped both clocks, since the interpolator's swing at code 8 leaves the preamplifier 160 mV. Capacitors behind switches on the first inverters' outputs stopped the clock near 3 fF, because those 6 and 4-fin inverters only just swing within a half period at ss, and transmission gates in series with the drivers' gates left those gates 0.4 V of swing. The trim that worked gives each first inverter a 12 and 8-fin buffer before the driver, whose pull-down reaches ground through five binary resistors of 390 ohm to 6.24 kohm, each bypassed by a 16-fin NMOS unless its bit is set, so that a code delays one clock's rising edge after the comparators have decided. Each seed ran once at trim 0, took the code that its settled code-8 spacing asked for from a table of the trim measured without mismatch at nine codes, and ran again at that code. In a `signoff sim` of that bench at ss (schematic, 30 seeds) the trim reached -17.4 to +17.7 ps, 0.42 ps a step about code 0. The settled spacing was 11.97 ps at mean plus 3 sigma at trim 0 and 2.97 ps with each seed's code (0.91 ps sigma, worst 1.94 ps), against 2 ps, and the edge after the carry was 13.64 ps. The residual is larger than the trim's steps leave, so a seed's own trim moves its spacing by other than the table's shift, and a second measurement at the chosen code would be needed. At ff the seeded runs stopped at their operating point (seeds 1, 2, 3, 7, 8 and 9), which the same seeds had not done before the buffers, while the circuit without mismatch ran. The trim is not in clk_cmos, because the benches that run clk_cmos (pi, slicer, slicer_ref, offset, model and lane) have not run with its buffers and the ff runs do not start.
+
 Logic
 -----
 
