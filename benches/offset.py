@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,6 +15,10 @@ from measure.waveform import MeasureError, report  # noqa: E402
 from bench_setup import BenchError, osdi_model, setting  # noqa: E402
 
 SEEDS = range(1, 51)
+
+# Under the sign-off's load one run after another took 102 minutes for 1456 CPU s, so four
+# workers each take every fourth seed in a folder of their own.
+WORKERS = 4
 
 # threshold sigma of a 1-fin device, divided by the square root of the fins, so that
 # a pair of 2-fin devices differs by 10 mV sigma
@@ -195,21 +200,36 @@ def main():
     header = setting("SIGNOFF_HEADER")
     netlist = setting("SIGNOFF_NETLIST")
     folder = setting("SIGNOFF_DIR")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"osdi {osdi_model()}\nset num_threads=1\n")
-
     cell = slicer_cell(netlist)
+
+    # each worker runs its seeds in turn in its own folder
+    def work(worker):
+        place = os.path.join(folder, f"worker{worker}")
+        os.makedirs(place, exist_ok=True)
+        with open(os.path.join(place, ".spiceinit"), "w") as handle:
+            handle.write(f"osdi {osdi_model()}\nset num_threads=1\n")
+        results = {}
+        for seed in SEEDS[worker::WORKERS]:
+            try:
+                results[seed] = simulate(place, seed, deck(seed, header, netlist, cell, f"offset_seed{seed}.txt"))
+            except (BenchError, MeasureError) as error:
+                results[seed] = error
+        return results
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for found in pool.map(work, range(WORKERS)):
+            results.update(found)
+
     offsets = []
     failures = []
     for seed in SEEDS:
-        try:
-            offset = simulate(folder, seed, deck(seed, header, netlist, cell, f"offset_seed{seed}.txt"))
-        except (BenchError, MeasureError) as error:
-            failures.append(f"seed {seed}: {error}")
+        if isinstance(results[seed], Exception):
+            failures.append(f"seed {seed}: {results[seed]}")
             print(failures[-1], file=sys.stderr)
             continue
-        print(f"seed {seed}: offset {offset * 1e3:+.3f} mV", file=sys.stderr)
-        offsets.append(offset)
+        print(f"seed {seed}: offset {results[seed] * 1e3:+.3f} mV", file=sys.stderr)
+        offsets.append(results[seed])
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice took {usage.ru_utime + usage.ru_stime:.0f} CPU s for {len(SEEDS)} seeds", file=sys.stderr)
