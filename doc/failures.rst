@@ -104,7 +104,7 @@ A 4 ns piece of the typical lane took 7358 time points and 23875 Newton iteratio
 
 The whole sign-off of commit 0e36542 did not finish within CI's two hours on 8 cores. Each of the six lane benches ran the model's block runs, fit and training before its transient, 6955 CPU s in all at tt, and the lanes with doubled wire loads waited for a slot behind every bench with single wire loads, because signoff starts them in that order. The reference DACs now use R-2R ladders (see Slicers and reference DAC). The nominal channel's eye and the phase table now come from one run, whose slicers take the CTLE output and the DACs' levels and are clocked by the lane's clock path while its codes step two and a half cycles each, so the phase run no longer holds the slicer inputs on ideal sources. The lane starts its four block runs at once. In a `signoff sim` of the typical lane those runs took 1660 CPU s for the combined run and 463 CPU s for the channel_long eye, and the lane transient 2560 CPU s, against 3138, 669 and 2917 CPU s for the separate runs with the switch-tree DAC in the whole sign-off of 0e36542. With the slicers firing at every phase of the sweep, the fit's residual rose from 2.9 to 3.5 mV rms at tt and the model's eye came out 3.8% above the transistors' (1.0% from the separate runs), and 0.5% at ss. CI now starts every bench at once at a lowered priority, which the lane bench takes back for itself, because each lane's transient waits for its own fit and is the longest run of all. The whole .ci/run of commit 4dfd508 then took 90 minutes on 8 cores, with `make test` 5.7 of them.
 
-In that run the lane bench's channel_long eye run stopped with the timestep too small within the slicers' first decisions at ss, 0.19 to 0.21 ns in at both wire loads and again in the repeat with tight tolerances, and at tt with wire=2, 0.157 ns in, where the repeat ran through. ngspice named the bench supply's branch, and no singular matrix was reported. That run clocks its slicers straight from pulse sources behind 50 ohm, while the combined eye and phase run and the lane, whose slicers take the lane's clock path, ran through at every corner. signoff voids a bench run that reports a stopped ngspice run even when its repeat runs through, so the lane figures at tt with wire=2 count for nothing and the repeat saves no row. Each bench clock of that run is now driven through two inverters on the bench supply (4 and 8 fins). The three stopped decks then ran through their whole 16.75 ns, each run alone, and a `signoff sim` of the lane bench at ss completed at both wire loads with no stop and no repeat.
+In that run the lane bench's channel_long eye run stopped with the timestep too small within the slicers' first decisions at ss, 0.19 to 0.21 ns in at both wire loads and again in the repeat with tight tolerances, and at tt with wire=2, 0.157 ns in, where the repeat ran through. ngspice named the bench supply's branch, and no singular matrix was reported. That run clocks its slicers straight from pulse sources behind 50 ohm, while the combined eye and phase run and the lane, whose slicers take the lane's clock path, ran through at every corner. signoff voids a bench run that reports a stopped ngspice run even when its repeat runs through, so the lane figures at tt with wire=2 count for nothing and the repeat saves no row. Each bench clock of that run is now driven through two inverters on the bench supply (4 and 8 fins). The three stopped decks then ran through their whole 16.75 ns, each run alone, and a `signoff sim` of the lane bench at ss completed at both wire loads with no stop and no repeat. In the whole run of 6e56be3 every lane ran through with no stop. In that run the offset bench, which ran its 50 seeds one after another, had not finished at tt with wire=1 when its 110 minutes ran out, at its last seed, while the same bench with wire=2 finished minutes before. It now runs its seeds on four workers, each in a folder of its own.
 
 In the whole run of 4dfd508 at tt, 3 of 145 compared error samples differed from their prediction, each just outside the 15 mV guard on a rising edge after a negative bit. The prediction read the CTLE output at the clock's mid-level crossing, and so did the model, while a StrongARM samples later. A block run of the model fit now measures each slicer's sampling instant after its clock's crossing. The data, error and monitor slicers share one input behind 390 ohm at the CTLE output's common mode and take their clocks through clk_cmos with the lane's loads, and each clock cycle brings an edge, rising and falling in turn, 1 ps later against the clock than the pair before. At tt the data slicer samples a rising input 7.24 ps after clk0's crossing and a falling one 7.41 ps after it, the error slicer 10.81 and 3.81 ps, and the monitor slicer 4.16 and 4.32 ps after clkm's (schematic, wire=1). The error slicer, which decides some 100 mV from the input's zero, reads a rising input 7 ps later than a falling one. At ss the instants are 8.43 and 8.51, 9.91 and 6.79, and 2.23 and 4.65 ps, and at ff 5.18 and 5.41, 9.78 and 2.03, and 3.30 and 3.12 ps, from the same run alone. The fit writes the instants into the model's parameters, the model's slicers read the CTLE output at the crossing plus the instant for the input's direction, and the lane predicts its error and monitor samples the same way. In a `signoff sim` of the lane bench at tt on that change, with the codes that the logic found on the refitted model (pi_code 43, dLev code 19), 0 of 142 error samples and 0 of 134 monitor samples differed from their prediction, and with doubled wire loads (pi_code 9, dLev code 20) 0 of 161 and 0 of 128, each over 272 compared bits from the schematic. Read at the clock's crossings, the same two runs would have given 16 of 221 and 6 of 213 error samples off their prediction.
 

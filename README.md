@@ -16,7 +16,7 @@ Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 p
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/reumon.toml` of commit 4dfd508 in `.ci/run` on a clean clone with an empty HOME (8 cores), unless the source column says otherwise. Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
+The figures below come from the whole `signoff run signoff/reumon.toml` of commit 6e56be3 in `.ci/run` on a clean clone with an empty HOME (8 cores), unless the source column says otherwise. Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -29,11 +29,11 @@ The figures below come from the whole `signoff run signoff/reumon.toml` of commi
 | Interpolator codes, reversals, INL | 64, 0, at most 15 deg | 64, 0, 5.76 deg (5.98 deg at wire=2) | ss | pi bench, schematic |
 | Largest interpolator step | at most 11.25 deg | 8.04 deg at ss and 7.34 deg at ff, 9.31 and 7.25 deg at wire=2 | ss, ff | pi bench, schematic |
 | Data slicer decision for 10 mV | at most 60 ps | 49.2 ps (52.8 ps at wire=2), clocked through clk_cmos with the lane's clk0 load | ss | slicer bench, schematic |
-| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.40 mV (3.40 mV at wire=2) | tt | offset bench, schematic |
+| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.40 mV (3.40 mV at wire=2), wire=1 from a `signoff sim` of commit 2281980 | tt | offset bench, schematic |
 | Clock spacing of clk0 and clk180, mean plus 3 sigma, 30 seeds | at most 2 ps (project row) | 18.5 ps at ss with no clk0 edge lost, 3.12 ps at ff (not met) | ss, ff | clock_spacing bench, schematic |
 | Lock and dLev adaptation, worst of +300, -300 and 0 ppm | at most 10 us | 3.14 us | tt, ss, ff | model bench, model |
 | Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss, ff | model bench, model |
-| Scanned eye height against the model's direct eye | stretch, at most 20% | 12.5% at tt, 15.6% at ss, 18.4% at ff | tt, ss, ff | model bench, model |
+| Scanned eye height against the model's direct eye | stretch, at most 20% | 12.8% at tt, 14.5% at ss, 19.0% at ff | tt, ss, ff | model bench, model |
 | Logic bench failures | none | 0 of 13 cases | model at typical parameters | logic bench, RTL with the model |
 | Unknown outputs after reset | none | 0 | RTL | reset bench, Icarus |
 
@@ -43,23 +43,26 @@ The model's fit at each corner takes the nominal channel's eye and the phase tab
 
 | Corner | Transistor eye height | Model eye height | Height error | Width error | Lock to eye centre | Dither, peak to peak | pi_code and dLev code |
 |---|---|---|---|---|---|---|---|
-| tt | 153.1 mV | 159.0 mV | 3.9% | 0.0% | -9.4 ps | 3.42 codes | 48 and 19 |
-| ss | 149.8 mV | 150.6 mV | 0.5% | 0.9% | -7.2 ps | 3.43 codes | 10 and 20 |
-| ff | 141.9 mV | 145.5 mV | 2.5% | 1.9% | -7.3 ps | 3.17 codes | 54 and 15 |
+| tt | 153.1 mV | 159.0 mV | 3.9% | 0.0% | -12.0 ps | 2.76 codes | 42 and 19 |
+| ss | 149.8 mV | 150.6 mV | 0.5% | 0.9% | -9.3 ps | 3.46 codes | 6 and 20 |
+| ff | 141.9 mV | 145.5 mV | 2.5% | 1.9% | -11.0 ps | 3.44 codes | 50 and 15 |
 
-The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. On those codes the lane gave these figures, from the schematic, each over 272 compared PRBS-7 bits of 339 simulated.
+The fit's aperture run finds each slicer's sampling instant after its clock's crossing, for a rising and for a falling input, and the model's slicers and the lane's predictions of its error and monitor samples read the CTLE output there. The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. On those codes the lane gave these figures, from the schematic, each over 272 compared PRBS-7 bits of 339 simulated.
 
 | Corner | Errors | Energy | Lane eye against the model's | Error samples off their prediction | Monitor samples off their prediction |
 |---|---|---|---|---|---|
-| tt | 0 | 0.267 pJ/bit | 4.9% in height, 0.0% in width | 3 of 145 (not met, err_words) | 0 of 136 |
-| ff | 0 | 0.317 pJ/bit | 9.9% and 1.4% | 0 of 138 | 0 of 136 |
-| ff, wire=2 | 0 | 0.322 pJ/bit | 9.3% and 0.9% | 0 of 138 | 0 of 136 |
-| tt, wire=2 | 0, voided by signoff | 0.271 pJ/bit, voided by signoff | 5.3% and 0.5% | 0 of 142 | 0 of 136 |
-| ss, both wire loads | no figure | no figure | no figure | no figure | no figure |
+| tt | 0 | 0.266 pJ/bit | 4.8% in height, 0.0% in width | 0 of 153 | 0 of 118 |
+| tt, wire=2 | 0 | 0.270 pJ/bit | 3.2% and 0.0% | 0 of 142 | 0 of 128 |
+| ss | 0 | 0.215 pJ/bit | 1.6% and 0.5% | 0 of 173 | 0 of 122 |
+| ss, wire=2 | 0 | 0.218 pJ/bit | 1.9% and 1.4% | 0 of 177 | 0 of 130 |
+| ff | 0 | 0.316 pJ/bit | 2.6% and 1.4% | 0 of 140 | 0 of 136 |
+| ff, wire=2 | 0 | 0.320 pJ/bit | 2.9% and 0.9% | 0 of 140 | 0 of 136 |
 
-At ss the lane bench stopped in its channel_long eye run with the timestep too small, 0.19 to 0.21 ns in at both wire loads, also when the run was repeated with reltol 1e-4 and vntol 0.1 uV. At tt with wire=2 the same run stopped 0.157 ns in and its repeat ran through, but signoff voids a bench run that reports a stopped ngspice run, so the lane figures of that run count for nothing. That run's bench clocks now reach the slicers through two inverters (`doc/failures.rst`). In a `signoff sim` of the lane bench at ss with that change, both wire loads ran through with no stop, 0 errors in 272 compared bits, 0.216 and 0.220 pJ/bit, the lane eye within 2.9% of the model's, 0 of 175 error samples and 0 of 136 monitor samples off their prediction, at pi_code 8 and dLev code 19. Those figures come from that run alone, not from a whole run.
+Every lane ran through, with no ngspice run stopped. The slow corner's lane samples with clk0 about 0.7 ps from its phase in the code search.
 
-In that CI run `make test` took 5.7 minutes (373 tests), and the whole of `.ci/run` took 90 minutes. The sign-off starts every bench at once at a lowered priority, and the lane benches take the normal priority back, since each lane's transient waits for its own fit. A lane transient took 2405 to 2582 CPU s and the fit's combined eye and phase run 1635 to 2175 CPU s under that load.
+In that run the offset bench at tt with wire=1 had not finished when its 110 minutes ran out, at its last of 50 seeds, so signoff gave that row no value and the run ended SIGNOFF FAIL on it alone besides the rows that stand in `signoff/pending`. The bench now runs its seeds on four workers. A `signoff sim` of the offset bench at tt of commit 2281980 then took 5.8 minutes with both wire loads on an idle machine and gave the same offsets. The whole run has not been repeated on that commit.
+
+In that CI run `make test` took 7.0 minutes (406 tests), and the whole of `.ci/run` took 118 minutes, with the sign-off's 110 minutes ended by the offset bench's time-out. The sign-off starts every bench at once at a lowered priority, and the lane benches take the normal priority back, since each lane's transient waits for its own fit. A lane transient took 2182 to 2508 CPU s under that load.
 
 Rows that are not met, and every part of the specification not built yet (the flow, the budget, the planted faults and the DFE), are listed with their reasons in `signoff/pending`.
 
