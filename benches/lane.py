@@ -124,6 +124,20 @@ def deck_head(title, header, netlist):
     ]
 
 
+def transient_control(vectors, stop, table, done):
+    # one transient, its vectors written to table, and the line that marks a whole run
+    return [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran 1p {stop:.4g} 0 1p",
+        f"wrdata {table} {vectors}",
+        f"echo {done}",
+        ".endc",
+    ]
+
+
 def wire_loads(nets):
     # the wire loads that rx_slice puts on the same nets
     return [f"cw{net} {net} 0 {{cwire}}" for net in nets]
@@ -305,14 +319,7 @@ def phase_run(folder, header, netlist, vdd, codes, name):
                      "clk0", "clk180", "clkm", "clkmb", "de", "deb", "do", "dob", "ee", "eeb", "eo", "eob", "ms",
                      "msb")),
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"tran 1p {stop:.4g} 0 1p",
-        f"wrdata {name}.txt {vectors}",
-        f"echo {name}_run_done",
-        ".endc",
+        *transient_control(vectors, stop, f"{name}.txt", f"{name}_run_done"),
     ]
     run_ngspice(folder, name, lines, f"{name}_run_done")
     table = read_run(folder, name, ["v(clk0)"], stop)

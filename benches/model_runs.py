@@ -11,7 +11,7 @@ import lane  # noqa: E402
 from measure.demux_check import crossings  # noqa: E402
 from lane import (BOOST_CODE, BenchError, bias_level, bias_start, bus, clock_drivers, code_sources,  # noqa: E402
                   dac_start, deck_head, read_run, reference_dacs, run_ngspice, setting, slicer_loads,
-                  stepped_clock_path, stepped_code_sources, wire_loads, write_spiceinit)
+                  stepped_clock_path, stepped_code_sources, transient_control, wire_loads, write_spiceinit)
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -63,14 +63,7 @@ def eye_deck(header, netlist, channel, stop):
         *wire_loads(("nbias", "termp", "termn", "eqp", "eqn", "de", "deb", "do", "dob", "ee", "eeb", "eo", "eob",
                      "ms", "msb", "dlevp", "dlevn", "mlevp", "mlevn")),
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"tran 1p {stop:.4g} 0 1p",
-        f"wrdata eye.txt {vectors}",
-        "echo eye_run_done",
-        ".endc",
+        *transient_control(vectors, stop, "eye.txt", "eye_run_done"),
     ]
     return lines, vectors.split()
 
@@ -239,14 +232,7 @@ def dac_step_run(folder, header, netlist, vdd):
         "* codes move with 15 ps edges",
         *stepped_code_sources("dlev", 5, codes, starts),
         *stepped_code_sources("mlev", 5, codes, starts),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"tran 1p {stop:.4g} 0 1p",
-        f"wrdata dac_step.txt {vectors}",
-        "echo dac_step_done",
-        ".endc",
+        *transient_control(vectors, stop, "dac_step.txt", "dac_step_done"),
     ]
     run_ngspice(folder, "dac_step", lines, "dac_step_done")
     read_run(folder, "dac_step", vectors.split(), stop)
@@ -369,14 +355,7 @@ def aperture_deck(header, netlist, vdd, points, stop, name="aperture"):
         "+ v(msb)={vdd} v(xdata_odd.outp)=0 v(xdata_odd.outn)={vdd} v(xthreshold_odd.outp)=0",
         "+ v(xthreshold_odd.outn)={vdd}",
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"tran 1p {stop:.4g} 0 1p",
-        f"wrdata {name}.txt {vectors}",
-        f"echo {name}_run_done",
-        ".endc",
+        *transient_control(vectors, stop, f"{name}.txt", f"{name}_run_done"),
     ]
     return lines, vectors.split()
 
