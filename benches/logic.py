@@ -2,14 +2,15 @@ import argparse
 import glob
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
-import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from measure.rtl import sources  # noqa: E402
 from measure.waveform import MeasureError, report  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model")
@@ -68,6 +69,11 @@ class RunError(Exception):
     pass
 
 
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def model_sources():
     # the model's own list, so its package order stays as the model's Makefile gives it
     with open(os.path.join(MODEL, "Makefile")) as handle:
@@ -85,9 +91,7 @@ def model_sources():
 def build(rtl, folder):
     if shutil.which("verilator") is None:
         raise RunError("verilator is not on PATH")
-    rtl_sources = sorted(glob.glob(os.path.join(rtl, "*.sv")))
-    if not rtl_sources:
-        raise RunError(f"{rtl} holds no SystemVerilog source")
+    rtl_sources = sources(rtl)
     training_sources = sorted(glob.glob(os.path.join(ROOT, "sw", "*.c")))
     if not training_sources:
         raise RunError("sw/ holds no C source")
@@ -147,9 +151,9 @@ def main():
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
 
-    started = time.monotonic()
+    started = cpu_seconds()
     binary = build(os.path.abspath(arguments.rtl), folder)
-    built = time.monotonic()
+    built = cpu_seconds()
     runs = os.path.join(folder, "runs")
     os.makedirs(runs, exist_ok=True)
 
@@ -173,8 +177,8 @@ def main():
         print(line(name, passed, figures, reasons, settings["case"]))
     print(f"error counts are model estimates with {NOISE_MV:g} mV rms noise at the CTLE output and "
           f"{JITTER_PS:g} ps rms jitter on every sampling instant, seed {SEED}")
-    finished = time.monotonic()
-    print(f"logic bench: built in {built - started:.0f} s, {len(CASES)} cases run in {finished - built:.1f} s",
+    finished = cpu_seconds()
+    print(f"logic bench: built in {built - started:.1f} CPU s, {len(CASES)} cases run in {finished - built:.1f} CPU s",
           file=sys.stderr)
     report({"failures": failures})
 

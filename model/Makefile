@@ -6,7 +6,9 @@ VERILATOR ?= verilator
 
 MODEL_SOURCES := model_parameters.sv random_source.sv transmitter.sv pulse_response.sv slicer.sv \
 	interpolator.sv reference_dac.sv demux.sv slice_model.sv loop_monitor.sv
-LANE_SOURCES := $(wildcard $(ROOT)/rtl/*.sv) bench/bus_master.sv bench/lane_tb.sv
+# the logic's packages come before the modules that import them
+RTL_SOURCES := $(sort $(wildcard $(ROOT)/rtl/*_pkg.sv)) $(sort $(filter-out %_pkg.sv,$(wildcard $(ROOT)/rtl/*.sv)))
+LANE_SOURCES := $(RTL_SOURCES) bench/bus_master.sv bench/lane_tb.sv
 TRAINING_SOURCES := $(wildcard $(ROOT)/sw/*.c)
 FLAGS := --binary --timing -O2 --x-assign fast --x-initial fast -Wno-fatal -Wno-lint -Wno-style \
 	--timescale 1ps/1fs --no-sched-zero-delay -CFLAGS -O2

@@ -1,4 +1,6 @@
-module register_block (
+module register_block
+    import reumon_registers_pkg::*;
+(
     input  logic              clk1g,
     input  logic              reset,
     input  logic              enable,
@@ -29,7 +31,7 @@ module register_block (
     output logic [15:0]       least_votes,
     output logic [15:0]       longest_run,
 
-    input  logic [10:0]       status,
+    input  logic [31:0]       status,
     input  logic [5:0]        pi_code,
     input  logic [5:0]        mon_code,
     input  logic [4:0]        dlev,
@@ -45,35 +47,11 @@ module register_block (
     input  logic [15:0]       check_zeros
 );
 
-    localparam logic [7:0] ID            = 8'h00;
-    localparam logic [7:0] CONTROL       = 8'h04;
-    localparam logic [7:0] STATUS        = 8'h08;
-    localparam logic [7:0] CODES         = 8'h0C;
-    localparam logic [7:0] BOOST         = 8'h10;
-    localparam logic [7:0] LOCK_TIMEOUT  = 8'h14;
-    localparam logic [7:0] DLEV_TIMEOUT  = 8'h18;
-    localparam logic [7:0] SCAN_WORDS    = 8'h1C;
-    localparam logic [7:0] SCAN_TIMEOUT  = 8'h20;
-    localparam logic [7:0] SCAN_POINT    = 8'h24;
-    localparam logic [7:0] SCAN_COUNT    = 8'h28;
-    localparam logic [7:0] PRBS_BITS     = 8'h2C;
-    localparam logic [7:0] PRBS_ERRORS   = 8'h30;
-    localparam logic [7:0] CYCLES        = 8'h34;
-    localparam logic [7:0] CDR_INTEGRAL  = 8'h38;
-    localparam logic [7:0] CHECK_WINDOW  = 8'h3C;
-    localparam logic [7:0] CHECK_LIMITS  = 8'h40;
-    localparam logic [7:0] DLEV_FLOOR    = 8'h44;
-    localparam logic [7:0] FORCE         = 8'h48;
-    localparam logic [7:0] LOCK_LIMITS   = 8'h4C;
-    localparam logic [7:0] CHECK_LOW     = 8'h50;
-    localparam logic [7:0] CHECK_SAMPLES = 8'h54;
-    localparam logic [7:0] LOCK_RUN      = 8'h58;
-
     logic [31:0] cycles;
     logic        write;
 
     assign write      = access && pwrite;
-    assign count_read = access && !pwrite && paddr == SCAN_COUNT;
+    assign count_read = access && !pwrite && paddr == REGISTER_SCAN_COUNT;
 
     always_ff @(posedge clk1g or posedge reset) begin
         if (reset) begin
@@ -104,65 +82,90 @@ module register_block (
             checker_clear <= 1'b0;
             if (write) begin
                 case (paddr)
-                    CONTROL: begin
-                        train_start   <= pwdata[0];
-                        scan_start    <= pwdata[1];
-                        pattern       <= pwdata[2];
-                        checker_clear <= pwdata[3];
-                        force_codes   <= pwdata[4];
+                    REGISTER_CONTROL: begin
+                        train_start   <= pwdata[CONTROL_TRAIN_START];
+                        scan_start    <= pwdata[CONTROL_SCAN_START];
+                        pattern       <= pwdata[CONTROL_PATTERN];
+                        checker_clear <= pwdata[CONTROL_CHECKER_CLEAR];
+                        force_codes   <= pwdata[CONTROL_FORCE];
                     end
-                    BOOST:        boost <= pwdata[2:0];
-                    LOCK_TIMEOUT: lock_timeout_cycles <= pwdata;
-                    DLEV_TIMEOUT: dlev_timeout_cycles <= pwdata;
-                    SCAN_WORDS:   scan_words <= pwdata;
-                    SCAN_TIMEOUT: scan_timeout_cycles <= pwdata;
-                    CHECK_WINDOW: check_window <= pwdata;
-                    CHECK_LIMITS: begin
-                        low_limit     <= pwdata[15:0];
-                        least_samples <= pwdata[31:16];
+                    REGISTER_BOOST:        boost <= pwdata[BOOST_CODE_SHIFT +: BOOST_CODE_WIDTH];
+                    REGISTER_LOCK_TIMEOUT: lock_timeout_cycles <= pwdata;
+                    REGISTER_DLEV_TIMEOUT: dlev_timeout_cycles <= pwdata;
+                    REGISTER_SCAN_WORDS:   scan_words <= pwdata;
+                    REGISTER_SCAN_TIMEOUT: scan_timeout_cycles <= pwdata;
+                    REGISTER_CHECK_WINDOW: check_window <= pwdata;
+                    REGISTER_CHECK_LIMITS: begin
+                        low_limit     <= pwdata[CHECK_LIMITS_LOW_LIMIT_SHIFT +: CHECK_LIMITS_LOW_LIMIT_WIDTH];
+                        least_samples <= pwdata[CHECK_LIMITS_LEAST_SAMPLES_SHIFT +: CHECK_LIMITS_LEAST_SAMPLES_WIDTH];
                     end
-                    DLEV_FLOOR:   dlev_floor <= pwdata[4:0];
-                    FORCE: begin
-                        force_pi   <= pwdata[5:0];
-                        force_dlev <= pwdata[20:16];
+                    REGISTER_DLEV_FLOOR:   dlev_floor <= pwdata[DLEV_FLOOR_CODE_SHIFT +: DLEV_FLOOR_CODE_WIDTH];
+                    REGISTER_FORCE: begin
+                        force_pi   <= pwdata[FORCE_PI_SHIFT +: FORCE_PI_WIDTH];
+                        force_dlev <= pwdata[FORCE_DLEV_SHIFT +: FORCE_DLEV_WIDTH];
                     end
-                    LOCK_LIMITS: begin
-                        largest_imbalance <= pwdata[15:0];
-                        least_votes       <= pwdata[31:16];
+                    REGISTER_LOCK_LIMITS: begin
+                        largest_imbalance <= pwdata[LOCK_LIMITS_IMBALANCE_SHIFT +: LOCK_LIMITS_IMBALANCE_WIDTH];
+                        least_votes       <= pwdata[LOCK_LIMITS_VOTES_SHIFT +: LOCK_LIMITS_VOTES_WIDTH];
                     end
-                    LOCK_RUN:     longest_run <= pwdata[15:0];
+                    REGISTER_LOCK_RUN:     longest_run <= pwdata[LOCK_RUN_LONGEST_SHIFT +: LOCK_RUN_LONGEST_WIDTH];
                     default: ;
                 endcase
             end
         end
     end
 
+    // bits outside every field read as 0
     always_comb begin
+        read_data = '0;
         case (paddr)
-            ID:            read_data = 32'h52450001;
-            CONTROL:       read_data = {27'd0, force_codes, 1'b0, pattern, 2'b00};
-            STATUS:        read_data = {21'd0, status};
-            CODES:         read_data = {3'd0, mlev, 3'd0, dlev, 2'd0, mon_code, 2'd0, pi_code};
-            BOOST:         read_data = {29'd0, boost};
-            LOCK_TIMEOUT:  read_data = lock_timeout_cycles;
-            DLEV_TIMEOUT:  read_data = dlev_timeout_cycles;
-            SCAN_WORDS:    read_data = scan_words;
-            SCAN_TIMEOUT:  read_data = scan_timeout_cycles;
-            SCAN_POINT:    read_data = {19'd0, point_level, 2'd0, point_step};
-            SCAN_COUNT:    read_data = scan_count;
-            PRBS_BITS:     read_data = prbs_bits;
-            PRBS_ERRORS:   read_data = prbs_errors;
-            CYCLES:        read_data = cycles;
-            CDR_INTEGRAL:  read_data = 32'(integral);
-            CHECK_WINDOW:  read_data = check_window;
-            CHECK_LIMITS:  read_data = {least_samples, low_limit};
-            DLEV_FLOOR:    read_data = {27'd0, dlev_floor};
-            FORCE:         read_data = {11'd0, force_dlev, 10'd0, force_pi};
-            LOCK_LIMITS:   read_data = {least_votes, largest_imbalance};
-            CHECK_LOW:     read_data = {16'd0, check_low};
-            CHECK_SAMPLES: read_data = {check_zeros, check_ones};
-            LOCK_RUN:      read_data = {16'd0, longest_run};
-            default:       read_data = '0;
+            REGISTER_ID:            read_data = REUMON_ID;
+            REGISTER_CONTROL: begin
+                read_data[CONTROL_PATTERN] = pattern;
+                read_data[CONTROL_FORCE]   = force_codes;
+            end
+            REGISTER_STATUS:        read_data = status;
+            REGISTER_CODES: begin
+                read_data[CODES_PI_SHIFT +: CODES_PI_WIDTH]     = pi_code;
+                read_data[CODES_MON_SHIFT +: CODES_MON_WIDTH]   = mon_code;
+                read_data[CODES_DLEV_SHIFT +: CODES_DLEV_WIDTH] = dlev;
+                read_data[CODES_MLEV_SHIFT +: CODES_MLEV_WIDTH] = mlev;
+            end
+            REGISTER_BOOST:         read_data[BOOST_CODE_SHIFT +: BOOST_CODE_WIDTH] = boost;
+            REGISTER_LOCK_TIMEOUT:  read_data = lock_timeout_cycles;
+            REGISTER_DLEV_TIMEOUT:  read_data = dlev_timeout_cycles;
+            REGISTER_SCAN_WORDS:    read_data = scan_words;
+            REGISTER_SCAN_TIMEOUT:  read_data = scan_timeout_cycles;
+            REGISTER_SCAN_POINT: begin
+                read_data[SCAN_POINT_PHASE_SHIFT +: SCAN_POINT_PHASE_WIDTH] = point_step;
+                read_data[SCAN_POINT_LEVEL_SHIFT +: SCAN_POINT_LEVEL_WIDTH] = point_level;
+            end
+            REGISTER_SCAN_COUNT:    read_data = scan_count;
+            REGISTER_PRBS_BITS:     read_data = prbs_bits;
+            REGISTER_PRBS_ERRORS:   read_data = prbs_errors;
+            REGISTER_CYCLES:        read_data = cycles;
+            REGISTER_CDR_INTEGRAL:  read_data = 32'(integral);
+            REGISTER_CHECK_WINDOW:  read_data = check_window;
+            REGISTER_CHECK_LIMITS: begin
+                read_data[CHECK_LIMITS_LOW_LIMIT_SHIFT +: CHECK_LIMITS_LOW_LIMIT_WIDTH]         = low_limit;
+                read_data[CHECK_LIMITS_LEAST_SAMPLES_SHIFT +: CHECK_LIMITS_LEAST_SAMPLES_WIDTH] = least_samples;
+            end
+            REGISTER_DLEV_FLOOR:    read_data[DLEV_FLOOR_CODE_SHIFT +: DLEV_FLOOR_CODE_WIDTH] = dlev_floor;
+            REGISTER_FORCE: begin
+                read_data[FORCE_PI_SHIFT +: FORCE_PI_WIDTH]     = force_pi;
+                read_data[FORCE_DLEV_SHIFT +: FORCE_DLEV_WIDTH] = force_dlev;
+            end
+            REGISTER_LOCK_LIMITS: begin
+                read_data[LOCK_LIMITS_IMBALANCE_SHIFT +: LOCK_LIMITS_IMBALANCE_WIDTH] = largest_imbalance;
+                read_data[LOCK_LIMITS_VOTES_SHIFT +: LOCK_LIMITS_VOTES_WIDTH]         = least_votes;
+            end
+            REGISTER_CHECK_LOW:     read_data[CHECK_LOW_COUNT_SHIFT +: CHECK_LOW_COUNT_WIDTH] = check_low;
+            REGISTER_CHECK_SAMPLES: begin
+                read_data[CHECK_SAMPLES_ONES_SHIFT +: CHECK_SAMPLES_ONES_WIDTH]   = check_ones;
+                read_data[CHECK_SAMPLES_ZEROS_SHIFT +: CHECK_SAMPLES_ZEROS_WIDTH] = check_zeros;
+            end
+            REGISTER_LOCK_RUN:      read_data[LOCK_RUN_LONGEST_SHIFT +: LOCK_RUN_LONGEST_WIDTH] = longest_run;
+            default: ;
         endcase
     end
 

@@ -1,4 +1,6 @@
-module reumon_logic (
+module reumon_logic
+    import reumon_registers_pkg::*;
+(
     input  logic        clk1g,
     input  logic        rst,
     input  logic [15:0] data,
@@ -43,7 +45,7 @@ module reumon_logic (
     logic        checker_synced;
     logic [31:0] prbs_bits, prbs_errors;
 
-    logic [10:0] status;
+    logic [31:0] status;
     logic [31:0] read_data;
     logic        count_read;
     logic        train_start, scan_start, checker_clear, pattern, force_codes;
@@ -53,10 +55,20 @@ module reumon_logic (
     logic [5:0]  force_pi;
 
     // a start still pending in the register block already reads as busy, with its old flags cleared
-    assign status = {check_failed & ~train_start, locked & ~train_start, checker_synced & ~checker_clear,
-                     scan_done & ~scan_start, scan_timeout & ~scan_start, scan_ready & ~scan_start,
-                     scan_busy | scan_start, dlev_timeout & ~train_start, lock_timeout & ~train_start,
-                     trained & ~train_start, train_busy | train_start};
+    always_comb begin
+        status = '0;
+        status[STATUS_TRAIN_BUSY]     = train_busy | train_start;
+        status[STATUS_TRAINED]        = trained & ~train_start;
+        status[STATUS_LOCK_TIMEOUT]   = lock_timeout & ~train_start;
+        status[STATUS_DLEV_TIMEOUT]   = dlev_timeout & ~train_start;
+        status[STATUS_SCAN_BUSY]      = scan_busy | scan_start;
+        status[STATUS_SCAN_READY]     = scan_ready & ~scan_start;
+        status[STATUS_SCAN_TIMEOUT]   = scan_timeout & ~scan_start;
+        status[STATUS_SCAN_DONE]      = scan_done & ~scan_start;
+        status[STATUS_CHECKER_SYNCED] = checker_synced & ~checker_clear;
+        status[STATUS_LOCKED]         = locked & ~train_start;
+        status[STATUS_CHECK_FAILED]   = check_failed & ~train_start;
+    end
 
     // one-cycle side: reset release, enable, 1:2 stage and bus port
 

@@ -94,13 +94,13 @@ static void report_codes(const char *suffix)
     char name[32];
 
     snprintf(name, sizeof name, "pi_code%s", suffix);
-    report(name, "%u", CODES_PI(codes));
+    report(name, "%u", FIELD(codes, CODES_PI));
     snprintf(name, sizeof name, "mon_code%s", suffix);
-    report(name, "%u", CODES_MON(codes));
+    report(name, "%u", FIELD(codes, CODES_MON));
     snprintf(name, sizeof name, "dlev_code%s", suffix);
-    report(name, "%u", CODES_DLEV(codes));
+    report(name, "%u", FIELD(codes, CODES_DLEV));
     snprintf(name, sizeof name, "mlev_code%s", suffix);
-    report(name, "%u", CODES_MLEV(codes));
+    report(name, "%u", FIELD(codes, CODES_MLEV));
 }
 
 static int train(uint32_t pattern)
@@ -229,9 +229,9 @@ static int scan_eye(uint32_t pattern)
 
         uint32_t point = reg_read(REGISTER_SCAN_POINT);
 
-        if ((int)SCAN_POINT_PHASE(point) != phase || (int)SCAN_POINT_LEVEL(point) != code)
+        if ((int)FIELD(point, SCAN_POINT_PHASE) != phase || (int)FIELD(point, SCAN_POINT_LEVEL) != code)
             return refuse("scan point out of order, expected phase step %d level code %d, read phase step %u level code %u",
-                          phase, code, SCAN_POINT_PHASE(point), SCAN_POINT_LEVEL(point));
+                          phase, code, FIELD(point, SCAN_POINT_PHASE), FIELD(point, SCAN_POINT_LEVEL));
         scan.count[phase][code] = reg_read(REGISTER_SCAN_COUNT);
         scan.points++;
         last = now;

@@ -1,10 +1,11 @@
-import glob
 import os
 import re
 import shutil
 import subprocess
 
 import pytest
+
+from measure.rtl import sources
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "tests", "logic", "logic_tb.sv")
@@ -38,9 +39,7 @@ MUTANTS = {
 
 
 def compile_bench(rtl, path):
-    sources = sorted(glob.glob(os.path.join(rtl, "*.sv")))
-    assert sources, f"{rtl} holds no source"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(path), *sources, BENCH],
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(path), *sources(rtl), BENCH],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     return path
@@ -84,8 +83,8 @@ def test_mutant_fails(tmp_path, mutant):
 
 
 def test_verilator_lint_is_clean():
-    sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
-    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "reumon_logic", *sources],
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "reumon_logic",
+                             *sources(os.path.join(ROOT, "rtl"))],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "%Warning" not in result.stderr, result.stderr

@@ -11,6 +11,7 @@ SOFTWARE = os.path.join(ROOT, "sw")
 DRIVERS = os.path.join(ROOT, "tests", "training")
 CASES = os.path.join(ROOT, "tests", "cases")
 BUS_MASTER = os.path.join(ROOT, "model", "bench", "bus_master.sv")
+REGISTERS = os.path.join(ROOT, "rtl", "reumon_registers_pkg.sv")
 SOURCES = ["bus.c", "training.c", "eye.c"]
 FLAGS = ["-O2", "-Wall", "-Wextra", "-Werror"]
 
@@ -412,10 +413,10 @@ def test_bad_set_up_is_refused(programs, good_scan, mode, words, reason):
 def test_bus_master_hands_accesses_across_in_verilator(tmp_path):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not on PATH, so the bus master cannot be checked")
-    sources = [BUS_MASTER, os.path.join(DRIVERS, "fake_registers.sv"), os.path.join(DRIVERS, "bus_smoke.sv")]
+    sources = [REGISTERS, BUS_MASTER, os.path.join(DRIVERS, "fake_registers.sv"), os.path.join(DRIVERS, "bus_smoke.sv")]
     sources += [os.path.join(SOFTWARE, source) for source in SOURCES]
     subprocess.run(["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL",
-                    "-Wno-PROCASSINIT", "--timescale", "1ps/1ps", "-j", "2", "--top-module", "bus_smoke", "--Mdir", str(tmp_path / "build"), "-o", "smoke", *sources],
+                    "-Wno-PROCASSINIT", "-Wno-UNUSEDPARAM", "--timescale", "1ps/1ps", "-j", "1", "--top-module", "bus_smoke", "--Mdir", str(tmp_path / "build"), "-o", "smoke", *sources],
                    check=True, capture_output=True, text=True)
     binary = str(tmp_path / "build" / "smoke")
 

@@ -1,4 +1,6 @@
-module fake_registers (
+module fake_registers
+    import reumon_registers_pkg::*;
+(
     input  logic        clk1g,
     input  logic        rst,
     input  logic        lock_fault,
@@ -41,28 +43,49 @@ module fake_registers (
     endfunction
 
     wire ready_now = scanning && !scan_done && cycles - point_start >= SCAN_WORDS;
-    wire [31:0] status = {21'd0, 1'b0, 1'b1, 1'b1, scan_done, 1'b0, ready_now,
-                          scanning && !scan_done, 1'b0, lock_flag, trained, training};
+    logic [31:0] status;
+
+    always_comb begin
+        status = '0;
+        status[STATUS_TRAIN_BUSY]     = training;
+        status[STATUS_TRAINED]        = trained;
+        status[STATUS_LOCK_TIMEOUT]   = lock_flag;
+        status[STATUS_SCAN_BUSY]      = scanning && !scan_done;
+        status[STATUS_SCAN_READY]     = ready_now;
+        status[STATUS_SCAN_DONE]      = scan_done;
+        status[STATUS_CHECKER_SYNCED] = 1'b1;
+        status[STATUS_LOCKED]         = 1'b1;
+    end
 
     assign pready = psel && penable && enable;
 
     always_comb begin
         case (paddr)
-            8'h00: prdata = 32'h52450001;
-            8'h04: prdata = '0;
-            8'h08: prdata = status;
-            8'h0C: prdata = 32'h05132125;
-            8'h10: prdata = 32'd4;
-            8'h14: prdata = lock_timeout;
-            8'h18: prdata = dlev_timeout;
-            8'h1C: prdata = SCAN_WORDS;
-            8'h20: prdata = 100000;
-            8'h24: prdata = {19'd0, 5'(position % 32), 2'd0, 6'(position / 32)};
-            8'h28: prdata = count_at(position);
-            8'h2C: prdata = bits;
-            8'h30: prdata = 0;
-            8'h34: prdata = cycles;
-            8'h38: prdata = -32'sd77;
+            REGISTER_ID: prdata = REUMON_ID;
+            REGISTER_CONTROL: prdata = '0;
+            REGISTER_STATUS: prdata = status;
+            REGISTER_CODES: begin
+                prdata = '0;
+                prdata[CODES_PI_SHIFT +: CODES_PI_WIDTH]     = 6'd37;
+                prdata[CODES_MON_SHIFT +: CODES_MON_WIDTH]   = 6'd33;
+                prdata[CODES_DLEV_SHIFT +: CODES_DLEV_WIDTH] = 5'd19;
+                prdata[CODES_MLEV_SHIFT +: CODES_MLEV_WIDTH] = 5'd5;
+            end
+            REGISTER_BOOST: prdata = 32'd4;
+            REGISTER_LOCK_TIMEOUT: prdata = lock_timeout;
+            REGISTER_DLEV_TIMEOUT: prdata = dlev_timeout;
+            REGISTER_SCAN_WORDS: prdata = SCAN_WORDS;
+            REGISTER_SCAN_TIMEOUT: prdata = 100000;
+            REGISTER_SCAN_POINT: begin
+                prdata = '0;
+                prdata[SCAN_POINT_PHASE_SHIFT +: SCAN_POINT_PHASE_WIDTH] = 6'(position / 32);
+                prdata[SCAN_POINT_LEVEL_SHIFT +: SCAN_POINT_LEVEL_WIDTH] = 5'(position % 32);
+            end
+            REGISTER_SCAN_COUNT: prdata = count_at(position);
+            REGISTER_PRBS_BITS: prdata = bits;
+            REGISTER_PRBS_ERRORS: prdata = 0;
+            REGISTER_CYCLES: prdata = cycles;
+            REGISTER_CDR_INTEGRAL: prdata = -32'sd77;
             default: prdata = 32'hDEADBEEF;
         endcase
     end
@@ -104,23 +127,23 @@ module fake_registers (
                 accesses <= accesses + 1;
                 if (pwrite) begin
                     case (paddr)
-                        8'h04: begin
-                            if (pwdata[0]) begin
+                        REGISTER_CONTROL: begin
+                            if (pwdata[CONTROL_TRAIN_START]) begin
                                 training       <= 1'b1;
                                 training_start <= cycles;
                             end
-                            if (pwdata[1]) begin
+                            if (pwdata[CONTROL_SCAN_START]) begin
                                 scanning    <= 1'b1;
                                 position    <= 0;
                                 point_start <= cycles;
                             end
-                            if (pwdata[3]) clearing <= 1'b1;
+                            if (pwdata[CONTROL_CHECKER_CLEAR]) clearing <= 1'b1;
                         end
-                        8'h14: lock_timeout <= pwdata;
-                        8'h18: dlev_timeout <= pwdata;
+                        REGISTER_LOCK_TIMEOUT: lock_timeout <= pwdata;
+                        REGISTER_DLEV_TIMEOUT: dlev_timeout <= pwdata;
                         default: ;
                     endcase
-                end else if (paddr == 8'h28 && ready_now) begin
+                end else if (paddr == REGISTER_SCAN_COUNT && ready_now) begin
                     counts_read <= counts_read + 1;
                     position    <= position + 1;
                     point_start <= cycles;

@@ -98,7 +98,7 @@ static uint32_t scan_point(void)
 
     if (is_fault("out_of_order") && scan_position >= FAULT_POINT)
         code = (code + 1) % EYE_LEVELS;
-    return (uint32_t)phase | ((uint32_t)code << 8);
+    return ((uint32_t)phase << SCAN_POINT_PHASE_SHIFT) | ((uint32_t)code << SCAN_POINT_LEVEL_SHIFT);
 }
 
 static uint32_t scan_count(void)
@@ -139,7 +139,8 @@ static uint32_t register_read(uint32_t address)
     case REGISTER_STATUS:
         return training_status() | scan_status() | (clear_cycle != 0xFFFFFFFFu ? STATUS_CHECKER_SYNCED : 0);
     case REGISTER_CODES:
-        return 37u | (33u << 8) | (19u << 16) | (5u << 24);
+        return (37u << CODES_PI_SHIFT) | (33u << CODES_MON_SHIFT) | (19u << CODES_DLEV_SHIFT)
+               | (5u << CODES_MLEV_SHIFT);
     case REGISTER_BOOST:
         return 5;
     case REGISTER_LOCK_TIMEOUT:
