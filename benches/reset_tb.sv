@@ -1,6 +1,7 @@
 `timescale 1ps / 1ps
 
 module reset_tb;
+    import reumon_registers_pkg::*;
 
     logic        clk1g = 1'b0;
     logic        rst = 1'b0;
@@ -37,6 +38,35 @@ module reset_tb;
         report_output(stage, "pready", (^pready) === 1'bx);
     endtask
 
+    // one read with psel high, driven from falling edges. pready and prdata are taken in the half cycle
+    // before the rising edge that completes the access, as the master takes them, and %h prints an x or
+    // z in any nibble that holds one.
+    task automatic read_register(input logic [7:0] address);
+        string ready;
+        logic [31:0] value;
+        ready = "low";
+        value = 'z;
+        @(negedge clk1g);
+        psel = 1'b1;
+        paddr = address;
+        @(negedge clk1g);
+        penable = 1'b1;
+        for (int wait_cycles = 0; wait_cycles < 8; wait_cycles++) begin
+            #1;
+            if (pready !== 1'b0) begin
+                ready = pready === 1'b1 ? "high" : "unknown";
+                value = prdata;
+                break;
+            end
+            @(negedge clk1g);
+        end
+        @(posedge clk1g);
+        #100;
+        psel = 1'b0;
+        penable = 1'b0;
+        $display("register 0x%02x pready %s prdata %h", address, ready, value);
+    endtask
+
     // rst stops clk1g in the slice, so the first check sees no clock edge at all
     initial begin
         #1000 rst = 1'b1;
@@ -49,6 +79,9 @@ module reset_tb;
         mon = 8'h5A;
         repeat (40) @(posedge clk1g);
         #100 check("released");
+
+        // every register once, the map being dense up to its last register
+        for (int address = 0; address <= REGISTER_LOCK_RUN; address += 4) read_register(8'(address));
         $display("reset test complete");
         $finish;
     end
