@@ -15,6 +15,7 @@ CASES = [
     "registers", "scan",
     "seams_early", "seams_late", "latency_even", "latency_odd",
     "cdr_early", "cdr_late", "tracking_later", "tracking_earlier",
+    "tracking_fast_later", "tracking_fast_earlier", "clamp_later", "clamp_earlier",
     "train_good", "train_zeros", "train_ones", "train_closed",
     "check_rail", "check_zeros", "check_ones",
     "pull_in", "lock_short_runs", "lock_run_at_limit", "lock_run_over_limit",
@@ -33,6 +34,8 @@ MUTANTS = {
                           "assign window_restart = new_window;", ["pull_in"]),
     "run_ignored": ("lock_detector.sv", "\n                                && longest_next <= longest_run;", ";",
                     ["lock_slip", "lock_run_over_limit", "lock_run_lowered"]),
+    "integral_range_narrowed": ("cdr_loop.sv", "INTEGRAL_LIMIT = 2097", "INTEGRAL_LIMIT = 700",
+                                ["tracking_fast_later", "tracking_fast_earlier", "clamp_later", "clamp_earlier"]),
     "run_fixed": ("lock_detector.sv", "longest_next <= longest_run;", "longest_next <= 16'd32;",
                   ["lock_run_raised"]),
 }

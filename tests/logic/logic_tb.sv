@@ -1,6 +1,7 @@
 `timescale 1ps / 1ps
 
 module logic_tb;
+    import reumon_registers_pkg::*;
 
     logic        clk1g = 1'b0;
     logic        rst = 1'b1;
@@ -18,11 +19,9 @@ module logic_tb;
 
     reumon_logic dut (.*);
 
-    localparam logic [7:0] CONTROL = 8'h04, STATUS = 8'h08, CODES = 8'h0C, BOOST = 8'h10;
-    localparam logic [7:0] LOCK_TIMEOUT = 8'h14, DLEV_TIMEOUT = 8'h18, SCAN_WORDS = 8'h1C;
-    localparam logic [7:0] SCAN_TIMEOUT = 8'h20, SCAN_POINT = 8'h24, SCAN_COUNT = 8'h28;
-    localparam logic [7:0] PRBS_BITS = 8'h2C, PRBS_ERRORS = 8'h30, CYCLES = 8'h34;
-    localparam logic [7:0] CDR_INTEGRAL = 8'h38, FORCE = 8'h48, LOCK_LIMITS = 8'h4C, LOCK_RUN = 8'h58;
+    localparam logic [31:0] TRAIN = 32'd1 << CONTROL_TRAIN_START;
+    localparam logic [31:0] SCAN = 32'd1 << CONTROL_SCAN_START;
+    localparam logic [31:0] FORCE_CODES = 32'd1 << CONTROL_FORCE;
 
     int failures = 0;
     time completed_at = 0;
@@ -51,6 +50,10 @@ module logic_tb;
         psel = 1'b0;
         penable = 1'b0;
     endtask
+
+    function automatic logic [31:0] forced(input logic [5:0] pi, input logic [4:0] level);
+        return (32'(pi) << FORCE_PI_SHIFT) | (32'(level) << FORCE_DLEV_SHIFT);
+    endfunction
 
     task automatic write_register(input logic [7:0] address, input logic [31:0] value);
         logic [31:0] ignored;
@@ -184,21 +187,21 @@ module logic_tb;
         reset_release(phase);
         @(posedge dut.enable);
         $display("prbs: first enabled cycle after bit %0d", bit_index);
-        write_register(CONTROL, {29'd0, pattern, 2'b00});
+        write_register(REGISTER_CONTROL, 32'(pattern) << CONTROL_PATTERN);
         cycles(40);
-        write_register(CONTROL, {28'd0, 1'b1, pattern, 2'b00});
+        write_register(REGISTER_CONTROL, (32'(pattern) << CONTROL_PATTERN) | (32'd1 << CONTROL_CHECKER_CLEAR));
         cycles(20);
-        read_register(STATUS, value);
-        if (!value[8]) fail($sformatf("checker not synced, status %h", value));
+        read_register(REGISTER_STATUS, value);
+        if (!value[STATUS_CHECKER_SYNCED]) fail($sformatf("checker not synced, status %h", value));
         injected_from = bit_index + 200;
         for (int i = 0; i < 5; i++) flips.push_back(injected_from + 333 * i + i);
         cycles(200);
-        read_register(PRBS_ERRORS, value);
+        read_register(REGISTER_PRBS_ERRORS, value);
         if (value != 5) fail($sformatf("%0d errors counted for 5 injected", value));
-        read_register(PRBS_BITS, value);
+        read_register(REGISTER_PRBS_BITS, value);
         if (value < 32 * 100 || value % 32 != 0) fail($sformatf("%0d bits counted", value));
-        read_register(STATUS, value);
-        if (!value[8]) fail("checker lost sync on single errors");
+        read_register(REGISTER_STATUS, value);
+        if (!value[STATUS_CHECKER_SYNCED]) fail("checker lost sync on single errors");
         flips.delete();
     endtask
 
@@ -212,80 +215,82 @@ module logic_tb;
         for (int i = 0; i < 8; i++) begin
             if (i % 2) cycles(1);
             writes[dut.enable]++;
-            write_register(BOOST, i);
+            write_register(REGISTER_BOOST, i);
             if (boost != 3'(i)) fail($sformatf("boost %0d after writing %0d", boost, i));
             if (i % 3 == 1) cycles(1);
             reads[dut.enable]++;
-            read_register(BOOST, value);
+            read_register(REGISTER_BOOST, value);
             if (value != 3'(i)) fail($sformatf("read %0d after writing %0d", value, i));
-            read_register(CYCLES, earlier);
+            read_register(REGISTER_CYCLES, earlier);
             opened = completed_at;
             cycles(i);
-            read_register(CYCLES, later);
+            read_register(REGISTER_CYCLES, later);
             if (later - earlier != (completed_at - opened) / 2000)
                 fail($sformatf("cycles moved by %0d in %0d ps", later - earlier, completed_at - opened));
         end
         if (writes[0] == 0 || writes[1] == 0 || reads[0] == 0 || reads[1] == 0)
             fail($sformatf("phases not covered, writes %0d %0d, reads %0d %0d", writes[0], writes[1], reads[0], reads[1]));
-        read_register(8'h00, value);
-        if (value != 32'h52450001) fail($sformatf("id %h", value));
-        read_register(LOCK_RUN, value);
+        read_register(REGISTER_ID, value);
+        if (value != REUMON_ID) fail($sformatf("id %h", value));
+        read_register(REGISTER_LOCK_RUN, value);
         if (value != 32'd32) fail($sformatf("LOCK_RUN resets to %0d", value));
-        write_register(LOCK_RUN, 32'hFFFF_A5C3);
-        read_register(LOCK_RUN, value);
+        write_register(REGISTER_LOCK_RUN, 32'hFFFF_A5C3);
+        read_register(REGISTER_LOCK_RUN, value);
         if (value != 32'h0000_A5C3) fail($sformatf("LOCK_RUN reads %h", value));
-        write_register(LOCK_RUN, 32'd32);
-        write_register(CONTROL, 32'h1);
-        read_register(STATUS, value);
-        if (!value[0]) fail("train_start did not start training");
-        read_register(CONTROL, value);
-        if (value[0]) fail("train_start did not clear itself");
+        write_register(REGISTER_LOCK_RUN, 32'd32);
+        write_register(REGISTER_CONTROL, TRAIN);
+        read_register(REGISTER_STATUS, value);
+        if (!value[STATUS_TRAIN_BUSY]) fail("train_start did not start training");
+        read_register(REGISTER_CONTROL, value);
+        if (value[CONTROL_TRAIN_START]) fail("train_start did not clear itself");
     endtask
 
     // every scan point read exactly once, in order, with its count
     task automatic test_scan();
         logic [31:0] value, point, count;
-        int          expected;
+        int          expected, point_step, point_level;
         source = ZEROS;
         reset_release(1);
-        write_register(SCAN_WORDS, 2);
-        write_register(CONTROL, 32'h2);
+        write_register(REGISTER_SCAN_WORDS, 2);
+        write_register(REGISTER_CONTROL, SCAN);
         for (int step = 0; step < 64; step++) begin
             for (int level = 0; level < 32; level++) begin
                 monitor_edge = (step * 7) % 33;
-                do read_register(STATUS, value); while (!value[5] && value[4]);
-                if (!value[5]) begin
+                do read_register(REGISTER_STATUS, value); while (!value[STATUS_SCAN_READY] && value[STATUS_SCAN_BUSY]);
+                if (!value[STATUS_SCAN_READY]) begin
                     fail($sformatf("scan stopped before point %0d %0d, status %h", step, level, value));
                     return;
                 end
                 if ((step + level) % 2) cycles(1);
-                read_register(SCAN_POINT, point);
-                read_register(SCAN_COUNT, count);
+                read_register(REGISTER_SCAN_POINT, point);
+                read_register(REGISTER_SCAN_COUNT, count);
                 expected = level < monitor_edge ? 32 : 0;
-                if (point[5:0] != step || point[12:8] != level)
-                    fail($sformatf("point %0d %0d read as %0d %0d", step, level, point[5:0], point[12:8]));
+                point_step = int'(point[SCAN_POINT_PHASE_SHIFT +: SCAN_POINT_PHASE_WIDTH]);
+                point_level = int'(point[SCAN_POINT_LEVEL_SHIFT +: SCAN_POINT_LEVEL_WIDTH]);
+                if (point_step != step || point_level != level)
+                    fail($sformatf("point %0d %0d read as %0d %0d", step, level, point_step, point_level));
                 if (count != expected) fail($sformatf("point %0d %0d counted %0d, not %0d", step, level, count, expected));
             end
         end
-        read_register(STATUS, value);
-        if (!value[7] || value[4] || value[5]) fail($sformatf("scan not done after 2048 points, status %h", value));
-        write_register(SCAN_TIMEOUT, 40);
-        write_register(CONTROL, 32'h2);
+        read_register(REGISTER_STATUS, value);
+        if (!value[STATUS_SCAN_DONE] || value[STATUS_SCAN_BUSY] || value[STATUS_SCAN_READY]) fail($sformatf("scan not done after 2048 points, status %h", value));
+        write_register(REGISTER_SCAN_TIMEOUT, 40);
+        write_register(REGISTER_CONTROL, SCAN);
         cycles(200);
-        read_register(STATUS, value);
-        if (!value[6] || value[4]) fail($sformatf("unread point did not time out, status %h", value));
+        read_register(REGISTER_STATUS, value);
+        if (!value[STATUS_SCAN_TIMEOUT] || value[STATUS_SCAN_BUSY]) fail($sformatf("unread point did not time out, status %h", value));
     endtask
 
     // training on the slice stand-in
     task automatic train(output logic [31:0] status);
         logic [31:0] started, ended;
-        write_register(CONTROL, 32'h1);
-        read_register(CYCLES, started);
+        write_register(REGISTER_CONTROL, TRAIN);
+        read_register(REGISTER_CYCLES, started);
         do begin
             cycles(100);
-            read_register(STATUS, status);
-            read_register(CYCLES, ended);
-        end while (status[0] && ended - started < 20000);
+            read_register(REGISTER_STATUS, status);
+            read_register(REGISTER_CYCLES, ended);
+        end while (status[STATUS_TRAIN_BUSY] && ended - started < 20000);
         $display("training: ended within %0d cycles", ended - started);
     endtask
 
@@ -295,16 +300,16 @@ module logic_tb;
         source = SLICE;
         reset_release(0);
         target = 20.0;
-        write_register(FORCE, {11'd0, 5'd20, 10'd0, 6'(int'(20.0 + start_error))});
-        write_register(CONTROL, 32'h10);
+        write_register(REGISTER_FORCE, forced(6'(int'(20.0 + start_error)), 5'd20));
+        write_register(REGISTER_CONTROL, FORCE_CODES);
         cycles(20);
-        write_register(CONTROL, 32'h0);
-        write_register(LOCK_TIMEOUT, 100000);
-        write_register(DLEV_TIMEOUT, 100000);
-        write_register(CONTROL, 32'h1);
+        write_register(REGISTER_CONTROL, 32'h0);
+        write_register(REGISTER_LOCK_TIMEOUT, 100000);
+        write_register(REGISTER_DLEV_TIMEOUT, 100000);
+        write_register(REGISTER_CONTROL, TRAIN);
         start_code = pi_code;
         cycles(24);
-        read_register(CDR_INTEGRAL, value);
+        read_register(REGISTER_CDR_INTEGRAL, value);
         moved = int'(pi_code) - start_code;
         if (start_error < 0 && !(moved > 0 && $signed(value) > 0))
             fail($sformatf("early sampling moved the code by %0d, integral %0d", moved, $signed(value)));
@@ -322,8 +327,8 @@ module logic_tb;
         spread = 0.0;
         target = 20.0;
         reset_release(0);
-        write_register(FORCE, {11'd0, 5'd20, 10'd0, code});
-        write_register(CONTROL, 32'h10);
+        write_register(REGISTER_FORCE, forced(code, 5'd20));
+        write_register(REGISTER_CONTROL, FORCE_CODES);
         cycles(20);
         repeat (300) begin
             @(negedge clk1g);
@@ -340,7 +345,7 @@ module logic_tb;
         time         latency;
         source = ZEROS;
         reset_release(0);
-        write_register(CONTROL, 32'h1);
+        write_register(REGISTER_CONTROL, TRAIN);
         cycles(1200 + half);
         if (dut.cdr_pull_in) fail("pull-in still on");
         @(negedge clk1g) inject = 1'b1;
@@ -356,82 +361,124 @@ module logic_tb;
         if (latency > 6000) fail($sformatf("latency %0d ps exceeds three enabled cycles", latency));
     endtask
 
+    // the codes and the last open-eye check's counts
+    task automatic read_check(output int pi, output int level, output int low, output int ones, output int zeros);
+        logic [31:0] codes, counted, samples;
+        read_register(REGISTER_CODES, codes);
+        read_register(REGISTER_CHECK_LOW, counted);
+        read_register(REGISTER_CHECK_SAMPLES, samples);
+        pi = int'(codes[CODES_PI_SHIFT +: CODES_PI_WIDTH]);
+        level = int'(codes[CODES_DLEV_SHIFT +: CODES_DLEV_WIDTH]);
+        low = int'(counted[CHECK_LOW_COUNT_SHIFT +: CHECK_LOW_COUNT_WIDTH]);
+        ones = int'(samples[CHECK_SAMPLES_ONES_SHIFT +: CHECK_SAMPLES_ONES_WIDTH]);
+        zeros = int'(samples[CHECK_SAMPLES_ZEROS_SHIFT +: CHECK_SAMPLES_ZEROS_WIDTH]);
+    endtask
+
     task automatic test_training(input source_type kind, input real height, input real noise,
                                  input string expected);
-        logic [31:0] status, codes, low, samples;
+        logic [31:0] status;
+        int          pi, level, low, ones, zeros;
         source = kind;
         amplitude = height;
         spread = noise;
         reset_release(0);
         train(status);
-        if (expected == "trained" && !(status[1] && !status[2] && !status[3]))
+        if (expected == "trained" && !(status[STATUS_TRAINED] && !status[STATUS_LOCK_TIMEOUT] && !status[STATUS_DLEV_TIMEOUT]))
             fail($sformatf("not trained, status %h", status));
-        if (expected == "lock_timeout" && !(status[2] && !status[1]))
+        if (expected == "lock_timeout" && !(status[STATUS_LOCK_TIMEOUT] && !status[STATUS_TRAINED]))
             fail($sformatf("no lock time-out, status %h", status));
-        if (expected == "dlev_timeout" && !(status[3] && !status[1]))
+        if (expected == "dlev_timeout" && !(status[STATUS_DLEV_TIMEOUT] && !status[STATUS_TRAINED]))
             fail($sformatf("no dlev time-out, status %h", status));
-        read_register(CODES, codes);
-        read_register(8'h50, low);
-        read_register(8'h54, samples);
-        if (status[0]) fail($sformatf("training still busy, status %h", status));
+        read_check(pi, level, low, ones, zeros);
+        if (status[STATUS_TRAIN_BUSY]) fail($sformatf("training still busy, status %h", status));
         $display("training: status %h, pi_code %0d, dlev %0d, last check %0d low, %0d ones, %0d zeros",
-                 status, codes[5:0], codes[20:16], low, samples[15:0], samples[31:16]);
+                 status, pi, level, low, ones, zeros);
     endtask
 
     // the first check must fail on one criterion alone, then training must end as expected
     task automatic test_refusal(input string reason);
-        logic [31:0] status, codes, low, samples;
+        logic [31:0] status;
+        int          pi, level, low, ones, zeros;
         source = SLICE;
         amplitude = reason == "rail" ? 40.0 : 20.0;
         reset_release(0);
-        write_register(CONTROL, 32'h1);
+        write_register(REGISTER_CONTROL, TRAIN);
         if (reason != "rail") begin
             for (int i = 0; i < 10000 && !dut.u_training_sequencer.dlev_half; i++) @(negedge clk1g);
             if (!dut.u_training_sequencer.dlev_half) fail("training never reached the check");
             source = reason == "zeros" ? ZEROS : ONES;
         end
-        do read_register(STATUS, status); while (!status[10] && status[0]);
-        read_register(CODES, codes);
-        read_register(8'h50, low);
-        read_register(8'h54, samples);
-        $display("refusal: status %h, dlev %0d, last check %0d low, %0d ones, %0d zeros",
-                 status, codes[20:16], low, samples[15:0], samples[31:16]);
-        if (!status[10]) fail($sformatf("the check passed, status %h", status));
+        do read_register(REGISTER_STATUS, status); while (!status[STATUS_CHECK_FAILED] && status[STATUS_TRAIN_BUSY]);
+        read_check(pi, level, low, ones, zeros);
+        $display("refusal: status %h, dlev %0d, last check %0d low, %0d ones, %0d zeros", status, level, low, ones, zeros);
+        if (!status[STATUS_CHECK_FAILED]) fail($sformatf("the check passed, status %h", status));
         if (low > 4) fail($sformatf("%0d low samples", low));
-        if (reason == "rail" && !(codes[20:16] == 31 && samples[15:0] >= 1024 && samples[31:16] >= 1024))
-            fail("the rail was not the only reason");
-        if (reason == "zeros" && !(codes[20:16] >= 7 && samples[15:0] == 0 && samples[31:16] >= 1024))
-            fail("missing ones were not the only reason");
-        if (reason == "ones" && !(codes[20:16] >= 7 && samples[31:16] == 0 && samples[15:0] >= 1024))
-            fail("missing zeros were not the only reason");
+        if (reason == "rail" && !(level == 31 && ones >= 1024 && zeros >= 1024)) fail("the rail was not the only reason");
+        if (reason == "zeros" && !(level >= 7 && ones == 0 && zeros >= 1024)) fail("missing ones were not the only reason");
+        if (reason == "ones" && !(level >= 7 && zeros == 0 && ones >= 1024)) fail("missing zeros were not the only reason");
         source = SLICE;
         do begin
             cycles(100);
-            read_register(STATUS, status);
-        end while (status[0]);
-        if (reason == "rail" && !(status[3] && !status[1])) fail($sformatf("rail not timed out, status %h", status));
-        if (reason != "rail" && !status[1]) fail($sformatf("not trained once the words recovered, status %h", status));
+            read_register(REGISTER_STATUS, status);
+        end while (status[STATUS_TRAIN_BUSY]);
+        if (reason == "rail" && !(status[STATUS_DLEV_TIMEOUT] && !status[STATUS_TRAINED])) fail($sformatf("rail not timed out, status %h", status));
+        if (reason != "rail" && !status[STATUS_TRAINED]) fail($sformatf("not trained once the words recovered, status %h", status));
     endtask
 
-    // 300 ppm of drift is 0.307 codes an enabled cycle
-    task automatic test_tracking(input real offset);
+    // 300 ppm of drift is 0.307 codes an enabled cycle. A faster ramp gets time-outs long enough for the
+    // integral to fill while the phase slips.
+    task automatic test_tracking(input real offset, input bit long_timeouts);
         logic [31:0] status, value;
         real         worst = 0.0;
         source = SLICE;
         drift = offset;
         reset_release(0);
+        if (long_timeouts) begin
+            write_register(REGISTER_LOCK_TIMEOUT, 100000);
+            write_register(REGISTER_DLEV_TIMEOUT, 100000);
+        end
         train(status);
-        if (!status[1]) fail($sformatf("not trained with 300 ppm, status %h", status));
+        if (!status[STATUS_TRAINED]) fail($sformatf("not trained at %0.3f codes a cycle, status %h", offset, status));
         for (int i = 0; i < 1000; i++) begin
             cycles(2);
             if (phase_error() > worst) worst = phase_error();
             if (-phase_error() > worst) worst = -phase_error();
         end
-        read_register(CDR_INTEGRAL, value);
+        read_register(REGISTER_CDR_INTEGRAL, value);
         $display("tracking: worst phase error %0.2f codes, integral %0d", worst, $signed(value));
         if (worst > 4.0) fail($sformatf("phase error reached %0.2f codes while tracking", worst));
         if ($signed(value) < int'(offset * 2048.0) - 60 || $signed(value) > int'(offset * 2048.0) + 60)
             fail($sformatf("integral %0d does not carry %0.3f codes a cycle", $signed(value), offset));
+    endtask
+
+    // 1.2 codes a cycle is beyond the integral's range of 2097 (1000 ppm), so the phase slips and the
+    // integral must reach its clamp on the ramp's side and never pass either clamp
+    task automatic test_clamp(input real offset);
+        logic [31:0] value;
+        int          integral, highest, lowest, at_clamp;
+        int          clamp;
+        clamp = offset > 0.0 ? 2097 : -2097;
+        highest = -100000;
+        lowest = 100000;
+        at_clamp = 0;
+        source = SLICE;
+        drift = offset;
+        reset_release(0);
+        write_register(REGISTER_LOCK_TIMEOUT, 100000);
+        write_register(REGISTER_DLEV_TIMEOUT, 100000);
+        write_register(REGISTER_CONTROL, TRAIN);
+        for (int read = 0; read < 800; read++) begin
+            cycles(50);
+            read_register(REGISTER_CDR_INTEGRAL, value);
+            integral = $signed(value);
+            if (integral > highest) highest = integral;
+            if (integral < lowest) lowest = integral;
+            if (integral == clamp) at_clamp++;
+            if (integral == clamp && at_clamp == 1) $display("clamp: first at read %0d", read);
+        end
+        $display("clamp: integral from %0d to %0d, %0d of 800 reads at %0d", lowest, highest, at_clamp, clamp);
+        if (at_clamp == 0) fail($sformatf("the integral never read %0d", clamp));
+        if (highest > 2097 || lowest < -2097) fail($sformatf("the integral passed its clamp, from %0d to %0d", lowest, highest));
     endtask
 
     // enabled edges after train_start, with the proportional part of each phase update
@@ -511,7 +558,7 @@ module logic_tb;
         plan = '{1};
         plan_index = 0;
         reset_release(0);
-        write_register(CONTROL, 32'h1);
+        write_register(REGISTER_CONTROL, TRAIN);
         recording = 1'b1;
         cycles(2 * 1400);
         recording = 1'b0;
@@ -545,11 +592,11 @@ module logic_tb;
         vote_plan(run, split);
         balance_ceiling = imbalance;
         reset_release(0);
-        if (run_limit >= 0) write_register(LOCK_RUN, run_limit);
-        write_register(LOCK_LIMITS, {16'd64, 16'(imbalance)});
-        write_register(LOCK_TIMEOUT, 100000);
-        write_register(DLEV_TIMEOUT, 100000);
-        write_register(CONTROL, 32'h1);
+        if (run_limit >= 0) write_register(REGISTER_LOCK_RUN, run_limit);
+        write_register(REGISTER_LOCK_LIMITS, (32'd64 << LOCK_LIMITS_VOTES_SHIFT) | (32'(imbalance) << LOCK_LIMITS_IMBALANCE_SHIFT));
+        write_register(REGISTER_LOCK_TIMEOUT, 100000);
+        write_register(REGISTER_DLEV_TIMEOUT, 100000);
+        write_register(REGISTER_CONTROL, TRAIN);
         recording = 1'b1;
         while (windows_judged < 6) cycles(2);
         recording = 1'b0;
@@ -567,12 +614,12 @@ module logic_tb;
         source = VOTES;
         vote_plan(64, 1'b0);
         reset_release(0);
-        write_register(LOCK_TIMEOUT, 2000);
+        write_register(REGISTER_LOCK_TIMEOUT, 2000);
         recording = 1'b1;
         train(status);
         recording = 1'b0;
         $display("slip: status %h after %0d windows, %0d locked", status, windows_judged, windows_locked);
-        if (!(status[2] && !status[1] && !status[3])) fail($sformatf("no lock time-out, status %h", status));
+        if (!(status[STATUS_LOCK_TIMEOUT] && !status[STATUS_TRAINED] && !status[STATUS_DLEV_TIMEOUT])) fail($sformatf("no lock time-out, status %h", status));
         if (windows_locked != 0 || windows_judged < 4) fail($sformatf("%0d of %0d windows locked", windows_locked, windows_judged));
         if (windows_outside != 0) fail($sformatf("%0d windows outside the vote count or balance limit", windows_outside));
     endtask
@@ -606,8 +653,12 @@ module logic_tb;
         else if (test_case == "check_zeros") test_refusal("zeros");
         else if (test_case == "check_ones") test_refusal("ones");
         else if (test_case == "train_closed") test_training(SLICE, 4.0, 4.0, "dlev_timeout");
-        else if (test_case == "tracking_later") test_tracking(0.307);
-        else if (test_case == "tracking_earlier") test_tracking(-0.307);
+        else if (test_case == "tracking_later") test_tracking(0.307, 1'b0);
+        else if (test_case == "tracking_earlier") test_tracking(-0.307, 1'b0);
+        else if (test_case == "tracking_fast_later") test_tracking(0.9, 1'b1);
+        else if (test_case == "tracking_fast_earlier") test_tracking(-0.9, 1'b1);
+        else if (test_case == "clamp_later") test_clamp(1.2);
+        else if (test_case == "clamp_earlier") test_clamp(-1.2);
         else if (test_case == "pull_in") test_pull_in();
         else if (test_case == "lock_short_runs") test_lock_rule(8, 1'b0, -1, 32, 1'b1);
         else if (test_case == "lock_run_at_limit") test_lock_rule(32, 1'b0, -1, 32, 1'b1);
