@@ -7,6 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "logic.py")
 SLIP = os.path.join(ROOT, "tests", "cases", "logic_halves_swapped.patch")
+FLOOR_TERM = "&& dlev_code >= dlev_floor "
 
 
 def run_bench(rtl, build):
@@ -21,7 +22,7 @@ def run_bench(rtl, build):
 
 def test_rtl_passes_every_case(tmp_path):
     failures, verdicts, log = run_bench(os.path.join(ROOT, "rtl"), tmp_path / "build")
-    assert len(verdicts) == 13, log
+    assert len(verdicts) == 14, log
     assert failures == 0, log
 
 
@@ -35,3 +36,16 @@ def test_swapped_halves_fail_the_checkers(tmp_path):
     assert failures > 0, log
     for name in ("prbs7_release_early", "prbs7_release_late", "prbs31_release_early", "prbs31_release_late"):
         assert verdicts.get(name) == "FAIL", log
+
+
+def test_floor_left_out_fails_its_case(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(os.path.join(ROOT, "rtl"), rtl)
+    path = rtl / "training_sequencer.sv"
+    source = path.read_text()
+    assert source.count(FLOOR_TERM) == 1
+    path.write_text(source.replace(FLOOR_TERM, ""))
+
+    failures, verdicts, log = run_bench(rtl, tmp_path / "build")
+    assert verdicts.get("dlev_floor_above") == "FAIL", log
+    assert failures == 1, log

@@ -2,6 +2,7 @@
 
 module lane_tb;
   import model_parameters::*;
+  import reumon_registers_pkg::*;
 
   logic rst = 1'b0;
   logic clk1g;
@@ -39,7 +40,9 @@ module lane_tb;
   // Training is done for the monitor once the program reads STATUS with trained set and
   // train_busy clear, as it does before it goes on to tracking.
   always @(posedge clk1g)
-    if (psel && penable && pready && !pwrite && paddr == 8'h08 && prdata[1] && !prdata[0]) trained <= 1'b1;
+    if (psel && penable && pready && !pwrite && paddr == REGISTER_STATUS && prdata[STATUS_TRAINED]
+        && !prdata[STATUS_TRAIN_BUSY])
+      trained <= 1'b1;
 
   always @(posedge clk1g) cycles <= cycles + 1;
 

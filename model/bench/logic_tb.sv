@@ -3,38 +3,7 @@
 module logic_tb;
   import model_parameters::*;
   import random_source::*;
-
-  localparam logic [7:0] ID = 8'h00;
-  localparam logic [7:0] CONTROL = 8'h04;
-  localparam logic [7:0] STATUS = 8'h08;
-  localparam logic [7:0] CODES = 8'h0C;
-  localparam logic [7:0] BOOST = 8'h10;
-  localparam logic [7:0] LOCK_TIMEOUT = 8'h14;
-  localparam logic [7:0] DLEV_TIMEOUT = 8'h18;
-  localparam logic [7:0] SCAN_WORDS = 8'h1C;
-  localparam logic [7:0] SCAN_TIMEOUT = 8'h20;
-  localparam logic [7:0] SCAN_POINT = 8'h24;
-  localparam logic [7:0] SCAN_COUNT = 8'h28;
-  localparam logic [7:0] PRBS_BITS = 8'h2C;
-  localparam logic [7:0] PRBS_ERRORS = 8'h30;
-  localparam logic [7:0] CYCLES = 8'h34;
-  localparam logic [7:0] CDR_INTEGRAL = 8'h38;
-  localparam logic [7:0] CHECK_WINDOW = 8'h3C;
-  localparam logic [7:0] CHECK_LIMITS = 8'h40;
-  localparam logic [7:0] DLEV_FLOOR = 8'h44;
-  localparam logic [7:0] FORCE = 8'h48;
-  localparam logic [7:0] LOCK_LIMITS = 8'h4C;
-  localparam logic [7:0] CHECK_LOW = 8'h50;
-  localparam logic [7:0] CHECK_SAMPLES = 8'h54;
-
-  localparam int TRAIN_BUSY = 0;
-  localparam int TRAINED = 1;
-  localparam int LOCK_TIMED_OUT = 2;
-  localparam int DLEV_TIMED_OUT = 3;
-  localparam int SCAN_READY = 5;
-  localparam int SCAN_TIMED_OUT = 6;
-  localparam int CHECKER_SYNCED = 8;
-  localparam int CHECK_FAILED = 10;
+  import reumon_registers_pkg::*;
 
   // the training code's own time-outs, so the direct cases train as the program does
   localparam int LOCK_TIMEOUT_CYCLES = 2000;
@@ -168,7 +137,7 @@ module logic_tb;
       completion_enabled <= logic_block.enable;
       if (!logic_block.enable) unenabled_completions <= unenabled_completions + 1;
       if (pwrite) begin
-        if (paddr == CONTROL && pwdata[0]) begin
+        if (paddr == REGISTER_CONTROL && pwdata[0]) begin
           train_start_cycles <= last_cycles;
           training_phase <= 1;
           busy_seen <= 0;
@@ -176,20 +145,20 @@ module logic_tb;
       end else begin
         last_read[paddr] <= prdata;
         read_seen[paddr] <= 1;
-        if (paddr == CYCLES) begin
+        if (paddr == REGISTER_CYCLES) begin
           last_cycles <= prdata;
           if (training_phase == 2) begin
             train_end_cycles <= prdata;
             training_phase <= 3;
           end
         end
-        if (paddr == STATUS) begin
-          if (prdata[TRAINED]) trained_ever <= 1;
-          if (training_phase == 1 && prdata[TRAIN_BUSY]) busy_seen <= 1;
-          if (training_phase == 1 && !prdata[TRAIN_BUSY] && busy_seen) begin
+        if (paddr == REGISTER_STATUS) begin
+          if (prdata[STATUS_TRAINED]) trained_ever <= 1;
+          if (training_phase == 1 && prdata[STATUS_TRAIN_BUSY]) busy_seen <= 1;
+          if (training_phase == 1 && !prdata[STATUS_TRAIN_BUSY] && busy_seen) begin
             final_status <= prdata;
             training_phase <= 2;
-            if (prdata[TRAINED]) trained <= 1'b1;
+            if (prdata[STATUS_TRAINED]) trained <= 1'b1;
           end
         end
       end
@@ -246,13 +215,13 @@ module logic_tb;
   // the training program's register sequence, from the tb
   task automatic train_directly();
     logic [31:0] status, now, start;
-    write(LOCK_TIMEOUT, LOCK_TIMEOUT_CYCLES);
-    write(DLEV_TIMEOUT, DLEV_TIMEOUT_CYCLES);
-    read(CYCLES, start);
-    write(CONTROL, pattern_bit() | 32'h1);
+    write(REGISTER_LOCK_TIMEOUT, LOCK_TIMEOUT_CYCLES);
+    write(REGISTER_DLEV_TIMEOUT, DLEV_TIMEOUT_CYCLES);
+    read(REGISTER_CYCLES, start);
+    write(REGISTER_CONTROL, pattern_bit() | 32'h1);
     forever begin
-      read(STATUS, status);
-      read(CYCLES, now);
+      read(REGISTER_STATUS, status);
+      read(REGISTER_CYCLES, now);
       if (training_phase == 3) break;
       if (now - start > TRAIN_WAIT_CYCLES) begin
         fail($sformatf("training still running %0d cycles after train_start", now - start));
@@ -277,10 +246,10 @@ module logic_tb;
   function automatic void training_figures();
     figure("training_ended", training_phase == 3 ? "1" : "0");
     figure("train_us", $sformatf("%0.3f", training_phase == 3 ? train_us() : -1.0));
-    figure("trained", $sformatf("%0d", final_status[TRAINED]));
-    figure("lock_timeout", $sformatf("%0d", final_status[LOCK_TIMED_OUT]));
-    figure("dlev_timeout", $sformatf("%0d", final_status[DLEV_TIMED_OUT]));
-    figure("check_failed", $sformatf("%0d", final_status[CHECK_FAILED]));
+    figure("trained", $sformatf("%0d", final_status[STATUS_TRAINED]));
+    figure("lock_timeout", $sformatf("%0d", final_status[STATUS_LOCK_TIMEOUT]));
+    figure("dlev_timeout", $sformatf("%0d", final_status[STATUS_DLEV_TIMEOUT]));
+    figure("check_failed", $sformatf("%0d", final_status[STATUS_CHECK_FAILED]));
     figure("checks_run", $sformatf("%0d", checks_run));
     figure("trained_ever", $sformatf("%0d", trained_ever));
   endfunction
@@ -291,23 +260,23 @@ module logic_tb;
     run_program();
     training_figures();
     if (program_refused) fail("the training program refused");
-    if (training_phase != 3 || !final_status[TRAINED]) fail("training did not end trained");
+    if (training_phase != 3 || !final_status[STATUS_TRAINED]) fail("training did not end trained");
     else if (train_us() > 10.0) fail($sformatf("training took %0.3f us, more than 10 us", train_us()));
-    bits = read_seen[PRBS_BITS] ? last_read[PRBS_BITS] : 0;
-    errors = read_seen[PRBS_ERRORS] ? last_read[PRBS_ERRORS] : 0;
-    status = read_seen[STATUS] ? last_read[STATUS] : 0;
+    bits = read_seen[REGISTER_PRBS_BITS] ? last_read[REGISTER_PRBS_BITS] : 0;
+    errors = read_seen[REGISTER_PRBS_ERRORS] ? last_read[REGISTER_PRBS_ERRORS] : 0;
+    status = read_seen[REGISTER_STATUS] ? last_read[REGISTER_STATUS] : 0;
     figure("bits", $sformatf("%0d", bits));
-    figure("errors", read_seen[PRBS_ERRORS] ? $sformatf("%0d", errors) : "unread");
-    figure("checker_synced", $sformatf("%0d", status[CHECKER_SYNCED]));
+    figure("errors", read_seen[REGISTER_PRBS_ERRORS] ? $sformatf("%0d", errors) : "unread");
+    figure("checker_synced", $sformatf("%0d", status[STATUS_CHECKER_SYNCED]));
     figure("dither_codes", $sformatf("%0.3f", monitor.worst_dither));
     figure("dither_limit_codes", $sformatf("%0.3f", monitor.dither_limit_codes));
     figure("dither_samples", $sformatf("%0d", monitor.trained_samples));
     figure("lock_to_centre_ps", $sformatf("%0.3f", monitor.offset_count > 0 ? monitor.offset_sum / monitor.offset_count : 0.0));
-    figure("cdr_integral", $sformatf("%0d", read_seen[CDR_INTEGRAL] ? $signed(last_read[CDR_INTEGRAL]) : 0));
+    figure("cdr_integral", $sformatf("%0d", read_seen[REGISTER_CDR_INTEGRAL] ? $signed(last_read[REGISTER_CDR_INTEGRAL]) : 0));
     if (bits < minimum_bits) fail($sformatf("%0d bits tracked, fewer than %0d", bits, minimum_bits));
-    if (!read_seen[PRBS_ERRORS]) fail("the error count was never read");
+    if (!read_seen[REGISTER_PRBS_ERRORS]) fail("the error count was never read");
     else if (errors != 0) fail($sformatf("%0d errors while tracking", errors));
-    if (!status[CHECKER_SYNCED]) fail("the checker was not synchronised after tracking");
+    if (!status[STATUS_CHECKER_SYNCED]) fail("the checker was not synchronised after tracking");
     if (monitor.trained_samples < 2 * monitor.WINDOW) fail("too few trained cycles to measure the dither");
     if (monitor.worst_dither > dither_limit_codes)
       fail($sformatf("pi_code dither %0.3f codes peak to peak, above %0.3f", monitor.worst_dither, dither_limit_codes));
@@ -319,40 +288,128 @@ module logic_tb;
   task automatic case_timeout(bit dlev_only);
     logic [31:0] status;
     run_program();
-    read(STATUS, status);
+    read(REGISTER_STATUS, status);
     training_figures();
     if (training_phase != 3) fail("training did not end");
-    if (trained_ever || status[TRAINED]) fail("trained was set");
-    if (dlev_only && !final_status[DLEV_TIMED_OUT]) fail("training did not end on the dLev time-out");
-    if (!dlev_only && !final_status[DLEV_TIMED_OUT] && !final_status[LOCK_TIMED_OUT])
+    if (trained_ever || status[STATUS_TRAINED]) fail("trained was set");
+    if (dlev_only && !final_status[STATUS_DLEV_TIMEOUT]) fail("training did not end on the dLev time-out");
+    if (!dlev_only && !final_status[STATUS_DLEV_TIMEOUT] && !final_status[STATUS_LOCK_TIMEOUT])
       fail("training ended with no time-out flag");
     if (!program_refused) fail("the training program did not refuse");
   endtask
 
+  function automatic int field(logic [31:0] value, int shift, int width);
+    return int'((value >> shift) & ((32'd1 << width) - 32'd1));
+  endfunction
+
   // the open-eye check on the nominal channel
   task automatic case_check();
     logic [31:0] status, low, samples, limits, floor, codes;
+    int low_count, low_limit, ones, zeros, least_samples, dlev_code, dlev_floor;
     run_program();
     training_figures();
-    read(STATUS, status);
-    read(CHECK_LOW, low);
-    read(CHECK_SAMPLES, samples);
-    read(CHECK_LIMITS, limits);
-    read(DLEV_FLOOR, floor);
-    read(CODES, codes);
-    figure("check_low", $sformatf("%0d", low[15:0]));
-    figure("check_low_limit", $sformatf("%0d", limits[15:0]));
-    figure("check_ones", $sformatf("%0d", samples[15:0]));
-    figure("check_zeros", $sformatf("%0d", samples[31:16]));
-    figure("check_least_samples", $sformatf("%0d", limits[31:16]));
-    figure("dlev_code", $sformatf("%0d", codes[20:16]));
+    read(REGISTER_STATUS, status);
+    read(REGISTER_CHECK_LOW, low);
+    read(REGISTER_CHECK_SAMPLES, samples);
+    read(REGISTER_CHECK_LIMITS, limits);
+    read(REGISTER_DLEV_FLOOR, floor);
+    read(REGISTER_CODES, codes);
+    low_count = field(low, CHECK_LOW_COUNT_SHIFT, CHECK_LOW_COUNT_WIDTH);
+    low_limit = field(limits, CHECK_LIMITS_LOW_LIMIT_SHIFT, CHECK_LIMITS_LOW_LIMIT_WIDTH);
+    least_samples = field(limits, CHECK_LIMITS_LEAST_SAMPLES_SHIFT, CHECK_LIMITS_LEAST_SAMPLES_WIDTH);
+    ones = field(samples, CHECK_SAMPLES_ONES_SHIFT, CHECK_SAMPLES_ONES_WIDTH);
+    zeros = field(samples, CHECK_SAMPLES_ZEROS_SHIFT, CHECK_SAMPLES_ZEROS_WIDTH);
+    dlev_code = field(codes, CODES_DLEV_SHIFT, CODES_DLEV_WIDTH);
+    dlev_floor = field(floor, DLEV_FLOOR_CODE_SHIFT, DLEV_FLOOR_CODE_WIDTH);
+    figure("check_low", $sformatf("%0d", low_count));
+    figure("check_low_limit", $sformatf("%0d", low_limit));
+    figure("check_ones", $sformatf("%0d", ones));
+    figure("check_zeros", $sformatf("%0d", zeros));
+    figure("check_least_samples", $sformatf("%0d", least_samples));
+    figure("dlev_code", $sformatf("%0d", dlev_code));
     if (program_refused) fail("the training program refused");
-    if (!status[TRAINED]) fail("not trained");
-    if (status[CHECK_FAILED]) fail("check_failed is set");
-    if (low[15:0] > limits[15:0]) fail($sformatf("CHECK_LOW %0d above the limit %0d", low[15:0], limits[15:0]));
-    if (samples[15:0] < limits[31:16] || samples[31:16] < limits[31:16]) fail("too few ones or zeros in the check window");
-    if (codes[20:16] < floor[4:0] || codes[20:16] == 0 || codes[20:16] == 31)
-      fail($sformatf("dLev code %0d below the floor %0d or at a rail", codes[20:16], floor[4:0]));
+    if (!status[STATUS_TRAINED]) fail("not trained");
+    if (status[STATUS_CHECK_FAILED]) fail("check_failed is set");
+    if (low_count > low_limit) fail($sformatf("CHECK_LOW %0d above the limit %0d", low_count, low_limit));
+    if (ones < least_samples || zeros < least_samples) fail("too few ones or zeros in the check window");
+    if (dlev_code < dlev_floor || dlev_code == 0 || dlev_code == 31)
+      fail($sformatf("dLev code %0d below the floor %0d or at a rail", dlev_code, dlev_floor));
+  endtask
+
+  // each open-eye check as the sequencer judges it when its window ends, the dLev code held through it
+  bit judging_checks = 0;
+  int checks_judged = 0;
+  int checks_otherwise_failed = 0;
+  int checks_at_floor = 0;
+  int last_check_code = -1;
+  bit watching_codes = 0;
+  int highest_code = -1;
+  int judged_low_limit, judged_least_samples, judged_floor;
+
+  always @(posedge clk1g)
+    if (watching_codes && int'(logic_block.dlev_code) > highest_code) highest_code = int'(logic_block.dlev_code);
+
+  always @(negedge logic_block.dlev_half) begin
+    int code;
+    #1;
+    code = int'(logic_block.dlev_code);
+    last_check_code = code;
+    if (judging_checks) begin
+      checks_judged++;
+      if (int'(logic_block.check_low) > judged_low_limit || int'(logic_block.check_ones) < judged_least_samples
+          || int'(logic_block.check_zeros) < judged_least_samples || code == 0 || code == 31)
+        checks_otherwise_failed++;
+      if (code >= judged_floor) checks_at_floor++;
+      $display("logic_tb: check %0d judged with code %0d, %0d low, %0d ones, %0d zeros", checks_judged, code,
+               logic_block.check_low, logic_block.check_ones, logic_block.check_zeros);
+    end
+  end
+
+  // DLEV_FLOOR one code above every code that the dLev loop took from the check that a first training passed
+  // through the tracking after it, then a second training, whose checks must all miss on the floor alone
+  // and end in the dLev time-out
+  task automatic case_floor();
+    logic [31:0] limits, readback, status;
+    int floor;
+    train_directly();
+    if (!final_status[STATUS_TRAINED]) fail("the first training did not end trained");
+    highest_code = last_check_code;
+    watching_codes = 1;
+    repeat (2 * tracking_words) @(posedge clk1g);
+    watching_codes = 0;
+
+    floor = highest_code + 1;
+    figure("dlev_code_passed", $sformatf("%0d", last_check_code));
+    figure("dlev_code_highest", $sformatf("%0d", highest_code));
+    figure("dlev_floor", $sformatf("%0d", floor));
+    if (last_check_code < 0 || floor > 31) fail($sformatf("no floor lies above the highest code %0d", highest_code));
+    write(REGISTER_DLEV_FLOOR, 32'(floor) << DLEV_FLOOR_CODE_SHIFT);
+    read(REGISTER_DLEV_FLOOR, readback);
+    if (field(readback, DLEV_FLOOR_CODE_SHIFT, DLEV_FLOOR_CODE_WIDTH) != floor)
+      fail($sformatf("DLEV_FLOOR reads 0x%08x after writing %0d", readback, floor));
+    read(REGISTER_CHECK_LIMITS, limits);
+    judged_low_limit = field(limits, CHECK_LIMITS_LOW_LIMIT_SHIFT, CHECK_LIMITS_LOW_LIMIT_WIDTH);
+    judged_least_samples = field(limits, CHECK_LIMITS_LEAST_SAMPLES_SHIFT, CHECK_LIMITS_LEAST_SAMPLES_WIDTH);
+    judged_floor = floor;
+
+    // the loop monitor judges tracking, not the pull-in of a second training
+    trained = 1'b0;
+    trained_ever = 0;
+    judging_checks = 1;
+    train_directly();
+    judging_checks = 0;
+    read(REGISTER_STATUS, status);
+    training_figures();
+    figure("checks_judged", $sformatf("%0d", checks_judged));
+    figure("checks_otherwise_failed", $sformatf("%0d", checks_otherwise_failed));
+    figure("checks_at_floor", $sformatf("%0d", checks_at_floor));
+    if (training_phase != 3) fail("the second training did not end");
+    if (trained_ever || status[STATUS_TRAINED]) fail("trained was set with the floor above the adapted code");
+    if (!final_status[STATUS_CHECK_FAILED]) fail("check_failed was not set");
+    if (!final_status[STATUS_DLEV_TIMEOUT]) fail("training did not end on the dLev time-out");
+    if (checks_judged == 0) fail("no open-eye check ran");
+    if (checks_otherwise_failed != 0) fail($sformatf("%0d checks missed a condition besides the floor", checks_otherwise_failed));
+    if (checks_at_floor != 0) fail($sformatf("%0d checks ran with the code at or above the floor", checks_at_floor));
   endtask
 
   task automatic expect_access(string what, int phase, longint setup_edge);
@@ -365,8 +422,8 @@ module logic_tb;
 
   // register accesses started on both phases of the enable
   task automatic case_registers();
-    logic [7:0] addresses[$] = '{BOOST, LOCK_TIMEOUT, DLEV_TIMEOUT, SCAN_TIMEOUT, CHECK_WINDOW, CHECK_LIMITS,
-                                 DLEV_FLOOR, FORCE, LOCK_LIMITS};
+    logic [7:0] addresses[$] = '{REGISTER_BOOST, REGISTER_LOCK_TIMEOUT, REGISTER_DLEV_TIMEOUT, REGISTER_SCAN_TIMEOUT, REGISTER_CHECK_WINDOW, REGISTER_CHECK_LIMITS,
+                                 REGISTER_DLEV_FLOOR, REGISTER_FORCE, REGISTER_LOCK_LIMITS};
     logic [31:0] masks[$] = '{32'h7, 32'hFFFFFFFF, 32'hFFFFFFFF, 32'hFFFFFFFF, 32'hFFFFFFFF, 32'hFFFFFFFF,
                               32'h1F, 32'h001F003F, 32'hFFFFFFFF};
     logic [31:0] value, readback, first, second, status, point, count;
@@ -379,9 +436,9 @@ module logic_tb;
     point_errors = 0;
     reads = 0;
 
-    // ID and write-then-read on both phases
+    // REGISTER_ID and write-then-read on both phases
     for (int phase = 0; phase < 2; phase++) begin
-      access(1'b0, ID, 0, phase, value, setup_edge);
+      access(1'b0, REGISTER_ID, 0, phase, value, setup_edge);
       expect_access("ID read", phase, setup_edge);
       if (value != 32'h52450001) begin
         value_errors++;
@@ -401,11 +458,11 @@ module logic_tb;
       end
     end
 
-    // CYCLES read in every pair of phases must advance by one for every two edges
+    // REGISTER_CYCLES read in every pair of phases must advance by one for every two edges
     for (int pair = 0; pair < 4; pair++) begin
-      access(1'b0, CYCLES, 0, pair / 2, first, setup_edge);
+      access(1'b0, REGISTER_CYCLES, 0, pair / 2, first, setup_edge);
       first_edge = completion_edge;
-      access(1'b0, CYCLES, 0, pair % 2, second, setup_edge);
+      access(1'b0, REGISTER_CYCLES, 0, pair % 2, second, setup_edge);
       if (2 * longint'(second - first) != completion_edge - first_edge) begin
         cycle_errors++;
         fail($sformatf("CYCLES moved %0d between reads %0d edges apart (phases %0d, %0d)", second - first,
@@ -414,26 +471,26 @@ module logic_tb;
     end
 
     // every scan point read exactly once, with the accesses on alternating phases
-    write(SCAN_WORDS, 0);
-    write(SCAN_TIMEOUT, 100000);
+    write(REGISTER_SCAN_WORDS, 0);
+    write(REGISTER_SCAN_TIMEOUT, 100000);
     point_reads = 0;
     for (int start_phase = 0; start_phase < 2; start_phase++) begin
-      access(1'b1, CONTROL, 32'h2, start_phase, readback, setup_edge);
+      access(1'b1, REGISTER_CONTROL, 32'h2, start_phase, readback, setup_edge);
       expect_access("scan_start", start_phase, setup_edge);
       for (int index = 0; index < 64; index++) begin
         int polls;
         polls = 0;
         do begin
-          access(1'b0, STATUS, 0, (index + polls) % 2, status, setup_edge);
+          access(1'b0, REGISTER_STATUS, 0, (index + polls) % 2, status, setup_edge);
           polls++;
-        end while (!status[SCAN_READY] && !status[SCAN_TIMED_OUT] && polls < 200);
-        if (!status[SCAN_READY]) begin
+        end while (!status[STATUS_SCAN_READY] && !status[STATUS_SCAN_TIMEOUT] && polls < 200);
+        if (!status[STATUS_SCAN_READY]) begin
           point_errors++;
           fail($sformatf("scan point %0d not ready (status 0x%03x)", index, status[10:0]));
           break;
         end
-        access(1'b0, SCAN_POINT, 0, index % 2, point, setup_edge);
-        access(1'b0, SCAN_COUNT, 0, (index / 2) % 2, count, setup_edge);
+        access(1'b0, REGISTER_SCAN_POINT, 0, index % 2, point, setup_edge);
+        access(1'b0, REGISTER_SCAN_COUNT, 0, (index / 2) % 2, count, setup_edge);
         expect_access("SCAN_COUNT read", (index / 2) % 2, setup_edge);
         point_reads++;
         if (point[5:0] != 6'(index / 32) || point[12:8] != 5'(index % 32)) begin
@@ -459,29 +516,29 @@ module logic_tb;
   task automatic track_directly(int bits_wanted, output logic [31:0] bits, output logic [31:0] errors,
                                 output logic [31:0] status);
     logic [31:0] start, now;
-    read(CYCLES, start);
-    write(CONTROL, pattern_bit() | 32'h8);
+    read(REGISTER_CYCLES, start);
+    write(REGISTER_CONTROL, pattern_bit() | 32'h8);
     do begin
-      read(PRBS_BITS, bits);
-      read(CYCLES, now);
+      read(REGISTER_PRBS_BITS, bits);
+      read(REGISTER_CYCLES, now);
     end while ((bits < bits_wanted || bits > (now - start + 2) * 32) && now - start < bits_wanted / 32 + 10000);
-    read(PRBS_ERRORS, errors);
-    read(STATUS, status);
+    read(REGISTER_PRBS_ERRORS, errors);
+    read(REGISTER_STATUS, status);
   endtask
 
   // PRBS checker after a reset released on either phase of the toggle
   task automatic case_prbs();
     logic [31:0] bits, errors, status;
-    if (pattern == 31) write(CONTROL, pattern_bit());
+    if (pattern == 31) write(REGISTER_CONTROL, pattern_bit());
     train_directly();
     training_figures();
     track_directly(minimum_bits, bits, errors, status);
     figure("enable_parity", $sformatf("%0d", first_enabled_edge % 2));
     figure("bits", $sformatf("%0d", bits));
     figure("errors", $sformatf("%0d", errors));
-    figure("checker_synced", $sformatf("%0d", status[CHECKER_SYNCED]));
-    if (!final_status[TRAINED]) fail("training did not end trained");
-    if (!status[CHECKER_SYNCED]) fail("the checker is not synchronised");
+    figure("checker_synced", $sformatf("%0d", status[STATUS_CHECKER_SYNCED]));
+    if (!final_status[STATUS_TRAINED]) fail("training did not end trained");
+    if (!status[STATUS_CHECKER_SYNCED]) fail("the checker is not synchronised");
     if (bits < minimum_bits) fail($sformatf("%0d bits checked, fewer than %0d", bits, minimum_bits));
     if (errors != 0) fail($sformatf("%0d errors", errors));
   endtask
@@ -493,11 +550,11 @@ module logic_tb;
     longint injected;
     generator chooser;
     chooser = new(1, 10);
-    write(CONTROL, pattern_bit());
+    write(REGISTER_CONTROL, pattern_bit());
     train_directly();
     training_figures();
     track_directly(4096, bits, earlier, status);
-    if (!status[CHECKER_SYNCED]) fail("the checker is not synchronised before the injection");
+    if (!status[STATUS_CHECKER_SYNCED]) fail("the checker is not synchronised before the injection");
 
     injected = 0;
     for (int word = 0; word < injected_words; word++) begin
@@ -515,16 +572,16 @@ module logic_tb;
     @(negedge clk1g);
     flip = '0;
     repeat (16) @(negedge clk1g);
-    read(PRBS_ERRORS, errors);
-    read(PRBS_BITS, bits);
-    read(STATUS, status);
+    read(REGISTER_PRBS_ERRORS, errors);
+    read(REGISTER_PRBS_BITS, bits);
+    read(REGISTER_STATUS, status);
     figure("injected", $sformatf("%0d", injected));
     figure("errors_before", $sformatf("%0d", earlier));
     figure("errors", $sformatf("%0d", errors));
     figure("bits", $sformatf("%0d", bits));
-    figure("checker_synced", $sformatf("%0d", status[CHECKER_SYNCED]));
-    if (!final_status[TRAINED]) fail("training did not end trained");
-    if (!status[CHECKER_SYNCED]) fail("the checker lost sync");
+    figure("checker_synced", $sformatf("%0d", status[STATUS_CHECKER_SYNCED]));
+    if (!final_status[STATUS_TRAINED]) fail("training did not end trained");
+    if (!status[STATUS_CHECKER_SYNCED]) fail("the checker lost sync");
     if (longint'(errors) - longint'(earlier) != injected)
       fail($sformatf("%0d errors counted for %0d injected", longint'(errors) - longint'(earlier), injected));
   endtask
@@ -579,6 +636,7 @@ module logic_tb;
       "lossy": case_timeout(1'b1);
       "held": case_timeout(1'b0);
       "check": case_check();
+      "floor": case_floor();
       "registers": case_registers();
       "prbs": case_prbs();
       "inject": case_inject();
