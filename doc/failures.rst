@@ -142,6 +142,12 @@ A STATUS read right after the write of train_start returned train_busy = 0, beca
 
 At -300 ppm the CDR pulled in slowly, and during the slip its up and down votes balanced over a lock window, so a window with the phase still slipping was declared locked. The open-eye check then failed, and training took 5.75 to 8.88 us over noise seeds 1 to 8. A window now locks only if no run of cycles with the same net vote is longer than LOCK_RUN (32), and the CDR steps 1/2 code for the first 512 updates after train_start. Training then takes 3.14 to 3.65 us at either offset.
 
+The register map was typed in the register block, the C header and each bench, and the header had lost LOCK_LIMITS, CHECK_LOW, CHECK_SAMPLES and LOCK_RUN. The addresses and fields now stand once in rtl/reumon_registers_pkg.sv, which the logic and the benches import, and a test compares the header with it field by field.
+
+The reset test kept psel low and paddr at 0, so prdata showed only the constant ID, and a register or status flag left out of reset still gave unknown_outputs = 0. The test now reads every register once after the release and counts a read with an unknown bit of prdata or an unknown pready.
+
+The first case for the dLev floor wrote the floor one code above the code of the check that a first training passed (19). It passed on the correct RTL, because the second training's second check held code 20, which met the floor. The dLev code moves between 19 and 20 on the nominal channel, so the floor is now one code above the highest code the loop takes in the first training's check and the 4096 cycles of tracking after it.
+
 Model
 -----
 

@@ -6,6 +6,8 @@ The logic holds 32-bit registers at byte addresses on an APB-like bus (psel, pen
 Register map
 ------------
 
+The addresses, flags and fields are defined once in the package ``rtl/reumon_registers_pkg.sv``, which the register block and the benches import, as ``REGISTER_NAME`` for an address, a bit index for a flag and ``NAME_SHIFT`` with ``NAME_WIDTH`` for a field. The table names each flag and field as the package does. ``sw/registers.h`` gives the C code the same map, with flags as masks and fields as ``NAME_SHIFT`` and ``NAME_MASK`` (``FIELD(value, NAME)`` takes one out), and ``tests/test_register_map.py`` fails on any address, flag or field that differs between the two or is missing from either.
+
 Unused addresses read as 0 and ignore writes. Time-outs and windows count enabled cycles of 2 ns.
 
 .. list-table::
@@ -26,22 +28,22 @@ Unused addresses read as 0 and ignore writes. Time-outs and windows count enable
      - CONTROL
      - RW
      - 0x0
-     - [0] train_start, [1] scan_start and [3] checker_clear act when written as 1 and read as 0. [2] pattern selects PRBS-7 (0) or PRBS-31 (1). [4] force drives pi_code and dlev from FORCE.
+     - [0] CONTROL_TRAIN_START, [1] CONTROL_SCAN_START and [3] CONTROL_CHECKER_CLEAR act when written as 1 and read as 0. [2] CONTROL_PATTERN selects PRBS-7 (0) or PRBS-31 (1). [4] CONTROL_FORCE drives pi_code and dlev from FORCE.
    * - 0x08
      - STATUS
      - RO
      - 0x0
-     - [0] train_busy, [1] trained, [2] lock_timeout, [3] dlev_timeout, [4] scan_busy, [5] scan_ready, [6] scan_timeout, [7] scan_done, [8] checker_synced, [9] locked, [10] check_failed.
+     - [0] train_busy, [1] trained, [2] lock_timeout, [3] dlev_timeout, [4] scan_busy, [5] scan_ready, [6] scan_timeout, [7] scan_done, [8] checker_synced, [9] locked, [10] check_failed, each named STATUS_ and the flag in capitals.
    * - 0x0C
      - CODES
      - RO
      - 0x10103C00
-     - [5:0] pi_code, [13:8] mon_code, [20:16] dlev, [28:24] mlev, as driven to the slice.
+     - [5:0] pi_code (CODES_PI), [13:8] mon_code (CODES_MON), [20:16] dlev (CODES_DLEV), [28:24] mlev (CODES_MLEV), as driven to the slice.
    * - 0x10
      - BOOST
      - RW
      - 0x4
-     - [2:0] CTLE boost code.
+     - [2:0] CTLE boost code (BOOST_CODE).
    * - 0x14
      - LOCK_TIMEOUT
      - RW
@@ -66,7 +68,7 @@ Unused addresses read as 0 and ignore writes. Time-outs and windows count enable
      - SCAN_POINT
      - RO
      - 0x0
-     - [5:0] phase step from pi_code and [12:8] mlev code of the point in SCAN_COUNT.
+     - [5:0] phase step from pi_code (SCAN_POINT_PHASE) and [12:8] mlev code (SCAN_POINT_LEVEL) of the point in SCAN_COUNT.
    * - 0x28
      - SCAN_COUNT
      - RO
@@ -101,37 +103,37 @@ Unused addresses read as 0 and ignore writes. Time-outs and windows count enable
      - CHECK_LIMITS
      - RW
      - 0x04000004
-     - [15:0] largest count of d = 1 samples below half of dLev that passes, [31:16] least count of ones and of zeros in the window.
+     - [15:0] largest count of d = 1 samples below half of dLev that passes (CHECK_LIMITS_LOW_LIMIT), [31:16] least count of ones and of zeros in the window (CHECK_LIMITS_LEAST_SAMPLES).
    * - 0x44
      - DLEV_FLOOR
      - RW
      - 7
-     - [4:0] least dLev code that passes the check.
+     - [4:0] least dLev code that passes the check (DLEV_FLOOR_CODE).
    * - 0x48
      - FORCE
      - RW
      - 0x00100000
-     - [5:0] pi_code and [20:16] dlev while CONTROL.force is set.
+     - [5:0] pi_code (FORCE_PI) and [20:16] dlev (FORCE_DLEV) while CONTROL.force is set.
    * - 0x4C
      - LOCK_LIMITS
      - RW
      - 0x00400020
-     - [15:0] largest difference of up and down votes in a lock window, [31:16] least count of cycles with a nonzero net vote in it.
+     - [15:0] largest difference of up and down votes in a lock window (LOCK_LIMITS_IMBALANCE), [31:16] least count of cycles with a nonzero net vote in it (LOCK_LIMITS_VOTES).
    * - 0x50
      - CHECK_LOW
      - RO
      - 0x0
-     - [15:0] d = 1 samples below half of dLev in the last open-eye check, saturating.
+     - [15:0] d = 1 samples below half of dLev in the last open-eye check, saturating (CHECK_LOW_COUNT).
    * - 0x54
      - CHECK_SAMPLES
      - RO
      - 0x0
-     - [15:0] ones and [31:16] zeros in the last open-eye check, saturating.
+     - [15:0] ones (CHECK_SAMPLES_ONES) and [31:16] zeros (CHECK_SAMPLES_ZEROS) in the last open-eye check, saturating.
    * - 0x58
      - LOCK_RUN
      - RW
      - 32
-     - [15:0] longest run of cycles with the same nonzero net phase vote that a locked window may hold.
+     - [15:0] longest run of cycles with the same nonzero net phase vote that a locked window may hold (LOCK_RUN_LONGEST).
 
 Training
 --------

@@ -6,7 +6,7 @@ The training code in ``sw/`` is C that runs inside the Verilator model of the la
 Register access
 ---------------
 
-Verilator does not allow timing controls in an exported DPI task, so the program cannot wait on the bench's clock from C. It runs instead as a coroutine on its own ucontext stack. ``reg_read`` and ``reg_write`` post one access and switch back to the bench. The bus master in ``model/bench/bus_master.sv`` takes the access with ``bus_next`` on an idle clk1g edge, drives the setup and access phases, waits for pready on an edge and hands the read data back with ``bus_complete``, which resumes the program until its next access. An access takes a varying number of clk1g cycles, so the program takes all time from the CYCLES register (2 ns an enabled cycle) and never from the number of calls. The model must stay single-threaded, because the coroutine has to be resumed on the thread that created it.
+Verilator does not allow timing controls in an exported DPI task, so the program cannot wait on the bench's clock from C. It runs instead as a coroutine on its own ucontext stack. ``reg_read`` and ``reg_write`` post one access and switch back to the bench. The bus master in ``model/bench/bus_master.sv`` takes the access with ``bus_next`` on an idle clk1g edge, drives the setup and access phases, waits for pready on an edge and hands the read data back with ``bus_complete``, which resumes the program until its next access. An access takes a varying number of clk1g cycles, so the program takes all time from the CYCLES register (2 ns an enabled cycle) and never from the number of calls. The program names registers, flags and fields from ``sw/registers.h``, which holds the map of ``rtl/reumon_registers_pkg.sv`` (doc/registers.rst), and reads a field with ``FIELD(value, NAME)``. The model must stay single-threaded, because the coroutine has to be resumed on the thread that created it.
 
 .. list-table::
    :header-rows: 1
