@@ -436,7 +436,7 @@ module logic_tb;
     point_errors = 0;
     reads = 0;
 
-    // REGISTER_ID and write-then-read on both phases
+    // ID and write-then-read on both phases
     for (int phase = 0; phase < 2; phase++) begin
       access(1'b0, REGISTER_ID, 0, phase, value, setup_edge);
       expect_access("ID read", phase, setup_edge);
@@ -458,7 +458,7 @@ module logic_tb;
       end
     end
 
-    // REGISTER_CYCLES read in every pair of phases must advance by one for every two edges
+    // CYCLES read in every pair of phases must advance by one for every two edges
     for (int pair = 0; pair < 4; pair++) begin
       access(1'b0, REGISTER_CYCLES, 0, pair / 2, first, setup_edge);
       first_edge = completion_edge;
