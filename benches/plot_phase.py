@@ -25,14 +25,17 @@ def main():
     figures = result["figures"]
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
-    upper.plot(result["codes"], result["relative"], ".-", color="tab:blue", label="measured")
-    upper.plot(result["codes"], NOMINAL_STEP * result["codes"], "--", color="gray", label="ideal")
+    colours = {"up": "tab:blue", "down": "tab:red"}
+    for name, path in result["paths"].items():
+        upper.plot(path["codes"], path["relative"], ".-", color=colours[name], label=f"measured going {name}")
+        lower.plot(path["codes"], path["inl"], ".-", color=colours[name])
+    codes = result["paths"]["up"]["codes"]
+    upper.plot(codes, NOMINAL_STEP * codes, "--", color="gray", label="ideal")
     upper.set_ylabel("phase after code 0 (deg)")
     upper.set_title(f"pi bench, {corner}, schematic: INL {figures['inl_deg']:.1f} deg, "
                     f"largest step {figures['max_step_deg']:.1f} deg")
     upper.legend(loc="upper left")
     upper.grid(True, alpha=0.3)
-    lower.plot(result["codes"], result["inl"], ".-", color="tab:red")
     lower.axhline(0, color="gray", linewidth=0.8)
     lower.set_xlabel("code")
     lower.set_ylabel("INL (deg)")

@@ -10,12 +10,21 @@ NOMINAL_STEP = 360.0 / CODES
 # edges from this long after a code change until just before the next one are taken as settled
 SETTLE = 150e-12
 GUARD = 10e-12
-# the circuit leaves its operating point when the clock starts, so the first edges are skipped
-STARTUP = 450e-12
+# The circuit leaves its operating point when the clock starts, so the first edges are skipped.
+# At ss the edge 485 ps after the start still lay 0.6 deg before the settled phase of code 0.
+STARTUP = 800e-12
 # code changes closer than this belong to one step
 STEP_GAP = 50e-12
-BITS = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-COLUMNS = BITS + ["v(ckip)", "v(ckin)", "v(ip)", "v(in)", "v(datap)", "v(datan)", "v(clk)", "v(clkb)"]
+# the data interpolator sweeps up and the second one down, each through its own clk_cmos:
+# name, code bits, output pair and clock pair
+PATHS = (
+    ("up", ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"],
+     "v(datap)", "v(datan)", "v(clk)", "v(clkb)"),
+    ("down", ["v(down5)", "v(down4)", "v(down3)", "v(down2)", "v(down1)", "v(down0)"],
+     "v(downp)", "v(downn)", "v(clkdown)", "v(clkdownb)"),
+)
+COLUMNS = ([bit for path in PATHS for bit in path[1]] + ["v(ckip)", "v(ckin)", "v(ip)", "v(in)"]
+           + [name for path in PATHS for name in path[2:]])
 
 
 def crossings(time, signal, level, rising=True, band=0.0):
@@ -97,33 +106,29 @@ def count_edges(edges, window_start, window_end):
     return lost, extra
 
 
-def analyse(table):
+def sweep(table, path, reference_edges):
+    # phases of one interpolator's visits, its steps, its phase table and its clock's edges
+    name, bit_names, positive, negative, clock_name, clockb_name = path
     time = table["time"]
-    bits = [table[name] for name in BITS]
-    clock = table["v(clk)"]
-    clockb = table["v(clkb)"]
+    bits = [table[bit] for bit in bit_names]
+    clock = table[clock_name]
+    clockb = table[clockb_name]
     rail = float(np.max(clock))
     if rail <= 0:
-        raise MeasureError("clk never rises above 0 V")
-    reference = table["v(ckip)"] - table["v(ckin)"]
-    swing = np.max(np.abs(reference))
-    if swing <= 0:
-        raise MeasureError("the I reference is flat")
-
-    reference_edges = crossings(time, reference, 0.0, True, 0.1 * swing)
+        raise MeasureError(f"{clock_name} never rises above 0 V")
     receiver = table["v(ip)"] - table["v(in)"]
     receiver_edges = crossings(time, receiver, 0.0, True, 0.01)
-    output = table["v(datap)"] - table["v(datan)"]
+    output = table[positive] - table[negative]
     output_edges = crossings(time, output, 0.0, True, 0.01)
     clock_edges = crossings(time, clock, rail / 2, True, 0.1 * rail)
     clock_falls = crossings(time, clock, rail / 2, False, 0.1 * rail)
     clockb_edges = crossings(time, clockb, rail / 2, True, 0.1 * rail)
-    if len(reference_edges) < 2 or len(clock_edges) < 2:
-        raise MeasureError("the I reference or clk has no rising edges")
+    if len(clock_edges) < 2:
+        raise MeasureError(f"{clock_name} has no rising edges")
 
     starts, ends, codes = find_steps(time, bits, rail)
     if len(starts) < 2:
-        raise MeasureError("the code never changes, so there is no sweep to measure")
+        raise MeasureError(f"the {name} sweep's code never changes, so there is no sweep to measure")
     settled_from = np.maximum(starts + SETTLE, time[0] + STARTUP)
 
     # phase of each step from its settled edges
@@ -152,22 +157,27 @@ def analyse(table):
             window = (time >= settled_from[index]) & (time < end - GUARD)
             swings[index] = np.ptp(output[window])
 
+    # a code without a settled edge would drop both its steps from the figures unseen
+    unmeasured = np.flatnonzero(np.isnan(phases))
+    if len(unmeasured):
+        index = unmeasured[0]
+        raise MeasureError(f"{clock_name} has no settled rising edge while code {codes[index]} is held from "
+                           f"{starts[index] * 1e9:.4f} ns to {ends[index] * 1e9:.4f} ns")
+
     # steps between neighbouring codes, in the direction the code moved
     steps = []
+    moves = []
     for index in range(len(starts) - 1):
         move = (codes[index + 1] - codes[index]) % CODES
-        if move not in (1, CODES - 1) or np.isnan(phases[index]) or np.isnan(phases[index + 1]):
+        if move not in (1, CODES - 1):
             continue
         direction = 1.0 if move == 1 else -1.0
         steps.append(direction * wrap(phases[index + 1] - phases[index]))
-    steps = np.array(steps)
-    if len(steps) == 0:
-        raise MeasureError("no two neighbouring codes were measured")
+        moves.append((int(codes[index]), int(codes[index + 1])))
 
     # phase table, unwrapped from the lowest code
-    measured = sorted({int(code) for code, phase in zip(codes, phases) if not np.isnan(phase)})
-    table_phase = np.array([circular_mean(phases[(codes == code) & ~np.isnan(phases)])
-                            for code in measured])
+    measured = sorted({int(code) for code in codes})
+    table_phase = np.array([circular_mean(phases[codes == code]) for code in measured])
     relative = np.concatenate([[0.0], np.cumsum(wrap(np.diff(table_phase)))])
     in_cycle = [index for index, value in enumerate(relative) if 0 <= value < 360.0]
     distinct = 0
@@ -185,7 +195,7 @@ def analyse(table):
 
     # clock path delay at code 0, stage by stage
     delays = []
-    for index in np.flatnonzero((codes == 0) & ~np.isnan(phases)):
+    for index in np.flatnonzero(codes == 0):
         settled = clock_edges[(clock_edges >= settled_from[index]) & (clock_edges < ends[index] - GUARD)]
         for edge in settled:
             output_edge = latest_before(output_edges, edge)
@@ -194,11 +204,11 @@ def analyse(table):
             if reference_edge is not None:
                 delays.append(edge - reference_edge)
     if not delays:
-        raise MeasureError("no settled clk edge at code 0, so the clock path delay is unknown")
+        raise MeasureError(f"no settled {clock_name} edge at code 0, so the clock path delay is unknown")
     if not highs or not pairs:
-        raise MeasureError("no settled clk cycle has both edges and a clkb edge")
+        raise MeasureError(f"no settled {clock_name} cycle has both edges and a {clockb_name} edge")
     if np.all(np.isnan(swings)):
-        raise MeasureError("no step holds a whole settled cycle, so the swing is unknown")
+        raise MeasureError(f"no step of the {name} sweep holds a whole settled cycle, so the swing is unknown")
 
     lost, extra = count_edges(clock_edges, starts[1] - 2 * PERIOD, time[-1])
     return {
@@ -206,18 +216,57 @@ def analyse(table):
         "phase": table_phase,
         "relative": relative,
         "inl": inl,
+        "distinct": distinct,
+        "table_steps": table_steps,
+        "steps": np.array(steps),
+        "moves": moves,
+        "lost": lost,
+        "extra": extra,
+        "delays": delays,
+        "highs": highs,
+        "pairs": pairs,
+        "swing": float(np.nanmin(swings)),
+    }
+
+
+def analyse(table):
+    time = table["time"]
+    reference = table["v(ckip)"] - table["v(ckin)"]
+    swing = np.max(np.abs(reference))
+    if swing <= 0:
+        raise MeasureError("the I reference is flat")
+    reference_edges = crossings(time, reference, 0.0, True, 0.1 * swing)
+    if len(reference_edges) < 2:
+        raise MeasureError("the I reference has no rising edges")
+    paths = {path[0]: sweep(table, path, reference_edges) for path in PATHS}
+
+    # every step between neighbouring codes, measured going up and going down
+    moves = {move for result in paths.values() for move in result["moves"]}
+    for code in range(CODES):
+        following = (code + 1) % CODES
+        for move in ((code, following), (following, code)):
+            if move not in moves:
+                raise MeasureError(f"no sweep measured the step from code {move[0]} to code {move[1]}")
+
+    # codes, INL and DNL from each sweep's own phase table, the worse of the two
+    steps = np.concatenate([result["steps"] for result in paths.values()])
+    receiver = table["v(ip)"] - table["v(in)"]
+    return {
+        "paths": paths,
         "figures": {
-            "codes": distinct,
+            "codes": min(result["distinct"] for result in paths.values()),
             "reversals": int(np.sum(steps < 0)),
-            "inl_deg": float(np.max(np.abs(inl))),
+            "inl_deg": max(float(np.max(np.abs(result["inl"]))) for result in paths.values()),
             "max_step_deg": float(np.max(np.abs(steps))),
-            "dnl_deg": float(np.max(np.abs(table_steps - NOMINAL_STEP))),
-            "lost_edges": lost,
-            "extra_edges": extra,
-            "delay_ps": 1e12 * float(np.mean(delays)),
-            "duty_ps": 1e12 * float(np.max(np.abs(np.array(highs) - PERIOD / 2))),
-            "pair_ps": 1e12 * float(np.max(np.abs(np.array(pairs) - PERIOD / 2))),
-            "swing_mv": 1e3 * float(np.nanmin(swings)),
+            "dnl_deg": max(float(np.max(np.abs(result["table_steps"] - NOMINAL_STEP))) for result in paths.values()),
+            "lost_edges": sum(result["lost"] for result in paths.values()),
+            "extra_edges": sum(result["extra"] for result in paths.values()),
+            "delay_ps": 1e12 * float(np.mean([delay for result in paths.values() for delay in result["delays"]])),
+            "duty_ps": 1e12 * max(float(np.max(np.abs(np.array(result["highs"]) - PERIOD / 2)))
+                                  for result in paths.values()),
+            "pair_ps": 1e12 * max(float(np.max(np.abs(np.array(result["pairs"]) - PERIOD / 2)))
+                                  for result in paths.values()),
+            "swing_mv": 1e3 * min(result["swing"] for result in paths.values()),
             "rise_ps": 1e12 * rise_time(time, receiver, time[0] + STARTUP),
         },
     }

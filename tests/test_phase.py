@@ -8,12 +8,13 @@ from measure.phase import COLUMNS, MeasureError, analyse
 
 RAIL = 0.7
 PERIOD = 125e-12
-FIRST = 0.6e-9
+FIRST = 0.975e-9
 DWELL = 312.5e-12
 RECEIVER_DELAY = 30e-12
 OUTPUT_DELAY = 20e-12
 CLOCK_DELAY = 25e-12
-SWEEP = list(range(64)) + [0] + list(range(63, -1, -1))
+UP = list(range(64)) + [0]
+DOWN = [0] + list(range(63, -1, -1))
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
@@ -21,16 +22,13 @@ def linear(code):
     return 5.625 * code
 
 
-def synthetic(table_of_phase, drop_edge_at=None, glitch_at=None):
-    # clk follows the phase table with fixed stage delays, and each code holds for two cycles
-    time = np.arange(0.0, FIRST + (len(SWEEP) - 1) * DWELL, 0.5e-12)
-    step_times = FIRST + DWELL * np.arange(len(SWEEP) - 1)
+def synthetic(up_table, down_table=None, drop_edge_at=None, glitch_at=None, down_codes=DOWN):
+    # each clock follows its interpolator's phase table with fixed stage delays, and both step together
+    down_table = down_table or up_table
+    time = np.arange(0.0, FIRST + (len(UP) - 1) * DWELL, 0.5e-12)
+    step_times = FIRST + DWELL * np.arange(len(UP) - 1)
     step = np.searchsorted(step_times, time, side="right")
-    code = np.array(SWEEP)[step]
     table = {"time": time}
-    for bit in range(6):
-        level = RAIL * ((code >> bit) & 1)
-        table[f"v(code{bit})"] = level
 
     def wave(delay):
         return np.sin(2 * np.pi * (time - delay) / PERIOD)
@@ -41,18 +39,23 @@ def synthetic(table_of_phase, drop_edge_at=None, glitch_at=None):
     receiver = 0.1 * wave(RECEIVER_DELAY)
     table["v(ip)"] = 0.45 + receiver / 2
     table["v(in)"] = 0.45 - receiver / 2
-    shift = np.array([table_of_phase(value) for value in range(64)])[code] * PERIOD / 360
-    output = 0.15 * wave(RECEIVER_DELAY + OUTPUT_DELAY + shift)
-    table["v(datap)"] = 0.55 + output / 2
-    table["v(datan)"] = 0.55 - output / 2
-    clock = RAIL * np.clip(0.5 + 4 * wave(RECEIVER_DELAY + OUTPUT_DELAY + CLOCK_DELAY + shift), 0, 1)
-    if drop_edge_at is not None:
-        high = (time > drop_edge_at - 70e-12) & (time < drop_edge_at + 70e-12)
-        clock[high] = 0.0
-    if glitch_at is not None:
-        clock[(time > glitch_at) & (time < glitch_at + 10e-12)] = 0.0
-    table["v(clk)"] = clock
-    table["v(clkb)"] = RAIL - clock
+    for (prefix, output, clock_name), codes, table_of_phase in (
+            (("code", "data", "clk"), UP, up_table), (("down", "down", "clkdown"), down_codes, down_table)):
+        code = np.array(codes)[step]
+        for bit in range(6):
+            table[f"v({prefix}{bit})"] = RAIL * ((code >> bit) & 1)
+        shift = np.array([table_of_phase(value) for value in range(64)])[code] * PERIOD / 360
+        swing = 0.15 * wave(RECEIVER_DELAY + OUTPUT_DELAY + shift)
+        table[f"v({output}p)"] = 0.55 + swing / 2
+        table[f"v({output}n)"] = 0.55 - swing / 2
+        clock = RAIL * np.clip(0.5 + 4 * wave(RECEIVER_DELAY + OUTPUT_DELAY + CLOCK_DELAY + shift), 0, 1)
+        if clock_name == "clk" and drop_edge_at is not None:
+            high = (time > drop_edge_at - 70e-12) & (time < drop_edge_at + 70e-12)
+            clock[high] = 0.0
+        if clock_name == "clk" and glitch_at is not None:
+            clock[(time > glitch_at) & (time < glitch_at + 10e-12)] = 0.0
+        table[f"v({clock_name})"] = clock
+        table[f"v({clock_name}b)"] = RAIL - clock
     return table
 
 
@@ -79,8 +82,10 @@ def test_linear_table():
 
 def test_table_follows_the_code():
     result = analyse(synthetic(linear))
-    assert list(result["codes"]) == list(range(64))
-    assert np.allclose(result["relative"], 5.625 * np.arange(64), atol=0.1)
+    for name in ("up", "down"):
+        path = result["paths"][name]
+        assert list(path["codes"]) == list(range(64))
+        assert np.allclose(path["relative"], 5.625 * np.arange(64), atol=0.1)
 
 
 def test_known_inl_bow():
@@ -96,13 +101,36 @@ def test_known_inl_bow():
     assert figures["codes"] == 64
 
 
+@pytest.mark.parametrize("bowed_sweep", ["up", "down"])
+def test_worst_inl_of_either_sweep(bowed_sweep):
+    height = 12.0
+
+    def bowed(code):
+        return 5.625 * code + height * (1 - ((code - 31.5) / 31.5) ** 2)
+
+    tables = (bowed, linear) if bowed_sweep == "up" else (linear, bowed)
+    figures = analyse(synthetic(*tables))["figures"]
+    assert figures["inl_deg"] == pytest.approx(0.656 * height, abs=0.15)
+
+
 def test_planted_reversal_is_counted():
     def swapped(code):
         return linear({40: 41, 41: 40}.get(code, code))
 
     figures = analyse(synthetic(swapped))["figures"]
-    # the sweep crosses codes 40 and 41 once upwards and once downwards
+    # the sweeps cross codes 40 and 41 once upwards and once downwards
     assert figures["reversals"] == 2
+    assert figures["max_step_deg"] == pytest.approx(11.25, abs=0.1)
+
+
+@pytest.mark.parametrize("reversed_sweep", ["up", "down"])
+def test_reversal_in_either_sweep_is_counted(reversed_sweep):
+    def swapped(code):
+        return linear({40: 41, 41: 40}.get(code, code))
+
+    tables = (swapped, linear) if reversed_sweep == "up" else (linear, swapped)
+    figures = analyse(synthetic(*tables))["figures"]
+    assert figures["reversals"] == 1
     assert figures["max_step_deg"] == pytest.approx(11.25, abs=0.1)
 
 
@@ -119,12 +147,34 @@ def test_worst_step_at_either_end(low, high):
     assert figures["reversals"] == 0
 
 
+@pytest.mark.parametrize("large_sweep", ["up", "down"])
+def test_worst_step_of_either_sweep(large_sweep):
+    def stepped(code):
+        return 5.5 * code + 8.0 * (code >= 20)
+
+    tables = (stepped, linear) if large_sweep == "up" else (linear, stepped)
+    figures = analyse(synthetic(*tables))["figures"]
+    assert figures["max_step_deg"] == pytest.approx(13.5, abs=0.1)
+
+
 def test_missing_edge_is_lost():
+    # an edge within the settling time after a code change, so that its step keeps a settled edge
     table = synthetic(linear)
-    instant = clock_rise_near(table, 10e-9)
+    instant = clock_rise_near(table, FIRST + 31 * DWELL + 60e-12)
+    assert instant - (FIRST + 31 * DWELL) < phase.SETTLE
     figures = analyse(synthetic(linear, drop_edge_at=instant))["figures"]
     assert figures["lost_edges"] == 1
     assert figures["extra_edges"] == 0
+
+
+def test_step_without_a_settled_edge_fails():
+    table = synthetic(linear)
+    start = FIRST + 31 * DWELL
+    edges = phase.crossings(table["time"], table["v(clk)"], RAIL / 2, True, 0.1 * RAIL)
+    settled = edges[(edges >= start + phase.SETTLE) & (edges < start + DWELL - phase.GUARD)]
+    assert len(settled) == 1
+    with pytest.raises(MeasureError, match="no settled rising edge while code 32"):
+        analyse(synthetic(linear, drop_edge_at=settled[0]))
 
 
 def test_doubled_edge_is_extra():
@@ -135,18 +185,29 @@ def test_doubled_edge_is_extra():
     assert figures["lost_edges"] == 0
 
 
+def test_sweep_that_skips_a_code_fails():
+    skipping = [0] + list(range(63, 41, -1)) + list(range(40, -1, -1)) + [0]
+    with pytest.raises(MeasureError, match="from code 41 to code 40"):
+        analyse(synthetic(linear, down_codes=skipping))
+
+
+def test_sweeps_in_one_direction_fail():
+    with pytest.raises(MeasureError, match="from code 1 to code 0"):
+        analyse(synthetic(linear, down_codes=UP))
+
+
 def test_frozen_code_fails():
     table = synthetic(linear)
     for bit in range(6):
-        table[f"v(code{bit})"] = np.zeros_like(table["time"])
+        table[f"v(down{bit})"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError, match="never changes"):
         analyse(table)
 
 
 def test_dead_clock_fails():
     table = synthetic(linear)
-    table["v(clk)"] = np.zeros_like(table["time"])
-    with pytest.raises(MeasureError):
+    table["v(clkdown)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="v\\(clkdown\\)"):
         analyse(table)
 
 
