@@ -24,15 +24,21 @@ WORKERS = 4
 # a pair of 2-fin devices differs by 10 mV sigma
 SIGMA_ONE_FIN = 0.010
 
-# bisection over +-40 mV in 10 steps resolves 0.08 mV
-SEARCH_LOW = -0.040
-SEARCH_HIGH = 0.040
-SEARCH_STEPS = 10
+# Bisection over +-20 mV in 9 steps resolves 0.078 mV. Each offset then lies within half of
+# that of its flip point, which holds the sigma of 50 seeds within 0.04 mV, and the range is
+# 4 sigma at the 5 mV limit. A threshold outside it fails the bench.
+SEARCH_LOW = -0.020
+SEARCH_HIGH = 0.020
+SEARCH_STEPS = 9
 RESOLUTION = (SEARCH_HIGH - SEARCH_LOW) / 2**SEARCH_STEPS
 
-# two decisions a step, the second read just before the third clock edge
-STOP = 300e-12
+# Two decisions a step in one transient. The first step is read just before the third clock
+# edge and every later one two cycles on, at the same point of the cycle, so that each input
+# is moved during a reset phase and the second decision on it is the one read.
+FIRST_READ = 300e-12
+STEP_TIME = 250e-12
 TIMESTEP = 1e-12
+INPUT_SOURCES = (("vinp", 0.5), ("vinn", -0.5))
 
 # the cells that the lane clock, the companion error slicer and its reference DAC take from the netlist
 CLOCK_CELLS = ("slicer", "slicer_ref", "clk_cmos", "ref_dac")
@@ -118,13 +124,13 @@ def deck(seed, header, netlist, cell, records):
         ".param cwire={0.15f*wire}",
         *with_mismatch(cell, generator),
         "",
-        ".param vin=0",
         "vdd vdd 0 {vdd}",
         "",
-        "* ctle output, 390 ohm a side (its 650 ohm loads and 1.9 kohm shunt) at its common mode",
+        "* ctle output, 390 ohm a side (its 650 ohm loads and 1.9 kohm shunt) at its common mode,",
+        "* with the input set by the search",
         "vcommon common 0 {vdd-0.2}",
-        "vinp sourcep common {vin/2}",
-        "vinn sourcen common {-vin/2}",
+        "vinp sourcep common 0",
+        "vinn sourcen common 0",
         "rinp sourcep inp {390*rscale}",
         "rinn sourcen inn {390*rscale}",
         "",
@@ -160,7 +166,8 @@ def deck(seed, header, netlist, cell, records):
         "cwqb qb 0 {cwire}",
         "cwload load 0 {cwire}",
         "",
-        search_control("vin", "v(q)", SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, STOP, TIMESTEP, records),
+        search_control(INPUT_SOURCES, "v(q)", SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, FIRST_READ, STEP_TIME, TIMESTEP,
+                       records),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -178,7 +185,7 @@ def simulate(folder, seed, text):
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     check_log(log, result.returncode)
-    return read_search(records, STOP, RESOLUTION)
+    return read_search(records, FIRST_READ, STEP_TIME, TIMESTEP, RESOLUTION)
 
 
 def ngspice_errors(log):

@@ -5,13 +5,19 @@ from measure.waveform import MeasureError, read_table
 RECORD_COLUMNS = ["input", "output", "supply", "finish"]
 
 
-def search_control(parameter, probe, low, high, steps, stop, timestep, records):
-    # Bisection on one deck parameter inside a single ngspice run. Each step reruns the
-    # transient from its operating point and reads the probe at the last time point.
-    # The sampled and reached values are cleared before each run, so a transient that
-    # aborts leaves a record that read_search refuses instead of the previous step's.
+def read_times(steps, first, period):
+    return first + period * np.arange(steps)
+
+
+def search_control(sources, probe, low, high, steps, first, period, timestep, records):
+    # Bisection inside one transient. The first step is read at first and every later one a
+    # period after the one before. At each reading the transient pauses, the sources (name and
+    # share of the input) move to the next input, and it resumes. The sampled and reached
+    # values are cleared before each reading, so a transient that stops early leaves a record
+    # that read_search refuses instead of the previous step's.
     lines = [
         ".control",
+        f"save {probe} v(vdd)",
         f"let search_input = vector({steps})",
         f"let search_output = vector({steps})",
         f"let search_supply = vector({steps})",
@@ -21,12 +27,21 @@ def search_control(parameter, probe, low, high, steps, stop, timestep, records):
         "let step = 0",
         f"while step lt {steps}",
         "  let middle = (low + high) / 2",
-        f"  alterparam {parameter} = $&middle",
-        "  reset",
+    ]
+    for index, (name, share) in enumerate(sources):
+        lines += [f"  let source{index} = {share!r} * middle", f"  alter @{name}[dc] = $&source{index}"]
+    lines += [
+        f"  let reading = {first!r} + step * {period!r}",
+        "  delete all",
+        "  stop when time > $&reading",
         "  let sampled = -1",
         "  let rail = 0",
         "  let reached = 0",
-        f"  tran {timestep!r} {stop!r} 0 {timestep!r}",
+        "  if step eq 0",
+        f"    tran {timestep!r} {first + period * steps!r} 0 {timestep!r}",
+        "  else",
+        "    resume",
+        "  end",
         "  let last = length(time) - 1",
         "  let reached = time[last]",
         f"  let sampled = {probe}[last]",
@@ -40,7 +55,6 @@ def search_control(parameter, probe, low, high, steps, stop, timestep, records):
         "  let search_output[step] = sampled",
         "  let search_supply[step] = rail",
         "  let search_finish[step] = reached",
-        "  destroy all",
         "  let step = step + 1",
         "end",
         "set wr_singlescale",
@@ -93,10 +107,18 @@ def flip_point(inputs, decisions, resolution):
     return (above + below) / 2
 
 
-def read_search(path, stop, resolution):
+def read_search(path, first, period, timestep, resolution):
     table = read_table(path, RECORD_COLUMNS)
-    short = np.flatnonzero(table["finish"] < stop * 0.999)
-    if short.size:
-        raise MeasureError(f"{path}: search step {short[0]} stopped at {table['finish'][short[0]]:.4g} s of {stop:.4g} s")
+    planned = read_times(len(table["finish"]), first, period)
+    early = np.flatnonzero(table["finish"] < planned * 0.999)
+    if early.size:
+        index = early[0]
+        raise MeasureError(f"{path}: search step {index} stopped at {table['finish'][index]:.4g} s, "
+                           f"before its reading at {planned[index]:.4g} s")
+    late = np.flatnonzero(table["finish"] > planned + 2 * timestep)
+    if late.size:
+        index = late[0]
+        raise MeasureError(f"{path}: search step {index} was read at {table['finish'][index]:.4g} s, "
+                           f"after its reading at {planned[index]:.4g} s")
     decisions = decide(table["output"], table["supply"])
     return flip_point(table["input"], decisions, resolution)

@@ -17,31 +17,40 @@ import offset as bench  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 LOW, HIGH, STEPS = -0.040, 0.040, 10
 RESOLUTION = (HIGH - LOW) / 2**STEPS
-STOP = 10e-12
+FIRST = 10e-12
+PERIOD = 10e-12
+TIMESTEP = 1e-12
 
 
 def comparator_search(tmp_path, offset):
     # a behavioural comparator that decides 1 above a known offset, searched by ngspice
     deck = "\n".join([
         "comparator with a known offset",
-        ".param vin=0",
         "vdd vdd 0 0.7",
-        "vinp inp 0 {vin}",
+        "vinp inp 0 0",
         f"bdecide q 0 v = v(inp) > {offset!r} ? 0.7 : 0",
         "rload q 0 1k",
-        search_control("vin", "v(q)", LOW, HIGH, STEPS, STOP, 1e-12, "records.txt"),
+        search_control([("vinp", 1.0)], "v(q)", LOW, HIGH, STEPS, FIRST, PERIOD, TIMESTEP, "records.txt"),
         ".end",
     ])
     (tmp_path / "search.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
-    return read_search(str(tmp_path / "records.txt"), STOP, RESOLUTION)
+    return read_search(str(tmp_path / "records.txt"), FIRST, PERIOD, TIMESTEP, RESOLUTION)
 
 
 @pytest.mark.parametrize("offset", [0.0031, -0.0127])
 def test_known_offset_found_within_resolution(tmp_path, offset):
     found = comparator_search(tmp_path, offset)
     assert abs(found - offset) <= RESOLUTION / 2 + 1e-9
+
+
+def test_each_step_is_read_at_its_instant(tmp_path):
+    comparator_search(tmp_path, 0.0031)
+    finish = np.loadtxt(tmp_path / "records.txt", skiprows=1)[:, 4]
+    assert len(finish) == STEPS
+    assert np.all(finish >= FIRST + PERIOD * np.arange(STEPS))
+    assert np.all(finish <= FIRST + PERIOD * np.arange(STEPS) + TIMESTEP)
 
 
 def test_search_that_never_flips_fails(tmp_path):
@@ -72,17 +81,28 @@ def test_garbled_records_fail(tmp_path):
     path = tmp_path / "records.txt"
     shutil.copy(os.path.join(CASES, "offset_garbled.txt"), path)
     with pytest.raises(MeasureError, match="not a number"):
-        read_search(str(path), 270e-12, RESOLUTION)
+        read_search(str(path), 300e-12, 250e-12, TIMESTEP, RESOLUTION)
 
 
 def test_aborted_transient_fails():
-    with pytest.raises(MeasureError, match="stopped at"):
-        read_search(os.path.join(CASES, "offset_aborted.txt"), 270e-12, RESOLUTION)
+    with pytest.raises(MeasureError, match="search step 2 stopped at"):
+        read_search(os.path.join(CASES, "offset_aborted.txt"), 300e-12, 250e-12, TIMESTEP, RESOLUTION)
+
+
+def test_step_read_late_fails(tmp_path):
+    # a pause that never came leaves every later step read at the transient's end
+    path = tmp_path / "records.txt"
+    path.write_text(" index input output supply finish\n"
+                    " 0 0 0.7 0.7 3.001e-10\n"
+                    " 1 -0.02 0 0.7 5.501e-10\n"
+                    " 2 -0.01 0.7 0.7 2.55e-09\n")
+    with pytest.raises(MeasureError, match="search step 2 was read at"):
+        read_search(str(path), 300e-12, 250e-12, TIMESTEP, RESOLUTION)
 
 
 def test_missing_records_fail(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        read_search(str(tmp_path / "records.txt"), 270e-12, RESOLUTION)
+        read_search(str(tmp_path / "records.txt"), 300e-12, 250e-12, TIMESTEP, RESOLUTION)
 
 
 def divider_log(tmp_path, control):
