@@ -32,11 +32,17 @@ SEARCH_HIGH = 0.020
 SEARCH_STEPS = 9
 RESOLUTION = (SEARCH_HIGH - SEARCH_LOW) / 2**SEARCH_STEPS
 
-# Two decisions a step in one transient. The first step is read just before the third clock
-# edge and every later one two cycles on, at the same point of the cycle, so that each input
-# is moved during a reset phase and the second decision on it is the one read.
+# The slicer's threshold follows its last decision. At a steady 0.633 mV one seed kept deciding
+# 0 after a 0 and 1 after a 1, and with doubled wire loads another seed's threshold after a 0
+# lay 0.08 mV above its threshold on the first decisions after an operating point. Each step
+# therefore reads a decision that follows a 0, so that every threshold lies on the same side,
+# and all steps run in one transient. A step takes two clock cycles: a decision on the reset
+# input, then the input moves 40 ps after that clock edge and is decided at the next one, and q
+# is read just before the edge after. The first step is read at 300 ps, before the third edge.
 FIRST_READ = 300e-12
 STEP_TIME = 250e-12
+MOVING = 67e-12
+RESET_INPUT = -0.040
 TIMESTEP = 1e-12
 INPUT_SOURCES = (("vinp", 0.5), ("vinn", -0.5))
 
@@ -166,8 +172,8 @@ def deck(seed, header, netlist, cell, records):
         "cwqb qb 0 {cwire}",
         "cwload load 0 {cwire}",
         "",
-        search_control(INPUT_SOURCES, "v(q)", SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, FIRST_READ, STEP_TIME, TIMESTEP,
-                       records),
+        search_control(INPUT_SOURCES, "v(q)", SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, FIRST_READ, STEP_TIME, MOVING,
+                       RESET_INPUT, TIMESTEP, records),
         ".end",
     ]
     return "\n".join(lines) + "\n"

@@ -9,12 +9,18 @@ def read_times(steps, first, period):
     return first + period * np.arange(steps)
 
 
-def search_control(sources, probe, low, high, steps, first, period, timestep, records):
-    # Bisection inside one transient. The first step is read at first and every later one a
-    # period after the one before. At each reading the transient pauses, the sources (name and
-    # share of the input) move to the next input, and it resumes. The sampled and reached
+def search_control(sources, probe, low, high, steps, first, period, moving, reset, timestep, records):
+    # Bisection inside one transient. Step k is read at first + k * period. The sources (name
+    # and share of the input) sit at the reset input until moving after the previous reading
+    # (or first - period + moving for the first step), then at the step's input until its
+    # reading, so that every decision read follows one on the reset input. The transient
+    # pauses at each of these instants to move them and resumes. The sampled and reached
     # values are cleared before each reading, so a transient that stops early leaves a record
     # that read_search refuses instead of the previous step's.
+    def move(value):
+        return [line for index, (name, share) in enumerate(sources)
+                for line in (f"  let source{index} = {share!r} * {value}", f"  alter @{name}[dc] = $&source{index}")]
+
     lines = [
         ".control",
         f"save {probe} v(vdd)",
@@ -24,28 +30,32 @@ def search_control(sources, probe, low, high, steps, first, period, timestep, re
         f"let search_finish = vector({steps})",
         f"let low = {low!r}",
         f"let high = {high!r}",
+        f"let reset = {reset!r}",
+        *[line.strip() for line in move("reset")],
         "let step = 0",
         f"while step lt {steps}",
         "  let middle = (low + high) / 2",
-    ]
-    for index, (name, share) in enumerate(sources):
-        lines += [f"  let source{index} = {share!r} * middle", f"  alter @{name}[dc] = $&source{index}"]
-    lines += [
-        f"  let reading = {first!r} + step * {period!r}",
+        f"  let instant = {first - period + moving:.6g} + step * {period:.6g}",
+        "  delete all",
+        "  stop when time > $&instant",
+        "  if step eq 0",
+        f"    tran {timestep:.6g} {first + period * steps:.6g} 0 {timestep:.6g}",
+        "  else",
+        "    resume",
+        "  end",
+        *move("middle"),
+        f"  let reading = {first:.6g} + step * {period:.6g}",
         "  delete all",
         "  stop when time > $&reading",
         "  let sampled = -1",
         "  let rail = 0",
         "  let reached = 0",
-        "  if step eq 0",
-        f"    tran {timestep!r} {first + period * steps!r} 0 {timestep!r}",
-        "  else",
-        "    resume",
-        "  end",
+        "  resume",
         "  let last = length(time) - 1",
         "  let reached = time[last]",
         f"  let sampled = {probe}[last]",
         "  let rail = v(vdd)[last]",
+        *move("reset"),
         "  if sampled gt rail / 2",
         "    let high = middle",
         "  else",

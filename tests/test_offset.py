@@ -17,8 +17,10 @@ import offset as bench  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 LOW, HIGH, STEPS = -0.040, 0.040, 10
 RESOLUTION = (HIGH - LOW) / 2**STEPS
-FIRST = 10e-12
-PERIOD = 10e-12
+FIRST = 20e-12
+PERIOD = 20e-12
+MOVING = 10e-12
+RESET = -0.1
 TIMESTEP = 1e-12
 
 
@@ -30,7 +32,7 @@ def comparator_search(tmp_path, offset):
         "vinp inp 0 0",
         f"bdecide q 0 v = v(inp) > {offset!r} ? 0.7 : 0",
         "rload q 0 1k",
-        search_control([("vinp", 1.0)], "v(q)", LOW, HIGH, STEPS, FIRST, PERIOD, TIMESTEP, "records.txt"),
+        search_control([("vinp", 1.0)], "v(q)", LOW, HIGH, STEPS, FIRST, PERIOD, MOVING, RESET, TIMESTEP, "records.txt"),
         ".end",
     ])
     (tmp_path / "search.sp").write_text(deck)
@@ -51,6 +53,28 @@ def test_each_step_is_read_at_its_instant(tmp_path):
     assert len(finish) == STEPS
     assert np.all(finish >= FIRST + PERIOD * np.arange(STEPS))
     assert np.all(finish <= FIRST + PERIOD * np.arange(STEPS) + TIMESTEP)
+
+
+@pytest.mark.parametrize("offset", [0.0031, -0.0127])
+def test_every_reading_follows_a_decision_of_zero(tmp_path, offset):
+    # a comparator whose threshold sits 0.5 mV higher after a 0 than after a 1, so that a search
+    # that read decisions after a 1 would land below the higher threshold
+    hysteresis = 0.0005
+    deck = "\n".join([
+        "comparator that keeps its last decision",
+        "vdd vdd 0 0.7",
+        "vinp inp 0 0",
+        f"bdecide q 0 v = v(inp) > {offset + hysteresis!r} - {2 * hysteresis!r} * (v(memory) > 0.35) ? 0.7 : 0",
+        "rmemory q memory 1k",
+        "cmemory memory 0 1f",
+        search_control([("vinp", 1.0)], "v(q)", LOW, HIGH, STEPS, FIRST, PERIOD, MOVING, RESET, TIMESTEP, "records.txt"),
+        ".end",
+    ])
+    (tmp_path / "search.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    found = read_search(str(tmp_path / "records.txt"), FIRST, PERIOD, TIMESTEP, RESOLUTION)
+    assert abs(found - (offset + hysteresis)) <= RESOLUTION / 2 + 1e-9
 
 
 def test_search_that_never_flips_fails(tmp_path):
