@@ -41,6 +41,8 @@ The slicer_ref bench's operating point failed at the second step of its first se
 
 A step leaves q there only when its input lies within about 10 uV of the threshold. The StrongARM has then not resolved when its clock falls and leaves the set-reset latch partly set, and the latch's 1-fin keepers barely regenerate it at the slow corner. The search read q at 300 ps, 21 ps after that fall. In a sweep of the code-31 error input at the slow corner q sat between a fifth and four fifths of the supply over about 10 uV of input at 300 ps, and over less than 5 uV just before the next rising clock edge, where 155.358 mV held q at 0.339 V through the whole low phase. The search now reads each output, and its DAC's output, at the last point before its clock's third rising edge, and runs a step still left halfway once more with its input moved up by an eighth of the resolution (73 uV). The step at 155.358 mV then read 0.672 V at 155.431 mV. With the ladder DACs the old search also ran through at the slow corner, but with steps left 10.5% (monitor, wire=1) and 8.2% (error, wire=2) of the supply from a rail. With the new reading the bench runs whole at every corner and wire load, every output lies within 2.5% of a rail, no step needs the move, and every threshold is the old search's. Each DAC level also moves less between the steps of a search, 0.03 mV instead of 0.19 mV for dlev and 0.05 mV instead of 0.58 mV for mlev at code 31 at the slow corner.
 
+The offset bench's search first ran in one transient with two decisions on each step's input, so that the first decision of a step followed the last one of the step before. The slicer's threshold follows its last decision: at tt, seed 20 kept deciding 0 at a steady 0.633 mV after a 0 and 1 after a 1. The thresholds then depended on the search's path. With doubled wire loads 20 of 50 seeds moved by one step of 0.078 mV, 17 of them towards zero, and the sigma fell from 3.403 to 3.384 mV. Each step now reads a decision that follows one on a reset input of -40 mV. Against the search that started every step from an operating point, 48 of 50 offsets at wire=1 and 39 at wire=2 are unchanged and the others lie one step higher, and the sigma is 3.397 and 3.394 mV against 3.399 and 3.403 mV.
+
 Bench transmitter
 -----------------
 
@@ -86,6 +88,10 @@ clk's high time was 2.0 ps short at the slow corner with a 5:3 inverter ratio. A
 An unloaded clkb stopped ngspice with the timestep too small at the fast corner. clk_cmos now carries 1 fF of output wiring inside the cell.
 
 The first clock edge after a code step was off by up to 4 deg with dwells of two cycles. The pi bench now dwells 2.5 cycles a code and counts only edges from 150 ps after each change.
+
+The pi bench took the phase of code 0 at the start of its sweep from the edges between 450 and 590 ps, and at ss the edge at 485 ps still lay 0.6 deg before the settled phase. The step from code 0 to 1 carried that error, 0.53 deg at ss and 0.63 deg with doubled wire loads. The bench now holds code 0 for 0.975 ns and counts no edge before 0.8 ns.
+
+In the pi bench at ss with doubled wire loads, clk loses one edge in the cycle after each of the steps down from code 57 to 56 and from 25 to 24. Only bit 0 changes there, and the code enters k = 8 in an odd quadrant, where the swing is smallest (134 mVppd). The single sweep that ran before both interpolators swept at once lost the same two edges. No row reads the lost edges, and the cause is not found yet.
 
 Lane
 ----
