@@ -24,15 +24,27 @@ WORKERS = 4
 # a pair of 2-fin devices differs by 10 mV sigma
 SIGMA_ONE_FIN = 0.010
 
-# bisection over +-40 mV in 10 steps resolves 0.08 mV
-SEARCH_LOW = -0.040
-SEARCH_HIGH = 0.040
-SEARCH_STEPS = 10
+# Bisection over +-20 mV in 9 steps resolves 0.078 mV. Each offset then lies within half of
+# that of its flip point, which holds the sigma of 50 seeds within 0.04 mV, and the range is
+# 4 sigma at the 5 mV limit. A threshold outside it fails the bench.
+SEARCH_LOW = -0.020
+SEARCH_HIGH = 0.020
+SEARCH_STEPS = 9
 RESOLUTION = (SEARCH_HIGH - SEARCH_LOW) / 2**SEARCH_STEPS
 
-# two decisions a step, the second read just before the third clock edge
-STOP = 300e-12
+# The slicer's threshold follows its last decision. At a steady 0.633 mV one seed kept deciding
+# 0 after a 0 and 1 after a 1, and with doubled wire loads another seed's threshold after a 0
+# lay 0.08 mV above its threshold on the first decisions after an operating point. Each step
+# therefore reads a decision that follows a 0, so that every threshold lies on the same side,
+# and all steps run in one transient. A step takes two clock cycles: a decision on the reset
+# input, then the input moves 40 ps after that clock edge and is decided at the next one, and q
+# is read just before the edge after. The first step is read at 300 ps, before the third edge.
+FIRST_READ = 300e-12
+STEP_TIME = 250e-12
+MOVING = 67e-12
+RESET_INPUT = -0.040
 TIMESTEP = 1e-12
+INPUT_SOURCES = (("vinp", 0.5), ("vinn", -0.5))
 
 # the cells that the lane clock, the companion error slicer and its reference DAC take from the netlist
 CLOCK_CELLS = ("slicer", "slicer_ref", "clk_cmos", "ref_dac")
@@ -118,13 +130,13 @@ def deck(seed, header, netlist, cell, records):
         ".param cwire={0.15f*wire}",
         *with_mismatch(cell, generator),
         "",
-        ".param vin=0",
         "vdd vdd 0 {vdd}",
         "",
-        "* ctle output, 390 ohm a side (its 650 ohm loads and 1.9 kohm shunt) at its common mode",
+        "* ctle output, 390 ohm a side (its 650 ohm loads and 1.9 kohm shunt) at its common mode,",
+        "* with the input set by the search",
         "vcommon common 0 {vdd-0.2}",
-        "vinp sourcep common {vin/2}",
-        "vinn sourcen common {-vin/2}",
+        "vinp sourcep common 0",
+        "vinn sourcen common 0",
         "rinp sourcep inp {390*rscale}",
         "rinn sourcen inn {390*rscale}",
         "",
@@ -160,7 +172,8 @@ def deck(seed, header, netlist, cell, records):
         "cwqb qb 0 {cwire}",
         "cwload load 0 {cwire}",
         "",
-        search_control("vin", "v(q)", SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, STOP, TIMESTEP, records),
+        search_control(INPUT_SOURCES, "v(q)", SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS, FIRST_READ, STEP_TIME, MOVING,
+                       RESET_INPUT, TIMESTEP, records),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -178,7 +191,7 @@ def simulate(folder, seed, text):
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     check_log(log, result.returncode)
-    return read_search(records, STOP, RESOLUTION)
+    return read_search(records, FIRST_READ, STEP_TIME, TIMESTEP, RESOLUTION)
 
 
 def ngspice_errors(log):

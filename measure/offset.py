@@ -5,32 +5,57 @@ from measure.waveform import MeasureError, read_table
 RECORD_COLUMNS = ["input", "output", "supply", "finish"]
 
 
-def search_control(parameter, probe, low, high, steps, stop, timestep, records):
-    # Bisection on one deck parameter inside a single ngspice run. Each step reruns the
-    # transient from its operating point and reads the probe at the last time point.
-    # The sampled and reached values are cleared before each run, so a transient that
-    # aborts leaves a record that read_search refuses instead of the previous step's.
+def read_times(steps, first, period):
+    return first + period * np.arange(steps)
+
+
+def search_control(sources, probe, low, high, steps, first, period, moving, reset, timestep, records):
+    # Bisection inside one transient. Step k is read at first + k * period. The sources (name
+    # and share of the input) sit at the reset input until moving after the previous reading
+    # (or first - period + moving for the first step), then at the step's input until its
+    # reading, so that every decision read follows one on the reset input. The transient
+    # pauses at each of these instants to move them and resumes. The sampled and reached
+    # values are cleared before each reading, so a transient that stops early leaves a record
+    # that read_search refuses instead of the previous step's.
+    def move(value):
+        return [line for index, (name, share) in enumerate(sources)
+                for line in (f"  let source{index} = {share!r} * {value}", f"  alter @{name}[dc] = $&source{index}")]
+
     lines = [
         ".control",
+        f"save {probe} v(vdd)",
         f"let search_input = vector({steps})",
         f"let search_output = vector({steps})",
         f"let search_supply = vector({steps})",
         f"let search_finish = vector({steps})",
         f"let low = {low!r}",
         f"let high = {high!r}",
+        f"let reset = {reset!r}",
+        *[line.strip() for line in move("reset")],
         "let step = 0",
         f"while step lt {steps}",
         "  let middle = (low + high) / 2",
-        f"  alterparam {parameter} = $&middle",
-        "  reset",
+        f"  let instant = {first - period + moving:.6g} + step * {period:.6g}",
+        "  delete all",
+        "  stop when time > $&instant",
+        "  if step eq 0",
+        f"    tran {timestep:.6g} {first + period * steps:.6g} 0 {timestep:.6g}",
+        "  else",
+        "    resume",
+        "  end",
+        *move("middle"),
+        f"  let reading = {first:.6g} + step * {period:.6g}",
+        "  delete all",
+        "  stop when time > $&reading",
         "  let sampled = -1",
         "  let rail = 0",
         "  let reached = 0",
-        f"  tran {timestep!r} {stop!r} 0 {timestep!r}",
+        "  resume",
         "  let last = length(time) - 1",
         "  let reached = time[last]",
         f"  let sampled = {probe}[last]",
         "  let rail = v(vdd)[last]",
+        *move("reset"),
         "  if sampled gt rail / 2",
         "    let high = middle",
         "  else",
@@ -40,7 +65,6 @@ def search_control(parameter, probe, low, high, steps, stop, timestep, records):
         "  let search_output[step] = sampled",
         "  let search_supply[step] = rail",
         "  let search_finish[step] = reached",
-        "  destroy all",
         "  let step = step + 1",
         "end",
         "set wr_singlescale",
@@ -93,10 +117,18 @@ def flip_point(inputs, decisions, resolution):
     return (above + below) / 2
 
 
-def read_search(path, stop, resolution):
+def read_search(path, first, period, timestep, resolution):
     table = read_table(path, RECORD_COLUMNS)
-    short = np.flatnonzero(table["finish"] < stop * 0.999)
-    if short.size:
-        raise MeasureError(f"{path}: search step {short[0]} stopped at {table['finish'][short[0]]:.4g} s of {stop:.4g} s")
+    planned = read_times(len(table["finish"]), first, period)
+    early = np.flatnonzero(table["finish"] < planned * 0.999)
+    if early.size:
+        index = early[0]
+        raise MeasureError(f"{path}: search step {index} stopped at {table['finish'][index]:.4g} s, "
+                           f"before its reading at {planned[index]:.4g} s")
+    late = np.flatnonzero(table["finish"] > planned + 2 * timestep)
+    if late.size:
+        index = late[0]
+        raise MeasureError(f"{path}: search step {index} was read at {table['finish'][index]:.4g} s, "
+                           f"after its reading at {planned[index]:.4g} s")
     decisions = decide(table["output"], table["supply"])
     return flip_point(table["input"], decisions, resolution)

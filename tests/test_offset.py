@@ -17,31 +17,64 @@ import offset as bench  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 LOW, HIGH, STEPS = -0.040, 0.040, 10
 RESOLUTION = (HIGH - LOW) / 2**STEPS
-STOP = 10e-12
+FIRST = 20e-12
+PERIOD = 20e-12
+MOVING = 10e-12
+RESET = -0.1
+TIMESTEP = 1e-12
 
 
 def comparator_search(tmp_path, offset):
     # a behavioural comparator that decides 1 above a known offset, searched by ngspice
     deck = "\n".join([
         "comparator with a known offset",
-        ".param vin=0",
         "vdd vdd 0 0.7",
-        "vinp inp 0 {vin}",
+        "vinp inp 0 0",
         f"bdecide q 0 v = v(inp) > {offset!r} ? 0.7 : 0",
         "rload q 0 1k",
-        search_control("vin", "v(q)", LOW, HIGH, STEPS, STOP, 1e-12, "records.txt"),
+        search_control([("vinp", 1.0)], "v(q)", LOW, HIGH, STEPS, FIRST, PERIOD, MOVING, RESET, TIMESTEP, "records.txt"),
         ".end",
     ])
     (tmp_path / "search.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
-    return read_search(str(tmp_path / "records.txt"), STOP, RESOLUTION)
+    return read_search(str(tmp_path / "records.txt"), FIRST, PERIOD, TIMESTEP, RESOLUTION)
 
 
 @pytest.mark.parametrize("offset", [0.0031, -0.0127])
 def test_known_offset_found_within_resolution(tmp_path, offset):
     found = comparator_search(tmp_path, offset)
     assert abs(found - offset) <= RESOLUTION / 2 + 1e-9
+
+
+def test_each_step_is_read_at_its_instant(tmp_path):
+    comparator_search(tmp_path, 0.0031)
+    finish = np.loadtxt(tmp_path / "records.txt", skiprows=1)[:, 4]
+    assert len(finish) == STEPS
+    assert np.all(finish >= FIRST + PERIOD * np.arange(STEPS))
+    assert np.all(finish <= FIRST + PERIOD * np.arange(STEPS) + TIMESTEP)
+
+
+@pytest.mark.parametrize("offset", [0.0031, -0.0127])
+def test_every_reading_follows_a_decision_of_zero(tmp_path, offset):
+    # a comparator whose threshold sits 0.5 mV higher after a 0 than after a 1, so that a search
+    # that read decisions after a 1 would land below the higher threshold
+    hysteresis = 0.0005
+    deck = "\n".join([
+        "comparator that keeps its last decision",
+        "vdd vdd 0 0.7",
+        "vinp inp 0 0",
+        f"bdecide q 0 v = v(inp) > {offset + hysteresis!r} - {2 * hysteresis!r} * (v(memory) > 0.35) ? 0.7 : 0",
+        "rmemory q memory 1k",
+        "cmemory memory 0 1f",
+        search_control([("vinp", 1.0)], "v(q)", LOW, HIGH, STEPS, FIRST, PERIOD, MOVING, RESET, TIMESTEP, "records.txt"),
+        ".end",
+    ])
+    (tmp_path / "search.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    found = read_search(str(tmp_path / "records.txt"), FIRST, PERIOD, TIMESTEP, RESOLUTION)
+    assert abs(found - (offset + hysteresis)) <= RESOLUTION / 2 + 1e-9
 
 
 def test_search_that_never_flips_fails(tmp_path):
@@ -72,17 +105,28 @@ def test_garbled_records_fail(tmp_path):
     path = tmp_path / "records.txt"
     shutil.copy(os.path.join(CASES, "offset_garbled.txt"), path)
     with pytest.raises(MeasureError, match="not a number"):
-        read_search(str(path), 270e-12, RESOLUTION)
+        read_search(str(path), 300e-12, 250e-12, TIMESTEP, RESOLUTION)
 
 
 def test_aborted_transient_fails():
-    with pytest.raises(MeasureError, match="stopped at"):
-        read_search(os.path.join(CASES, "offset_aborted.txt"), 270e-12, RESOLUTION)
+    with pytest.raises(MeasureError, match="search step 2 stopped at"):
+        read_search(os.path.join(CASES, "offset_aborted.txt"), 300e-12, 250e-12, TIMESTEP, RESOLUTION)
+
+
+def test_step_read_late_fails(tmp_path):
+    # a pause that never came leaves every later step read at the transient's end
+    path = tmp_path / "records.txt"
+    path.write_text(" index input output supply finish\n"
+                    " 0 0 0.7 0.7 3.001e-10\n"
+                    " 1 -0.02 0 0.7 5.501e-10\n"
+                    " 2 -0.01 0.7 0.7 2.55e-09\n")
+    with pytest.raises(MeasureError, match="search step 2 was read at"):
+        read_search(str(path), 300e-12, 250e-12, TIMESTEP, RESOLUTION)
 
 
 def test_missing_records_fail(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        read_search(str(tmp_path / "records.txt"), 270e-12, RESOLUTION)
+        read_search(str(tmp_path / "records.txt"), 300e-12, 250e-12, TIMESTEP, RESOLUTION)
 
 
 def divider_log(tmp_path, control):
