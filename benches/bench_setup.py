@@ -1,4 +1,38 @@
 import os
+import re
+import resource
+import subprocess
+import sys
+
+from measure.waveform import read_table
+
+ROOT = os.getcwd()
+
+# codes held in every run
+BOOST_CODE = 4
+MLEV_CODE = 16
+MONITOR_LEAD = 4
+
+# DAC ranges as rx_slice sets them, and the threshold gains that the slicer_ref bench measures
+DLEV_LOW, DLEV_HIGH = 0.0, 0.150
+MLEV_LOW, MLEV_HIGH = -0.080, 0.080
+MONITOR_REFRATIO = 2.5
+# from the slicer_ref bench's whole runs with wire=1
+ERROR_GAIN = {"tt": 1.105, "ss": 1.095, "ff": 1.148}
+MONITOR_GAIN = {"tt": 2.859, "ss": 2.680, "ff": 3.044}
+
+# source impedance of the stepped code inputs
+CODE_SOURCE_RESISTANCE = "1k"
+
+# junctions of a 2-fin code driver, by the rule of the cells (918e-18 m2 and 122 nm a fin)
+DRIVER_JUNCTIONS = "asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}"
+
+# demux clock input, the pin charge of its clock inverter at tt
+DEMUX_CLOCK_LOAD = "1.0f"
+
+# longest bulk delay of the nominal channel's runs, and the supply's ramp
+LONGEST_DELAY = 3.0e-9
+SUPPLY_RAMP = 100e-12
 
 
 class BenchError(Exception):
@@ -17,3 +51,241 @@ def osdi_model():
     if not os.path.isfile(path):
         raise BenchError(f"the kit's BSIM-CMG model {path} does not exist")
     return path
+
+
+def bus(name, width):
+    return " ".join(f"{name}{index}" for index in range(width - 1, -1, -1))
+
+
+def code_sources(name, width, code):
+    # Each bit comes from a 2-fin inverter on the bench supply, as from a register's output. An
+    # ideal source on the gates, or one behind 1 kohm, stopped runs at one corner or another with
+    # the timestep too small at its branch.
+    lines = []
+    for index in range(width):
+        gate = "0" if code >> index & 1 else "bench"
+        lines.append(f"n{name}{index}up {name}{index} {gate} bench bench pmos_lvt l=21n nfin=2 {DRIVER_JUNCTIONS}")
+        lines.append(f"n{name}{index}down {name}{index} {gate} 0 0 nmos_lvt l=21n nfin=2 {DRIVER_JUNCTIONS}")
+        lines.append(f"cw{name}{index} {name}{index} 0 {{cwire}}")
+    return lines
+
+
+def clock_drivers(source, net):
+    # two inverters on the bench supply, 4 and 8 fins, as a clock buffer would drive the slicers
+    lines = []
+    for stage, (gate, output, fins) in enumerate(((source, f"{net}middle", 4), (f"{net}middle", net, 8))):
+        junctions = f"asej={{{fins}*918e-18}} adej={{{fins}*918e-18}} psej={{{fins}*122e-9}} pdej={{{fins}*122e-9}}"
+        lines.append(f"n{net}driver{stage}up {output} {gate} bench bench pmos_lvt l=21n nfin={fins} {junctions}")
+        lines.append(f"n{net}driver{stage}down {output} {gate} 0 0 nmos_lvt l=21n nfin={fins} {junctions}")
+        lines.append(f"cw{net}driver{stage} {output} 0 {{cwire}}")
+    return lines
+
+
+def stepped_code_sources(name, width, codes, starts):
+    # every bit moves with a 15 ps edge at each start, all bits together, behind 1 kohm
+    lines = []
+    for index in range(width):
+        levels = [code >> index & 1 for code in codes]
+        points = [f"0 {'{vdd}' if levels[0] else '0'}"]
+        for start, before, after in zip(starts[1:], levels, levels[1:]):
+            points.append(f"{start:.6g} {'{vdd}' if before else '0'}")
+            points.append(f"{start + 15e-12:.6g} {'{vdd}' if after else '0'}")
+        lines.append(f"v{name}{index} {name}{index}source 0 pwl({' '.join(points)})")
+        lines.append(f"r{name}{index} {name}{index}source {name}{index} {CODE_SOURCE_RESISTANCE}")
+        lines.append(f"cw{name}{index} {name}{index} 0 {{cwire}}")
+    return lines
+
+
+def stepped_clock_path(codes, monitor, starts):
+    # the lane's clock source, clk_rx and both interpolators with their clk_cmos
+    return [
+        "xclock ckip ckin ckqp ckqn bench clock_source delay=0",
+        "xclk_rx ckip ckin ckqp ckqn clkip clkin clkqp clkqn nbias vdd 0 clk_rx",
+        f"xpi_data clkip clkin clkqp clkqn {bus('pi_code', 6)} pidatap pidatan nbias vdd 0 pi",
+        "xcmos_data pidatap pidatan clk0 clk180 vdd 0 clk_cmos",
+        f"xpi_monitor clkip clkin clkqp clkqn {bus('mon_code', 6)} pimonp pimonn nbias vdd 0 pi",
+        "xcmos_monitor pimonp pimonn clkm clkmb vdd 0 clk_cmos",
+        "",
+        "* codes stepped together, each held two and a half clock cycles after the first settles",
+        *stepped_code_sources("pi_code", 6, codes, starts),
+        *stepped_code_sources("mon_code", 6, monitor, starts),
+    ]
+
+
+def deck_head(title, header, netlist):
+    return [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        ".param cwire={0.15f*wire}",
+    ]
+
+
+def transient_control(vectors, stop, table, done):
+    # one transient, its vectors written to table, and the line that marks a whole run
+    return [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran 1p {stop:.4g} 0 1p",
+        f"wrdata {table} {vectors}",
+        f"echo {done}",
+        ".endc",
+    ]
+
+
+def wire_loads(nets):
+    # the wire loads that rx_slice puts on the same nets
+    return [f"cw{net} {net} 0 {{cwire}}" for net in nets]
+
+
+def ramped_supply():
+    # The slice's supply ramps up from 0 V. With a full supply in the operating point, clk_cmos
+    # self-biases every sampling clock at mid-rail, and the half-open slicers and demux latches
+    # leave the operating point without a solution.
+    return [f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})"]
+
+
+def bias_start(node, level):
+    # The bias filter (2 kohm and 2 pF) delays the clocks' start by some 6 ns after the supply
+    # ramp, so its capacitor starts at its operating level.
+    return [f".ic v({node})={level:.6g}"]
+
+
+def dac_level(code, low, high, vdd):
+    # a ref_dac's outputs at a code, from its ladders and dividers, which divide vdd
+    scale = vdd / 0.7
+    step = (high - low) / 62
+    return scale * (0.5 + low / 2 + code * step), vdd - scale * (0.2 + low / 2 + code * step)
+
+
+def dac_start(instance, code, low, high, vdd):
+    # A DAC output holds 100 fF behind 4 kohm and would settle from 0 V within the first 3 ns. Both
+    # outputs start at their levels, so none of that settling reaches the fit's own start-up.
+    positive, negative = dac_level(code, low, high, vdd)
+    return [f".ic v({instance}p)={positive:.6g} v({instance}n)={negative:.6g}"]
+
+
+def reference_sources():
+    # a reference input loads neither the CTLE nor the clocks
+    return [
+        f"vdlevp dlevp 0 {{vdd - 0.2 + {DLEV_HIGH / 4:g}}}",
+        f"vdlevn dlevn 0 {{vdd - 0.2 - {DLEV_HIGH / 4:g}}}",
+        "vmlevp mlevp 0 {vdd - 0.2}",
+        "vmlevn mlevn 0 {vdd - 0.2}",
+    ]
+
+
+def reference_dacs(dlev_code=20, mlev_code=MLEV_CODE):
+    # The eye runs with junction areas stopped with the timestep too small at the reference
+    # sources' branches when ideal sources drove the reference gates, so the DACs drive them
+    # as in the lane.
+    return [
+        *code_sources("dlev", 5, dlev_code),
+        *code_sources("mlev", 5, mlev_code),
+        f"xdlevdac {bus('dlev', 5)} dlevp dlevn vdd 0 ref_dac low={DLEV_LOW:g} high={DLEV_HIGH:g}",
+        f"xmlevdac {bus('mlev', 5)} mlevp mlevn vdd 0 ref_dac low={MLEV_LOW:g} high={MLEV_HIGH:g}",
+    ]
+
+
+def slicer_loads(clocks=("clk0", "clk180", "clkm"), references=None):
+    # the five slicers as the lane hangs them on the CTLE output and the clocks
+    even, odd, monitor = clocks
+    return [
+        f"xdata_even eqp eqn {even} de deb vdd 0 slicer",
+        f"xdata_odd eqp eqn {odd} do dob vdd 0 slicer",
+        f"xerror_even eqp eqn dlevp dlevn {even} ee eeb vdd 0 slicer_ref",
+        f"xerror_odd eqp eqn dlevp dlevn {odd} eo eob vdd 0 slicer_ref",
+        f"xmonitor eqp eqn mlevp mlevn {monitor} ms msb vdd 0 slicer_ref refratio={MONITOR_REFRATIO:g}",
+        *(references if references is not None else reference_sources()),
+        *[f"cload{net} {net} 0 {{0.5f*cscale}}" for net in ("de", "deb", "do", "dob", "ee", "eeb", "eo", "eob",
+                                                             "ms", "msb")],
+        "* Without a held bit in the operating point the set-reset latches start halfway and flip",
+        "* some 0.4 ns into the run at the slow corner, where the step then collapses.",
+        ".nodeset v(de)=0 v(deb)={vdd} v(do)=0 v(dob)={vdd} v(ee)=0 v(eeb)={vdd} v(eo)=0 v(eob)={vdd} "
+        "v(ms)=0 v(msb)={vdd}",
+    ]
+
+
+def write_spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+        handle.write("set norefvalue\n")
+        handle.write(f"osdi {osdi_model()}\n")
+        handle.write(f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+
+
+# Runs stopped with the timestep too small within the slicers' first decisions, at one corner
+# or another as the code inputs or the offsets changed, and the same decks ran through with these
+# tolerances. They cost more Newton iterations, so they are taken only for such a repeat.
+TIGHT_TOLERANCES = ".options reltol=1e-4 vntol=1e-7"
+
+
+class StepFailure(BenchError):
+    pass
+
+
+def run_once(folder, name, lines, marker):
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    text = open(log, errors="replace").read()
+    failures = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|"
+                          r"no such vector|unable to open).*$", text)
+    if done.returncode != 0 or failures or marker not in text:
+        reason = failures[0].strip() if failures else f"exit code {done.returncode}, no '{marker}' in the log"
+        kind = StepFailure if re.search(r"(?i)timestep too small", text) else BenchError
+        raise kind(f"ngspice run {name} failed: {reason}; see {log}")
+    print(f"ngspice run {name}: {cpu:.0f} CPU seconds", file=sys.stderr)
+    return cpu
+
+
+def run_ngspice(folder, name, lines, marker):
+    # one repeat with tighter tolerances after a stopped step, keeping the first log
+    try:
+        return run_once(folder, name, lines, marker)
+    except StepFailure as failure:
+        first = os.path.join(folder, f"{name}_first.log")
+        os.replace(os.path.join(folder, f"{name}.log"), first)
+        print(f"{str(failure).split('; see ')[0]}; log kept as {first}; repeated with {TIGHT_TOLERANCES}",
+              file=sys.stderr)
+        return run_once(folder, name, lines + [TIGHT_TOLERANCES], marker)
+
+
+def read_run(folder, name, columns, stop):
+    table = read_table(os.path.join(folder, f"{name}.txt"), ["time"] + columns)
+    if table["time"][-1] < stop - 1e-12:
+        raise BenchError(f"{name}.txt ends at {table['time'][-1] * 1e9:.3f} ns, before the run's end at {stop * 1e9:.3f} ns")
+    return table
+
+
+def bias_level(folder, header, netlist):
+    # operating level of the tail bias, an operating point of the bias block alone
+    lines = deck_head("* tail bias operating point", header, netlist) + [
+        "vsupply vdd 0 {vdd}",
+        "vbench bench 0 {vdd}",
+        "ireference bench iref 20u",
+        "xbias iref nbias vdd 0 bias",
+        "cwnbias nbias 0 {cwire}",
+        "",
+        ".control",
+        "op",
+        "print v(nbias)",
+        "echo bias_run_done",
+        ".endc",
+    ]
+    run_ngspice(folder, "bias", lines, "bias_run_done")
+    found = re.search(r"(?m)^v\(nbias\) = (\S+)\s*$", open(os.path.join(folder, "bias.log")).read())
+    if not found:
+        raise BenchError(f"the bias run printed no level for nbias; see {folder}/bias.log")
+    level = float(found.group(1))
+    if not 0.1 < level < 0.7:
+        raise BenchError(f"the bias run gave nbias at {level:.4g} V, outside 0.1 to 0.7 V; see {folder}/bias.log")
+    return level

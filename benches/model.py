@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
 import model_runs  # noqa: E402
+from bench_setup import BOOST_CODE, BenchError, setting  # noqa: E402
 from measure.waveform import MeasureError, report  # noqa: E402
 
 # noise at the CTLE output and random jitter of every sampling instant, assumed for every run
@@ -111,15 +112,15 @@ def figures_of(runs, direct_height):
 
 def fit_here(folder, extra_runs=(), jobs=2):
     # block runs and fit of the corner that signoff names, the longest run first
-    header = model_runs.setting("SIGNOFF_HEADER")
-    netlist = model_runs.setting("SIGNOFF_NETLIST")
-    vdd = float(model_runs.setting("SIGNOFF_VDD"))
-    corner = model_runs.setting("SIGNOFF_CORNER")
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    vdd = float(setting("SIGNOFF_VDD"))
+    corner = setting("SIGNOFF_CORNER")
     model_runs.run_blocks(folder, header, netlist, vdd, ["clocked_eye", *extra_runs, "dac_step", "dac_levels", "aperture"],
                           jobs)
     params = os.path.join(folder, "params.txt")
     results = fit.fit(folder, "clocked_eye", "nominal", corner.split("_")[0], corner, params,
-                      os.path.join(folder, "build"), model_runs.BOOST_CODE, fit.DEMUX_LATENCY_PS, "clocked_eye")
+                      os.path.join(folder, "build"), BOOST_CODE, fit.DEMUX_LATENCY_PS, "clocked_eye")
     report(results)
     return params
 
@@ -153,6 +154,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunError, MeasureError, fit.FitError, model_runs.BenchError) as error:
+    except (RunError, MeasureError, fit.FitError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,26 +7,35 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import lane  # noqa: E402
-from measure.demux_check import crossings  # noqa: E402
-from lane import (BOOST_CODE, BenchError, bias_level, bias_start, bus, clock_drivers, code_sources,  # noqa: E402
-                  dac_start, deck_head, read_run, reference_dacs, run_ngspice, setting, slicer_loads,
-                  stepped_clock_path, stepped_code_sources, transient_control, wire_loads, write_spiceinit)
+from measure import lane_measures as measures  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
-from measure.waveform import MeasureError  # noqa: E402
+from measure.waveform import MeasureError, crossings  # noqa: E402
+from bench_setup import (BOOST_CODE, DEMUX_CLOCK_LOAD, DLEV_HIGH, DLEV_LOW, ERROR_GAIN, LONGEST_DELAY,  # noqa: E402
+                         MLEV_CODE, MLEV_HIGH, MLEV_LOW, MONITOR_GAIN, MONITOR_LEAD, MONITOR_REFRATIO, BenchError,
+                         bias_level, bias_start, bus, clock_drivers, code_sources, dac_level, dac_start, deck_head,
+                         ramped_supply, read_run, reference_dacs, run_ngspice, setting, slicer_loads,
+                         stepped_clock_path, stepped_code_sources, transient_control, wire_loads, write_spiceinit)
 
 # channel file and subcircuit
 CHANNELS = {"nominal": ("channel/channel.sp", "channel"), "long": ("channel/channel_long.sp", "channel_long")}
 
 # the long channel's bulk delay is 4.8 ns against 1.9 ns
-LONGEST_DELAY = {"nominal": lane.LONGEST_DELAY, "long": 6.5e-9}
+LONGEST_DELAY = {"nominal": LONGEST_DELAY, "long": 6.5e-9}
+
+# run lengths
+# The fit needs 140 bits after the pulse's start, and 160 leave the slow corner some 20 more.
+EYE_BITS = 160
+CLOCK_SETTLE = 1.5e-9
+# The fit reads each code's last clk0 edge, which two and a half cycles put at least 190 ps after
+# the change, and clk180's edge before it at least 125 ps after.
+CODE_DWELL = 2.5 * measures.CLOCK_PERIOD
 
 DAC_CODES = 32
 DAC_SETTLE = 0.3e-9
 DAC_STEPS = ((16, 17), (0, 31))
 DAC_STEP_DWELL = 6e-9
-DLEV_RANGE = (lane.DLEV_LOW, lane.DLEV_HIGH)
-MLEV_RANGE = (lane.MLEV_LOW, lane.MLEV_HIGH)
+DLEV_RANGE = (DLEV_LOW, DLEV_HIGH)
+MLEV_RANGE = (MLEV_LOW, MLEV_HIGH)
 
 PHASE_CODES = list(range(64))
 
@@ -69,7 +78,7 @@ def eye_deck(header, netlist, channel, stop):
 
 
 def eye_run(folder, header, netlist, channel):
-    stop = FIRST_BIT + lane.EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY[channel]
+    stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY[channel]
     lines, vectors = eye_deck(header, netlist, channel, stop)
     run_ngspice(folder, "eye", lines, "eye_run_done")
     read_run(folder, "eye", vectors, stop)
@@ -79,10 +88,10 @@ def clocked_eye_run(folder, header, netlist, vdd):
     # The nominal channel's eye and the phase table come from one run, in which the slicers take
     # the CTLE output and the DACs' levels and are clocked by the lane's own clock path while its
     # codes step. Its length is the phase sweep's, which holds more bits than the fit needs.
-    eye_stop = FIRST_BIT + lane.EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY["nominal"]
-    starts = [0.0] + [lane.CLOCK_SETTLE + index * lane.CODE_DWELL for index in range(len(PHASE_CODES) - 1)]
-    stop = max(eye_stop, lane.CLOCK_SETTLE + (len(PHASE_CODES) - 1) * lane.CODE_DWELL)
-    monitor = [(code - lane.MONITOR_LEAD) % 64 for code in PHASE_CODES]
+    eye_stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY["nominal"]
+    starts = [0.0] + [CLOCK_SETTLE + index * CODE_DWELL for index in range(len(PHASE_CODES) - 1)]
+    stop = max(eye_stop, CLOCK_SETTLE + (len(PHASE_CODES) - 1) * CODE_DWELL)
+    monitor = [(code - MONITOR_LEAD) % 64 for code in PHASE_CODES]
     eye_vectors = "v(eqp) v(eqn) v(padp)"
     phase_vectors = "v(clk0) v(clk180) v(clkm)"
     path, subcircuit = CHANNELS["nominal"]
@@ -112,9 +121,9 @@ def clocked_eye_run(folder, header, netlist, vdd):
         "* the slicers on the CTLE output, the DACs and the clocks, and the demux clock inverters",
         *slicer_loads(references=reference_dacs()),
         *dac_start("dlev", 20, DLEV_RANGE[0], DLEV_RANGE[1], vdd),
-        *dac_start("mlev", lane.MLEV_CODE, MLEV_RANGE[0], MLEV_RANGE[1], vdd),
-        f"cdemux0 clk0 0 {{{lane.DEMUX_CLOCK_LOAD}*cscale}}",
-        f"cdemux180 clk180 0 {{{lane.DEMUX_CLOCK_LOAD}*cscale}}",
+        *dac_start("mlev", MLEV_CODE, MLEV_RANGE[0], MLEV_RANGE[1], vdd),
+        f"cdemux0 clk0 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
+        f"cdemux180 clk180 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
         *wire_loads(("nbias", "termp", "termn", "eqp", "eqn", "clkip", "clkin", "clkqp", "clkqn", "pidatap",
                      "pidatan", "pimonp", "pimonn", "clk0", "clk180", "clkm", "clkmb", "de", "deb", "do", "dob",
                      "ee", "eeb", "eo", "eob", "ms", "msb", "dlevp", "dlevn", "mlevp", "mlevn")),
@@ -143,16 +152,58 @@ def write_phase_codes(folder, starts, monitor):
 
 
 def phase_run(folder, header, netlist, vdd, settle=None):
-    # lane.phase_run writes phases.txt with clk0, clk180 and clkm, which the fit reads whole. The
-    # monitor codes follow lane.phase_run's, and the fit refuses a monitor table that does not
-    # agree with the data clock's within a few codes, so a change of that rule cannot pass unseen.
-    # The clock path with junction areas starts some 7 ns after the supply at tt, later than the
-    # lane's settling time before the first code, so a longer one can replace it for this process.
-    if settle is not None:
-        lane.CLOCK_SETTLE = settle
-    lane.phase_run(folder, header, netlist, vdd, PHASE_CODES, "phases")
-    starts = [0.0] + [lane.CLOCK_SETTLE + index * lane.CODE_DWELL for index in range(len(PHASE_CODES) - 1)]
-    write_phase_codes(folder, starts, [(code - lane.MONITOR_LEAD) % 64 for code in PHASE_CODES])
+    # stepped_phase_run writes phases.txt with clk0, clk180 and clkm, which the fit reads whole. The
+    # fit refuses a monitor table that does not agree with the data clock's within a few codes, so
+    # a change of the monitor codes cannot pass unseen. The clock path with junction areas starts
+    # some 7 ns after the supply at tt, later than CLOCK_SETTLE, so a longer settling time before
+    # the first code can replace it for this process.
+    settle = CLOCK_SETTLE if settle is None else settle
+    stepped_phase_run(folder, header, netlist, vdd, PHASE_CODES, "phases", settle)
+    starts = [0.0] + [settle + index * CODE_DWELL for index in range(len(PHASE_CODES) - 1)]
+    write_phase_codes(folder, starts, [(code - MONITOR_LEAD) % 64 for code in PHASE_CODES])
+
+
+def stepped_phase_run(folder, header, netlist, vdd, codes, name, settle):
+    starts = [0.0] + [settle + index * CODE_DWELL for index in range(len(codes) - 1)]
+    stop = settle + (len(codes) - 1) * CODE_DWELL
+    monitor = [(code - MONITOR_LEAD) % measures.PI_CODES for code in codes]
+    vectors = "v(clk0) v(clk180) v(clkm)"
+    lines = deck_head("* lane code search, clock source to sampling clocks", header, netlist) + [
+        f".include {ROOT}/benches/clock_source.inc",
+        "",
+        *ramped_supply(),
+        "vbench bench 0 {vdd}",
+        "ireference bench iref 20u",
+        "xbias iref nbias vdd 0 bias",
+        *bias_start("nbias", bias_level(folder, header, netlist)),
+        *stepped_clock_path(codes, monitor, starts),
+        "",
+        "* the slicers on the clocks, inputs at the CTLE output common mode, and the demux clock inverters",
+        "vcommonp eqp 0 {vdd - 0.2}",
+        "vcommonn eqn 0 {vdd - 0.2}",
+        *slicer_loads(),
+        f"cdemux0 clk0 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
+        f"cdemux180 clk180 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
+        *wire_loads(("nbias", "clkip", "clkin", "clkqp", "clkqn", "pidatap", "pidatan", "pimonp", "pimonn",
+                     "clk0", "clk180", "clkm", "clkmb", "de", "deb", "do", "dob", "ee", "eeb", "eo", "eob", "ms",
+                     "msb")),
+        "",
+        *transient_control(vectors, stop, f"{name}.txt", f"{name}_run_done"),
+    ]
+    run_ngspice(folder, name, lines, f"{name}_run_done")
+    table = read_run(folder, name, ["v(clk0)"], stop)
+    edges = crossings(table["time"], table["v(clk0)"], vdd / 2)
+
+    # the last clk0 cycle of each code's dwell
+    phases = {}
+    ends = starts[1:] + [stop]
+    for code, end in zip(codes, ends):
+        chosen = edges[(edges > end - measures.CLOCK_PERIOD) & (edges <= end)]
+        if len(chosen) != 1:
+            raise BenchError(f"clk0 rose {len(chosen)} times in the last cycle of pi_code {code}; see {name}.log")
+        phases[code] = measures.edge_phase(chosen)
+    return phases
+
 
 
 def dac_deck(header, netlist, vdd):
@@ -167,7 +218,7 @@ def dac_deck(header, netlist, vdd):
         "vclk clkoff 0 0",
         "xerror_even eqp eqn dlevp dlevn clkoff ee eeb vdd 0 slicer_ref",
         "xerror_odd eqp eqn dlevp dlevn clkoff eo eob vdd 0 slicer_ref",
-        f"xmonitor eqp eqn mlevp mlevn clkoff ms msb vdd 0 slicer_ref refratio={lane.MONITOR_REFRATIO:g}",
+        f"xmonitor eqp eqn mlevp mlevn clkoff ms msb vdd 0 slicer_ref refratio={MONITOR_REFRATIO:g}",
         *[f"cload{net} {net} 0 {{0.5f*cscale}}" for net in ("ee", "eeb", "eo", "eob", "ms", "msb")],
         *wire_loads(("dlevp", "dlevn", "mlevp", "mlevn", "ee", "eeb", "eo", "eob", "ms", "msb")),
         "",
@@ -267,7 +318,7 @@ APERTURE_SLICERS = {"data": ("clk0", "de"), "error": ("clk0", "ee"), "monitor": 
 
 
 def aperture_thresholds(process, dlev, mlev):
-    return {"data": 0.0, "error": lane.ERROR_GAIN[process] * dlev, "monitor": lane.MONITOR_GAIN[process] * mlev}
+    return {"data": 0.0, "error": ERROR_GAIN[process] * dlev, "monitor": MONITOR_GAIN[process] * mlev}
 
 
 def aperture_edge(crossing, rising):
@@ -279,7 +330,7 @@ def aperture_edge(crossing, rising):
             (crossing + fast, sign * APERTURE_KNEE), (crossing + fast + slow, sign * APERTURE_SWING)]
 
 
-def aperture_edges(phase, period=lane.measures.CLOCK_PERIOD):
+def aperture_edges(phase, period=measures.CLOCK_PERIOD):
     # rising edges on even cycles and falling ones on odd cycles, each pair a step later
     points = [(0.0, -APERTURE_SWING)]
     for index in range(2 * APERTURE_STEPS):
@@ -304,11 +355,11 @@ def aperture_sources(points, vdd):
 
 
 def aperture_deck(header, netlist, vdd, points, stop, name="aperture"):
-    dlevp, dlevn = lane.dac_level(APERTURE_DLEV_CODE, DLEV_RANGE[0], DLEV_RANGE[1], vdd)
-    mlevp, mlevn = lane.dac_level(lane.MLEV_CODE, MLEV_RANGE[0], MLEV_RANGE[1], vdd)
+    dlevp, dlevn = dac_level(APERTURE_DLEV_CODE, DLEV_RANGE[0], DLEV_RANGE[1], vdd)
+    mlevp, mlevn = dac_level(MLEV_CODE, MLEV_RANGE[0], MLEV_RANGE[1], vdd)
     # clkm leads clk0 by the monitor's codes, as in the lane
-    period = lane.measures.CLOCK_PERIOD
-    monitor_delay = period - lane.MONITOR_LEAD * period / lane.measures.PI_CODES
+    period = measures.CLOCK_PERIOD
+    monitor_delay = period - MONITOR_LEAD * period / measures.PI_CODES
     vectors = "v(clk0) v(clkm) v(eqp) v(eqn) v(dlevp) v(dlevn) v(mlevp) v(mlevn) v(de) v(ee) v(ms)"
     lines = deck_head("* model fit, slicer sampling instants against their clock crossings", header, netlist) + [
         f".include {ROOT}/benches/lane_clock.inc",
@@ -344,7 +395,7 @@ def aperture_deck(header, netlist, vdd, points, stop, name="aperture"):
         "* the slicers under test",
         "xdata eqp eqn clk0 de deb vdd 0 slicer",
         "xthreshold eqp eqn dlevp dlevn clk0 ee eeb vdd 0 slicer_ref",
-        f"xmonitor eqp eqn mlevp mlevn clkm ms msb vdd 0 slicer_ref refratio={lane.MONITOR_REFRATIO:g}",
+        f"xmonitor eqp eqn mlevp mlevn clkm ms msb vdd 0 slicer_ref refratio={MONITOR_REFRATIO:g}",
         *[f"cload{net} {net} 0 {{0.5f*cscale}}" for net in ("de", "deb", "do", "dob", "ee", "eeb", "eo", "eob",
                                                              "ms", "msb")],
         *wire_loads(("eqp", "eqn", "dlevp", "dlevn", "mlevp", "mlevn", "clocksourcep", "clocksourcen", "clk0",
@@ -361,7 +412,7 @@ def aperture_deck(header, netlist, vdd, points, stop, name="aperture"):
 
 
 def aperture_run(folder, header, netlist, vdd):
-    period = lane.measures.CLOCK_PERIOD
+    period = measures.CLOCK_PERIOD
 
     # a short probe with a held input places the clock's crossings
     stop = APERTURE_PROBE_CYCLES * period
@@ -372,7 +423,7 @@ def aperture_run(folder, header, netlist, vdd):
     edges = crossings(probe["time"], probe["v(clk0)"], vdd / 2)
     if len(edges) < 2:
         raise BenchError("clk0 rose fewer than twice in the aperture run's probe; see aperture_probe.log")
-    phase = float(lane.measures.edge_phase(edges[-2:]))
+    phase = float(measures.edge_phase(edges[-2:]))
 
     # the sweep
     stop = (APERTURE_SETTLE_CYCLES + 2 * APERTURE_STEPS + 1) * period

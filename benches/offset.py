@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 
 from measure.offset import read_search, search_control  # noqa: E402
 from measure.waveform import MeasureError, report  # noqa: E402
-from bench_setup import BenchError, osdi_model, setting  # noqa: E402
+from bench_setup import CODE_SOURCE_RESISTANCE, DLEV_HIGH, DLEV_LOW, BenchError, osdi_model, setting  # noqa: E402
 
 SEEDS = range(1, 51)
 
@@ -40,8 +40,6 @@ CLOCK_CELLS = ("slicer", "slicer_ref", "clk_cmos", "ref_dac")
 # The companion error slicer sits at a dLev code, as in the lane, where the phase detector takes
 # error samples at +dLev only. At a reference of zero it decided with the slicer under test.
 DLEV_CODE = 20
-DLEV_LOW, DLEV_HIGH = 0.0, 0.150
-CODE_SOURCE_RESISTANCE = "1k"
 
 # The clk180 slicers sample a constant one from their own copy of the CTLE output. On the input
 # under test their decisions followed the search, since they carry no mismatch, and their kickback

@@ -2,9 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.demux_check import crossings
 from measure.pattern import UNIT_INTERVAL
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, crossings
 
 CLOCK_PERIOD = 2 * UNIT_INTERVAL
 

@@ -3,7 +3,7 @@ import os
 import numpy as np
 
 from measure.pattern import UNIT_INTERVAL, prbs7
-from measure.waveform import MeasureError, main_guard, read_table, report, run_folder
+from measure.waveform import MeasureError, crossings, main_guard, read_table, report, run_folder
 
 CLOCK_PERIOD = 2 * UNIT_INTERVAL
 FIRST_EDGE = 300e-12
@@ -29,16 +29,6 @@ def sent_streams(cycles=CYCLES):
         "error": prbs7(2 * cycles, seed=ERROR_SEED),
         "monitor": prbs7(cycles, seed=MONITOR_SEED),
     }
-
-
-def crossings(time, signal, level, rising=True):
-    above = signal > level
-    if rising:
-        starts = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        starts = np.flatnonzero(above[:-1] & ~above[1:])
-    fraction = (level - signal[starts]) / (signal[starts + 1] - signal[starts])
-    return time[starts] + fraction * (time[starts + 1] - time[starts])
 
 
 def sample_bus(time, bus, instants, level):

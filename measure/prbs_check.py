@@ -5,9 +5,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.demux_check import crossings, sample_bus
+from measure.demux_check import sample_bus
 from measure.pattern import FIRST_BIT, PRBS7_PERIOD, UNIT_INTERVAL, prbs7
-from measure.waveform import MeasureError, main_guard, read_table, report, run_folder
+from measure.waveform import MeasureError, crossings, main_guard, read_table, report, run_folder
 
 WORD_BITS = 16
 MINIMUM_BITS = 2 * PRBS7_PERIOD

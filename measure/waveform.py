@@ -45,6 +45,16 @@ def read_table(path, columns=None):
     return table
 
 
+def crossings(time, signal, level, rising=True):
+    above = signal > level
+    if rising:
+        starts = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        starts = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - signal[starts]) / (signal[starts + 1] - signal[starts])
+    return time[starts] + fraction * (time[starts + 1] - time[starts])
+
+
 def _is_number(text):
     try:
         float(text)

@@ -10,13 +10,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import lane  # noqa: E402
 import model_runs  # noqa: E402
+from bench_setup import BOOST_CODE, ERROR_GAIN, MONITOR_GAIN  # noqa: E402
 from measure import lane_measures as measures  # noqa: E402
 from measure.aperture import sampling_instants  # noqa: E402
-from measure.demux_check import crossings  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL, prbs7  # noqa: E402
-from measure.waveform import MeasureError, read_table  # noqa: E402
+from measure.waveform import MeasureError, crossings, read_table  # noqa: E402
 
 SENT = prbs7(520)
 PI_CODES = 64
@@ -373,7 +372,7 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
     tau, constants = dac_time_constant(os.path.join(runs, "dac_step"))
     instants = apertures(os.path.join(runs, "aperture"), process)
     level = measures.level_of_ones(times, differential, SENT, centre) if eye else figures.main
-    code, dlev_code = centre_codes(phase, dlev * 1e3, lane.ERROR_GAIN[process], centre, level,
+    code, dlev_code = centre_codes(phase, dlev * 1e3, ERROR_GAIN[process], centre, level,
                                    instants["data"].mean)
 
     values = {
@@ -393,8 +392,8 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         "monitor_phase_ps": monitor * 1e12,
         "dlev_mv": dlev * 1e3,
         "mlev_mv": mlev * 1e3,
-        "error_gain": lane.ERROR_GAIN[process],
-        "monitor_gain": lane.MONITOR_GAIN[process],
+        "error_gain": ERROR_GAIN[process],
+        "monitor_gain": MONITOR_GAIN[process],
         "dac_tau_ps": tau * 1e12,
         "aperture_data_rising_ps": instants["data"].rising * 1e12,
         "aperture_data_falling_ps": instants["data"].falling * 1e12,
@@ -427,7 +426,7 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         values["direct_eye_height_mv"] = model_eye.height * 1e3
         values["direct_eye_width_ps"] = model_eye.width * 1e12
         model_level = measures.level_of_ones(model_times, model_differential, SENT, model_eye.centre)
-        values["centre_code"], values["centre_dlev"] = centre_codes(phase, dlev * 1e3, lane.ERROR_GAIN[process], model_eye.centre,
+        values["centre_code"], values["centre_dlev"] = centre_codes(phase, dlev * 1e3, ERROR_GAIN[process], model_eye.centre,
                                                                     model_level, instants["data"].mean)
         write_parameters(output, values, note)
 
@@ -474,11 +473,11 @@ def main():
                         help="run folder holding phases.txt, clocked_eye for the model and lane benches' runs")
     arguments = parser.parse_args()
     process = arguments.corner.split("_")[0]
-    if process not in lane.MONITOR_GAIN:
+    if process not in MONITOR_GAIN:
         raise FitError(f"no threshold gain for process {process}")
     eye_folder = arguments.eye_folder or ("eye" if arguments.channel == "nominal" else "eye_long")
     results = fit(arguments.runs, eye_folder, arguments.channel, process, arguments.corner, arguments.output,
-                  arguments.build, lane.BOOST_CODE, arguments.demux_latency_ps, arguments.phase_folder)
+                  arguments.build, BOOST_CODE, arguments.demux_latency_ps, arguments.phase_folder)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

@@ -8,12 +8,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import bench_setup  # noqa: E402
 import fit  # noqa: E402
-import lane  # noqa: E402
 from measure.aperture import sampled_values, sampling_instants  # noqa: E402
-from measure.demux_check import crossings  # noqa: E402
 from measure.lane_measures import predict_samples  # noqa: E402
-from measure.waveform import MeasureError  # noqa: E402
+from measure.waveform import MeasureError, crossings  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 PERIOD = 125e-12
@@ -143,7 +142,7 @@ def aperture_table(folder, instants):
     # an aperture run's file in which each slicer keeps its own rising and falling instants
     times, clock, differential = sweep(first=-40e-12, steps=70)
     dlev, mlev = 0.092, 0.0026
-    thresholds = {"data": 0.0, "error": lane.ERROR_GAIN["tt"] * dlev, "monitor": lane.MONITOR_GAIN["tt"] * mlev}
+    thresholds = {"data": 0.0, "error": bench_setup.ERROR_GAIN["tt"] * dlev, "monitor": bench_setup.MONITOR_GAIN["tt"] * mlev}
     outputs = {name: decisions(times, clock, differential, thresholds[name], *instants[name]) for name in instants}
     common = VDD - 0.2
     columns = {"time": times, "v(clk0)": clock, "v(clkm)": clock, "v(eqp)": common + differential / 2,

@@ -8,35 +8,35 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import lane  # noqa: E402
+import bench_setup  # noqa: E402
 
 
 def test_dac_level_at_a_code():
-    positive, negative = lane.dac_level(19, 0.0, 0.150, 0.7)
+    positive, negative = bench_setup.dac_level(19, 0.0, 0.150, 0.7)
     assert positive - negative == pytest.approx(0.150 * 19 / 31, abs=1e-9)
     assert (positive + negative) / 2 == pytest.approx(0.5, abs=1e-9)
 
 
 def test_dac_level_of_a_signed_range_crosses_zero():
-    low = lane.dac_level(0, -0.080, 0.080, 0.7)
-    high = lane.dac_level(31, -0.080, 0.080, 0.7)
+    low = bench_setup.dac_level(0, -0.080, 0.080, 0.7)
+    high = bench_setup.dac_level(31, -0.080, 0.080, 0.7)
     assert low[0] - low[1] == pytest.approx(-0.080, abs=1e-9)
     assert high[0] - high[1] == pytest.approx(0.080, abs=1e-9)
 
 
 def test_dac_level_scales_with_the_supply():
-    positive, negative = lane.dac_level(31, 0.0, 0.150, 0.665)
+    positive, negative = bench_setup.dac_level(31, 0.0, 0.150, 0.665)
     assert positive - negative == pytest.approx(0.150 * 0.665 / 0.7, abs=1e-9)
     assert (positive + negative) / 2 == pytest.approx(0.665 * 5 / 7, abs=1e-9)
 
 
 def test_dac_start_names_both_outputs():
-    line, = lane.dac_start("xrx.dlev", 19, 0.0, 0.150, 0.7)
+    line, = bench_setup.dac_start("xrx.dlev", 19, 0.0, 0.150, 0.7)
     assert line == ".ic v(xrx.dlevp)=0.545968 v(xrx.dlevn)=0.454032"
 
 
 def test_code_driver_sets_each_bit():
-    lines = lane.code_sources("dlev", 2, 2)
+    lines = bench_setup.code_sources("dlev", 2, 2)
     assert lines[0].startswith("ndlev0up dlev0 bench bench bench pmos_lvt ")
     assert lines[1].startswith("ndlev0down dlev0 bench 0 0 nmos_lvt ")
     assert lines[3].startswith("ndlev1up dlev1 0 bench bench pmos_lvt ")
@@ -45,7 +45,7 @@ def test_code_driver_sets_each_bit():
 
 
 def test_code_driver_carries_junctions():
-    for line in lane.code_sources("boost", 3, 5):
+    for line in bench_setup.code_sources("boost", 3, 5):
         if line.startswith("n"):
             assert "asej={2*918e-18}" in line and "pdej={2*122e-9}" in line
 
@@ -75,23 +75,23 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 def test_stopped_step_is_repeated_with_tight_tolerances(fake_ngspice, monkeypatch):
     monkeypatch.setenv("MODE", "repeat")
-    lane.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
+    bench_setup.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
     assert (fake_ngspice / "calls.txt").read_text().count("call") == 2
-    assert lane.TIGHT_TOLERANCES in (fake_ngspice / "eye.sp").read_text()
+    assert bench_setup.TIGHT_TOLERANCES in (fake_ngspice / "eye.sp").read_text()
     assert "Timestep too small" in (fake_ngspice / "eye_first.log").read_text()
 
 
 def test_step_stopped_twice_fails(fake_ngspice, monkeypatch):
     monkeypatch.setenv("MODE", "twice")
-    with pytest.raises(lane.BenchError, match="timestep too small|Timestep too small"):
-        lane.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
+    with pytest.raises(bench_setup.BenchError, match="timestep too small|Timestep too small"):
+        bench_setup.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
     assert (fake_ngspice / "calls.txt").read_text().count("call") == 2
 
 
 def test_other_failure_is_not_repeated(fake_ngspice, monkeypatch):
     monkeypatch.setenv("MODE", "error")
-    with pytest.raises(lane.BenchError, match="no such model"):
-        lane.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
+    with pytest.raises(bench_setup.BenchError, match="no such model"):
+        bench_setup.run_ngspice(str(fake_ngspice), "eye", ["* deck"], "run_done")
     assert (fake_ngspice / "calls.txt").read_text().count("call") == 1
 
 
@@ -99,14 +99,14 @@ def test_dac_ladder_series_resistor_is_positive_for_both_ranges():
     text = open(os.path.join(ROOT, "circuits", "ref_dac.sp")).read()
     values = dict(re.findall(r"^\.param (rladder|rout)=(\d+)k$", text, re.MULTILINE))
     ladder, output = float(values["rladder"]), float(values["rout"])
-    for low, high in ((lane.DLEV_LOW, lane.DLEV_HIGH), (lane.MLEV_LOW, lane.MLEV_HIGH)):
+    for low, high in ((bench_setup.DLEV_LOW, bench_setup.DLEV_HIGH), (bench_setup.MLEV_LOW, bench_setup.MLEV_HIGH)):
         share = 32 * (high - low) / (62 * 0.7)
         assert output / share - ladder > 0
     assert output / (32 * 0.170 / (62 * 0.7)) - ladder < 0
 
 
 def test_clock_drivers_keep_the_polarity_and_grow():
-    lines = lane.clock_drivers("clocksource0", "clk0")
+    lines = bench_setup.clock_drivers("clocksource0", "clk0")
     assert lines[0].startswith("nclk0driver0up clk0middle clocksource0 bench bench pmos_lvt l=21n nfin=4 ")
     assert lines[3].startswith("nclk0driver1up clk0 clk0middle bench bench pmos_lvt l=21n nfin=8 ")
     assert lines[4].startswith("nclk0driver1down clk0 clk0middle 0 0 nmos_lvt l=21n nfin=8 ")

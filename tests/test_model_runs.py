@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import model_runs  # noqa: E402
-from measure.demux_check import crossings  # noqa: E402
+from measure.waveform import crossings  # noqa: E402
 
 
 def levels_text(codes=range(32)):

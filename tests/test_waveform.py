@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.waveform import MeasureError, read_table
+from measure.waveform import MeasureError, crossings, read_table
 
 
 def write(tmp_path, text):
@@ -40,3 +40,18 @@ def test_garbled_value_fails(tmp_path):
 def test_absent_vector_fails(tmp_path):
     with pytest.raises(MeasureError, match="no vector"):
         read_table(write(tmp_path, " time v(a)\n 0 1\n"), ["v(c)"])
+
+
+def test_crossings_of_a_known_ramp():
+    time = np.arange(0.0, 10.0)
+    signal = np.array([0, 1, 2, 3, 2, 1, 0, 1, 2, 3], dtype=float)
+    assert np.allclose(crossings(time, signal, 1.5), [1.5, 7.5])
+    assert np.allclose(crossings(time, signal, 1.5, rising=False), [4.5])
+
+
+def test_crossings_tell_the_edges_apart():
+    time = np.arange(0.0, 4.0)
+    rising = crossings(time, np.array([0.0, 1.0, 0.0, 0.0]), 0.25)
+    falling = crossings(time, np.array([0.0, 1.0, 0.0, 0.0]), 0.25, rising=False)
+    assert np.allclose(rising, [0.25])
+    assert np.allclose(falling, [1.75])
