@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -122,11 +121,14 @@ def deck_head(title, header, netlist):
 
 
 def transient_control(vectors, stop, table, done):
-    # one transient, its vectors written to table, and the line that marks a whole run
+    # One transient, its vectors written to table, and the line that marks a whole run. Times are
+    # written with 16 digits, since with the default nine a run at ff printed steps below 1 fs at
+    # 17.7 ns as equal times.
     return [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=16",
         f"save {vectors}",
         f"tran 1p {stop:.4g} 0 1p",
         f"wrdata {table} {vectors}",
@@ -231,11 +233,12 @@ def run_once(folder, name, lines, marker):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # This process's own usage, since runs side by side in threads share RUSAGE_CHILDREN.
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        done = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(done.pid, 0)
+        done.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = open(log, errors="replace").read()
     failures = re.findall(r"(?im)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|"
                           r"no such vector|unable to open).*$", text)

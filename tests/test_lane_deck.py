@@ -111,3 +111,8 @@ def test_clock_drivers_keep_the_polarity_and_grow():
     assert lines[3].startswith("nclk0driver1up clk0 clk0middle bench bench pmos_lvt l=21n nfin=8 ")
     assert lines[4].startswith("nclk0driver1down clk0 clk0middle 0 0 nmos_lvt l=21n nfin=8 ")
     assert all("asej=" in line for line in lines if line.startswith("n"))
+
+
+def test_transient_writes_times_with_enough_digits():
+    lines = bench_setup.transient_control("v(a)", 1e-9, "a.txt", "done")
+    assert lines.index("set numdgt=16") < lines.index("wrdata a.txt v(a)")
