@@ -12,13 +12,10 @@ BOOST_CODE = 4
 MLEV_CODE = 16
 MONITOR_LEAD = 4
 
-# DAC ranges as rx_slice sets them, and the threshold gains that the slicer_ref bench measures
+# DAC ranges and the monitor slicer's reference pair as rx_slice sets them
 DLEV_LOW, DLEV_HIGH = 0.0, 0.150
 MLEV_LOW, MLEV_HIGH = -0.080, 0.080
 MONITOR_REFRATIO = 2.5
-# from the slicer_ref bench's whole runs with wire=1
-ERROR_GAIN = {"tt": 1.105, "ss": 1.095, "ff": 1.148}
-MONITOR_GAIN = {"tt": 2.859, "ss": 2.680, "ff": 3.044}
 
 # source impedance of the stepped code inputs
 CODE_SOURCE_RESISTANCE = "1k"
@@ -26,8 +23,6 @@ CODE_SOURCE_RESISTANCE = "1k"
 # junctions of a 2-fin code driver, by the rule of the cells (918e-18 m2 and 122 nm a fin)
 DRIVER_JUNCTIONS = "asej={2*918e-18} adej={2*918e-18} psej={2*122e-9} pdej={2*122e-9}"
 
-# demux clock input, the pin charge of its clock inverter at tt
-DEMUX_CLOCK_LOAD = "1.0f"
 
 # longest bulk delay of the nominal channel's runs, and the supply's ramp
 LONGEST_DELAY = 3.0e-9
@@ -292,3 +287,31 @@ def bias_level(folder, header, netlist):
     if not 0.1 < level < 0.7:
         raise BenchError(f"the bias run gave nbias at {level:.4g} V, outside 0.1 to 0.7 V; see {folder}/bias.log")
     return level
+
+
+def clock_gate_cells(netlist, cells=("slicer", "slicer_ref")):
+    # Each slicer's devices gated by its clock, with drain and source on their bulk rail, so that a
+    # run of the clock path carries the slicers' clock charge without a slicer deciding.
+    text = open(netlist).read()
+    lines = []
+    for cell in cells:
+        found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if not found:
+            raise BenchError(f"{netlist} holds no .subckt {cell}")
+        body = found.group(0).replace("\n+", " ").splitlines()
+        fields = body[0].split()
+        ports = [field for field in fields[2:] if "=" not in field and field.lower() != "params:"]
+        parameters = [field for field in fields[2:] if "=" in field]
+        if "clk" not in ports or len(ports) < 3:
+            raise BenchError(f"the {cell} cell of {netlist} has no clk port, or no supply ports after it")
+        power, ground = ports[-2], ports[-1]
+        gates = []
+        for line in body[1:-1]:
+            device = line.split()
+            if device and device[0][0] in "nN" and len(device) > 5 and device[2] == "clk":
+                gates.append(" ".join([device[0], device[4], "clk", device[4], *device[4:]]))
+        if not gates:
+            raise BenchError(f"no device of the {cell} cell in {netlist} takes clk at its gate")
+        lines += [f".subckt {cell}_clock_gates clk {power} {ground}" + (" params: " + " ".join(parameters) if parameters else ""),
+                  *gates, f".ends {cell}_clock_gates", ""]
+    return lines

@@ -12,8 +12,8 @@ from measure import prbs_check  # noqa: E402
 from measure.demux_check import sample_bus, words_to_stream  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL, prbs7  # noqa: E402
 from measure.waveform import MeasureError, crossings, read_table, report  # noqa: E402
-from bench_setup import (BOOST_CODE, DLEV_HIGH, DLEV_LOW, ERROR_GAIN, LONGEST_DELAY, MLEV_CODE,  # noqa: E402
-                         MLEV_HIGH, MLEV_LOW, MONITOR_GAIN, MONITOR_LEAD, BenchError, bias_level, bias_start, bus,
+from bench_setup import (BOOST_CODE, DLEV_HIGH, DLEV_LOW, LONGEST_DELAY, MLEV_CODE, MLEV_HIGH,  # noqa: E402
+                         MLEV_LOW, MONITOR_LEAD, BenchError, bias_level, bias_start, bus,
                          code_sources, dac_start, deck_head, ramped_supply, read_run, run_ngspice, setting,
                          write_spiceinit)
 
@@ -88,7 +88,7 @@ def words_of(table, prefix, width, edges, vdd):
     return sample_bus(table["time"], columns, edges, vdd / 2)
 
 
-def check_lane(table, codes, vdd, release, process, phase, apertures):
+def check_lane(table, codes, vdd, release, gains, phase, apertures):
     times = table["time"]
     differential = table["v(xrx.eqp)"] - table["v(xrx.eqn)"]
     eye = measures.eye_centre(times, differential, SENT, longest=LONGEST_DELAY)
@@ -136,14 +136,14 @@ def check_lane(table, codes, vdd, release, process, phase, apertures):
 
     # error words predicted from the CTLE output at the error slicers' instants after the clk0 and clk180 edges
     edges = np.sort(np.concatenate([even, odd]))
-    threshold = ERROR_GAIN[process] * dlev
+    threshold = gains["error"] * dlev
     predicted, usable = measures.predict_samples(times, differential, edges, threshold, GUARD, *apertures["error"])
     positions = measures.error_positions(edges, eye.centre, found.offset, found.first_word, found.words)
     errors = words_to_stream(words_of(table, "err", 16, word_edges, vdd)[chosen])
     error_check = measures.compare_stream(errors, positions, predicted, usable)
 
     # monitor words predicted at the monitor slicer's instants after the clkm edges
-    threshold = MONITOR_GAIN[process] * mlev
+    threshold = gains["monitor"] * mlev
     predicted, usable = measures.predict_samples(times, differential, monitor_edges, threshold, GUARD,
                                                  *apertures["monitor"])
     even_positions = measures.error_positions(even, eye.centre, found.offset, found.first_word, found.words)
@@ -190,7 +190,7 @@ def parameter_value(params, key):
 
 
 def transmitter_common_mode(folder):
-    table = read_table(os.path.join(folder, "clocked_eye", "eye.txt"), ["time", "v(eqp)", "v(eqn)", "v(padp)"])
+    table = read_table(os.path.join(folder, "eye", "eye.txt"), ["time", "v(eqp)", "v(eqn)", "v(padp)"])
     return float(table["v(padp)"][0])
 
 
@@ -199,16 +199,16 @@ def model_codes(folder, header, netlist, vdd):
     import model as lane_model
 
     # With the eye run of the long channel too, which must complete though its eye is closed. The
-    # lane transient waits for the fit and is the longest run of the sign-off, so the four runs
-    # that set the fit's start run at once, and the short aperture run follows the DAC runs.
-    params = lane_model.fit_here(folder, extra_runs=("eye_long",), jobs=4)
+    # lane transient waits for the fit, whose runs go three at a time, the longest first.
+    params = lane_model.fit_here(folder, extra_runs=("eye_long",), jobs=3)
     binary = lane_model.build_lane(os.path.join(folder, "build"))
     height, width = lane_model.direct_eye(params)
+    used = lane_model.used_parameters(params)
     runs = {}
     for ppm in lane_model.OFFSETS_PPM:
         mode = "all" if ppm == 0 else "track"
         runs[ppm] = lane_model.run_lane(binary, params, os.path.join(folder, f"ppm{ppm:+g}"), ppm, mode)
-    figures = lane_model.figures_of(runs, height)
+    figures = {**lane_model.figures_of(runs, height), **used}
     figures["direct_width_ps"] = width
     return figures, params
 
@@ -228,7 +228,6 @@ def main():
     netlist = setting("SIGNOFF_NETLIST")
     folder = setting("SIGNOFF_DIR")
     vdd = float(setting("SIGNOFF_VDD"))
-    process = setting("SIGNOFF_PROCESS")
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise BenchError(f"{path} does not exist")
@@ -260,7 +259,10 @@ def main():
     apertures = {name: tuple(parameter_value(params, f"aperture_{name}_{edge}_ps") * 1e-12
                              for edge in ("rising", "falling"))
                  for name in ("error", "monitor")}
-    figures = check_lane(table, codes, vdd, release, process, phase, apertures)
+    gains = {name: parameter_value(params, f"{name}_gain") for name in ("error", "monitor")}
+    print(f"error and monitor samples predicted with the fit's threshold gains, error {gains['error']:.4f} and "
+          f"monitor {gains['monitor']:.4f}", file=sys.stderr)
+    figures = check_lane(table, codes, vdd, release, gains, phase, apertures)
     figures["height_error_pct"] = abs(found["direct_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100
     figures["width_error_pct"] = abs(found["direct_width_ps"] - figures["eye_width_ps"]) / figures["eye_width_ps"] * 100
     figures["bits_simulated"] = int((stop - FIRST_BIT) / UNIT_INTERVAL)

@@ -67,17 +67,31 @@ def run_lane(binary, params, folder, ppm, mode):
     return training, loop
 
 
-def direct_eye(params):
-    # the model's direct eye as the fit wrote it into the parameter file
+def parameter_values(params, names, what):
     found = {}
     with open(params) as handle:
         for line in handle:
             fields = line.split()
-            if len(fields) == 2 and fields[0] in ("direct_eye_height_mv", "direct_eye_width_ps"):
+            if len(fields) == 2 and fields[0] in names:
                 found[fields[0]] = float(fields[1])
-    if len(found) != 2:
-        raise RunError(f"{params} holds no direct eye; rerun model/fit.py")
+    if any(name not in found for name in names):
+        raise RunError(f"{params} holds no {what}; rerun model/fit.py")
+    return found
+
+
+def direct_eye(params):
+    # the model's direct eye as the fit wrote it into the parameter file
+    found = parameter_values(params, ("direct_eye_height_mv", "direct_eye_width_ps"), "direct eye")
     return found["direct_eye_height_mv"], found["direct_eye_width_ps"]
+
+
+def used_parameters(params):
+    # the measured threshold gains and demux latency that the model runs take
+    found = parameter_values(params, ("error_gain", "monitor_gain", "demux_latency_ps"),
+                             "threshold gains and demux latency")
+    print(f"model runs on {params}: error gain {found['error_gain']:.4f}, monitor gain "
+          f"{found['monitor_gain']:.4f}, demux latency {found['demux_latency_ps']:.0f} ps", file=sys.stderr)
+    return found
 
 
 def figures_of(runs, direct_height):
@@ -110,17 +124,16 @@ def figures_of(runs, direct_height):
     }
 
 
-def fit_here(folder, extra_runs=(), jobs=2):
-    # block runs and fit of the corner that signoff names, the longest run first
+def fit_here(folder, extra_runs=(), jobs=3):
+    # block runs and fit of the corner that signoff names, the longest runs first
     header = setting("SIGNOFF_HEADER")
     netlist = setting("SIGNOFF_NETLIST")
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
-    model_runs.run_blocks(folder, header, netlist, vdd, ["clocked_eye", *extra_runs, "dac_step", "dac_levels", "aperture"],
-                          jobs)
+    runs = ["phases", "demux", "eye", *extra_runs, "thresholds", "aperture", "dac_step", "dac_levels"]
+    model_runs.run_blocks(folder, header, netlist, vdd, runs, jobs)
     params = os.path.join(folder, "params.txt")
-    results = fit.fit(folder, "clocked_eye", "nominal", corner.split("_")[0], corner, params,
-                      os.path.join(folder, "build"), BOOST_CODE, fit.DEMUX_LATENCY_PS, "clocked_eye")
+    results = fit.fit(folder, "eye", "nominal", corner, params, os.path.join(folder, "build"), BOOST_CODE)
     report(results)
     return params
 
@@ -138,6 +151,7 @@ def main():
 
     binary = build_lane(os.path.join(folder, "build"))
     height, _ = direct_eye(params)
+    used = used_parameters(params)
     runs = {}
     for ppm in OFFSETS_PPM:
         mode = "all" if ppm == 0 else "track"
@@ -145,7 +159,7 @@ def main():
         print(f"model run at {ppm:+g} ppm: trained in {runs[ppm][0]['train_us']} us, "
               f"{runs[ppm][0]['tracking_errors']} errors in {runs[ppm][0]['tracking_bits']} bits, "
               f"dither {runs[ppm][1]['dither_codes']} codes", file=sys.stderr)
-    figures = figures_of(runs, height)
+    figures = {**figures_of(runs, height), **used}
     if not all(math.isfinite(value) for value in figures.values()):
         raise RunError("a figure of the model runs is not finite")
     report(figures)

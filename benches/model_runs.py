@@ -3,18 +3,21 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from measure import lane_measures as measures  # noqa: E402
+from measure.demux_check import sent_streams  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
 from measure.waveform import MeasureError, crossings  # noqa: E402
-from bench_setup import (BOOST_CODE, DEMUX_CLOCK_LOAD, DLEV_HIGH, DLEV_LOW, ERROR_GAIN, LONGEST_DELAY,  # noqa: E402
-                         MLEV_CODE, MLEV_HIGH, MLEV_LOW, MONITOR_GAIN, MONITOR_LEAD, MONITOR_REFRATIO, BenchError,
-                         bias_level, bias_start, bus, clock_drivers, code_sources, dac_level, dac_start, deck_head,
-                         ramped_supply, read_run, reference_dacs, run_ngspice, setting, slicer_loads,
-                         stepped_clock_path, stepped_code_sources, transient_control, wire_loads, write_spiceinit)
+from bench_setup import (BOOST_CODE, DLEV_HIGH, DLEV_LOW, LONGEST_DELAY, MLEV_CODE, MLEV_HIGH, MLEV_LOW,  # noqa: E402
+                         MONITOR_LEAD, MONITOR_REFRATIO, SUPPLY_RAMP, BenchError, bias_level, bias_start, bus,
+                         clock_drivers, clock_gate_cells, code_sources, dac_level, deck_head, ramped_supply,
+                         read_run, reference_dacs, run_ngspice, setting, slicer_loads, stepped_clock_path,
+                         stepped_code_sources, transient_control, wire_loads, write_spiceinit)
 
 # channel file and subcircuit
 CHANNELS = {"nominal": ("channel/channel.sp", "channel"), "long": ("channel/channel_long.sp", "channel_long")}
@@ -23,7 +26,11 @@ CHANNELS = {"nominal": ("channel/channel.sp", "channel"), "long": ("channel/chan
 LONGEST_DELAY = {"nominal": LONGEST_DELAY, "long": 6.5e-9}
 
 # run lengths
-# The fit needs 140 bits after the pulse's start, and 160 leave the slow corner some 20 more.
+# The fit takes 140 bits from the pulse's start, which lies 1937.5 ps after the first bit on the
+# nominal channel at ss, tt and ff. Its burst ends BURST_BITS after BURST_START, ten bits and a
+# unit interval later. channel_long's run holds 160 bits and its longer delay.
+BURST_START = 2.0e-9
+BURST_BITS = 151
 EYE_BITS = 160
 CLOCK_SETTLE = 1.5e-9
 # The fit reads each code's last clk0 edge, which two and a half cycles put at least 190 ps after
@@ -78,132 +85,208 @@ def eye_deck(header, netlist, channel, stop):
 
 
 def eye_run(folder, header, netlist, channel):
-    stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY[channel]
+    if channel == "nominal":
+        stop = FIRST_BIT + BURST_START + BURST_BITS * UNIT_INTERVAL
+    else:
+        stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY[channel]
     lines, vectors = eye_deck(header, netlist, channel, stop)
     run_ngspice(folder, "eye", lines, "eye_run_done")
     read_run(folder, "eye", vectors, stop)
 
 
-def clocked_eye_run(folder, header, netlist, vdd):
-    # The nominal channel's eye and the phase table come from one run, in which the slicers take
-    # the CTLE output and the DACs' levels and are clocked by the lane's own clock path while its
-    # codes step. Its length is the phase sweep's, which holds more bits than the fit needs.
-    eye_stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY["nominal"]
-    starts = [0.0] + [CLOCK_SETTLE + index * CODE_DWELL for index in range(len(PHASE_CODES) - 1)]
-    stop = max(eye_stop, CLOCK_SETTLE + (len(PHASE_CODES) - 1) * CODE_DWELL)
-    monitor = [(code - MONITOR_LEAD) % 64 for code in PHASE_CODES]
-    eye_vectors = "v(eqp) v(eqn) v(padp)"
-    phase_vectors = "v(clk0) v(clk180) v(clkm)"
-    path, subcircuit = CHANNELS["nominal"]
-    lines = deck_head(f"* model fit, transmitter through {subcircuit} to the CTLE output and the sampling clocks",
-                      header, netlist) + [
-        f".include {ROOT}/benches/tx_prbs7.inc",
-        f".include {ROOT}/{path}",
-        f".include {ROOT}/circuits/ctle.sp",
-        f".include {ROOT}/benches/clock_source.inc",
-        "",
-        "vsupply vdd 0 {vdd}",
-        "vbench bench 0 {vdd}",
-        "ireference bench iref 20u",
-        "xbias iref nbias vdd 0 bias",
-        *bias_start("nbias", bias_level(folder, header, netlist)),
-        "",
-        "* front end",
-        "xtx txp txn bench tx_prbs7",
-        f"xchannel txp txn padp padn {subcircuit}",
-        "xterm padp padn termp termn vdd 0 rx_term",
-        f"xctle termp termn eqp eqn {bus('boost', 3)} nbias vdd 0 ctle",
-        *code_sources("boost", 3, BOOST_CODE),
-        "",
-        "* clock path",
-        *stepped_clock_path(PHASE_CODES, monitor, starts),
-        "",
-        "* the slicers on the CTLE output, the DACs and the clocks, and the demux clock inverters",
-        *slicer_loads(references=reference_dacs()),
-        *dac_start("dlev", 20, DLEV_RANGE[0], DLEV_RANGE[1], vdd),
-        *dac_start("mlev", MLEV_CODE, MLEV_RANGE[0], MLEV_RANGE[1], vdd),
-        f"cdemux0 clk0 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
-        f"cdemux180 clk180 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
-        *wire_loads(("nbias", "termp", "termn", "eqp", "eqn", "clkip", "clkin", "clkqp", "clkqn", "pidatap",
-                     "pidatan", "pimonp", "pimonn", "clk0", "clk180", "clkm", "clkmb", "de", "deb", "do", "dob",
-                     "ee", "eeb", "eo", "eob", "ms", "msb", "dlevp", "dlevn", "mlevp", "mlevn")),
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {eye_vectors} {phase_vectors}",
-        f"tran 1p {stop:.4g} 0 1p",
-        f"wrdata eye.txt {eye_vectors}",
-        f"wrdata phases.txt {phase_vectors}",
-        "echo eye_run_done",
-        ".endc",
-    ]
-    run_ngspice(folder, "eye", lines, "eye_run_done")
-    read_run(folder, "eye", eye_vectors.split(), stop)
-    read_run(folder, "phases", phase_vectors.split(), stop)
-    write_phase_codes(folder, starts, monitor)
-
-
-def write_phase_codes(folder, starts, monitor):
-    with open(os.path.join(folder, "phases_codes.txt"), "w") as handle:
+def write_phase_codes(folder, name, codes, starts, monitor):
+    with open(os.path.join(folder, f"{name}_codes.txt"), "w") as handle:
         handle.write("start code monitor_code\n")
-        for start, code, monitor_code in zip(starts, PHASE_CODES, monitor):
+        for start, code, monitor_code in zip(starts, codes, monitor):
             handle.write(f"{start:.6g} {code} {monitor_code}\n")
 
 
-def phase_run(folder, header, netlist, vdd, settle=None):
-    # stepped_phase_run writes phases.txt with clk0, clk180 and clkm, which the fit reads whole. The
-    # fit refuses a monitor table that does not agree with the data clock's within a few codes, so
-    # a change of the monitor codes cannot pass unseen. The clock path with junction areas starts
-    # some 7 ns after the supply at tt, later than CLOCK_SETTLE, so a longer settling time before
-    # the first code can replace it for this process.
-    settle = CLOCK_SETTLE if settle is None else settle
-    stepped_phase_run(folder, header, netlist, vdd, PHASE_CODES, "phases", settle)
-    starts = [0.0] + [settle + index * CODE_DWELL for index in range(len(PHASE_CODES) - 1)]
-    write_phase_codes(folder, starts, [(code - MONITOR_LEAD) % 64 for code in PHASE_CODES])
-
-
-def stepped_phase_run(folder, header, netlist, vdd, codes, name, settle):
-    starts = [0.0] + [settle + index * CODE_DWELL for index in range(len(codes) - 1)]
-    stop = settle + (len(codes) - 1) * CODE_DWELL
+def phase_deck(header, netlist, codes, starts, stop, nbias, name):
     monitor = [(code - MONITOR_LEAD) % measures.PI_CODES for code in codes]
     vectors = "v(clk0) v(clk180) v(clkm)"
-    lines = deck_head("* lane code search, clock source to sampling clocks", header, netlist) + [
+    lines = deck_head("* model fit, clock source to sampling clocks with the codes stepping", header, netlist) + [
         f".include {ROOT}/benches/clock_source.inc",
-        "",
+        f".include {ROOT}/benches/lane_clock.inc",
+        *clock_gate_cells(netlist),
         *ramped_supply(),
         "vbench bench 0 {vdd}",
         "ireference bench iref 20u",
         "xbias iref nbias vdd 0 bias",
-        *bias_start("nbias", bias_level(folder, header, netlist)),
+        *bias_start("nbias", nbias),
         *stepped_clock_path(codes, monitor, starts),
         "",
-        "* the slicers on the clocks, inputs at the CTLE output common mode, and the demux clock inverters",
-        "vcommonp eqp 0 {vdd - 0.2}",
-        "vcommonn eqn 0 {vdd - 0.2}",
-        *slicer_loads(),
-        f"cdemux0 clk0 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
-        f"cdemux180 clk180 0 {{{DEMUX_CLOCK_LOAD}*cscale}}",
+        "* the slicers' clock gates and the demux clock inverters, as the lane hangs them on each clock",
+        "xdata_even clk0 vdd 0 slicer_clock_gates",
+        "xerror_even clk0 vdd 0 slicer_ref_clock_gates",
+        "xdata_odd clk180 vdd 0 slicer_clock_gates",
+        "xerror_odd clk180 vdd 0 slicer_ref_clock_gates",
+        f"xmonitor clkm vdd 0 slicer_ref_clock_gates refratio={MONITOR_REFRATIO:g}",
+        "xdemux0 clk0 vdd 0 demux_clock_input",
+        "xdemux180 clk180 vdd 0 demux_clock_input",
         *wire_loads(("nbias", "clkip", "clkin", "clkqp", "clkqn", "pidatap", "pidatan", "pimonp", "pimonn",
-                     "clk0", "clk180", "clkm", "clkmb", "de", "deb", "do", "dob", "ee", "eeb", "eo", "eob", "ms",
-                     "msb")),
+                     "clk0", "clk180", "clkm", "clkmb")),
         "",
         *transient_control(vectors, stop, f"{name}.txt", f"{name}_run_done"),
     ]
-    run_ngspice(folder, name, lines, f"{name}_run_done")
-    table = read_run(folder, name, ["v(clk0)"], stop)
-    edges = crossings(table["time"], table["v(clk0)"], vdd / 2)
+    return lines, vectors.split(), monitor
 
-    # the last clk0 cycle of each code's dwell
-    phases = {}
-    ends = starts[1:] + [stop]
-    for code, end in zip(codes, ends):
-        chosen = edges[(edges > end - measures.CLOCK_PERIOD) & (edges <= end)]
-        if len(chosen) != 1:
-            raise BenchError(f"clk0 rose {len(chosen)} times in the last cycle of pi_code {code}; see {name}.log")
-        phases[code] = measures.edge_phase(chosen)
+
+def phase_run(folder, header, netlist, vdd, settle=None):
+    # The clock path alone, every code held for CODE_DWELL after the first settles. The clock path
+    # with junction areas starts some 7 ns after the supply at tt without the bias at its level,
+    # so a longer settling time before the first code can replace CLOCK_SETTLE for such a run.
+    settle = CLOCK_SETTLE if settle is None else settle
+    starts = [0.0] + [settle + index * CODE_DWELL for index in range(len(PHASE_CODES) - 1)]
+    stop = settle + (len(PHASE_CODES) - 1) * CODE_DWELL
+    lines, vectors, monitor = phase_deck(header, netlist, PHASE_CODES, starts, stop,
+                                         bias_level(folder, header, netlist), "phases")
+    run_ngspice(folder, "phases", lines, "phases_run_done")
+    read_run(folder, "phases", vectors, stop)
+    write_phase_codes(folder, "phases", PHASE_CODES, starts, monitor)
+
+
+def threshold_deck(header, netlist):
+    # benches/slicer_ref.sp whole, on the corner's header and netlist: its own operating point sets
+    # the CTLE output's common mode, and its searches take each slicer's threshold at four codes
+    lines = open(os.path.join(ROOT, "benches", "slicer_ref.sp")).read().rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise BenchError("benches/slicer_ref.sp does not end with .end")
+    body = [line for line in lines[1:-1] if not line.startswith(".param cwire=")]
+    body = [line.replace(".include benches/", f".include {ROOT}/benches/").replace(
+        ".include circuits/", f".include {ROOT}/circuits/") for line in body]
+    # The lane clock's load holds a net named error, which the log check would read as a failure in
+    # the initial solution that each transient prints, so none is printed.
+    return deck_head("* model fit, threshold gains of the reference slicers at the CTLE output's common mode", header,
+                     netlist) + [".options noinit"] + body
+
+
+def threshold_run(folder, header, netlist, vdd):
+    table = os.path.join(folder, "thresholds.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    lines = threshold_deck(header, netlist)
+    lines.insert(max(index for index, line in enumerate(lines) if line.strip() == ".endc"), "echo thresholds_run_done")
+    run_ngspice(folder, "thresholds", lines, "thresholds_run_done")
+    if not os.path.isfile(table):
+        raise BenchError(f"the threshold run wrote no {table}")
+
+
+# The demux run's slicer outputs move this long after their clock's crossing, a decision of a
+# data slicer on a large input, and the reset is released a quarter cycle after a clk0 edge.
+DEMUX_SLICER_DELAY = 35e-12
+DEMUX_EDGE = 15e-12
+DEMUX_RELEASE_CYCLES = 2
+DEMUX_PROBE_CYCLES = 4
+DEMUX_STOP = 4.7e-9
+DEMUX_OUTPUTS = [f"data{index}" for index in range(16)] + [f"err{index}" for index in range(16)] + \
+    [f"mon{index}" for index in range(8)]
+
+
+def demux_clocks():
+    # clk0 and clk180 through clk_cmos from the interpolator's output, with the slicers' clock gates
+    return [
+        "xclocksource clocksourcep clocksourcen vdd interpolator_source delay=0",
+        "xcmos clocksourcep clocksourcen clk0 clk180 vdd 0 clk_cmos",
+        "xdata_even clk0 vdd 0 slicer_clock_gates",
+        "xerror_even clk0 vdd 0 slicer_ref_clock_gates",
+        "xdata_odd clk180 vdd 0 slicer_clock_gates",
+        "xerror_odd clk180 vdd 0 slicer_ref_clock_gates",
+    ]
+
+
+def demux_probe(folder, header, netlist, vdd):
+    # the clocks' crossings with the demux clock inverters in place of the demux
+    stop = DEMUX_PROBE_CYCLES * measures.CLOCK_PERIOD
+    vectors = "v(clk0) v(clk180)"
+    lines = deck_head("* model fit, demux clocks alone", header, netlist) + [
+        f".include {ROOT}/benches/lane_clock.inc",
+        *clock_gate_cells(netlist),
+        "vsupply vdd 0 {vdd}",
+        *demux_clocks(),
+        "xdemux0 clk0 vdd 0 demux_clock_input",
+        "xdemux180 clk180 vdd 0 demux_clock_input",
+        *wire_loads(("clocksourcep", "clocksourcen", "clk0", "clk180")),
+        "",
+        *transient_control(vectors, stop, "demux_probe.txt", "demux_probe_run_done"),
+    ]
+    run_ngspice(folder, "demux_probe", lines, "demux_probe_run_done")
+    table = read_run(folder, "demux_probe", vectors.split(), stop)
+    phases = []
+    for name in ("v(clk0)", "v(clk180)"):
+        edges = crossings(table["time"], table[name], vdd / 2)
+        if len(edges) < 2:
+            raise BenchError(f"{name[2:-1]} rose fewer than twice in the demux probe; see demux_probe.log")
+        phases.append(float(measures.edge_phase(edges[-2:])))
     return phases
 
+
+def stream_source(name, bits, changes):
+    # the complement of each bit, since a 4-fin inverter stands for the slicer's output stage
+    def level(bit):
+        return "0" if bit else "{vdd}"
+    points = [f"0 {level(bits[0])}"]
+    for before, after, change in zip(bits, bits[1:], changes[1:]):
+        if before != after:
+            points.append(f"{change - DEMUX_EDGE / 2:.6g} {level(before)} {change + DEMUX_EDGE / 2:.6g} {level(after)}")
+    junctions = "asej={4*918e-18} adej={4*918e-18} psej={4*122e-9} pdej={4*122e-9}"
+    return [
+        f"v{name}source {name}source 0 pwl({' '.join(points)})",
+        f"n{name}up {name} {name}source bench bench pmos_lvt l=21n nfin=4 {junctions}",
+        f"n{name}down {name} {name}source 0 0 nmos_lvt l=21n nfin=4 {junctions}",
+    ]
+
+
+def demux_plan(phases, stop):
+    # each stream's bits and the instants at which they are placed on the slicer outputs
+    period = measures.CLOCK_PERIOD
+    even_phase = phases[0]
+    odd_phase = even_phase + np.mod(phases[1] - even_phase, period)
+    cycles = int((stop - odd_phase - DEMUX_SLICER_DELAY) // period) + 1
+    streams = sent_streams(cycles)
+    even = even_phase + np.arange(cycles) * period + DEMUX_SLICER_DELAY
+    odd = odd_phase + np.arange(cycles) * period + DEMUX_SLICER_DELAY
+    monitor = even - MONITOR_LEAD * period / measures.PI_CODES
+    release = even_phase + (DEMUX_RELEASE_CYCLES + 0.25) * period
+    placed = np.empty(2 * cycles)
+    placed[0::2], placed[1::2] = even, odd
+    return streams, {"de": (streams["data"][0::2], even), "do": (streams["data"][1::2], odd),
+                     "ee": (streams["error"][0::2], even), "eo": (streams["error"][1::2], odd),
+                     "ms": (streams["monitor"], monitor)}, placed, release
+
+
+def demux_run(folder, header, netlist, vdd):
+    phases = demux_probe(folder, header, netlist, vdd)
+    _, inputs, placed, release = demux_plan(phases, DEMUX_STOP)
+    vectors = " ".join(["v(clk0)", "v(clk180)", "v(clk1g)", "v(rst)"] + [f"v({net})" for net in DEMUX_OUTPUTS])
+    outputs = f"{bus('data', 16)} {bus('err', 16)} {bus('mon', 8)} clk1g"
+    lines = deck_head("* model fit, demux latency from the sampling clocks to clk1g", header, netlist) + [
+        f".include {ROOT}/circuits/demux.sp",
+        f".include {ROOT}/benches/lane_clock.inc",
+        *clock_gate_cells(netlist),
+        "",
+        "* both supplies ramp up from zero, as the dividers' operating point fails to converge at ff",
+        *ramped_supply(),
+        f"vbench bench 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})",
+        *demux_clocks(),
+        f"vrstsource rstsource 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + DEMUX_EDGE:.6g} 0)",
+        "rrst rstsource rst 50",
+        "",
+        "* the slicer outputs, each bit placed a slicer's decision after its clock's crossing",
+        *[line for net, (bits, changes) in inputs.items() for line in stream_source(net, bits, changes)],
+        "",
+        "* The demux takes clkm but uses none of it.",
+        f"xdemux de do ee eo ms clk0 clk180 0 rst {outputs} vdd 0 demux",
+        *[f"cload{net} {net} 0 {{0.6f*cscale}}" for net in outputs.split()],
+        *wire_loads(("clocksourcep", "clocksourcen", "clk0", "clk180", "rst", "de", "do", "ee", "eo", "ms")),
+        "",
+        *transient_control(vectors, DEMUX_STOP, "demux.txt", "demux_run_done"),
+    ]
+    run_ngspice(folder, "demux", lines, "demux_run_done")
+    read_run(folder, "demux", vectors.split(), DEMUX_STOP)
+    with open(os.path.join(folder, "demux_plan.txt"), "w") as handle:
+        handle.write("bit placed release\n")
+        for index, time in enumerate(placed):
+            handle.write(f"{index} {time:.9g} {release:.9g}\n")
 
 
 def dac_deck(header, netlist, vdd):
@@ -317,8 +400,8 @@ APERTURE_DLEV_CODE = 19
 APERTURE_SLICERS = {"data": ("clk0", "de"), "error": ("clk0", "ee"), "monitor": ("clkm", "ms")}
 
 
-def aperture_thresholds(process, dlev, mlev):
-    return {"data": 0.0, "error": ERROR_GAIN[process] * dlev, "monitor": MONITOR_GAIN[process] * mlev}
+def aperture_thresholds(error_gain, monitor_gain, dlev, mlev):
+    return {"data": 0.0, "error": error_gain * dlev, "monitor": monitor_gain * mlev}
 
 
 def aperture_edge(crossing, rising):
@@ -432,10 +515,11 @@ def aperture_run(folder, header, netlist, vdd):
     read_run(folder, "aperture", vectors, stop)
 
 RUNS = {
-    "clocked_eye": clocked_eye_run,
     "eye": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, "nominal"),
     "eye_long": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, "long"),
     "phases": phase_run,
+    "thresholds": threshold_run,
+    "demux": demux_run,
     "dac_levels": dac_levels_run,
     "dac_step": dac_step_run,
     "aperture": aperture_run,
@@ -462,7 +546,7 @@ def run_blocks(top, header, netlist, vdd, names, jobs, settle=None):
 def main():
     parser = argparse.ArgumentParser(description="block runs for the model fit")
     parser.add_argument("--runs", nargs="+", default=list(RUNS), choices=list(RUNS))
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--jobs", type=int, default=3, choices=(1, 2, 3))
     parser.add_argument("--clock-settle-ns", type=float,
                         help="time before the phase run's first code is measured, in place of the lane's")
     arguments = parser.parse_args()

@@ -11,9 +11,12 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import model_runs  # noqa: E402
-from bench_setup import BOOST_CODE, ERROR_GAIN, MONITOR_GAIN  # noqa: E402
+from bench_setup import BOOST_CODE  # noqa: E402
 from measure import lane_measures as measures  # noqa: E402
+from measure import threshold  # noqa: E402
 from measure.aperture import sampling_instants  # noqa: E402
+from measure.demux_check import DATA_COLUMNS, ERROR_COLUMNS, MONITOR_COLUMNS, sent_streams  # noqa: E402
+from measure.demux_latency import sampling_crossings, word_latency  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL, prbs7  # noqa: E402
 from measure.waveform import MeasureError, crossings, read_table  # noqa: E402
 
@@ -45,9 +48,13 @@ METASTABLE_MV = 0.05
 # further than this from the crossing means the run was misread.
 LARGEST_APERTURE = 30e-12
 
-# last bit at the CTLE output to the clk1g edge that reads its word, as the lane bench prints it
-# less the eye centre's delay
-DEMUX_LATENCY_PS = 2000.0
+# The error slicer's reference pair is as wide as its signal pair and the monitor's MONITOR_REFRATIO
+# times as wide, so a threshold gain outside these ranges means the threshold run was misread.
+GAIN_RANGES = {"error": (0.8, 1.5), "monitor": (2.0, 3.6)}
+
+# The demux hands the logic whole words, and a latency outside one to four of them means the demux
+# run was misread.
+LATENCY_RANGE_PS = (1000.0, 4000.0)
 CLK1G_DELAY_PS = 0.0
 
 SMALLEST_EYE_BITS = 100
@@ -239,14 +246,14 @@ def dac_levels(folder):
     return table["dlev"], table["mlev"]
 
 
-def apertures(folder, process):
+def apertures(folder, error_gain, monitor_gain):
     # each slicer's rising and falling sampling instants against its clock's crossing
     table = read_table(os.path.join(folder, "aperture.txt"), ["time", "v(eqp)", "v(eqn)", "v(dlevp)", "v(dlevn)",
                                                              "v(mlevp)", "v(mlevn)", "v(clk0)", "v(clkm)",
                                                              "v(de)", "v(ee)", "v(ms)"])
     dlev = float(np.mean(table["v(dlevp)"] - table["v(dlevn)"]))
     mlev = float(np.mean(table["v(mlevp)"] - table["v(mlevn)"]))
-    thresholds = model_runs.aperture_thresholds(process, dlev, mlev)
+    thresholds = model_runs.aperture_thresholds(error_gain, monitor_gain, dlev, mlev)
     differential = table["v(eqp)"] - table["v(eqn)"]
     found = {}
     for name, (clock, output) in model_runs.APERTURE_SLICERS.items():
@@ -261,6 +268,49 @@ def apertures(folder, process):
                                f"crossing, further than {LARGEST_APERTURE * 1e12:.0f} ps")
         found[name] = instants
     return found
+
+
+def threshold_gains(folder):
+    # the error and monitor slicers' threshold against their DAC levels, by measure.threshold
+    table = read_table(os.path.join(folder, "thresholds.txt"), threshold.COLUMNS)
+    try:
+        figures = threshold.measure(table)
+    except MeasureError as error:
+        raise FitError(f"the threshold run cannot be measured: {error}") from None
+    gains = {use: float(figures[f"gain_{use}"]) for use in GAIN_RANGES}
+    for use, (low, high) in GAIN_RANGES.items():
+        if not low <= gains[use] <= high:
+            raise FitError(f"the {use} slicer's threshold gain is {gains[use]:.4g}, outside {low:g} to {high:g}")
+    return gains["error"], gains["monitor"], float(figures["common_mv"])
+
+
+def demux_latency(folder, aperture):
+    # from the last bit of a word at the CTLE output, an aperture after its clock's crossing, to
+    # the clk1g rising edge that reads the word
+    columns = ["time", "v(clk0)", "v(clk180)", "v(clk1g)", "v(rst)"] + [
+        f"v({name})" for name in DATA_COLUMNS + ERROR_COLUMNS + MONITOR_COLUMNS]
+    table = read_table(os.path.join(folder, "demux.txt"), columns)
+    plan = read_table(os.path.join(folder, "demux_plan.txt"), ["bit", "placed", "release"])
+    if list(plan["bit"].astype(int)) != list(range(len(plan["bit"]))) or len(plan["bit"]) % 2:
+        raise FitError("the demux run's plan does not hold an even count of bits in order")
+    times = table["time"]
+    level = (table["v(clk1g)"].max() + table["v(clk1g)"].min()) / 2
+    try:
+        instants = np.empty(len(plan["placed"]))
+        for start, clock in ((0, "v(clk0)"), (1, "v(clk180)")):
+            instants[start::2] = sampling_crossings(plan["placed"][start::2], crossings(times, table[clock], level),
+                                                    measures.CLOCK_PERIOD)
+        latency, words = word_latency(times, table["v(clk1g)"], [table[f"v({name})"] for name in DATA_COLUMNS],
+                                      [table[f"v({name})"] for name in ERROR_COLUMNS],
+                                      [table[f"v({name})"] for name in MONITOR_COLUMNS], level,
+                                      float(plan["release"][0]), sent_streams(len(plan["bit"]) // 2), instants)
+    except MeasureError as error:
+        raise FitError(f"the demux latency cannot be measured: {error}") from None
+    latency_ps = (latency - aperture) * 1e12
+    low, high = LATENCY_RANGE_PS
+    if not low <= latency_ps <= high:
+        raise FitError(f"the demux latency is {latency_ps:.0f} ps, outside {low:g} to {high:g} ps")
+    return latency_ps, words
 
 
 def step_time_constant(times, level, start, stop):
@@ -358,7 +408,7 @@ def read_eye(folder):
     return table["time"], table["v(eqp)"] - table["v(eqn)"]
 
 
-def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_latency_ps, phase_folder="phases"):
+def fit(runs, eye_folder, channel, corner, output, build, boost):
     times, differential = read_eye(os.path.join(runs, eye_folder))
     pulse = fit_pulse(times, differential)
     check_polarity(pulse)
@@ -367,13 +417,14 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
     centre = eye.centre if eye else main_cursor_delay(pulse)
     figures = pulse_figures(pulse, times, differential, centre)
 
-    phase, spacing, monitor = phase_table(os.path.join(runs, phase_folder))
+    phase, spacing, monitor = phase_table(os.path.join(runs, "phases"))
     dlev, mlev = dac_levels(os.path.join(runs, "dac_levels"))
     tau, constants = dac_time_constant(os.path.join(runs, "dac_step"))
-    instants = apertures(os.path.join(runs, "aperture"), process)
+    error_gain, monitor_gain, common_mv = threshold_gains(os.path.join(runs, "thresholds"))
+    instants = apertures(os.path.join(runs, "aperture"), error_gain, monitor_gain)
+    latency_ps, latency_words = demux_latency(os.path.join(runs, "demux"), instants["data"].mean)
     level = measures.level_of_ones(times, differential, SENT, centre) if eye else figures.main
-    code, dlev_code = centre_codes(phase, dlev * 1e3, ERROR_GAIN[process], centre, level,
-                                   instants["data"].mean)
+    code, dlev_code = centre_codes(phase, dlev * 1e3, error_gain, centre, level, instants["data"].mean)
 
     values = {
         "corner": corner,
@@ -392,8 +443,8 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         "monitor_phase_ps": monitor * 1e12,
         "dlev_mv": dlev * 1e3,
         "mlev_mv": mlev * 1e3,
-        "error_gain": ERROR_GAIN[process],
-        "monitor_gain": MONITOR_GAIN[process],
+        "error_gain": error_gain,
+        "monitor_gain": monitor_gain,
         "dac_tau_ps": tau * 1e12,
         "aperture_data_rising_ps": instants["data"].rising * 1e12,
         "aperture_data_falling_ps": instants["data"].falling * 1e12,
@@ -403,7 +454,7 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         "aperture_monitor_falling_ps": instants["monitor"].falling * 1e12,
         "metastable_mv": METASTABLE_MV,
         "offset_sigma_mv": OFFSET_SIGMA_MV,
-        "demux_latency_ps": demux_latency_ps,
+        "demux_latency_ps": latency_ps,
         "clk1g_delay_ps": CLK1G_DELAY_PS,
         "eye_centre_ps": centre * 1e12,
         "waveform_stop_ps": times[-1] * 1e12,
@@ -412,8 +463,8 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         "direct_eye_height_mv": 0.0,
         "direct_eye_width_ps": 0.0,
     }
-    runs_read = f"{eye_folder} (eye and phases)" if eye_folder == phase_folder else f"{eye_folder}, {phase_folder}"
-    note = f"from the block runs {runs_read}, dac_levels, dac_step and aperture of benches/model_runs.py at {corner}"
+    note = (f"from the block runs {eye_folder}, phases, thresholds, demux, dac_levels, dac_step and aperture of "
+            f"benches/model_runs.py at {corner}")
     write_parameters(output, values, note)
 
     # the model's own eye, measured as the transistors' is, sets its eye centre
@@ -426,7 +477,7 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         values["direct_eye_height_mv"] = model_eye.height * 1e3
         values["direct_eye_width_ps"] = model_eye.width * 1e12
         model_level = measures.level_of_ones(model_times, model_differential, SENT, model_eye.centre)
-        values["centre_code"], values["centre_dlev"] = centre_codes(phase, dlev * 1e3, ERROR_GAIN[process], model_eye.centre,
+        values["centre_code"], values["centre_dlev"] = centre_codes(phase, dlev * 1e3, error_gain, model_eye.centre,
                                                                     model_level, instants["data"].mean)
         write_parameters(output, values, note)
 
@@ -443,6 +494,11 @@ def fit(runs, eye_folder, channel, process, corner, output, build, boost, demux_
         "long_run_zeros_error_mv": figures.long_zero_error * 1e3,
         "dac_tau_ps": tau * 1e12,
         "dac_tau_spread_ps": (max(constants) - min(constants)) * 1e12,
+        "error_gain": error_gain,
+        "monitor_gain": monitor_gain,
+        "threshold_common_mv": common_mv,
+        "demux_latency_ps": latency_ps,
+        "demux_words_compared": latency_words,
         "centre_code": values["centre_code"],
         "centre_dlev": values["centre_dlev"],
         **{f"aperture_{name}_{edge}_ps": getattr(instants[name], edge) * 1e12
@@ -467,17 +523,10 @@ def main():
     parser.add_argument("--corner", required=True, help="corner name, as tt_0v70_25c")
     parser.add_argument("--output", required=True)
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "model"))
-    parser.add_argument("--demux-latency-ps", type=float, default=DEMUX_LATENCY_PS)
-    parser.add_argument("--eye-folder", help="run folder holding eye.txt (default eye, or eye_long for channel_long)")
-    parser.add_argument("--phase-folder", default="phases",
-                        help="run folder holding phases.txt, clocked_eye for the model and lane benches' runs")
     arguments = parser.parse_args()
-    process = arguments.corner.split("_")[0]
-    if process not in MONITOR_GAIN:
-        raise FitError(f"no threshold gain for process {process}")
-    eye_folder = arguments.eye_folder or ("eye" if arguments.channel == "nominal" else "eye_long")
-    results = fit(arguments.runs, eye_folder, arguments.channel, process, arguments.corner, arguments.output,
-                  arguments.build, BOOST_CODE, arguments.demux_latency_ps, arguments.phase_folder)
+    eye_folder = "eye" if arguments.channel == "nominal" else "eye_long"
+    results = fit(arguments.runs, eye_folder, arguments.channel, arguments.corner, arguments.output, arguments.build,
+                  BOOST_CODE)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

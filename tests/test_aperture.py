@@ -8,7 +8,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import bench_setup  # noqa: E402
 import fit  # noqa: E402
 from measure.aperture import sampled_values, sampling_instants  # noqa: E402
 from measure.lane_measures import predict_samples  # noqa: E402
@@ -23,6 +22,8 @@ FIRST = -12e-12
 SLOPE = 5e9
 SWING = 0.150
 VDD = 0.7
+ERROR_GAIN = 1.105
+MONITOR_GAIN = 2.859
 
 
 def sweep(first=FIRST, steps=STEPS):
@@ -142,7 +143,7 @@ def aperture_table(folder, instants):
     # an aperture run's file in which each slicer keeps its own rising and falling instants
     times, clock, differential = sweep(first=-40e-12, steps=70)
     dlev, mlev = 0.092, 0.0026
-    thresholds = {"data": 0.0, "error": bench_setup.ERROR_GAIN["tt"] * dlev, "monitor": bench_setup.MONITOR_GAIN["tt"] * mlev}
+    thresholds = {"data": 0.0, "error": ERROR_GAIN * dlev, "monitor": MONITOR_GAIN * mlev}
     outputs = {name: decisions(times, clock, differential, thresholds[name], *instants[name]) for name in instants}
     common = VDD - 0.2
     columns = {"time": times, "v(clk0)": clock, "v(clkm)": clock, "v(eqp)": common + differential / 2,
@@ -159,7 +160,7 @@ def aperture_table(folder, instants):
 def test_fit_reads_each_slicer_at_its_threshold(tmp_path):
     instants = {"data": (7.3e-12, 7.4e-12), "error": (10.8e-12, 3.8e-12), "monitor": (3.8e-12, 10.8e-12)}
     aperture_table(tmp_path, instants)
-    found = fit.apertures(str(tmp_path), "tt")
+    found = fit.apertures(str(tmp_path), ERROR_GAIN, MONITOR_GAIN)
     for name, (rising, falling) in instants.items():
         assert found[name].rising == pytest.approx(rising, abs=0.6e-12)
         assert found[name].falling == pytest.approx(falling, abs=0.6e-12)
@@ -168,23 +169,23 @@ def test_fit_reads_each_slicer_at_its_threshold(tmp_path):
 def test_fit_refuses_an_instant_it_cannot_measure(tmp_path):
     aperture_table(tmp_path, {"data": (7.3e-12, 7.4e-12), "error": (60e-12, 3.8e-12), "monitor": (4e-12, 4e-12)})
     with pytest.raises(fit.FitError, match="error slicer's sampling instant cannot be measured"):
-        fit.apertures(str(tmp_path), "tt")
+        fit.apertures(str(tmp_path), ERROR_GAIN, MONITOR_GAIN)
 
 
 def test_fit_refuses_an_instant_far_from_the_crossing(tmp_path):
     aperture_table(tmp_path, {"data": (7.3e-12, 7.4e-12), "error": (10.8e-12, 3.8e-12), "monitor": (4e-12, -33e-12)})
     with pytest.raises(fit.FitError, match="monitor slicer samples a falling input -33"):
-        fit.apertures(str(tmp_path), "tt")
+        fit.apertures(str(tmp_path), ERROR_GAIN, MONITOR_GAIN)
 
 
 def test_fit_refuses_a_garbled_run():
     with pytest.raises(MeasureError, match="not a number"):
-        fit.apertures(os.path.join(CASES, "aperture_garbled"), "tt")
+        fit.apertures(os.path.join(CASES, "aperture_garbled"), ERROR_GAIN, MONITOR_GAIN)
 
 
 def test_fit_refuses_a_missing_run(tmp_path):
     with pytest.raises(MeasureError, match="is missing"):
-        fit.apertures(str(tmp_path), "tt")
+        fit.apertures(str(tmp_path), ERROR_GAIN, MONITOR_GAIN)
 
 
 def triangle():

@@ -113,6 +113,47 @@ def test_clock_drivers_keep_the_polarity_and_grow():
     assert all("asej=" in line for line in lines if line.startswith("n"))
 
 
+SLICER_CELLS = """.subckt slicer inp inn clk q qb vdd vss
+ntail tail clk vss vss nmos_lvt l=21n nfin=24 asej={24*918e-18}
+ninp xn inp tail vss nmos_lvt l=21n nfin=32
+nprechargen outn clk vdd vdd pmos_lvt l=21n nfin=4
+.ends slicer
+.subckt slicer_ref inp inn refp refn clk q qb vdd vss refratio=1
+ntailp sourcep clk vss vss nmos_lvt l=21n nfin=16
+nreftailp refsourcep clk vss vss nmos_lvt l=21n nfin={16*refratio}
++ asej={16*refratio*918e-18}
+nkeep q qb vdd vdd pmos_rvt l=21n nfin=1
+.ends slicer_ref
+"""
+
+
+def test_clock_gates_keep_only_the_clocked_devices(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SLICER_CELLS)
+    lines = bench_setup.clock_gate_cells(str(netlist))
+    assert lines[0] == ".subckt slicer_clock_gates clk vdd vss"
+    assert "ntail vss clk vss vss nmos_lvt l=21n nfin=24 asej={24*918e-18}" in lines
+    assert "nprechargen vdd clk vdd vdd pmos_lvt l=21n nfin=4" in lines
+    assert ".subckt slicer_ref_clock_gates clk vdd vss params: refratio=1" in lines
+    assert "nreftailp vss clk vss vss nmos_lvt l=21n nfin={16*refratio} asej={16*refratio*918e-18}" in lines
+    assert not any(line.startswith(("ninp", "nkeep")) for line in lines)
+
+
+def test_clock_gates_of_a_missing_cell_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SLICER_CELLS.split(".subckt slicer_ref")[0])
+    with pytest.raises(bench_setup.BenchError, match="no .subckt slicer_ref"):
+        bench_setup.clock_gate_cells(str(netlist))
+
+
+def test_clock_gates_of_a_cell_without_clocked_devices_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SLICER_CELLS.replace(" clk vss vss nmos_lvt l=21n nfin=24", " inp vss vss nmos_lvt l=21n nfin=24")
+                       .replace("nprechargen outn clk", "nprechargen outn inp"))
+    with pytest.raises(bench_setup.BenchError, match="no device of the slicer cell"):
+        bench_setup.clock_gate_cells(str(netlist))
+
+
 def test_transient_writes_times_with_enough_digits():
     lines = bench_setup.transient_control("v(a)", 1e-9, "a.txt", "done")
     assert lines.index("set numdgt=16") < lines.index("wrdata a.txt v(a)")

@@ -67,6 +67,19 @@ def test_parameter_file_without_direct_eye_fails(tmp_path):
         model.direct_eye(str(path))
 
 
+def test_measured_gains_and_latency_are_taken_from_the_file(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("corner tt_0v70_25c\nerror_gain 1.105\nmonitor_gain 2.859\ndemux_latency_ps 1232.5\n")
+    assert model.used_parameters(str(path)) == {"error_gain": 1.105, "monitor_gain": 2.859, "demux_latency_ps": 1232.5}
+
+
+def test_parameter_file_without_a_measured_latency_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("corner tt_0v70_25c\nerror_gain 1.105\nmonitor_gain 2.859\n")
+    with pytest.raises(model.RunError, match="no threshold gains and demux latency"):
+        model.used_parameters(str(path))
+
+
 def test_training_output_is_read():
     text = "training: train_us = 3.5\nloop_monitor: dither_codes = 2.1\ntraining: status = done\nother: x = 1\n"
     assert model.read_keyed(text, "training") == {"train_us": "3.5", "status": "done"}

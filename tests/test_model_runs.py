@@ -72,3 +72,41 @@ def test_aperture_deck_drives_the_slicers_through_a_source_impedance():
     assert "tran 1p 1e-09 0 1p" in lines
     assert "rinputp inputsourcep eqp {390*rscale}" in lines
     assert not any(line.split()[0].startswith("v") and "eqp" in line.split()[1:3] for line in lines if line.strip())
+
+
+def test_burst_holds_the_bits_that_the_fit_needs():
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import fit
+    assert model_runs.BURST_BITS >= fit.TAPS + fit.SMALLEST_EYE_BITS + 1
+    assert model_runs.BURST_START >= 1937.5e-12 + 62.5e-12
+
+
+def test_demux_bits_follow_their_clocks():
+    streams, inputs, placed, release = model_runs.demux_plan([77e-12, 14.5e-12], 6e-9)
+    delay = model_runs.DEMUX_SLICER_DELAY
+    bits, changes = inputs["de"]
+    assert np.allclose(changes[:3], np.array([77e-12, 202e-12, 327e-12]) + delay)
+    bits, changes = inputs["do"]
+    # clk180's crossing after clk0's, not the one before it
+    assert np.allclose(changes[:2], np.array([139.5e-12, 264.5e-12]) + delay)
+    assert np.allclose(placed[:4], np.array([77e-12, 139.5e-12, 202e-12, 264.5e-12]) + delay)
+    assert list(inputs["de"][0]) == list(streams["data"][0::2][:len(inputs["de"][0])])
+    assert list(inputs["eo"][0]) == list(streams["error"][1::2][:len(inputs["eo"][0])])
+    assert release == pytest.approx(77e-12 + 2.25 * 125e-12)
+    assert placed[-1] < 6e-9
+
+
+def test_demux_sources_carry_the_complement_with_real_edges():
+    lines = model_runs.stream_source("de", [1, 1, 0], [0.1e-9, 0.2e-9, 0.3e-9])
+    assert lines[0] == "vdesource desource 0 pwl(0 0 2.925e-10 0 3.075e-10 {vdd})"
+    assert lines[1].startswith("ndeup de desource bench bench pmos_lvt l=21n nfin=4 asej=")
+
+
+def test_threshold_deck_is_the_slicer_ref_bench_on_the_corner():
+    lines = model_runs.threshold_deck("header.spice", "cells.spice")
+    bench = open(os.path.join(ROOT, "benches", "slicer_ref.sp")).read()
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert sum(line.startswith(".param cwire=") for line in lines) == 1
+    assert "foreach code 0 8 16 31" in lines and "foreach code 0 8 16 31" in bench
+    assert f".include {model_runs.ROOT}/benches/lane_clock.inc" in lines
+    assert [line for line in lines if line.strip()][-1] == ".endc"
