@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -15,7 +16,7 @@ from measure.pattern import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
 from measure.waveform import MeasureError, crossings  # noqa: E402
 from bench_setup import (BOOST_CODE, DLEV_HIGH, DLEV_LOW, LONGEST_DELAY, MLEV_CODE, MLEV_HIGH, MLEV_LOW,  # noqa: E402
                          MONITOR_LEAD, MONITOR_REFRATIO, SUPPLY_RAMP, BenchError, bias_level, bias_start, bus,
-                         clock_drivers, clock_gate_cells, code_sources, dac_level, deck_head, ramped_supply,
+                         clock_drivers, clock_gate_cells, code_sources, dac_level, dac_start, deck_head, ramped_supply,
                          read_run, reference_dacs, run_ngspice, setting, slicer_loads, stepped_clock_path,
                          stepped_code_sources, transient_control, wire_loads, write_spiceinit)
 
@@ -47,7 +48,36 @@ MLEV_RANGE = (MLEV_LOW, MLEV_HIGH)
 PHASE_CODES = list(range(64))
 
 
-def eye_deck(header, netlist, channel, stop):
+def pad_level(folder, header, netlist, channel):
+    # operating level of the pads, an operating point of the transmitter, the channel and rx_term
+    path, subcircuit = CHANNELS[channel]
+    lines = deck_head("* pads' operating point", header, netlist) + [
+        f".include {ROOT}/benches/tx_prbs7.inc",
+        f".include {ROOT}/{path}",
+        "vsupply vdd 0 {vdd}",
+        "vbench bench 0 {vdd}",
+        "xtx txp txn bench tx_prbs7",
+        f"xchannel txp txn padp padn {subcircuit}",
+        "xterm padp padn termp termn vdd 0 rx_term",
+        *wire_loads(("termp", "termn")),
+        "",
+        ".control",
+        "op",
+        "print v(padp)",
+        "echo pads_run_done",
+        ".endc",
+    ]
+    run_ngspice(folder, "pads", lines, "pads_run_done")
+    found = re.search(r"(?m)^v\(padp\) = (\S+)\s*$", open(os.path.join(folder, "pads.log")).read())
+    if not found:
+        raise BenchError(f"the pads run printed no level for padp; see {folder}/pads.log")
+    level = float(found.group(1))
+    if not 0.1 < level < 0.7:
+        raise BenchError(f"the pads run gave padp at {level:.4g} V, outside 0.1 to 0.7 V; see {folder}/pads.log")
+    return level
+
+
+def eye_deck(header, netlist, channel, stop, vdd, nbias, pads):
     vectors = "v(eqp) v(eqn) v(padp)"
     path, subcircuit = CHANNELS[channel]
     lines = deck_head(f"* model fit, transmitter through {subcircuit} to the CTLE output", header, netlist) + [
@@ -55,7 +85,15 @@ def eye_deck(header, netlist, channel, stop):
         f".include {ROOT}/{path}",
         f".include {ROOT}/circuits/ctle.sp",
         "",
-        "vsupply vdd 0 {vdd}",
+        "* The slice's supply ramps up as in the lane, with the pads, the termination's common node,",
+        "* the bias and the DAC outputs held at their levels in the operating point. With a full",
+        "* supply at the start the nominal channel's run stopped with the timestep too small within",
+        "* 0.2 ns at ss and at tt with doubled wire loads.",
+        *ramped_supply(),
+        f".ic v(padp)={pads:.6g} v(padn)={pads:.6g} v(xterm.common)={pads:.6g}",
+        *bias_start("nbias", nbias),
+        *dac_start("dlev", 20, DLEV_RANGE[0], DLEV_RANGE[1], vdd),
+        *dac_start("mlev", MLEV_CODE, MLEV_RANGE[0], MLEV_RANGE[1], vdd),
         "vbench bench 0 {vdd}",
         "ireference bench iref 20u",
         "xtx txp txn bench tx_prbs7",
@@ -84,12 +122,13 @@ def eye_deck(header, netlist, channel, stop):
     return lines, vectors.split()
 
 
-def eye_run(folder, header, netlist, channel):
+def eye_run(folder, header, netlist, vdd, channel):
     if channel == "nominal":
         stop = FIRST_BIT + BURST_START + BURST_BITS * UNIT_INTERVAL
     else:
         stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY[channel]
-    lines, vectors = eye_deck(header, netlist, channel, stop)
+    lines, vectors = eye_deck(header, netlist, channel, stop, vdd, bias_level(folder, header, netlist),
+                              pad_level(folder, header, netlist, channel))
     run_ngspice(folder, "eye", lines, "eye_run_done")
     read_run(folder, "eye", vectors, stop)
 
@@ -515,8 +554,8 @@ def aperture_run(folder, header, netlist, vdd):
     read_run(folder, "aperture", vectors, stop)
 
 RUNS = {
-    "eye": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, "nominal"),
-    "eye_long": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, "long"),
+    "eye": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, vdd, "nominal"),
+    "eye_long": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, vdd, "long"),
     "phases": phase_run,
     "thresholds": threshold_run,
     "demux": demux_run,

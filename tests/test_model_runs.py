@@ -110,3 +110,14 @@ def test_threshold_deck_is_the_slicer_ref_bench_on_the_corner():
     assert "foreach code 0 8 16 31" in lines and "foreach code 0 8 16 31" in bench
     assert f".include {model_runs.ROOT}/benches/lane_clock.inc" in lines
     assert [line for line in lines if line.strip()][-1] == ".endc"
+
+
+def test_eye_deck_ramps_the_slice_supply_from_held_levels():
+    lines, vectors = model_runs.eye_deck("header.spice", "cells.spice", "nominal", 11.7e-9, 0.7, 0.41, 0.49)
+    assert "vsupply vdd 0 pwl(0 0 1e-10 {vdd})" in lines
+    assert "vbench bench 0 {vdd}" in lines
+    assert ".ic v(padp)=0.49 v(padn)=0.49 v(xterm.common)=0.49" in lines
+    assert ".ic v(nbias)=0.41" in lines
+    assert any(line.startswith(".ic v(dlevp)=") for line in lines)
+    assert "tran 1p 1.17e-08 0 1p" in lines
+    assert vectors == ["v(eqp)", "v(eqn)", "v(padp)"]
