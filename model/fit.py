@@ -525,8 +525,9 @@ def main():
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "model"))
     arguments = parser.parse_args()
     eye_folder = "eye" if arguments.channel == "nominal" else "eye_long"
-    results = fit(arguments.runs, eye_folder, arguments.channel, arguments.corner, arguments.output, arguments.build,
-                  BOOST_CODE)
+    # the model is built and run from other folders, so the build folder is made absolute
+    results = fit(arguments.runs, eye_folder, arguments.channel, arguments.corner, arguments.output,
+                  os.path.abspath(arguments.build), BOOST_CODE)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
