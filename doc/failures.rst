@@ -154,3 +154,7 @@ The fit first took clk180's spacing from its first rising edge after clk0's last
 In the first lane runs on the model's codes the dLev DAC output started about 25 mV above its level (120 mV at 3 ns against 92 mV at the typical corner) and settled over some 10 ns, far slower than its 0.9 to 1.4 ns step response, so over the compared words it still moved 3.9 mV at tt and 17.0 mV at ss, more than half a step. The lane bench stopped at its settling check. With the supply ramped from 0 V, both outputs charged through switches that hardly conduct while the taps are low. The lane now starts both DAC outputs at their levels at the operating point. They then dip by 15 mV during the 100 ps supply ramp and recover with a time constant near 1.5 ns, and in 8 ns runs dLev moved 0.35 mV at tt, 0.94 mV at ss and 0.05 mV at ff between 4 ns, where the compared words begin, and 8 ns.
 
 With the DAC outputs started at their levels, the lane at tt on the logic's codes held 0 errors in 272 bits, but 3 of 144 error samples differed from their prediction. Each was a sample of 83.5 to 84.8 mV on the rising edge after a negative bit, 15.3 to 16.6 mV below the predicted threshold, which the slicer read as above it. The prediction reads the input at the clock's crossing, while the slicer samples a little later, when a rising input is higher. The fix, a prediction at the slicer's own sampling instant, is not in yet.
+
+The fit's burst for the pulse was first tried with the slicers' clocks held low, so that the slicers would load the CTLE output without deciding. At tt that run stopped with the timestep too small 0.30 ns in, also in its repeat with tight tolerances, before the first bit reached the CTLE output. The burst keeps its slicers clocked from the bench, as the lane clocks them. With the slice's supply full from the start, that run then stopped 0.20 ns in at ss at both wire loads and 0.16 ns in at tt with doubled wire loads, and signoff voided the model bench at ss although the repeat ran through. The burst now ramps the slice's supply as the lane does, with the pads and the termination's common node at their operating level (an operating point of the transmitter, channel and rx_term), the bias node and both DAC outputs at theirs. Both channels' eye runs then pass their first 1.5 ns at every corner and wire load, and the fit's eyes move by less than 0.6 mV.
+
+The threshold run of the fit is benches/slicer_ref.sp on the corner's netlist. Its lane clock load has a net named error, which the initial solution of each transient printed into the log, where the run's log check took it for a failure. The run prints no initial solution.
