@@ -18,7 +18,7 @@ $(VENV)/stamp: requirements.txt
 	touch $@
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 lane: setup
 	signoff sim signoff/reumon.toml lane --corner $(CORNER)
