@@ -8,19 +8,36 @@ from channel import build_channel
 HERE = os.path.dirname(os.path.abspath(__file__))
 CHANNEL = os.path.join(HERE, "..", "channel", "channel.sp")
 CHANNEL_LONG = os.path.join(HERE, "..", "channel", "channel_long.sp")
+CHANNEL_CONNECTOR = os.path.join(HERE, "..", "channel", "channel_connector.sp")
+SIXTEEN_DB = {"channel": CHANNEL, "channel_connector": CHANNEL_CONNECTOR}
+
+
+def channel_pulses(path, name, network):
+    time, transient = build_channel.pulse_transient(path, name, stop=4.5e-9)
+    fft_time, fft_pulse = build_channel.pulse_from_sparameters(network)
+    return time, transient, np.interp(time, fft_time, fft_pulse)
+
+
+@pytest.fixture(scope="module", params=list(SIXTEEN_DB))
+def any_network(request):
+    # 50 MHz steps from DC give a 20 ns window for the inverse FFT
+    return request.param, build_channel.sparameters(SIXTEEN_DB[request.param], request.param, points=1001, stop=50e9)
+
+
+@pytest.fixture(scope="module")
+def any_pulses(any_network):
+    name, network = any_network
+    return channel_pulses(SIXTEEN_DB[name], name, network)
 
 
 @pytest.fixture(scope="module")
 def network():
-    # 50 MHz steps from DC give a 20 ns window for the inverse FFT
     return build_channel.sparameters(CHANNEL, "channel", points=1001, stop=50e9)
 
 
 @pytest.fixture(scope="module")
 def pulses(network):
-    time, transient = build_channel.pulse_transient(CHANNEL, "channel", stop=4.5e-9)
-    fft_time, fft_pulse = build_channel.pulse_from_sparameters(network)
-    return time, transient, np.interp(time, fft_time, fft_pulse)
+    return channel_pulses(CHANNEL, "channel", network)
 
 
 def test_committed_files_are_current():
@@ -28,9 +45,12 @@ def test_committed_files_are_current():
         assert handle.read() == build_channel.channel_netlist("channel")
     with open(CHANNEL_LONG) as handle:
         assert handle.read() == build_channel.channel_netlist("channel_long", build_channel.long_stripline())
+    with open(CHANNEL_CONNECTOR) as handle:
+        assert handle.read() == build_channel.connector_channel_netlist()
 
 
-def test_loss_at_8_ghz(network):
+def test_loss_at_8_ghz(any_network):
+    _, network = any_network
     assert build_channel.loss_db(network, 8e9) == pytest.approx(16.0, abs=0.5)
 
 
@@ -45,8 +65,8 @@ def test_long_channel_loss():
     assert 33 < build_channel.loss_db(long, 8e9) < 42
 
 
-def test_pulse_matches_sdd21(pulses):
-    time, transient, expected = pulses
+def test_pulse_matches_sdd21(any_pulses):
+    time, transient, expected = any_pulses
     peak = np.argmax(transient)
     assert transient[peak] > 0.1
     assert abs(time[peak] - time[np.argmax(expected)]) < 1e-12
@@ -64,3 +84,15 @@ def test_comparison_sees_scale_and_delay(pulses):
 def test_inverse_fft_needs_grid_from_dc(network):
     with pytest.raises(ValueError):
         build_channel.pulse_from_sparameters(network[1:])
+
+
+def test_connector_channel_differs_from_nominal(network):
+    # its stub's notch lies between 16 and 20 GHz, and its connector reflects more at the transmitter
+    connector = build_channel.sparameters(CHANNEL_CONNECTOR, "channel_connector", points=401, stop=20e9)
+    band = (connector.f >= 16e9) & (connector.f <= 20e9)
+    loss = -20 * np.log10(np.abs(build_channel.sdd21(connector)[band]))
+    assert 16.5e9 < connector.f[band][np.argmax(loss)] < 19e9
+    assert loss.max() > 60
+    within = connector.f <= 10e9
+    nominal = network.f <= 10e9
+    assert np.abs(connector.s[within, 0, 0]).max() > 2 * np.abs(network.s[nominal, 0, 0]).max()
