@@ -26,6 +26,11 @@ LONGEST_DELAY = {"nominal": LONGEST_DELAY, "long": 6.5e-9}
 # The fit needs 140 bits after the pulse's start, and 160 leave the slow corner some 20 more.
 EYE_BITS = 160
 CLOCK_SETTLE = 1.5e-9
+# channel_long's pulse reaches the CTLE output 5.18 to 5.19 ns after the first bit at every corner,
+# and the fit's rows start three bits before it, so a run that ends 140 bits after 5.2 ns gives
+# the fit its 140 bits and 4 more
+LONG_ARRIVAL = 5.2e-9
+LONG_BITS_AFTER_ARRIVAL = 140
 # The fit reads each code's last clk0 edge, which two and a half cycles put at least 190 ps after
 # the change, and clk180's edge before it at least 125 ps after.
 CODE_DWELL = 2.5 * measures.CLOCK_PERIOD
@@ -77,8 +82,14 @@ def eye_deck(header, netlist, channel, stop):
     return lines, vectors.split()
 
 
+def eye_run_stop(channel):
+    if channel == "long":
+        return FIRST_BIT + LONG_ARRIVAL + LONG_BITS_AFTER_ARRIVAL * UNIT_INTERVAL
+    return FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY[channel]
+
+
 def eye_run(folder, header, netlist, channel):
-    stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY[channel]
+    stop = eye_run_stop(channel)
     lines, vectors = eye_deck(header, netlist, channel, stop)
     run_ngspice(folder, "eye", lines, "eye_run_done")
     read_run(folder, "eye", vectors, stop)

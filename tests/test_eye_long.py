@@ -55,3 +55,14 @@ def test_columns_of_different_length_fail():
     times, differential = step_at(2.0e-9)
     with pytest.raises(MeasureError, match="differ in length"):
         eye_long.fitted_bits(times, differential[:-1])
+
+
+def test_long_run_ends_once_the_fit_has_its_bits():
+    # the run's last row, with channel_long's pulse at its latest arrival, holds 140 bits and a few more
+    import model_runs
+
+    stop = model_runs.eye_run_stop("long")
+    times = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    differential = np.where(times >= 250e-12 + 5.187e-9, 0.05, 0.0)
+    bits, _ = eye_long.fitted_bits(times, differential)
+    assert 140 < bits <= 146
