@@ -212,6 +212,7 @@ def line_netlist(name, line, inputs, outputs, ladder_first=False):
 
     lines.append("* bulk delay")
     bulk = {}
+    # rel=10 keeps the line from setting breakpoints, as in via_netlist
     for side, start, end in zip("pn", inputs, outputs):
         bulk[side] = f"{name}_bulk{side}"
         ends = (bulk[side], end) if ladder_first else (start, bulk[side])
@@ -253,10 +254,15 @@ def line_netlist(name, line, inputs, outputs, ladder_first=False):
 def via_netlist(via, inputs, outputs):
     stub_delay = via.stub_length * math.sqrt(via.permittivity) / LIGHT
     lines = [f"* via with a stub of {via.stub_length * 1e3:.2f} mm and {stub_delay * 1e12:.2f} ps"]
+    # With its default rel of 1 a lossless line sets a breakpoint one delay after every turn of the
+    # wave at either end. Such a breakpoint lands anywhere, and one that fell 2e-22 s after a time
+    # point forced a step of that size, after which a run stopped with the timestep too small at
+    # an unrelated branch. The step is held to 1 ps anyway, so no line sets breakpoints.
     for side, start, end in zip("pn", inputs, outputs):
         lines.append(f"lvia{side} {start} {end} {number(via.barrel_inductance)}")
         lines.append(f"cvia{side} {end} 0 {number(via.pad_capacitance)}")
-        lines.append(f"tstub{side} {end} 0 stub{side} 0 z0={number(via.stub_impedance)} td={number(stub_delay)}")
+        lines.append(f"tstub{side} {end} 0 stub{side} 0 z0={number(via.stub_impedance)} td={number(stub_delay)} "
+                     "rel=10")
     return lines
 
 
@@ -265,7 +271,8 @@ def connector_netlist(connector, inputs, outputs):
     lines = [f"* connector of {connector.length * 1e3:.1f} mm and {connector.impedance:g} ohm with its two footprints"]
     for side, start, end in zip("pn", inputs, outputs):
         lines.append(f"cconnector{side}in {start} 0 {number(connector.pad_capacitance)}")
-        lines.append(f"tconnector{side} {start} 0 {end} 0 z0={number(connector.impedance)} td={number(connector_delay)}")
+        lines.append(f"tconnector{side} {start} 0 {end} 0 z0={number(connector.impedance)} "
+                     f"td={number(connector_delay)} rel=10")
         lines.append(f"cconnector{side}out {end} 0 {number(connector.pad_capacitance)}")
     return lines
 

@@ -14,6 +14,8 @@ SDD21 rippled by about 0.5 dB with a 4 GHz period. The via reflected off the res
 
 The first comparison of the transient pulse with the inverse FFT of SDD21 showed a 7 ps shift. The reference left out half an edge when it placed the pulse centre, since a SPICE pulse width excludes the edges. The reference was corrected, and the two now agree within 0.03% of the peak.
 
+With channel_connector in place of channel and nothing else changed, the fit's clocked run at ss took a step of 2.1e-22 s at 7.955081 ns and then doubled its step twenty times, so wrdata printed fifteen equal times and the fit stopped on times that do not rise. A repeat that saved all 3,113 node voltages from 7.90 ns showed the slicers and code drivers smooth through that instant, with the slicer tails a few millivolts below ground from clock feedthrough, and a single device swept across zero drain voltage gave smooth currents and charges. Gear integration and 100 Newton iterations a step gave the same step at the same instant. A step of that size followed by doubling is how ngspice reaches a breakpoint. A lossless line with its default rel of 1 sets a breakpoint one delay after every turn of the wave at either of its ends, wherever it falls, and ngspice treats a breakpoint within 100 ulps of the present time as reached. This one fell about 127 ulps after a time point. The via stubs and the connector lines were the only lines without rel=10. With rel=10 on every line the same run had no step under 10 fs, 25,412 time points instead of 36,475 and 322 CPU s instead of 500 (ngspice alone, one thread). The stop at 19.23 ns with the timestep too small on another second channel was not rerun here, since that channel is not in the project.
+
 Slicers and reference DAC
 -------------------------
 

@@ -96,3 +96,13 @@ def test_connector_channel_differs_from_nominal(network):
     within = connector.f <= 10e9
     nominal = network.f <= 10e9
     assert np.abs(connector.s[within, 0, 0]).max() > 2 * np.abs(network.s[nominal, 0, 0]).max()
+
+
+@pytest.mark.parametrize("path", [CHANNEL, CHANNEL_LONG, CHANNEL_CONNECTOR])
+def test_no_lossless_line_sets_breakpoints(path):
+    # with rel below 2 a lossless line sets breakpoints that can force steps of 1e-22 s
+    lines = [line for line in open(path) if line.startswith("t")]
+    assert lines
+    for line in lines:
+        rel = [float(field.split("=")[1]) for field in line.split() if field.startswith("rel=")]
+        assert rel and rel[0] >= 2, line

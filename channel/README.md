@@ -1,6 +1,6 @@
 # Channel
 
-The channel is a model of a line-card stripline, a through via with a short stub, and a package trace, in that order from the transmitter. Each line is a coupled differential RLGC ladder that carries all of its loss, followed or preceded by a lossless `T` line that carries the rest of its delay. The skin effect is a series R-L ladder fitted to a resistance that rises as the square root of frequency above its DC value, and the dielectric loss is a set of shunt R-C branches fitted to a conductance that rises with frequency. The via is the barrel inductance, the pad capacitance and the stub as an open lossless line. Both ladders sit next to the via, so any echo between their residual mismatch and the via stays short.
+The channel is a model of a line-card stripline, a through via with a short stub, and a package trace, in that order from the transmitter. Each line is a coupled differential RLGC ladder that carries all of its loss, followed or preceded by a lossless `T` line that carries the rest of its delay. The skin effect is a series R-L ladder fitted to a resistance that rises as the square root of frequency above its DC value, and the dielectric loss is a set of shunt R-C branches fitted to a conductance that rises with frequency. The via is the barrel inductance, the pad capacitance and the stub as an open lossless line. Every lossless line takes rel=10, so that it sets no breakpoints of its own (see doc/failures.rst, Channel). Both ladders sit next to the via, so any echo between their residual mismatch and the via stays short.
 
 A second channel of the same loss, `channel_connector`, serves as a robustness case for the fit's runs and the lane. Its stripline is split by a backplane connector, its via has a longer stub, and its package has a lower impedance.
 
