@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: setup test lane bench signoff channel transmitter plots model model-speed clean
+.PHONY: setup test lane bench signoff channel channel-robustness transmitter plots model model-speed clean
 
 setup: $(VENV)/stamp
 
@@ -40,6 +40,13 @@ signoff: setup
 # generated sources, committed
 channel: setup
 	$(PYTHON) channel/build_channel.py
+
+# the fit's runs and the lane on channel_connector at every corner, outside CI for their cost
+channel-robustness: setup
+	status=0; for corner in ss_0v665_125c tt_0v70_25c ff_0v735_m40c; do \
+		REUMON_CHANNEL=connector signoff sim signoff/reumon.toml lane --corner $$corner --at wire=1 \
+			--out build/sim/connector_$$corner -j 1 || status=1; \
+	done; exit $$status
 
 transmitter: setup
 	$(PYTHON) benches/make_tx.py

@@ -7,6 +7,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import model_runs  # noqa: E402
 from measure import lane_measures as measures  # noqa: E402
 from measure import prbs_check  # noqa: E402
 from measure.demux_check import sample_bus, words_to_stream  # noqa: E402
@@ -31,10 +32,11 @@ def lane_run(folder, header, netlist, vdd, codes, stop, release, pads):
     outputs = f"{bus('data', 16)} {bus('err', 16)} {bus('mon', 8)} clk1g"
     vectors = (f"v(clk1g) {probes} v(xrx.eqp) v(xrx.eqn) v(xrx.clk0) v(xrx.clk180) v(xrx.clkm) v(xrx.dlevp) "
                "v(xrx.dlevn) v(xrx.mlevp) v(xrx.mlevn) i(vsupply)")
-    lines = deck_head("* lane, transmitter through channel to the demux words", header, netlist) + [
+    channel_path, channel = model_runs.CHANNELS[model_runs.lane_channel()]
+    lines = deck_head(f"* lane, transmitter through {channel} to the demux words", header, netlist) + [
         f".include {ROOT}/benches/tx_prbs7.inc",
         f".include {ROOT}/benches/clock_source.inc",
-        f".include {ROOT}/channel/channel.sp",
+        f".include {ROOT}/{channel_path}",
         f".include {ROOT}/circuits/rx_slice.sp",
         "",
         "* the slice alone draws from vsupply",
@@ -51,7 +53,7 @@ def lane_run(folder, header, netlist, vdd, codes, stop, release, pads):
         *dac_start("xrx.mlev", codes["mlev_code"], MLEV_LOW, MLEV_HIGH, vdd),
         "",
         "xtx txp txn bench tx_prbs7",
-        "xchannel txp txn padp padn channel",
+        f"xchannel txp txn padp padn {channel}",
         "xclock ckip ckin ckqp ckqn bench clock_source delay=0",
         f"vrstsource rstsource 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 15e-12:.6g} 0)",
         "rrst rstsource rst 50",
@@ -198,10 +200,8 @@ def model_codes(folder, header, netlist, vdd):
     # the corner's block runs, the fit and the model runs with the logic and the training code
     import model as lane_model
 
-    # With the eye run of the long channel too, which must complete though its eye is closed. The
-    # lane transient waits for the fit and is the longest run of the sign-off, so the four runs
-    # that set the fit's start run at once, and the short aperture run follows the DAC runs.
-    params = lane_model.fit_here(folder, extra_runs=("eye_long",), jobs=4)
+    # The short DAC and aperture runs follow one another beside the clocked run, and end first.
+    params = lane_model.fit_here(folder, jobs=2)
     binary = lane_model.build_lane(os.path.join(folder, "build"))
     height, width = lane_model.direct_eye(params)
     runs = {}

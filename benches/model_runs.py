@@ -17,10 +17,14 @@ from bench_setup import (BOOST_CODE, DEMUX_CLOCK_LOAD, DLEV_HIGH, DLEV_LOW, ERRO
                          stepped_clock_path, stepped_code_sources, transient_control, wire_loads, write_spiceinit)
 
 # channel file and subcircuit
-CHANNELS = {"nominal": ("channel/channel.sp", "channel"), "long": ("channel/channel_long.sp", "channel_long")}
+CHANNELS = {"nominal": ("channel/channel.sp", "channel"), "long": ("channel/channel_long.sp", "channel_long"),
+            "connector": ("channel/channel_connector.sp", "channel_connector")}
 
-# the long channel's bulk delay is 4.8 ns against 1.9 ns
-LONGEST_DELAY = {"nominal": LONGEST_DELAY, "long": 6.5e-9}
+# the long channel's bulk delay is 4.8 ns against 1.9 ns, and the connector channel's 1.7 ns
+LONGEST_DELAY = {"nominal": LONGEST_DELAY, "long": 6.5e-9, "connector": LONGEST_DELAY}
+
+# channels that the fit's runs and the lane may take, chosen by REUMON_CHANNEL
+LANE_CHANNELS = ("nominal", "connector")
 
 # run lengths
 # The fit needs 140 bits after the pulse's start, and 160 leave the slow corner some 20 more.
@@ -82,6 +86,13 @@ def eye_deck(header, netlist, channel, stop):
     return lines, vectors.split()
 
 
+def lane_channel():
+    name = os.environ.get("REUMON_CHANNEL", "nominal")
+    if name not in LANE_CHANNELS:
+        raise BenchError(f"REUMON_CHANNEL is '{name}', not one of {', '.join(LANE_CHANNELS)}")
+    return name
+
+
 def eye_run_stop(channel):
     if channel == "long":
         return FIRST_BIT + LONG_ARRIVAL + LONG_BITS_AFTER_ARRIVAL * UNIT_INTERVAL
@@ -105,7 +116,7 @@ def clocked_eye_run(folder, header, netlist, vdd):
     monitor = [(code - MONITOR_LEAD) % 64 for code in PHASE_CODES]
     eye_vectors = "v(eqp) v(eqn) v(padp)"
     phase_vectors = "v(clk0) v(clk180) v(clkm)"
-    path, subcircuit = CHANNELS["nominal"]
+    path, subcircuit = CHANNELS[lane_channel()]
     lines = deck_head(f"* model fit, transmitter through {subcircuit} to the CTLE output and the sampling clocks",
                       header, netlist) + [
         f".include {ROOT}/benches/tx_prbs7.inc",
@@ -444,7 +455,7 @@ def aperture_run(folder, header, netlist, vdd):
 
 RUNS = {
     "clocked_eye": clocked_eye_run,
-    "eye": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, "nominal"),
+    "eye": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, lane_channel()),
     "eye_long": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, "long"),
     "phases": phase_run,
     "dac_levels": dac_levels_run,

@@ -72,3 +72,21 @@ def test_aperture_deck_drives_the_slicers_through_a_source_impedance():
     assert "tran 1p 1e-09 0 1p" in lines
     assert "rinputp inputsourcep eqp {390*rscale}" in lines
     assert not any(line.split()[0].startswith("v") and "eqp" in line.split()[1:3] for line in lines if line.strip())
+
+
+def test_lane_channel_is_the_nominal_one_by_default(monkeypatch):
+    monkeypatch.delenv("REUMON_CHANNEL", raising=False)
+    assert model_runs.lane_channel() == "nominal"
+
+
+def test_lane_channel_follows_the_environment(monkeypatch):
+    monkeypatch.setenv("REUMON_CHANNEL", "connector")
+    lines, _ = model_runs.eye_deck("header.spice", "cells.spice", model_runs.lane_channel(), 10e-9)
+    assert any(line.endswith("channel/channel_connector.sp") for line in lines)
+    assert "xchannel txp txn padp padn channel_connector" in lines
+
+
+def test_unknown_lane_channel_fails(monkeypatch):
+    monkeypatch.setenv("REUMON_CHANNEL", "long")
+    with pytest.raises(model_runs.BenchError, match="not one of nominal, connector"):
+        model_runs.lane_channel()
