@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import model_runs  # noqa: E402
 from measure import lane_measures as measures  # noqa: E402
+from measure import lane_timing  # noqa: E402
 from measure import prbs_check  # noqa: E402
 from measure.demux_check import sample_bus, words_to_stream  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL, prbs7  # noqa: E402
@@ -20,8 +21,7 @@ from bench_setup import (BOOST_CODE, DLEV_HIGH, DLEV_LOW, LONGEST_DELAY, MLEV_CO
 
 SENT = prbs7(prbs_check.SENT_BITS)
 
-RESET_RELEASE = 1.6e-9
-DEMUX_ALLOWANCE = 2.0e-9
+# the fewest words that hold the 254 bits of two PRBS-7 periods
 COMPARED_WORDS = 16
 GUARD = 0.015
 
@@ -113,7 +113,8 @@ def check_lane(table, codes, vdd, release, gains, phase, apertures):
     found = prbs_check.check(data, word_edges, SENT)
     chosen = slice(found.first_word, found.first_word + found.words)
     latency = word_edges[found.first_word] - (FIRST_BIT + (found.offset + 16 * found.first_word + 15) * UNIT_INTERVAL)
-    print(f"words aligned at bit offset {found.offset}, {found.words} words from word {found.first_word}, "
+    print(f"words aligned at bit offset {found.offset}, {found.words} words from word {found.first_word} "
+          f"(bit {found.offset + 16 * found.first_word}, read at {word_edges[found.first_word] * 1e9:.4f} ns), "
           f"last bit of a word to its clk1g edge {latency * 1e9:.3f} ns", file=sys.stderr)
 
     # energy over the compared words
@@ -214,6 +215,25 @@ def model_codes(folder, header, netlist, vdd):
     return figures, params
 
 
+def lane_timing_of(folder, params, phase, eye_centre, vdd):
+    # The reset's release sets which bits each word holds. It is placed so that the first word
+    # starts with the first bit sent that clk0 samples, from the clk1g delay after the release and
+    # the latency that the corner's demux run measured, and the run ends once COMPARED_WORDS have
+    # been read. The transmitter's first bit, the channel and the latency are all that comes before.
+    demux = os.path.join(folder, "demux")
+    plan = read_table(os.path.join(demux, "demux_plan.txt"), ["bit", "placed", "release"])
+    table = read_table(os.path.join(demux, "demux.txt"), ["time", "v(clk1g)"])
+    delay = lane_timing.clk1g_delay(table["time"], table["v(clk1g)"], float(plan["release"][0]), vdd / 2)
+    aperture = np.mean([parameter_value(params, f"aperture_data_{edge}_ps") for edge in ("rising", "falling")])
+    crossing_to_edge = (parameter_value(params, "demux_latency_ps") + aperture) * 1e-12
+    timing = lane_timing.lane_timing(phase, eye_centre, crossing_to_edge, delay, COMPARED_WORDS)
+    print(f"reset released at {timing.release * 1e9:.4f} ns for words from bit {timing.first_bit}, the first read at "
+          f"{timing.first_edge * 1e9:.4f} ns, from a clk1g delay of {delay * 1e12:.1f} ps after the release and "
+          f"{crossing_to_edge * 1e12:.1f} ps from the last bit's clock crossing to its clk1g edge; the run ends at "
+          f"{timing.stop * 1e9:.4f} ns", file=sys.stderr)
+    return timing
+
+
 def take_priority():
     # CI lowers the priority of the whole sign-off, and only a privileged process may raise its own
     try:
@@ -249,13 +269,8 @@ def main():
     pads = transmitter_common_mode(folder)
     eye_centre = parameter_value(params, "eye_centre_ps") * 1e-12
 
-    # reset released a quarter cycle after a clk0 edge, clear of both clock edges
-    release = phase + measures.CLOCK_PERIOD * (np.ceil((RESET_RELEASE - phase) / measures.CLOCK_PERIOD) + 0.25)
-    # The first word of sent bits is captured by DEMUX_ALLOWANCE after its last bit reaches the
-    # CTLE output, or one word later, and COMPARED_WORDS follow it.
-    first_word = FIRST_BIT + 15 * UNIT_INTERVAL + eye_centre + DEMUX_ALLOWANCE
-    stop = max(first_word, release) + (COMPARED_WORDS + 0.1) * 16 * UNIT_INTERVAL
-    cpu, table = lane_run(folder, header, netlist, vdd, codes, stop, release, pads)
+    timing = lane_timing_of(folder, params, phase, eye_centre, vdd)
+    cpu, table = lane_run(folder, header, netlist, vdd, codes, timing.stop, timing.release, pads)
 
     apertures = {name: tuple(parameter_value(params, f"aperture_{name}_{edge}_ps") * 1e-12
                              for edge in ("rising", "falling"))
@@ -263,10 +278,10 @@ def main():
     gains = {name: parameter_value(params, f"{name}_gain") for name in ("error", "monitor")}
     print(f"error and monitor samples predicted with the fit's threshold gains, error {gains['error']:.4f} and "
           f"monitor {gains['monitor']:.4f}", file=sys.stderr)
-    figures = check_lane(table, codes, vdd, release, gains, phase, apertures)
+    figures = check_lane(table, codes, vdd, timing.release, gains, phase, apertures)
     figures["height_error_pct"] = abs(found["direct_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100
     figures["width_error_pct"] = abs(found["direct_width_ps"] - figures["eye_width_ps"]) / figures["eye_width_ps"] * 100
-    figures["bits_simulated"] = int((stop - FIRST_BIT) / UNIT_INTERVAL)
+    figures["bits_simulated"] = int((timing.stop - FIRST_BIT) / UNIT_INTERVAL)
     figures["cpu_s"] = cpu
     report(figures)
     if figures["baseline_mv"] > 5:
