@@ -9,13 +9,8 @@ from measure.waveform import MeasureError, crossings
 WORD_BITS = 16
 WORD_PERIOD = WORD_BITS * UNIT_INTERVAL
 
-# clk1g edges of one run that lie further apart than this, modulo a word, mean a divider slipped
+# clk1g edges of one run that lie further than this from a word apart mean a divider slipped
 LARGEST_SPREAD = 5e-12
-
-# The demux run shows a whole word at the second clk1g edge after the release, and the lane's
-# check takes words only from one word after the release, so the first compared word's edge
-# comes at least this long after the release.
-FIRST_EDGE_AFTER_RELEASE = WORD_PERIOD + CLOCK_PERIOD / 2
 
 
 @dataclass
@@ -27,7 +22,8 @@ class LaneTiming:
 
 
 def clk1g_delay(times, clk1g, release, level, words=4):
-    # the clk1g rising edges after the reset's release, each less the release, modulo a word
+    # the first clk1g rising edge after the reset's release, less the release, with the edges
+    # that follow it a word apart
     times = np.asarray(times, dtype=float)
     clk1g = np.asarray(clk1g, dtype=float)
     if times.ndim != 1 or times.shape != clk1g.shape or len(times) < 2:
@@ -38,14 +34,10 @@ def clk1g_delay(times, clk1g, release, level, words=4):
     edges = edges[edges > release][:words]
     if len(edges) < words:
         raise MeasureError(f"clk1g rose {len(edges)} times after the release, {words} are needed")
-    delays = np.mod(edges - release, WORD_PERIOD)
-    # an edge near a whole word from the release may fall on either side of it
-    delays = np.where(delays - delays[0] > WORD_PERIOD / 2, delays - WORD_PERIOD, delays)
-    delays = np.where(delays[0] - delays > WORD_PERIOD / 2, delays + WORD_PERIOD, delays)
-    if np.ptp(delays) > LARGEST_SPREAD:
-        raise MeasureError(f"the clk1g edges after the release spread over {np.ptp(delays) * 1e12:.1f} ps "
-                           "modulo a word")
-    return float(np.mod(np.mean(delays), WORD_PERIOD))
+    slips = edges - edges[0] - np.arange(words) * WORD_PERIOD
+    if np.ptp(slips) > LARGEST_SPREAD:
+        raise MeasureError(f"the clk1g edges after the release lie {np.ptp(slips) * 1e12:.1f} ps from a word apart")
+    return float(edges[0] - release)
 
 
 def first_clk0_bit(phase, centre, first_bit=FIRST_BIT):
@@ -60,19 +52,18 @@ def first_clk0_bit(phase, centre, first_bit=FIRST_BIT):
 
 
 def lane_timing(phase, centre, crossing_to_edge, delay, words, first_bit=FIRST_BIT):
-    # The release puts a clk1g edge crossing_to_edge after the clk180 crossing of the first clk0
-    # bit's word's last bit, and the run ends half a clock period after the edge of the last
-    # compared word.
-    if not 0 <= delay < WORD_PERIOD:
-        raise MeasureError(f"the clk1g delay after the release is {delay * 1e12:.1f} ps, not within a word")
+    # The demux run reads whole words only from the second clk1g edge after the release, so the
+    # release comes a word and the first edge's delay before the edge that reads the first word.
+    # That edge comes crossing_to_edge after the crossing of the word's last bit, and the run ends
+    # half a clock period after the edge of the last compared word.
+    if not 0 < delay < 2 * WORD_PERIOD:
+        raise MeasureError(f"the first clk1g edge comes {delay * 1e12:.1f} ps after the release, not within two words")
     if not 0 < crossing_to_edge < 4 * WORD_PERIOD:
         raise MeasureError(f"the last bit's crossing to its clk1g edge is {crossing_to_edge * 1e12:.0f} ps, "
                            "not within one to four words")
     bit, crossing = first_clk0_bit(phase, centre, first_bit)
     first_edge = crossing + (WORD_BITS - 1) * UNIT_INTERVAL + crossing_to_edge
     release = first_edge - delay - WORD_PERIOD
-    if first_edge - release < FIRST_EDGE_AFTER_RELEASE:
-        release -= WORD_PERIOD
 
     # the release falls a quarter period after a clk0 crossing, as in the demux run
     count = np.round((release - phase) / CLOCK_PERIOD - 0.25)

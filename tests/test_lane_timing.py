@@ -16,29 +16,22 @@ def clock(edges, stop=8e-9):
     return times, 0.7 * level
 
 
-def test_delay_of_edges_after_the_release():
-    release = 1203.25 * PS
-    times, level = clock(release + 331.25 * PS + np.arange(5) * 1e-9)
-    assert lane_timing.clk1g_delay(times, level, release, 0.35) == pytest.approx(331.25 * PS, abs=0.1 * PS)
+def test_delay_of_the_first_edge_after_the_release():
+    release = 1703.1 * PS
+    times, level = clock(release + 1144.25 * PS + np.arange(5) * 1e-9)
+    assert lane_timing.clk1g_delay(times, level, release, 0.35) == pytest.approx(1144.25 * PS, abs=0.1 * PS)
 
 
 def test_edges_before_the_release_are_left_out():
     release = 2003.25 * PS
-    times, level = clock(np.concatenate([[1700 * PS], release + 81.25 * PS + np.arange(5) * 1e-9]))
+    times, level = clock(np.concatenate([[1000 * PS], release + 81.25 * PS + np.arange(5) * 1e-9]))
     assert lane_timing.clk1g_delay(times, level, release, 0.35) == pytest.approx(81.25 * PS, abs=0.1 * PS)
-
-
-def test_delay_near_a_whole_word_keeps_its_edges_together():
-    release = 1000 * PS
-    times, level = clock(release + np.array([998, 1999, 3001, 3998]) * PS)
-    delay = lane_timing.clk1g_delay(times, level, release, 0.35)
-    assert min(delay, 1e-9 - delay) < 2 * PS
 
 
 def test_a_slipped_edge_fails():
     release = 1000 * PS
     times, level = clock(release + np.array([300, 1300, 2300 + 125, 3300]) * PS)
-    with pytest.raises(MeasureError, match="spread"):
+    with pytest.raises(MeasureError, match="from a word apart"):
         lane_timing.clk1g_delay(times, level, release, 0.35)
 
 
@@ -71,35 +64,35 @@ def test_first_bit_on_clk180_moves_to_the_next():
     assert crossing == pytest.approx(2540 * PS)
 
 
-def test_timing_puts_a_clk1g_edge_after_the_first_word():
+def test_timing_puts_the_second_clk1g_edge_after_the_first_word():
     # The last bit's crossing lies 15 bits after 2415 ps, so the first compared word's edge
-    # comes 1800 ps later at 5152.5 ps, the release a delay and a word before it, and the run
-    # ends 15 words and half a period after that edge.
-    timing = lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 81.25 * PS, 16)
+    # comes 1800 ps later at 5152.5 ps, the release a word and the first edge's delay before
+    # it, and the run ends 15 words and half a period after that edge.
+    timing = lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 1081.25 * PS, 16)
     assert timing.first_bit == 0
     assert timing.first_edge == pytest.approx(5152.5 * PS)
-    assert timing.release == pytest.approx(4071.25 * PS)
+    assert timing.release == pytest.approx(3071.25 * PS)
     assert timing.stop == pytest.approx((5152.5 + 15000 + 62.5) * PS)
 
 
-def test_a_short_delay_releases_a_word_earlier():
-    timing = lane_timing.lane_timing(40 * PS, 2190 * PS, 1725 * PS, 6.25 * PS, 16)
-    assert timing.first_edge == pytest.approx(5077.5 * PS)
-    assert timing.release == pytest.approx(3071.25 * PS)
-    assert timing.first_edge - timing.release >= lane_timing.FIRST_EDGE_AFTER_RELEASE
+def test_a_later_first_edge_releases_earlier():
+    early = lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 1081.25 * PS, 16)
+    late = lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 1206.25 * PS, 16)
+    assert early.release - late.release == pytest.approx(125 * PS)
+    assert early.stop == late.stop
 
 
 def test_fewer_words_end_the_run_earlier():
-    sixteen = lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 81.25 * PS, 16)
-    eight = lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 81.25 * PS, 8)
+    sixteen = lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 1081.25 * PS, 16)
+    eight = lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 1081.25 * PS, 8)
     assert sixteen.stop - eight.stop == pytest.approx(8e-9)
 
 
 def test_delay_and_latency_that_disagree_fail():
     with pytest.raises(MeasureError, match="disagree"):
-        lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 121.25 * PS, 16)
+        lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 1121.25 * PS, 16)
 
 
-def test_delay_outside_a_word_fails():
-    with pytest.raises(MeasureError, match="not within a word"):
-        lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 1081.25 * PS, 16)
+def test_delay_beyond_two_words_fails():
+    with pytest.raises(MeasureError, match="not within two words"):
+        lane_timing.lane_timing(40 * PS, 2190 * PS, 1800 * PS, 2081.25 * PS, 16)
