@@ -26,7 +26,7 @@ While rst is high clk1g is held low, and after its release the model starts on a
 | Block run | What the fit takes from it |
 |---|---|
 | eye (transmitter, channel, rx_term and the CTLE with the five slicers and both DACs on its output, the slicers clocked from the bench through two inverters each, 151 PRBS-7 bits from 2.0 ns after the first bit, 11.7 ns) | pulse response by least squares for each of 64 phases a UI, 40 taps from 3 UI before the first arrival, and one offset for all phases |
-| eye_long (the same with channel_long, 160 bits and 6.5 ns of delay, 16.75 ns) | the same pulse for the too-lossy case, whose eye is closed |
+| eye_long (the same with channel_long, run by the eye_long bench once a corner, 140 bits from 5.2 ns after the first bit, 14.2 ns) | the same pulse for the too-lossy case, whose eye is closed |
 | phases (the lane's clock source, clk_rx, both interpolators and both clk_cmos, loaded by the slicers' clock gates and the demux clock inverters, all 64 codes stepped two and a half clock cycles each, 21.2 ns) | clk0's phase of each code modulo 125 ps from its last edge in the code, clk180's spacing, and the monitor clock's phase of each monitor code |
 | thresholds (benches/slicer_ref.sp on the corner's netlist, at the CTLE output's common mode of its own operating point, searches at codes 0, 8, 16 and 31) | the error and monitor slicers' threshold gains, by measure/threshold.py |
 | demux (the demux with its dividers, clocked by clk0 and clk180 through clk_cmos, its five inputs from 4-fin inverters that move 35 ps after their clock's crossing, 4.7 ns) | the latency from the last bit of a word at the CTLE output to the clk1g rising edge that reads the word |
@@ -96,7 +96,7 @@ The data slicers sample about 12 ps ahead of the eye centre, where the first pre
 | whole model bench | 505 | 520 | 558 |
 | wall time of the bench | 242 s | 257 s | 266 s |
 
-The rest of each bench, 36 to 38 CPU s, is the two Verilator builds (11 CPU s for the waveform model and 15 CPU s for the lane model at tt, each built once), the three model runs and Python. The lane bench adds the eye_long run, 92 CPU s at tt. The earlier fit, with the eye and the phase table from one clocked run, gave model benches of 479, 434 and 458 CPU s at tt, ss and ff on the same machine (423, 382 and 403 s of wall time), of which that run took about 390, 350 and 370 CPU s. The split runs add the threshold and demux measurements, so the bench takes 5 to 22% more CPU, while its longest run is 36 to 47% shorter and its wall time 33 to 43% shorter.
+The rest of each bench, 36 to 38 CPU s, is the two Verilator builds (11 CPU s for the waveform model and 15 CPU s for the lane model at tt, each built once), the three model runs and Python. The eye_long run is a bench of its own, no longer part of the lane bench. The earlier fit, with the eye and the phase table from one clocked run, gave model benches of 479, 434 and 458 CPU s at tt, ss and ff on the same machine (423, 382 and 403 s of wall time), of which that run took about 390, 350 and 370 CPU s. The split runs add the threshold and demux measurements, so the bench takes 5 to 22% more CPU, while its longest run is 36 to 47% shorter and its wall time 33 to 43% shorter.
 
 ## Use
 
