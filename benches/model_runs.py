@@ -21,19 +21,27 @@ from bench_setup import (BOOST_CODE, DLEV_HIGH, DLEV_LOW, LONGEST_DELAY, MLEV_CO
                          stepped_code_sources, transient_control, wire_loads, write_spiceinit)
 
 # channel file and subcircuit
-CHANNELS = {"nominal": ("channel/channel.sp", "channel"), "long": ("channel/channel_long.sp", "channel_long")}
+CHANNELS = {"nominal": ("channel/channel.sp", "channel"), "long": ("channel/channel_long.sp", "channel_long"),
+            "connector": ("channel/channel_connector.sp", "channel_connector")}
 
-# the long channel's bulk delay is 4.8 ns against 1.9 ns
-LONGEST_DELAY = {"nominal": LONGEST_DELAY, "long": 6.5e-9}
+# the long channel's bulk delay is 4.8 ns against 1.9 ns, and the connector channel's 1.7 ns
+LONGEST_DELAY = {"nominal": LONGEST_DELAY, "long": 6.5e-9, "connector": LONGEST_DELAY}
+
+# channels that the fit's runs and the lane may take, chosen by REUMON_CHANNEL
+LANE_CHANNELS = ("nominal", "connector")
 
 # run lengths
 # The fit takes 140 bits from the pulse's start, which lies 1937.5 ps after the first bit on the
 # nominal channel at ss, tt and ff. Its burst ends BURST_BITS after BURST_START, ten bits and a
-# unit interval later. channel_long's run holds 160 bits and its longer delay.
+# unit interval later. channel_connector's pulse starts earlier and leaves the fit more bits.
 BURST_START = 2.0e-9
 BURST_BITS = 151
-EYE_BITS = 160
 CLOCK_SETTLE = 1.5e-9
+# channel_long's pulse reaches the CTLE output 5.18 to 5.19 ns after the first bit at every corner,
+# and the fit's rows start three bits before it, so a run that ends 140 bits after 5.2 ns gives
+# the fit its 140 bits and 4 more
+LONG_ARRIVAL = 5.2e-9
+LONG_BITS_AFTER_ARRIVAL = 140
 # The fit reads each code's last clk0 edge, which two and a half cycles put at least 190 ps after
 # the change, and clk180's edge before it at least 125 ps after.
 CODE_DWELL = 2.5 * measures.CLOCK_PERIOD
@@ -122,11 +130,21 @@ def eye_deck(header, netlist, channel, stop, vdd, nbias, pads):
     return lines, vectors.split()
 
 
+def lane_channel():
+    name = os.environ.get("REUMON_CHANNEL", "nominal")
+    if name not in LANE_CHANNELS:
+        raise BenchError(f"REUMON_CHANNEL is '{name}', not one of {', '.join(LANE_CHANNELS)}")
+    return name
+
+
+def eye_run_stop(channel):
+    if channel == "long":
+        return FIRST_BIT + LONG_ARRIVAL + LONG_BITS_AFTER_ARRIVAL * UNIT_INTERVAL
+    return FIRST_BIT + BURST_START + BURST_BITS * UNIT_INTERVAL
+
+
 def eye_run(folder, header, netlist, vdd, channel):
-    if channel == "nominal":
-        stop = FIRST_BIT + BURST_START + BURST_BITS * UNIT_INTERVAL
-    else:
-        stop = FIRST_BIT + EYE_BITS * UNIT_INTERVAL + LONGEST_DELAY[channel]
+    stop = eye_run_stop(channel)
     lines, vectors = eye_deck(header, netlist, channel, stop, vdd, bias_level(folder, header, netlist),
                               pad_level(folder, header, netlist, channel))
     run_ngspice(folder, "eye", lines, "eye_run_done")
@@ -554,7 +572,7 @@ def aperture_run(folder, header, netlist, vdd):
     read_run(folder, "aperture", vectors, stop)
 
 RUNS = {
-    "eye": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, vdd, "nominal"),
+    "eye": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, vdd, lane_channel()),
     "eye_long": lambda folder, header, netlist, vdd: eye_run(folder, header, netlist, vdd, "long"),
     "phases": phase_run,
     "thresholds": threshold_run,
