@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The change of ref_dac from resistor strings with switch trees to R-2R ladders was read by one more reviewer who had only the requirements, the plan and the two netlists with their measured levels, and its findings are D1 to D5. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The change of ref_dac from resistor strings with switch trees to R-2R ladders was read by one more reviewer who had only the requirements, the plan and the two netlists with their measured levels, and its findings are D1 to D5. A reading of the trained lane, with short seeded runs of clk_cmos alone, the interpolator's operating point at ss, the logic bench with planted mutants of the RTL, the reset test, the model's fit inputs and a whole .ci/run on a clean clone, gave M1 to M11. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,58 @@ The plan was reviewed before design work by readers who had only the requirement
      - low
      - A test holds it positive for both DAC ranges and negative at 170 mV.
      - tests/test_lane_deck.py.
+   * - M1
+     - clk_cmos turns every DC offset into spacing. clk0 and clk180 come from two comparators on opposite crossings of one preamplifier, so 10 mV at its input moved the spacing by 8.35 ps at ss, and 30 seeds of clk_cmos alone gave 3.6 ps sigma.
+     - high
+     - None yet. The clock spacing has had its three attempts (doc/failures.rst) and stands in signoff/pending. AC coupling each side of the interpolator output into a self-biased inverter is the next attempt, once the rest of the specification is built.
+     - The clock_spacing bench at ss and ff, row clock_spacing_3sigma (pending).
+   * - M2
+     - At ss the data slicer pushed early by the lock offset, half the spacing error, half the dither, the aperture and the model's error sits 23.6 ps from the eye centre, against 20.6 ps where the eye clears 23 mV, and no lane run has mismatch.
+     - high
+     - None yet. It follows M1, and then an offset code from the monitor's scan moves the lock point toward the eye centre.
+     - A lane run at ss on the logic's codes with the clock path's worst seed of the clock_spacing bench, not built yet.
+   * - M3
+     - The interpolator's tails are in triode at ss, with the cells' common source at 75 to 81 mV against the plan's 0.12 V, and the code-8 swing is 0.15 Vppd against 0.3 Vppd.
+     - medium
+     - None yet. More headroom for the cells, from a higher clk_rx output common mode or an AC-coupled input with its own bias, goes with M1.
+     - The pi bench at ss printing the cells' common-source voltage and the swing at k = 8, not built yet.
+   * - M4
+     - The spacing figure takes the first code-8 edge 120 ps after the carry from code 7, so 5.6 ps of its 18.5 ps is the interpolator's settling, while every lane holds its codes still.
+     - medium
+     - None yet. The clock_spacing and pi benches will print the settled spacing and the error after a carry as separate figures, and the carry is judged under the step rows once code retiming is in the slice (code_retiming in signoff/pending). The pi bench now fails a step that it does not measure in both directions.
+     - The clock_spacing and pi benches.
+   * - M5
+     - The reset test kept psel low and paddr at 0, so prdata showed only the constant ID and a register left out of reset went unseen.
+     - medium
+     - After the release the reset test reads all 23 registers once with psel high and counts a read with an unknown bit of prdata or an unknown pready as an unknown output. With the reset of check_failed removed it reads 1, with LOCK_TIMEOUT's reset removed 1 and with the phase accumulator's 3 (reset bench runs on patched copies).
+     - The reset bench, row logic_reset, and the planted fault tests/faults/check_failed_not_reset.patch in signoff's faults check.
+   * - M6
+     - The lane's and the fit's threshold gains were typed per corner from earlier slicer_ref runs at wire = 1, and the demux latency was typed as 2000 ps.
+     - medium
+     - The fit measures both gains in its own threshold run (benches/slicer_ref.sp on the corner's netlist at the bench's wire load) and the latency in its own 4.7 ns demux run, writes them into the parameter file, and refuses values outside their ranges. The model and lane benches take them from there and print them. No loop-monitor assertion on the logic's sample-to-code latency is built, because pi_code is the top of an accumulator that one word's vote moves by 1/8 code, so the monitor cannot tell which sample a code step answers without a copy of the RTL's pipeline. The logic's own part stays bounded by the logic bench.
+     - The model and lane benches' error_gain, monitor_gain and demux_latency_ps, and tests/test_fit_measures.py and tests/test_demux_latency.py.
+   * - M7
+     - Nothing tested the dLev floor of the open-eye check, so with the floor term deleted every case passed.
+     - medium
+     - The logic-bench case dlev_floor_above writes the floor one code above every code the dLev loop took, so the second training must end in check_failed and the dLev time-out with every other condition met. It catches a missing comparison or one off by two codes or more, not one off by one.
+     - The logic bench, row logic_bench, and tests/test_logic_bench.py, which deletes the floor term in a copy and expects only dlev_floor_above to fail.
+   * - M8
+     - The integral range of 1000 ppm was never tested, and INTEGRAL_LIMIT at 700 passed every case.
+     - low
+     - Unit cases at a ramp of 0.9 code a cycle, which track with the integral at 1844 and -1842, and at 1.2 codes a cycle, which read the integral at its clamp of +2097 or -2097.
+     - tests/test_logic_units.py, whose mutant with INTEGRAL_LIMIT at 700 fails all four cases.
+   * - M9
+     - The sign-off outgrew CI. A whole .ci/run of the trained lane took 116.8 minutes on 8 cores, each lane bench repeated a 21 ns clocked fit run and channel_long's eye run, and the flow and the faults were still to come.
+     - high
+     - The fit takes its pulse, phase table, threshold gains, demux latency, aperture and DAC tables from short single-purpose runs, three at a time, whose longest (the phase table from the clock path alone) took 206 to 229 CPU s. channel_long's eye run is a bench of its own once a corner (eye_long, about 100 CPU s). The lane transient starts its first word with the first bit sent and ends once 16 words (256 bits) are read. Every lossless line of the channels has rel=10, which took the breakpoints of the via stubs out of every run through a channel, and the lane transient at tt fell from 2,385 to 749 CPU s. The pi bench sweeps both interpolators at once and the offset bench runs each seed's search in one transient, which halved each. The README gives the whole run's time and each bench's CPU seconds.
+     - The README's CI time from the whole .ci/run, and each bench's CPU seconds in its log.
+   * - M10
+     - Return loss at ss is met by 0.24 dB, of which the resistors' spread costs 0.74 dB.
+     - low
+     - None yet. A termination trim code comes after the specification stands.
+     - The rl bench at ss and ff at both wire loads, rows return_loss and return_loss_wire2.
+   * - M11
+     - A second 16 dB channel of another structure broke the fit's clocked run, with the timestep too small at ss and steps below 1 fs that wrdata printed as equal times at ff.
+     - high
+     - On the project's own second channel (channel/channel_connector.sp) the run at ss took a step of 2.1e-22 s and doubled it twenty times. The cause is the breakpoints of lossless lines without rel=10 (the via stubs and the connector), which fall one delay after every turn of the wave, and one fell 127 ulps after a time point. Every line now has rel=10, transient times are written with 16 digits, and the fit's phase table comes from the clock path alone with no slicer in the sweep. The stop at 19.23 ns on the other channel was not rerun, since that channel is not in the project.
+     - make channel-robustness, the fit's runs and the lane on channel_connector at ss, tt and ff, with results in the README.

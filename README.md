@@ -83,7 +83,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG 
 
 | File | Contents |
 |---|---|
-| `doc/design_review.rst` | the review findings R1 to R8, S1, S2, C1 to C3, L1 to L7, CK1, CK2, A1 to A8 and D1 to D5, with their fixes and the runs that cover them |
+| `doc/design_review.rst` | the review findings R1 to R8, S1, S2, C1 to C3, L1 to L7, CK1, CK2, A1 to A8, D1 to D5 and M1 to M11, with their fixes and the runs that cover them |
 | `doc/failures.rst` | the design failures met so far, with their causes and fixes |
 | `doc/registers.rst` | the logic's register map, loops and sequences |
 | `doc/training.rst` | the C training code, its register sequence, the density and eye definitions, its refusals and tests |
