@@ -230,7 +230,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - M9
      - The sign-off outgrew CI. A whole .ci/run of the trained lane took 116.8 minutes on 8 cores, each lane bench repeated a 21 ns clocked fit run and channel_long's eye run, and the flow and the faults were still to come.
      - high
-     - The fit takes its pulse, phase table, threshold gains, demux latency, aperture and DAC tables from short single-purpose runs, three at a time, whose longest (the phase table from the clock path alone) took 206 to 229 CPU s. channel_long's eye run is a bench of its own once a corner (eye_long, about 100 CPU s). The lane transient starts its first word with the first bit sent and ends once 16 words (256 bits) are read. Every lossless line of the channels has rel=10, which took the breakpoints of the via stubs out of every run through a channel, and the lane transient at tt fell from 2,385 to 749 CPU s. The pi bench sweeps both interpolators at once and the offset bench runs each seed's search in one transient, which halved each. The README gives the whole run's time and each bench's CPU seconds.
+     - The fit takes its pulse, phase table, threshold gains, demux latency, aperture and DAC tables from short single-purpose runs, three at a time, whose longest (the phase table from the clock path alone) took 206 to 229 CPU s. channel_long's eye run is a bench of its own once a corner (eye_long, about 100 CPU s). The lane transient starts its first word with the first bit sent and ends once 16 words (256 bits) are read. Every lossless line of the channels has rel=10, which took the breakpoints of the via stubs out of every run through a channel. The lane transient at tt took 751 CPU s in CI for 256 compared bits of 310 simulated. The pi bench sweeps both interpolators at once and the offset bench runs each seed's search in one transient, which halved each. The whole .ci/run of commit 8249240 on a clean clone took 33.2 minutes on 8 cores, and the README gives each bench's CPU seconds.
      - The README's CI time from the whole .ci/run, and each bench's CPU seconds in its log.
    * - M10
      - Return loss at ss is met by 0.24 dB, of which the resistors' spread costs 0.74 dB.

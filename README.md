@@ -16,7 +16,7 @@ Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 p
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/reumon.toml` of commit 6e56be3 in `.ci/run` on a clean clone with an empty HOME (8 cores), unless the source column says otherwise. Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
+The figures below come from the whole `signoff run signoff/reumon.toml` of commit 8249240 in `.ci/run` on a clean clone with an empty HOME (8 cores), unless the source column says otherwise. It ended SIGNOFF OPEN, with every failing item in `signoff/pending`, and its faults check caught the planted fault. Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -26,45 +26,76 @@ The figures below come from the whole `signoff run signoff/reumon.toml` of commi
 | CTLE output eye width | at least 0.40 UI | 0.814 UI (0.814 UI at wire=2), 273 bits | ss | eye bench, schematic |
 | Eye width at 23 mV either side | design target | 0.658 UI, 273 bits | ss | eye bench, schematic |
 | Baseline wander, first against last PRBS-7 period | at most 5 mV | 0.08 mV, 273 bits | ss | eye bench, schematic |
-| Interpolator codes, reversals, INL | 64, 0, at most 15 deg | 64, 0, 5.76 deg (5.98 deg at wire=2) | ss | pi bench, schematic |
-| Largest interpolator step | at most 11.25 deg | 8.04 deg at ss and 7.34 deg at ff, 9.31 and 7.25 deg at wire=2 | ss, ff | pi bench, schematic |
+| Interpolator codes, reversals, INL | 64, 0, at most 15 deg | 64, 0, 6.01 deg (6.09 deg at wire=2), the worse of an up and a down sweep | ss | pi bench, schematic |
+| Largest interpolator step | at most 11.25 deg | 8.03 deg at ss and 7.35 deg at ff, 9.30 and 7.25 deg at wire=2 | ss, ff | pi bench, schematic |
 | Data slicer decision for 10 mV | at most 60 ps | 49.2 ps (52.8 ps at wire=2), clocked through clk_cmos with the lane's clk0 load | ss | slicer bench, schematic |
-| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.40 mV (3.40 mV at wire=2), wire=1 from a `signoff sim` of commit 2281980 | tt | offset bench, schematic |
-| Clock spacing of clk0 and clk180, mean plus 3 sigma, 30 seeds | at most 2 ps (project row) | 18.5 ps at ss with no clk0 edge lost, 3.12 ps at ff (not met) | ss, ff | clock_spacing bench, schematic |
+| Data slicer offset sigma, 50 seeds | at most 5 mV | 3.40 mV (3.39 mV at wire=2) | tt | offset bench, schematic |
+| Clock spacing of clk0 and clk180, mean plus 3 sigma, 30 seeds | at most 2 ps (project row) | 18.5 ps at ss, 3.12 ps at ff (not met) | ss, ff | clock_spacing bench, schematic |
+| channel_long eye run, bits after the pulse's start | at least 140 (project row) | 144 bits at each corner | tt, ss, ff | eye_long bench, schematic |
 | Lock and dLev adaptation, worst of +300, -300 and 0 ppm | at most 10 us | 3.14 us | tt, ss, ff | model bench, model |
 | Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss, ff | model bench, model |
-| Scanned eye height against the model's direct eye | stretch, at most 20% | 12.8% at tt, 14.5% at ss, 19.0% at ff | tt, ss, ff | model bench, model |
-| Logic bench failures | none | 0 of 13 cases | model at typical parameters | logic bench, RTL with the model |
-| Unknown outputs after reset | none | 0 | RTL | reset bench, Icarus |
+| Scanned eye height against the model's direct eye | stretch, at most 20% | 11.7% at tt, 15.1% at ss, 18.3% at ff | tt, ss, ff | model bench, model |
+| Logic bench failures | none | 0 of 14 cases | model at typical parameters | logic bench, RTL with the model |
+| Unknown outputs after reset, every register read once | none | 0 | RTL | reset bench, Icarus |
 
-Every model figure assumes 1 mV rms of noise at the CTLE output and 0.3 ps rms of jitter on every sampling instant (seed 1), and its error counts are estimates under them. Each model bench simulates 3.28 Mbit. The model alone runs at 1.09 Mbit/s on one core while the machine ran an earlier CI (`make model-speed`, 1,048,576 bits).
+Every model figure assumes 1 mV rms of noise at the CTLE output and 0.3 ps rms of jitter on every sampling instant (seed 1), and its error counts are estimates under them. Each model bench simulates 3.28 Mbit. The model alone ran at 1.09 Mbit/s on one core on an earlier commit (`make model-speed`, 1,048,576 bits).
 
-The model's fit at each corner takes the nominal channel's eye and the phase table from one run of the schematic, 21.2 ns long, whose slicers are clocked by the lane's own clock path while its codes step, and reproduces the transistors' CTLE output eye within a few percent.
+The model's fit at each corner takes the pulse from an 11.7 ns eye run of the front end with its slicers clocked, the phase table from the clock path alone, and the threshold gains, the demux latency, the sampling instants and the DAC tables from their own short block runs, three runs at a time (`model/README.md`). The model bench of each corner gave these figures.
 
 | Corner | Transistor eye height | Model eye height | Height error | Width error | Lock to eye centre | Dither, peak to peak | pi_code and dLev code |
 |---|---|---|---|---|---|---|---|
-| tt | 153.1 mV | 159.0 mV | 3.9% | 0.0% | -12.0 ps | 2.76 codes | 42 and 19 |
-| ss | 149.8 mV | 150.6 mV | 0.5% | 0.9% | -9.3 ps | 3.46 codes | 6 and 20 |
-| ff | 141.9 mV | 145.5 mV | 2.5% | 1.9% | -11.0 ps | 3.44 codes | 50 and 15 |
+| tt | 161.0 mV | 158.3 mV | 1.7% | 0.5% | -12.1 ps | 2.81 codes | 42 and 19 |
+| ss | 149.9 mV | 148.6 mV | 0.9% | 1.9% | -9.5 ps | 3.29 codes | 6 and 20 |
+| ff | 145.2 mV | 144.3 mV | 0.6% | 1.4% | -11.0 ps | 3.48 codes | 50 and 15 |
 
-The fit's aperture run finds each slicer's sampling instant after its clock's crossing, for a rising and for a falling input, and the model's slicers and the lane's predictions of its error and monitor samples read the CTLE output there. The lane bench runs the same block runs, fit and training as the model bench, with the eye run of channel_long as well, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. On those codes the lane gave these figures, from the schematic, each over 272 compared PRBS-7 bits of 339 simulated.
+The fit's own runs measured these threshold gains and demux latencies, which the model and the lane's predictions use at the same corner and wire load.
 
-| Corner | Errors | Energy | Lane eye against the model's | Error samples off their prediction | Monitor samples off their prediction |
-|---|---|---|---|---|---|
-| tt | 0 | 0.266 pJ/bit | 4.8% in height, 0.0% in width | 0 of 153 | 0 of 118 |
-| tt, wire=2 | 0 | 0.270 pJ/bit | 3.2% and 0.0% | 0 of 142 | 0 of 128 |
-| ss | 0 | 0.215 pJ/bit | 1.6% and 0.5% | 0 of 173 | 0 of 122 |
-| ss, wire=2 | 0 | 0.218 pJ/bit | 1.9% and 1.4% | 0 of 177 | 0 of 130 |
-| ff | 0 | 0.316 pJ/bit | 2.6% and 1.4% | 0 of 140 | 0 of 136 |
-| ff, wire=2 | 0 | 0.320 pJ/bit | 2.9% and 0.9% | 0 of 140 | 0 of 136 |
+| Corner | Error gain | Monitor gain | Demux latency, last bit at the CTLE output to its clk1g edge |
+|---|---|---|---|
+| tt (wire=2) | 1.105 (1.102) | 2.859 (2.861) | 1.233 ns (1.254 ns) |
+| ss (wire=2) | 1.095 (1.092) | 2.680 (2.666) | 1.300 ns (1.332 ns) |
+| ff (wire=2) | 1.148 (1.144) | 3.044 (3.031) | 1.191 ns (1.206 ns) |
 
-Every lane ran through, with no ngspice run stopped. The slow corner's lane samples with clk0 about 0.7 ps from its phase in the code search.
+The lane bench runs the same block runs, fit and training as the model bench, and then the whole transistor lane at the rounded mean pi_code and dLev code of the 0 ppm run's last 2000 cycles, with mon_code = pi_code - 4. Its reset is released so that the first word read holds the first bits sent, and the transient ends once 16 words are read. On those codes the lane gave these figures, from the schematic, each over 256 compared PRBS-7 bits of 309 to 313 simulated.
 
-In that run the offset bench at tt with wire=1 had not finished when its 110 minutes ran out, at its last of 50 seeds, so signoff gave that row no value and the run ended SIGNOFF FAIL on it alone besides the rows that stand in `signoff/pending`. The bench now runs its seeds on four workers. A `signoff sim` of the offset bench at tt of commit 2281980 then took 5.8 minutes with both wire loads on an idle machine and gave the same offsets. The whole run has not been repeated on that commit.
+| Corner | Codes | Errors | Energy | Lane eye against the model's | Error samples off their prediction | Monitor samples off their prediction | Lane transient |
+|---|---|---|---|---|---|---|---|
+| tt | 42 and 19 | 0 | 0.266 pJ/bit | 5.1% in height, 1.4% in width | 0 of 141 | 0 of 110 | 751 CPU s |
+| tt, wire=2 | 9 and 19 | 0 | 0.270 pJ/bit | 4.1% and 0.9% | 0 of 131 | 0 of 120 | 744 CPU s |
+| ss | 6 and 20 | 0 | 0.215 pJ/bit | 0.2% and 0.5% | 0 of 162 | 0 of 114 | 732 CPU s |
+| ss, wire=2 | 4 and 20 | 0 | 0.218 pJ/bit | 0.8% and 1.4% | 0 of 167 | 0 of 122 | 730 CPU s |
+| ff | 50 and 15 | 0 | 0.317 pJ/bit | 3.4% and 1.4% | 0 of 128 | 0 of 128 | 794 CPU s |
+| ff, wire=2 | 48 and 15 | 0 | 0.321 pJ/bit | 3.8% and 0.9% | 0 of 128 | 0 of 128 | 786 CPU s |
 
-In that CI run `make test` took 7.0 minutes (406 tests), and the whole of `.ci/run` took 118 minutes, with the sign-off's 110 minutes ended by the offset bench's time-out. The sign-off starts every bench at once at a lowered priority, and the lane benches take the normal priority back, since each lane's transient waits for its own fit. A lane transient took 2182 to 2508 CPU s under that load.
+Every lane and block run went through, with no ngspice run stopped or repeated. At tt with wire=2 training locked a unit interval from the other runs (code 9 against 42), with clk0 on the odd bits, which a half-rate CDR may do. The lane's eye at tt stands 5.1% above the model's, against 4.8% with the earlier fit, whose model eye was 0.7 mV higher.
 
-Rows that are not met, and every part of the specification not built yet (the flow, the budget, the planted faults and the DFE), are listed with their reasons in `signoff/pending`.
+## Second channel
+
+channel/channel_connector.sp is a second channel of the project's own with the same 16 dB loss at 8 GHz and another structure, its stripline split by a backplane connector, with a longer via stub and a package of lower impedance (`channel/README.md`). `make channel-robustness` runs the fit's block runs, the fit, training and the lane on it at ss, tt and ff with wire=1, outside CI. On commit 19368fa (the same circuits, benches and model as 8249240) it gave these figures, from the schematic, each over 256 compared bits of 307 or 308 simulated.
+
+| Corner | Codes | Errors | Energy | Lane eye against the model's | Error and monitor samples off their prediction | Lane bench |
+|---|---|---|---|---|---|---|
+| ss | 63 and 20 | 0 | 0.215 pJ/bit | 1.7% in height, 1.9% in width | 0 of 189, 0 of 115 | 1,266 CPU s |
+| tt | 6 and 20 | 0 | 0.266 pJ/bit | 3.2% and 2.0% | 0 of 159, 0 of 122 | 1,294 CPU s |
+| ff | 43 and 16 | 0 | 0.316 pJ/bit | 3.8% and 0.9% | 0 of 132, 0 of 127 | 1,345 CPU s |
+
+With this channel the fit's earlier clocked run stopped at ss on a breakpoint of a lossless via stub line, which now carries rel=10 like every other line (`doc/failures.rst`).
+
+## Cost
+
+The whole `.ci/run` took 33.2 minutes on 8 cores: 2.1 minutes for `make test` (524 tests) and 30.7 minutes for the sign-off, while three other ngspice runs shared the machine for part of it. It used 12,540 CPU s, so by that count 2 cores would need about 105 minutes. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit.
+
+| Bench | Corners and wire loads in CI | CPU s at one corner | Source of the count |
+|---|---|---|---|
+| lane | tt, ss, ff, wire=1 and 2 | about 1,300 at tt: block runs 520 (phase table 231, demux 84, thresholds 84, eye 55, aperture 38, DAC runs 24), model builds, training and the bench's own code some 30, lane transient 751 | the CI run's log, and a whole bench of `make channel-robustness` |
+| model | tt, ss, ff | 505 at tt, 520 at ss, 558 at ff | `signoff sim` |
+| clock_spacing | ss, ff | 356 at ss, 474 at ff (30 seeds) | `signoff sim` |
+| offset | tt, wire=1 and 2 | 248 (50 seeds) | the CI run's log |
+| pi | ss, ff, wire=1 and 2 | 195 at ss | `signoff sim` |
+| eye_long | tt, ss, ff | 85 | the CI run's log |
+| eye | ss, wire=1 and 2 | 80 | `signoff sim` |
+| logic | one | 41 (build 37, 14 cases 3) | the CI run's log |
+| slicer, ctle_ac, rl, reset | their corners | 3.5, 1.7, 1.0 and 1.0 | `signoff sim` |
 
 ## Use
 
@@ -75,9 +106,9 @@ Two commands do all set-up on a fresh machine (a Python environment in `build/ve
 | `make lane` | runs the corner's block runs, the model fit, training on the model with the logic and the C code, and the whole transistor lane at its codes, at the typical corner through `signoff sim` (the main job) |
 | `make test` | runs the tests of the measurement code, the channel, the logic, the training code and the model |
 
-`make signoff` runs the whole sign-off, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, `make model` builds the model alone, `make model-speed` measures its simulated bits a second, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
+`make signoff` runs the whole sign-off, `make channel-robustness` runs the lane on the second channel at every corner, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, `make model` builds the model alone, `make model-speed` measures its simulated bits a second, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
 
-The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5.046, Icarus Verilog 13, gcc, g++ and patch, and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met yet stand in `signoff/pending`, with their reasons, and CI prints that list before it runs the sign-off.
+The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5.046, Icarus Verilog 13, gcc, g++ and patch, and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met yet, and every part of the specification not built yet (the flow, the budget, three of the four planted faults and the DFE), stand in `signoff/pending` with their reasons, and CI prints that list before it runs the sign-off.
 
 ## Documents
 
