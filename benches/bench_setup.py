@@ -40,6 +40,16 @@ def setting(name):
     return value
 
 
+def signoff_inputs():
+    # the corner's deck header, netlist, run folder and supply that signoff hands a command bench
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path} does not exist")
+    return header, netlist, setting("SIGNOFF_DIR"), float(setting("SIGNOFF_VDD"))
+
+
 def osdi_model():
     path = os.path.join(setting("PDK_ROOT"), "asap7", "models", "osdi", "bsimcmg.osdi")
     if not os.path.isfile(path):
@@ -264,6 +274,20 @@ def read_run(folder, name, columns, stop):
     return table
 
 
+def operating_level(folder, name, lines, node):
+    # one node's level at an operating point of the deck, between 0.1 and 0.7 V
+    lines = lines + [".control", "op", f"print v({node})", f"echo {name}_run_done", ".endc"]
+    run_ngspice(folder, name, lines, f"{name}_run_done")
+    log = os.path.join(folder, f"{name}.log")
+    found = re.search(rf"(?m)^v\({node}\) = (\S+)\s*$", open(log).read())
+    if not found:
+        raise BenchError(f"the {name} run printed no level for {node}; see {log}")
+    level = float(found.group(1))
+    if not 0.1 < level < 0.7:
+        raise BenchError(f"the {name} run gave {node} at {level:.4g} V, outside 0.1 to 0.7 V; see {log}")
+    return level
+
+
 def bias_level(folder, header, netlist):
     # operating level of the tail bias, an operating point of the bias block alone
     lines = deck_head("* tail bias operating point", header, netlist) + [
@@ -273,20 +297,8 @@ def bias_level(folder, header, netlist):
         "xbias iref nbias vdd 0 bias",
         "cwnbias nbias 0 {cwire}",
         "",
-        ".control",
-        "op",
-        "print v(nbias)",
-        "echo bias_run_done",
-        ".endc",
     ]
-    run_ngspice(folder, "bias", lines, "bias_run_done")
-    found = re.search(r"(?m)^v\(nbias\) = (\S+)\s*$", open(os.path.join(folder, "bias.log")).read())
-    if not found:
-        raise BenchError(f"the bias run printed no level for nbias; see {folder}/bias.log")
-    level = float(found.group(1))
-    if not 0.1 < level < 0.7:
-        raise BenchError(f"the bias run gave nbias at {level:.4g} V, outside 0.1 to 0.7 V; see {folder}/bias.log")
-    return level
+    return operating_level(folder, "bias", lines, "nbias")
 
 
 def clock_gate_cells(netlist, cells=("slicer", "slicer_ref")):

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
 import model_runs  # noqa: E402
-from bench_setup import BenchError, setting  # noqa: E402
+from bench_setup import BenchError, signoff_inputs  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
 from measure.waveform import MeasureError, read_table, report  # noqa: E402
 
@@ -35,13 +35,7 @@ def fitted_bits(times, differential):
 
 
 def main():
-    header = setting("SIGNOFF_HEADER")
-    netlist = setting("SIGNOFF_NETLIST")
-    folder = setting("SIGNOFF_DIR")
-    vdd = float(setting("SIGNOFF_VDD"))
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            raise BenchError(f"{path} does not exist")
+    header, netlist, folder, vdd = signoff_inputs()
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     model_runs.run_blocks(folder, header, netlist, vdd, ["eye_long"], 1)

@@ -16,7 +16,7 @@ from measure.pattern import FIRST_BIT, UNIT_INTERVAL, prbs7  # noqa: E402
 from measure.waveform import MeasureError, crossings, read_table, report  # noqa: E402
 from bench_setup import (BOOST_CODE, DLEV_HIGH, DLEV_LOW, LONGEST_DELAY, MLEV_CODE, MLEV_HIGH,  # noqa: E402
                          MLEV_LOW, MONITOR_LEAD, BenchError, bias_level, bias_start, bus,
-                         code_sources, dac_start, deck_head, ramped_supply, read_run, run_ngspice, setting,
+                         code_sources, dac_start, deck_head, ramped_supply, read_run, run_ngspice, signoff_inputs,
                          write_spiceinit)
 
 SENT = prbs7(prbs_check.SENT_BITS)
@@ -245,13 +245,7 @@ def take_priority():
 
 def main():
     take_priority()
-    header = setting("SIGNOFF_HEADER")
-    netlist = setting("SIGNOFF_NETLIST")
-    folder = setting("SIGNOFF_DIR")
-    vdd = float(setting("SIGNOFF_VDD"))
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            raise BenchError(f"{path} does not exist")
+    header, netlist, folder, vdd = signoff_inputs()
     write_spiceinit(folder)
 
     found, params = model_codes(folder, header, netlist, vdd)

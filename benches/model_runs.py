@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -17,7 +16,7 @@ from measure.waveform import MeasureError, crossings  # noqa: E402
 from bench_setup import (BOOST_CODE, DLEV_HIGH, DLEV_LOW, LONGEST_DELAY, MLEV_CODE, MLEV_HIGH, MLEV_LOW,  # noqa: E402
                          MONITOR_LEAD, MONITOR_REFRATIO, SUPPLY_RAMP, BenchError, bias_level, bias_start, bus,
                          clock_drivers, clock_gate_cells, code_sources, dac_level, dac_start, deck_head, ramped_supply,
-                         read_run, reference_dacs, run_ngspice, setting, slicer_loads, stepped_clock_path,
+                         operating_level, read_run, reference_dacs, run_ngspice, signoff_inputs, slicer_loads, stepped_clock_path,
                          stepped_code_sources, transient_control, wire_loads, write_spiceinit)
 
 # channel file and subcircuit
@@ -69,20 +68,8 @@ def pad_level(folder, header, netlist, channel):
         "xterm padp padn termp termn vdd 0 rx_term",
         *wire_loads(("termp", "termn")),
         "",
-        ".control",
-        "op",
-        "print v(padp)",
-        "echo pads_run_done",
-        ".endc",
     ]
-    run_ngspice(folder, "pads", lines, "pads_run_done")
-    found = re.search(r"(?m)^v\(padp\) = (\S+)\s*$", open(os.path.join(folder, "pads.log")).read())
-    if not found:
-        raise BenchError(f"the pads run printed no level for padp; see {folder}/pads.log")
-    level = float(found.group(1))
-    if not 0.1 < level < 0.7:
-        raise BenchError(f"the pads run gave padp at {level:.4g} V, outside 0.1 to 0.7 V; see {folder}/pads.log")
-    return level
+    return operating_level(folder, "pads", lines, "padp")
 
 
 def eye_deck(header, netlist, channel, stop, vdd, nbias, pads):
@@ -608,13 +595,7 @@ def main():
                         help="time before the phase run's first code is measured, in place of the lane's")
     arguments = parser.parse_args()
     settle = None if arguments.clock_settle_ns is None else arguments.clock_settle_ns * 1e-9
-    header = setting("SIGNOFF_HEADER")
-    netlist = setting("SIGNOFF_NETLIST")
-    folder = setting("SIGNOFF_DIR")
-    vdd = float(setting("SIGNOFF_VDD"))
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            raise BenchError(f"{path} does not exist")
+    header, netlist, folder, vdd = signoff_inputs()
     run_blocks(folder, header, netlist, vdd, arguments.runs, arguments.jobs, settle)
 
 
