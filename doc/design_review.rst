@@ -80,8 +80,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - L1
      - The whole-lane transient breaks on the time step. With the step free to grow to 4 ps a device evaluation turns to NaN, and the run stops with the timestep too small after 0.15 to 3.5 ns.
      - high
-     - Every transient in every bench holds its largest step to 1 ps. The nominal channel's eye run of the model and lane benches is one run with the phase table, whose slicers are clocked by the lane's clock path, and the channel_long eye run clocks its slicers from the bench. Both drive the references from the DACs, because with junction areas the runs with slicers held in reset and ideal reference sources stopped with the timestep too small, and the lane bench runs the eye run with channel_long as well. The static code inputs of the lane and of the eye runs come from 2-fin inverters on the bench supply, and the stepped ones of the phase runs through 1 kohm and the net's wire, since ideal sources on the DAC switch gates, and then 1 kohm sources, each stopped a run at one corner. The bench transmitter's sources float on a common node with no coupling capacitor, since the capacitor's conductance at attosecond steps made the matrix singular at the channel input. A run of the lane or model bench that stops with the timestep too small is repeated once with reltol 1e-4 and vntol 0.1 uV, because such stops within the slicers' first decisions still move between runs and corners (key first_decisions in signoff/pending).
-     - Lane and model benches at every corner and wire load, whose block runs include the eye run with channel_long.
+     - Every transient in every bench holds its largest step to 1 ps. The fit's eye runs clock their slicers from the bench and ramp the slice's supply as the lane does, and its phase table comes from the clock path alone. Both eye runs drive the references from the DACs, because with junction areas the runs with slicers held in reset and ideal reference sources stopped with the timestep too small. The static code inputs of the lane and of the eye runs come from 2-fin inverters on the bench supply, and the stepped ones of the phase runs through 1 kohm and the net's wire, since ideal sources on the DAC switch gates, and then 1 kohm sources, each stopped a run at one corner. The bench transmitter's sources float on a common node with no coupling capacitor, since the capacitor's conductance at attosecond steps made the matrix singular at the channel input. Every lossless line of the channels carries rel=10, since a via stub's breakpoints collapsed the step (M11). A run of the lane or model bench that stops with the timestep too small is repeated once with reltol 1e-4 and vntol 0.1 uV, because such stops within the slicers' first decisions moved between runs and corners (key first_decisions in signoff/pending).
+     - Lane and model benches at every corner and wire load, and the eye_long bench, the eye run with channel_long once a corner (project row eye_long_bits).
    * - L2
      - Under mismatch the spacing of clk0 and clk180 has a sigma of 3.6 ps at the slow corner, against 1 ps a side in the timing budget.
      - high
