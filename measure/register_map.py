@@ -72,12 +72,16 @@ def check_layout(found, where):
     return found
 
 
-def read_package(path):
+def read_text(path, what):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
-        raise MeasureError(f"cannot read the register package {path}: {error}") from error
+        raise MeasureError(f"cannot read the register {what} {path}: {error}") from error
+
+
+def read_package(path):
+    text = read_text(path, "package")
 
     found = RegisterMap()
     integers = {}
@@ -117,11 +121,7 @@ def mask_width(mask, name, where):
 
 
 def read_header(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read the register header {path}: {error}") from error
+    text = read_text(path, "header")
 
     found = RegisterMap()
     shifts, masks = {}, {}
