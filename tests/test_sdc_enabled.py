@@ -49,7 +49,7 @@ def enabled_side(text):
     for name in instances:
         if not re.fullmatch(r"u_\w+", name):
             raise ConstraintError(f"{name} in the enabled_side list is no instance name")
-    if not re.search(r"^set enabled_registers \[get_cells \[lmap instance \$enabled_side ", text, re.M):
+    if not re.search(r"^foreach instance \$enabled_side \{\n(.*\n)*?    lappend enabled_registers ", text, re.M):
         raise ConstraintError("the SDC does not build enabled_registers from the enabled_side list")
 
     # both multicycles run from the list to the list, and nothing else is multicycled
