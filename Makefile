@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: setup test lane bench signoff channel channel-robustness transmitter plots model model-speed clean
+.PHONY: setup test lane bench signoff channel channel-robustness transmitter plots model model-speed flow flow-png clean
 
 setup: $(VENV)/stamp
 
@@ -50,6 +50,15 @@ channel-robustness: setup
 
 transmitter: setup
 	$(PYTHON) benches/make_tx.py
+
+# the logic through the stock flow, work in build/flow
+flow:
+	python3 flow/flow.py
+
+# generated, committed: the routed layout of build/flow, drawn by KLayout
+flow-png:
+	@test -n "$$PYTHON_EXE" || { echo "error: PYTHON_EXE, a Python with the klayout module, is not set" >&2; exit 1; }
+	$$PYTHON_EXE flow/layout_png.py --work build/flow --out doc/flow_layout.png
 
 clean:
 	rm -rf build
