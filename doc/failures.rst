@@ -172,3 +172,8 @@ With the DAC outputs started at their levels, the lane at tt on the logic's code
 The fit's burst for the pulse was first tried with the slicers' clocks held low, so that the slicers would load the CTLE output without deciding. At tt that run stopped with the timestep too small 0.30 ns in, also in its repeat with tight tolerances, before the first bit reached the CTLE output. The burst keeps its slicers clocked from the bench, as the lane clocks them. With the slice's supply full from the start, that run then stopped 0.20 ns in at ss at both wire loads and 0.16 ns in at tt with doubled wire loads, and signoff voided the model bench at ss although the repeat ran through. The burst now ramps the slice's supply as the lane does, with the pads and the termination's common node at their operating level (an operating point of the transmitter, channel and rx_term), the bias node and both DAC outputs at theirs. Both channels' eye runs then pass their first 1.5 ns at every corner and wire load, and the fit's eyes move by less than 0.6 mV.
 
 The threshold run of the fit is benches/slicer_ref.sp on the corner's netlist. Its lane clock load has a net named error, which the initial solution of each transient printed into the log, where the run's log check took it for a failure. The run prints no initial solution.
+
+Logic flow
+----------
+
+The first flow offered synthesis and repair RVT cells alone. Its routed layout, built with provisional constraints (the clock, port delays and the two-cycle paths) and timed at the slow corner with flow/reumon.sdc, missed setup by 151 ps on the two-cycle path from u_word_capture through the phase detector's unregistered vote into u_lock_detector's locked flag, some 48 cells deep. The flow's own repair after the clock tree and after global routing could not close it by sizing and buffering. With ASAP7_USE_VT = RVT LVT the synthesis and the repair may use LVT cells, and the same path met setup with 26 ps to spare.
