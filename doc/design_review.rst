@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - rst stops clk1g, so a synchronous reset or an unreset divide-by-two stays unknown, and a test with a free-running clock would pass anyway.
      - medium
      - Every flop of the logic is reset asynchronously from rst, released in step with clk1g. div2 in the slice resets asynchronously.
-     - The reset bench (Icarus, clk1g held still during rst), row logic_reset, and tests/test_reset.py with a planted flop that lacks its reset.
+     - The reset bench (Icarus, clk1g held still during rst), row logic_reset, and tests/test_reset.py with a planted flop that lacks its reset. In flow/reumon.sdc rst is bounded to the synchroniser by a 500 ps set_max_delay with no hold check, and the synchronised reset's recovery and removal are timed at both corners of the flow bench.
    * - S1
      - With a broken or very lossy channel both data slicers read a constant, the dLev loop never moves from code 16, and an open-eye check that counts only low ones passes.
      - high
@@ -120,8 +120,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - CK2
      - A 1:2 stage that fills its halves on alternate phases of the toggle puts the older word in bits 31 to 16, so the PRBS checkers never lock.
      - medium
-     - The stage shifts on every edge, so the earlier word is always bits 15 to 0. The 500 MHz registers are the flops under named instances of reumon_logic, listed in doc/registers.rst for the two-cycle constraint.
-     - Logic bench cases prbs7 and prbs31 with the reset released early and late, which land on different phases of the toggle, and tests/test_logic_bench.py with a planted swap of the halves.
+     - The stage shifts on every edge, so the earlier word is always bits 15 to 0. The 500 MHz registers are the flops under nine named instances of reumon_logic, listed once in flow/reumon.sdc, which gives paths from that list to that list two cycles for setup and holds them at the launch edge.
+     - Logic bench cases prbs7 and prbs31 with the reset released early and late, which land on different phases of the toggle, and tests/test_logic_bench.py with a planted swap of the halves. tests/test_sdc_enabled.py reads the list from the constraints and shows in a generic Yosys netlist that every listed flop's enable folds to 0 with the toggle's enable tied to 0, and it finds a register that loads every cycle, the 1:2 stage put in the list and a blanket exception. The flow bench times all 160 paths from u_word_pair to u_word_capture at both corners and stops if one is required later than 1.5 periods (the latest was 1.094 ns against the 1.000 ns period in the flow bench run of 36a1bfc).
    * - A1
      - The loop locks about 10 ps before the eye centre, where the first pre- and post-cursors are equal. On an eye of the plan's design target (0.55 UI at the slow corner) the lock point plus the static timing errors would leave almost no opening.
      - high
