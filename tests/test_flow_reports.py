@@ -35,11 +35,11 @@ def test_bad_drc_report_fails(name):
 
 
 def test_route_log_gives_the_last_counts():
-    assert flow.route_counts(case("route_clean.log")) == (0, 0)
-    assert flow.route_counts(case("route_antennas.log")) == (3, 2)
+    assert flow.route_counts(case("route_clean.txt")) == (0, 0)
+    assert flow.route_counts(case("route_antennas.txt")) == (3, 2)
 
 
-@pytest.mark.parametrize("name", ["route_stopped.log", "route_missing.log"])
+@pytest.mark.parametrize("name", ["route_stopped.txt", "route_missing.txt"])
 def test_route_log_without_counts_fails(name):
     with pytest.raises(flow.FlowError):
         flow.route_counts(case(name))
