@@ -49,7 +49,7 @@ Settings
 Results
 -------
 
-These come from ``signoff sim signoff/reumon.toml flow --corner tt_0v70_25c`` on commit 36a1bfc. The layout is the routed netlist, and its slacks come from OpenSTA on the extracted parasitics. ``make flow`` on commit 78fb149 gave the same five figures in 1,568 CPU s, so the CPU time moves with the machine's load while the layout does not.
+These come from ``signoff sim signoff/reumon.toml flow --corner tt_0v70_25c`` on commit 36a1bfc. The layout is the routed netlist, and its slacks come from OpenSTA on the extracted parasitics. ``make flow`` on commit 78fb149 gave the same five figures in 1,568 CPU s, so the CPU time moves with the machine's load while the layout does not. The whole sign-off of commit 4d7742f in CI gave the same five figures again, in 1,683 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ These come from ``signoff sim signoff/reumon.toml flow --corner tt_0v70_25c`` on
 Planted fault
 -------------
 
-``tests/faults/flow_default_corner.patch`` leaves CORNER and CORNERS out of the configuration, as a configuration copied from the flow's own example designs would, so the flow synthesises and repairs at its default fast corner. Run by flow/flow.py in a copy of commit 36a1bfc with the patch applied, it routed without violations and gave a slow setup slack of -0.2094 ns, which fails the row setup_slow, in 1,612 CPU s. A flow given only the slow corner was tried first and is not kept, since its fast hold slack of 0.0026 ns failed no row.
+``tests/faults/flow_default_corner.patch`` leaves CORNER and CORNERS out of the configuration, as a configuration copied from the flow's own example designs would, so the flow synthesises and repairs at its default fast corner. Run by flow/flow.py in a copy of commit 36a1bfc with the patch applied, it routed without violations and gave a slow setup slack of -0.2094 ns, which fails the row setup_slow, in 1,612 CPU s. The sign-off's faults check of commit 4d7742f ran it again and caught it by the same figure. A flow given only the slow corner was tried first and is not kept, since its fast hold slack of 0.0026 ns failed no row.
 
 .. figure:: flow_layout.png
    :width: 60%

@@ -16,7 +16,7 @@ Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 p
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/reumon.toml` of commit 8249240 in `.ci/run` on a clean clone with an empty HOME (8 cores), unless the source column says otherwise. It ended SIGNOFF OPEN, with every failing item in `signoff/pending`, and its faults check caught the planted fault. Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
+The figures below come from the whole `signoff run signoff/reumon.toml` of commit 4d7742f in `.ci/run` on a clean clone with an empty HOME (8 cores), unless the source column says otherwise. It ended SIGNOFF OPEN, 43 of 44 rows met, with the one failing row in `signoff/pending`, and its faults check caught both planted faults (a logic register left out of the reset, and a flow configuration without its corners, whose slow setup slack came out at -0.2094 ns). Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -37,6 +37,7 @@ The figures below come from the whole `signoff run signoff/reumon.toml` of commi
 | Scanned eye height against the model's direct eye | stretch, at most 20% | 11.7% at tt, 15.1% at ss, 18.3% at ff | tt, ss, ff | model bench, model |
 | Logic bench failures | none | 0 of 14 cases | model at typical parameters | logic bench, RTL with the model |
 | Unknown outputs after reset, every register read once | none | 0 | RTL | reset bench, Icarus |
+| Logic layout: routing violations, then setup and hold slack at the slow and the fast corner with a 5% derate | none, each slack at least 0 ns | 0, then 0.0263 and 0.0442 ns at slow, 0.3808 and 0.0157 ns at fast | slow, fast | flow bench, routed layout of the stock flow, timed on its extracted parasitics |
 
 Every model figure assumes 1 mV rms of noise at the CTLE output and 0.3 ps rms of jitter on every sampling instant (seed 1), and its error counts are estimates under them. Each model bench simulates 3.28 Mbit. The model alone ran at 1.09 Mbit/s on one core on an earlier commit (`make model-speed`, 1,048,576 bits).
 
@@ -83,7 +84,7 @@ With this channel the fit's earlier clocked run stopped at ss on a breakpoint of
 
 ## Cost
 
-The whole `.ci/run` took 33.2 minutes on 8 cores: 2.1 minutes for `make test` (524 tests) and 30.7 minutes for the sign-off, while three other ngspice runs shared the machine for part of it. It used 12,540 CPU s, so by that count 2 cores would need about 105 minutes. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit.
+The whole `.ci/run` of 4d7742f took 42.1 minutes on 8 cores: 2.0 minutes for `make test` (547 tests), 29.9 minutes for the sign-off's rows and 8.3 minutes for its faults, which signoff runs after the rows, the flow's fault alone for most of them. It used 14,664 CPU s, so by that count 2 cores would need about 122 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 1,780 s of wall time for its 1,683 CPU s.
 
 | Bench | Corners and wire loads in CI | CPU s at one corner | Source of the count |
 |---|---|---|---|
@@ -95,6 +96,7 @@ The whole `.ci/run` took 33.2 minutes on 8 cores: 2.1 minutes for `make test` (5
 | eye_long | tt, ss, ff | 85 | the CI run's log |
 | eye | ss, wire=1 and 2 | 80 | `signoff sim` |
 | logic | one | 41 (build 37, 14 cases 3) | the CI run's log |
+| flow | one, with its own slow and fast timing | 1,683 for the flow with four threads and 12 for the two timing sessions (683 s wall on a quiet machine), and its planted fault once more after the rows | the CI run's log |
 | slicer, ctle_ac, rl, reset | their corners | 3.5, 1.7, 1.0 and 1.0 | `signoff sim` |
 
 ## Use
@@ -106,9 +108,9 @@ Two commands do all set-up on a fresh machine (a Python environment in `build/ve
 | `make lane` | runs the corner's block runs, the model fit, training on the model with the logic and the C code, and the whole transistor lane at its codes, at the typical corner through `signoff sim` (the main job) |
 | `make test` | runs the tests of the measurement code, the channel, the logic, the training code and the model |
 
-`make signoff` runs the whole sign-off, `make channel-robustness` runs the lane on the second channel at every corner, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, `make model` builds the model alone, `make model-speed` measures its simulated bits a second, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
+`make signoff` runs the whole sign-off, `make channel-robustness` runs the lane on the second channel at every corner, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, `make model` builds the model alone, `make model-speed` measures its simulated bits a second, `make flow` runs the logic through the stock flow in build/flow and `make flow-png` draws its routed layout, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
 
-The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5.046, Icarus Verilog 13, gcc, g++ and patch, and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met yet, and every part of the specification not built yet (the flow, the budget, three of the four planted faults and the DFE), stand in `signoff/pending` with their reasons, and CI prints that list before it runs the sign-off.
+The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5.046, Icarus Verilog 13, gcc, g++ and patch, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (and KLayout's Python module in `$PYTHON_EXE` for `make flow-png`), and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met yet, and every part of the specification not built yet (the budget, the two planted faults in circuits and the DFE), stand in `signoff/pending` with their reasons, and CI prints that list before it runs the sign-off.
 
 ## Documents
 
@@ -116,8 +118,9 @@ The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG 
 |---|---|
 | `doc/design_review.rst` | the review findings R1 to R8, S1, S2, C1 to C3, L1 to L7, CK1, CK2, A1 to A8, D1 to D5 and M1 to M11, with their fixes and the runs that cover them |
 | `doc/failures.rst` | the design failures met so far, with their causes and fixes |
+| `doc/flow.rst` | the logic's layout through the stock flow, its floorplan, constraints, settings and slacks |
 | `doc/registers.rst` | the logic's register map, loops and sequences |
 | `doc/training.rst` | the C training code, its register sequence, the density and eye definitions, its refusals and tests |
 | `model/README.md` | the real-number model, its equations, its fit and its figures at the typical corner |
 | `channel/README.md` | the channel model and its figures |
-| `doc/channel_loss.png`, `doc/eye_ss.png`, `doc/eye_tt.png`, `doc/pi_phase.png` | channel loss, CTLE output eyes and the interpolator's phase and INL |
+| `doc/channel_loss.png`, `doc/eye_ss.png`, `doc/eye_tt.png`, `doc/pi_phase.png`, `doc/flow_layout.png` | channel loss, CTLE output eyes, the interpolator's phase and INL, and the logic's routed layout |
