@@ -41,11 +41,13 @@ def read_keyed(text, prefix):
     return {name: value for name, value in re.findall(rf"(?m)^{prefix}: (\w+) = (\S+)\s*$", text)}
 
 
-def run_lane(binary, params, folder, ppm, mode):
+def run_lane(binary, params, folder, ppm, mode, traced=False):
     os.makedirs(folder, exist_ok=True)
     command = [binary, f"+params={params}", f"+ppm={ppm:g}", f"+mode={mode}", f"+tracking_words={TRACKING_WORDS}",
                f"+noise_mv={NOISE_MV:g}", f"+jitter_ps={JITTER_PS:g}", f"+seed={SEED}",
                f"+longest_cycles={LONGEST_CYCLES}"]
+    if traced:
+        command += ["+trace=trace.txt", "+scan=scan.txt"]
     done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(folder, "lane_tb.log"), "w") as handle:
         handle.write(done.stdout)
@@ -152,10 +154,15 @@ def main():
     binary = build_lane(os.path.join(folder, "build"))
     height, _ = direct_eye(params)
     used = used_parameters(params)
+    # REUMON_TRACE=1 adds the loop trace and the scan counts of the 0 ppm run for the plots
+    traced = os.environ.get("REUMON_TRACE", "0")
+    if traced not in ("0", "1"):
+        raise RunError(f"REUMON_TRACE is '{traced}', not 0 or 1")
     runs = {}
     for ppm in OFFSETS_PPM:
         mode = "all" if ppm == 0 else "track"
-        runs[ppm] = run_lane(binary, params, os.path.join(folder, f"ppm{ppm:+g}"), ppm, mode)
+        runs[ppm] = run_lane(binary, params, os.path.join(folder, f"ppm{ppm:+g}"), ppm, mode,
+                             traced == "1" and ppm == 0)
         print(f"model run at {ppm:+g} ppm: trained in {runs[ppm][0]['train_us']} us, "
               f"{runs[ppm][0]['tracking_errors']} errors in {runs[ppm][0]['tracking_bits']} bits, "
               f"dither {runs[ppm][1]['dither_codes']} codes", file=sys.stderr)
