@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: setup test lane bench signoff channel channel-robustness transmitter plots model model-speed flow flow-png clean
+.PHONY: setup test lane bench signoff channel channel-robustness transmitter plots budget model model-speed flow flow-png clean
 
 setup: $(VENV)/stamp
 
@@ -50,6 +50,25 @@ channel-robustness: setup
 
 transmitter: setup
 	$(PYTHON) benches/make_tx.py
+
+# generated, committed: doc/eye_*.png and doc/model_*.png from the eye bench at every corner and the
+# model bench at tt, all at wire=1, which run here in build/plots; the eye runs take a core each
+PLOT_RUNS := build/plots
+EYE_CORNERS := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
+plots: setup
+	rm -rf $(PLOT_RUNS) && mkdir -p $(PLOT_RUNS)
+	pids=""; for corner in $(EYE_CORNERS); do \
+		signoff sim signoff/reumon.toml eye --corner $$corner --at wire=1 --out $(PLOT_RUNS)/eye_$$corner -j 1 \
+			> $(PLOT_RUNS)/eye_$$corner.txt 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status != 0 ]; then tail -n 5 $(PLOT_RUNS)/eye_*.txt >&2; echo "error: an eye bench run failed" >&2; exit 1; fi
+	REUMON_TRACE=1 signoff sim signoff/reumon.toml model --corner tt_0v70_25c --at wire=1 --out $(PLOT_RUNS)/model -j 1
+	$(PYTHON) benches/plot_eye.py $(foreach corner,$(EYE_CORNERS),$(PLOT_RUNS)/eye_$(corner)/spec/eye/$(corner)_wire_1.0)
+	$(PYTHON) benches/plot_model.py $(PLOT_RUNS)/model/spec/model/tt_0v70_25c_wire_1.0
+
+# the link budget, and beside it the figures of a run given as VALUES=.../spec/values.csv (WIRE=2 for doubled loads)
+budget: setup
+	$(PYTHON) budget/link_budget.py $(if $(VALUES),--values $(VALUES)) $(if $(WIRE),--wire $(WIRE))
 
 # the logic through the stock flow, work in build/flow
 flow:
