@@ -145,6 +145,12 @@ def main():
     parser.add_argument("--params", help="parameter file from model/fit.py; without it the corner is fitted first")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, or build/model/runs)")
     arguments = parser.parse_args()
+
+    # REUMON_TRACE=1 adds the loop trace and the scan counts of the 0 ppm run for the plots
+    traced = os.environ.get("REUMON_TRACE", "0")
+    if traced not in ("0", "1"):
+        raise RunError(f"REUMON_TRACE is '{traced}', not 0 or 1")
+
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "model", "runs")
     os.makedirs(folder, exist_ok=True)
     params = os.path.abspath(arguments.params) if arguments.params else fit_here(folder)
@@ -154,10 +160,6 @@ def main():
     binary = build_lane(os.path.join(folder, "build"))
     height, _ = direct_eye(params)
     used = used_parameters(params)
-    # REUMON_TRACE=1 adds the loop trace and the scan counts of the 0 ppm run for the plots
-    traced = os.environ.get("REUMON_TRACE", "0")
-    if traced not in ("0", "1"):
-        raise RunError(f"REUMON_TRACE is '{traced}', not 0 or 1")
     runs = {}
     for ppm in OFFSETS_PPM:
         mode = "all" if ppm == 0 else "track"

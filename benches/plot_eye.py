@@ -16,7 +16,7 @@ from measure.eye import DECISION_LEVEL, PRBS7_PERIOD, SENT_BITS, eye_figures, fo
 from measure.pattern import UNIT_INTERVAL, prbs7
 from measure.waveform import MeasureError
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CORNERS = {"tt": "tt_0v70_25c", "ss": "ss_0v665_125c", "ff": "ff_0v735_m40c"}
 
 

@@ -177,3 +177,8 @@ Logic flow
 ----------
 
 The first flow offered synthesis and repair RVT cells alone. Its routed layout, built with provisional constraints (the clock, port delays and the two-cycle paths) and timed at the slow corner with flow/reumon.sdc, missed setup by 151 ps on the two-cycle path from u_word_capture through the phase detector's unregistered vote into u_lock_detector's locked flag, some 48 cells deep. The flow's own repair after the clock tree and after global routing could not close it by sizing and buffering. With ASAP7_USE_VT = RVT LVT the synthesis and the repair may use LVT cells, and the same path met setup with 26 ps to spare.
+
+Link budget
+-----------
+
+The link budget held against the sign-off of 4d7742f does not close its one-side timing at ss. The measured items add to 15.87 ps against the plan's 10 ps, and with the model's worst lock-to-centre offset of 9.97 ps they reach 25.84 ps against the 20.56 ps over which the eye bench's slow eye clears 23 mV. Half the clock spacing's mean plus 3 sigma (9.27 ps against 1 ps) is most of it, which is the unmet clock_spacing_3sigma row and the review's M1 and M2. Half the model's peak-to-peak dither (3.21 ps against 3 ps) and half the interpolator's largest step at ss (1.39 ps against 1 ps) also exceed their items. The fixes are those of M1 and M2, which are not built, so the budget prints these lines as outside.

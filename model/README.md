@@ -107,7 +107,7 @@ The rest of each bench, 36 to 38 CPU s, is the two Verilator builds (11 CPU s fo
 | `make -C model speed PARAMS=$PWD/model/params/tt.txt` | the model alone at fixed codes, with its direct eye, bit errors and simulated bits a second |
 | `python3 benches/model.py --params model/params/tt.txt` | training, tracking and the scan with the logic and the C code |
 
-Every build goes into its own folder under `build/model` (set BUILD to change it). benches/model.py runs training and tracking at +300 and -300 ppm and training, tracking and the scan at 0 ppm, each tracking 8192 words of 32 bits, with 1 mV rms noise at the CTLE output and 0.3 ps rms jitter on every sampling instant, seed 1. Any error count it prints is an estimate under that noise and jitter. Without `--params` it runs the block runs and the fit of the corner that signoff names first.
+Every build goes into its own folder under `build/model` (set BUILD to change it). benches/model.py runs training and tracking at +300 and -300 ppm and training, tracking and the scan at 0 ppm, each tracking 8192 words of 32 bits, with 1 mV rms noise at the CTLE output and 0.3 ps rms jitter on every sampling instant, seed 1. Any error count it prints is an estimate under that noise and jitter. Without `--params` it runs the block runs and the fit of the corner that signoff names first. With REUMON_TRACE=1 in its environment the 0 ppm run also writes trace.txt and scan.txt into its folder (`+trace` and `+scan` below), which `make plots` draws, and every printed figure stays the same.
 
 | Plusarg | Meaning |
 |---|---|
@@ -121,6 +121,8 @@ Every build goes into its own folder under `build/model` (set BUILD to change it
 | +slicer_offsets=1 | slicer offsets drawn from the offset sigma (zero otherwise, as in the lane deck) |
 | +waveform=FILE | write the CTLE output for the PRBS-7 burst on a 1 ps grid and stop |
 | +dither_limit_codes=REAL | the loop monitor's dither bound, 4 codes unless given |
+| +trace=FILE | lane_tb only: pi_code, dLev and the training flags each clk1g cycle from the reset release, for +trace_cycles cycles (6000 unless given) |
+| +scan=FILE | lane_tb only: each scan point's phase step, level code, threshold at the CTLE output and count, as the training code reads them |
 
 benches/model.py prints these figures.
 
