@@ -97,7 +97,6 @@ class Figure:
 
 
 class Run:
-
     def __init__(self, path, wire=1):
         self.path = path
         self.wire = wire
@@ -268,9 +267,13 @@ def return_loss_lines(run):
         else:
             lines[0].item = "return loss at slow"
             lines[0].measured = measured
-            side = capacitance_for(measured.value, TERMINATION_SLOW_OHM) * 1e15
-            lines[1].measured = Figure(side, f"R parallel C fitted to {measured.source}")
-            lines[2].measured = Figure(side - PAD_SLOW_F * 1e15, f"the same less 230 fF")
+            try:
+                side = capacitance_for(measured.value, TERMINATION_SLOW_OHM) * 1e15
+            except BudgetError as error:
+                lines[1].missing = lines[2].missing = f"no R parallel C fits the measured figure, {error}"
+            else:
+                lines[1].measured = Figure(side, f"R parallel C fitted to {measured.source}")
+                lines[2].measured = Figure(side - PAD_SLOW_F * 1e15, "the same less 230 fF")
     return lines
 
 
@@ -377,7 +380,7 @@ def budget(run=None):
 
 
 def number(value):
-    if value is None or (isinstance(value, float) and math.isnan(value)):
+    if math.isnan(value):
         return "from the model"
     return f"{value:.2f}"
 
@@ -391,7 +394,8 @@ def print_budget(sections, run=None, stream=sys.stdout):
     for title, lines in sections.items():
         print(f"\n{title}\n{columns.rstrip()}", file=stream)
         for line in lines:
-            fields = [f"  {line.item:<62}", f"{number(line.plan):>14} {line.unit:<3}"]
+            unit = "" if math.isnan(line.plan) else line.unit
+            fields = [f"  {line.item:<62}", f"{number(line.plan):>14} {unit:<3}"]
             if run:
                 bound = "" if line.bound is None else f"{'at most' if line.sense == 'max' else 'at least'} {line.bound:.2f}"
                 measured = "" if line.measured is None else f"{line.measured.value:.2f}"

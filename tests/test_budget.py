@@ -118,6 +118,14 @@ def test_a_figure_moved_across_its_budget(tmp_path):
     assert lines["clock spacing"].status() == "within"
 
 
+def test_a_return_loss_beyond_the_termination_alone_fits_no_capacitance(tmp_path):
+    spec = spec_folder(tmp_path)
+    replace_row(spec, "return_loss", "ss_0v665_125c", 30)
+    lines = lines_of(Run(str(spec / "values.csv")))
+    assert lines["return loss at slow"].status() == "within"
+    assert "no R parallel C fits" in lines["capacitance a side for 10 dB at 8 GHz"].status()
+
+
 @pytest.mark.parametrize("order", [(10.5, 10.2), (10.2, 10.5)])
 def test_worst_return_loss_in_both_orders(tmp_path, order):
     spec = spec_folder(tmp_path)
