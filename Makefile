@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: setup test lane bench signoff channel channel-robustness transmitter plots model model-speed flow flow-png clean
+.PHONY: setup test lane bench signoff channel channel-robustness crossed-corners transmitter plots model model-speed flow flow-png clean
 
 setup: $(VENV)/stamp
 
@@ -47,6 +47,23 @@ channel-robustness: setup
 		REUMON_CHANNEL=connector signoff sim signoff/reumon.toml lane --corner $$corner --at wire=1 \
 			--out build/sim/connector_$$corner -j 1 || status=1; \
 	done; exit $$status
+
+# each block's shortest bench at the crossings of the corner ranges, outside CI, JOBS runs at a time
+CROSSED_BENCHES := rl ctle_ac slicer slicer_ref pi demux eye
+CROSSINGS := ss_0v665_m40c ff_0v665_125c ff_0v735_m40c_passives_high ss_0v665_125c_passives_low
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(bench)/$(crossing)))
+
+crossed-corners: setup
+	rm -rf build/crossed
+	$(MAKE) -k -j $(JOBS) $(CROSSED_RUNS); \
+	$(PYTHON) -m measure.crossed $(CROSSED_RUNS) --out build/crossed/table.rst
+
+# signoff sim exits 1 on a missed row as well as on a failed run, so its code is kept for the table
+$(CROSSED_RUNS):
+	mkdir -p $@
+	/usr/bin/time -q -o $@/cpu.txt -f "%U %S" signoff sim benches/crossed_corners.toml $(word 3,$(subst /, ,$@)) \
+		--corner $(word 4,$(subst /, ,$@)) --at wire=1 --out $@/sim -j 1 > $@/sim.log 2>&1; \
+		echo $$? > $@/exit.txt
 
 transmitter: setup
 	$(PYTHON) benches/make_tx.py
