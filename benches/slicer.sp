@@ -33,6 +33,15 @@ xerror inp inn common common clk error errorb vdd 0 slicer_ref
 * demux2 on q, two latch inputs where the demux's first stage has one
 xload q clk clkb load0 load1 vdd 0 demux2
 
+* With clk low at the operating point every clocked device of the demux2 latches is off, so
+* their outputs and stack nodes float. At 0 C and below their leakage is too small for the
+* solver, and the operating point ended in NaN at ss and at ff with passives high, -40 C.
+* .ic holds them at the levels that d = 0 leaves while the point is solved and releases them
+* at time 0, and the first clk edges rewrite them before any decision is read.
+.ic v(load0)=0 v(load1)=0 v(xload.early_master)=0
++ v(xload.early_master_up)={vdd} v(xload.early_master_down)=0 v(xload.late_slave_up)={vdd}
++ v(xload.late_slave_down)=0 v(xload.early_hold_up)={vdd} v(xload.early_hold_down)=0
+
 cwinp inp 0 {cwire}
 cwinn inn 0 {cwire}
 cwq q 0 {cwire}

@@ -177,3 +177,8 @@ Logic flow
 ----------
 
 The first flow offered synthesis and repair RVT cells alone. Its routed layout, built with provisional constraints (the clock, port delays and the two-cycle paths) and timed at the slow corner with flow/reumon.sdc, missed setup by 151 ps on the two-cycle path from u_word_capture through the phase detector's unregistered vote into u_lock_detector's locked flag, some 48 cells deep. The flow's own repair after the clock tree and after global routing could not close it by sizing and buffering. With ASAP7_USE_VT = RVT LVT the synthesis and the repair may use LVT cells, and the same path met setup with 26 ps to spare.
+
+Crossed corners
+---------------
+
+The slicer bench's operating point ended in NaN at slow transistors at -40 C and at fast transistors at -40 C with passives 15% high, and with the same deck at the locked fast corner, which no row runs the slicer bench at. Every gmin and source stepping failed. The deck converged without its demux2 load and with an inverter in its place, and at slow transistors it converged at 25 C and above and failed at 0 C and below. With clk low at the operating point every clocked device of the demux2 latches is off, so q0, q1, the early master and the nodes inside their stacks float on leakage alone, which at 0 C and below is too small for the solver (ngspice flagged the thermal and internal drain nodes of those devices as singular). The bench now holds those nodes with .ic at the levels that a low input leaves. The slicer decides 10 mV in 43.4 ps at slow transistors at -40 C, 26.4 ps at fast transistors at -40 C with passives high and 26.3 ps at the locked fast corner, while the figures at the slow corner stay at 49.2 ps (52.8 ps at wire=2) and at the typical corner at 35.8 ps. The earlier paragraph's nodeset had not mended the fast corner, since gmin stepping drops a nodeset.
