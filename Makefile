@@ -50,19 +50,26 @@ channel-robustness: setup
 
 # each block's shortest bench at the crossings of the corner ranges, outside CI, JOBS runs at a time
 CROSSED_BENCHES := rl ctle_ac slicer slicer_ref pi demux eye
-CROSSINGS := ss_0v665_m40c ff_0v665_125c ff_0v735_m40c_passives_high ss_0v665_125c_passives_low
-CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(bench)/$(crossing)))
+# Each crossing repeats its corner's temperature for --at, which overrides the temperature of a
+# row's own at, so that every row of a bench is judged at the crossing itself.
+CROSSINGS := ss_0v665_m40c=-40 ff_0v665_125c=125 ff_0v735_m40c_passives_high=-40 ss_0v665_125c_passives_low=125
+CROSSING_NAMES := $(foreach crossing,$(CROSSINGS),$(firstword $(subst =, ,$(crossing))))
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSING_NAMES),build/crossed/$(bench)/$(crossing)))
 
 crossed-corners: setup
+	@test -x /usr/bin/time || { echo "error: /usr/bin/time, which counts each run's CPU seconds, is missing" >&2; exit 1; }
 	rm -rf build/crossed
 	$(MAKE) -k -j $(JOBS) $(CROSSED_RUNS); \
 	$(PYTHON) -m measure.crossed $(CROSSED_RUNS) --out build/crossed/table.rst
 
 # signoff sim exits 1 on a missed row as well as on a failed run, so its code is kept for the table
+.PHONY: $(CROSSED_RUNS)
 $(CROSSED_RUNS):
 	mkdir -p $@
 	/usr/bin/time -q -o $@/cpu.txt -f "%U %S" signoff sim benches/crossed_corners.toml $(word 3,$(subst /, ,$@)) \
-		--corner $(word 4,$(subst /, ,$@)) --at wire=1 --out $@/sim -j 1 > $@/sim.log 2>&1; \
+		--corner $(word 4,$(subst /, ,$@)) --at wire=1 \
+		--at temp=$(lastword $(subst =, ,$(filter $(word 4,$(subst /, ,$@))=%,$(CROSSINGS)))) \
+		--out $@/sim -j 1 > $@/sim.log 2>&1; \
 		echo $$? > $@/exit.txt
 
 transmitter: setup

@@ -74,7 +74,11 @@ def read_run(folder):
         name, status, value, unit, limit, where = match.groups()
         if not where.startswith(crossing):
             raise MeasureError(f"row {name} in {log} was judged at {where}, not at {crossing}")
-        rows.append({"name": name, "status": status, "value": float(value), "unit": unit, "limit": limit})
+        rows.append({"name": name, "status": status, "value": float(value), "unit": unit, "limit": limit,
+                     "where": where})
+    if len({row["where"] for row in rows}) > 1:
+        raise MeasureError(f"the rows in {log} were judged at more than one point: "
+                           + ", ".join(sorted({row["where"] for row in rows})))
     if exit_code not in (0, 1) or exit_code == 1 and all(row["status"].startswith("met") for row in rows):
         raise MeasureError(f"signoff sim of {bench} at {crossing} exited with {exit_code} and no missed row")
 
@@ -86,9 +90,9 @@ def read_run(folder):
     return {"bench": bench, "crossing": crossing, "rows": rows, "extra": extra, "cpu": user + system}
 
 
-def row_text(row):
+def row_text(names, row):
     value = f"{row['value']:.4g} {row['unit']}".strip()
-    return f"{row['name']} {value} ({row['limit']}, {row['status']})"
+    return f"{' and '.join(names)} {value} ({row['limit']}, {row['status']})"
 
 
 def table(runs):
@@ -99,11 +103,13 @@ def table(runs):
             figures = f"failed to run: {run['failure']}"
             cpu = ""
         else:
-            # a row and its _wire2 twin give one figure under --at wire=1
+            # rows that read one figure against one limit, such as a row and its _wire2 twin under
+            # --at wire=1, are listed once under all their names
             seen = {}
             for row in run["rows"]:
-                seen.setdefault((row["name"].removesuffix("_wire2"), row["value"], row["limit"]), row)
-            figures = "; ".join([row_text(row) for row in seen.values()]
+                key = (row["value"], row["unit"], row["limit"], row["status"])
+                seen.setdefault(key, ([], row))[0].append(row["name"])
+            figures = "; ".join([row_text(names, row) for names, row in seen.values()]
                                 + [f"{name} {value:.4g}" for name, value in run["extra"].items()])
             cpu = f"{run['cpu']:.1f}"
         lines += [f"   * - {run['bench']}", f"     - {run['crossing']}", f"     - {figures or 'none'}",

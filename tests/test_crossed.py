@@ -32,8 +32,7 @@ def test_known_rows_and_cpu(tmp_path):
     assert run["rows"][0]["unit"] == "dB"
     assert run["rows"][0]["limit"] == "at least 10"
     text = table([run])
-    assert "return_loss 10.22 dB (at least 10, met on the schematic)" in text
-    assert "return_loss_wire2" not in text
+    assert "return_loss and return_loss_wire2 10.22 dB (at least 10, met on the schematic)" in text
     assert "61.8" in text
 
 
@@ -44,6 +43,23 @@ def test_rows_without_unit_and_extra_figures(tmp_path):
     assert names["pi_codes"]["limit"] == "at least 64, at most 64"
     assert run["extra"] == {"lost_edges": 1, "extra_edges": 0}
     assert "pi_monotonic 0 (at most 0, met on the schematic)" in table([run])
+
+
+def test_rows_at_the_crossing_with_its_temperature(tmp_path):
+    run = read_run(run_folder(tmp_path, "slicer", "ff_0v665_125c", "slicer_one_point.txt"))
+    assert len(run["rows"]) == 3
+    assert ("slicer_resolve and slicer_resolve_wire2 and slicer_resolve_cold 34.58 ps (at most 60, met on the "
+            "schematic)") in table([run])
+
+
+def test_unequal_rows_are_listed_apart_in_either_order(tmp_path):
+    run = read_run(run_folder(tmp_path, "slicer", "ff_0v665_125c", "slicer_one_point.txt"))
+    run["rows"][2]["value"] = 61.0
+    run["rows"][2]["status"] = "missed on the schematic"
+    for rows in (run["rows"], run["rows"][::-1]):
+        text = table([dict(run, rows=rows)])
+        assert "slicer_resolve_cold 61 ps (at most 60, missed on the schematic)" in text
+        assert "34.58 ps (at most 60, met on the schematic)" in text
 
 
 def test_bench_without_rows(tmp_path):
@@ -72,7 +88,7 @@ def test_failed_run_among_good_ones_fails_the_table(tmp_path):
     for order in ([good, bad], [bad, good]):
         assert main([str(folder) for folder in order] + ["--out", str(out)]) == 1
         assert "failed to run" in out.read_text()
-        assert "return_loss 10.22 dB" in out.read_text()
+        assert "return_loss and return_loss_wire2 10.22 dB" in out.read_text()
 
 
 @pytest.mark.parametrize("log, bench, crossing, match", [
@@ -80,6 +96,7 @@ def test_failed_run_among_good_ones_fails_the_table(tmp_path):
     ("rl_other_corner.txt", "rl", "ss_0v665_m40c", "not at ss_0v665_m40c"),
     ("rl_garbled_row.txt", "rl", "ss_0v665_m40c", "not understood"),
     ("rl.txt", "rl", "ff_0v665_125c", "no summary"),
+    ("slicer_two_points.txt", "slicer", "ff_0v665_125c", "more than one point"),
 ])
 def test_garbled_logs_fail(tmp_path, log, bench, crossing, match):
     with pytest.raises(MeasureError, match=match):
