@@ -183,4 +183,4 @@ Crossed corners
 
 The slicer bench's operating point ended in NaN at slow transistors at -40 C and at fast transistors at -40 C with passives 15% high, and with the same deck at the locked fast corner, which no row runs the slicer bench at. Every gmin and source stepping failed. The deck converged without its demux2 load and with an inverter in its place, and at slow transistors it converged at 25 C and above and failed at 0 C and below. With clk low at the operating point every clocked device of the demux2 latches is off, so q0, q1, the early master and the nodes inside their stacks float on leakage alone, which at 0 C and below is too small for the solver (ngspice flagged the thermal and internal drain nodes of those devices as singular). The bench now holds those nodes with .ic at the levels that a low input leaves. The slicer decides 10 mV in 43.4 ps at slow transistors at -40 C, 26.4 ps at fast transistors at -40 C with passives high and 26.3 ps at the locked fast corner, while the figures at the slow corner stay at 49.2 ps (52.8 ps at wire=2) and at the typical corner at 35.8 ps. The earlier paragraph's nodeset had not mended the fast corner, since gmin stepping drops a nodeset.
 
-At ss transistors, 125 C and passives 15% low the pi bench's up-sweeping clk lost one edge after the step from code 63 to 0, where all six code bits fall within the same 15 ps. The step landed on a rising zero crossing of the interpolator output, whose positive lobe then rose only to 40 mV against about 110 mV in the cycles around it, and clk_cmos made no edge from it. This is the same lobe lost after a select change as after the carry from code 7 to 8 in the clock path paragraphs above, and it lands on a crossing only at some corners because the output's phase at the step's fixed instant follows the clock path's delay. It is not mended, since no row reads the lost edges and every lane holds its codes still.
+At ss transistors, 125 C and passives 15% low the pi bench's up-sweeping clk lost one edge after the step from code 63 to 0, where all six code bits fall within the same 15 ps. The step landed on a rising zero crossing of the interpolator output, whose positive lobe then rose only to 40 mV against about 110 mV in the cycles around it, and clk_cmos made no edge from it. It resembles the weak lobe after the carry from code 7 to 8 in the clock spacing paragraphs above. The step comes at a fixed instant of the bench, so whether it lands on a crossing depends on the clock path's delay at each corner. It is not mended, since no row reads the lost edges and every lane holds its codes still.
