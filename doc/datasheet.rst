@@ -875,17 +875,38 @@ The circuit faults and the rows they fail are given by their patches in tests/fa
 Crossed corners
 ---------------
 
-doc/crossed_corners.rst gives the runs of each block's shortest bench at the crossings of process, supply, temperature and passive spread that the specification's ranges allow.
+``make crossed-corners`` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges that the locked corners leave out: ss transistors at -40 C, ff transistors at 125 C and 0.665 V, ff transistors with passives 15% high and ss transistors with passives 15% low. doc/crossed_corners.rst gives every run with its figures (schematic, wire = 1, commit 7b6475d). Every row's limit held at every crossing. The project row slicer_resolve_cold holds the slicer bench at ss transistors and -40 C in CI, and the clock edge that the pi bench lost at ss with passives low stands under Pending.
 
 Link budget
 -----------
 
-``budget/link_budget.py`` (``make budget``) gives each budget line of loss, return loss, offset and jitter beside the measured figure of a sign-off run.
+``budget/link_budget.py`` (``make budget``) gives each line of the plan's budget of loss, return loss, offset and one-side timing, and with a run's spec/values.csv the measured figure beside it. doc/budget.rst gives its equations and its table against the sign-off of 4d7742f. Loss, return loss and offset are within their budget. The one-side timing at ss is not: its items with the model's lock-to-centre offset add to 25.84 ps against the 20.56 ps over which the ss eye clears 23 mV, mostly through half the clock spacing of clock_spacing_3sigma (9.27 ps against 1 ps), and it stands under Pending as timing_budget.
 
 Plots
 -----
 
-``make plots`` writes the plots into doc/, each with a caption that names the run, corner, wire load and bit count that made it.
+``make plots`` runs the eye bench at tt, ss and ff and the model bench at tt, all at wire = 1, and draws the PNGs below. doc/plots.rst gives each caption in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - File
+     - Content and source
+   * - doc/eye_tt.png, doc/eye_ss.png, doc/eye_ff.png
+     - CTLE output eye at each corner, eye bench, schematic, 273 bits.
+   * - doc/model_bathtub.png
+     - Estimated error rate against the sampling instant at tt, from the model's noiseless burst of 139 bits with 1 mV rms noise and 0.3 ps rms jitter.
+   * - doc/model_training.png
+     - pi_code, the dLev code and the training flags of the model bench's 0 ppm run at tt, model, 2.66 Mbit, 1 mV rms noise and 0.3 ps rms jitter, seed 1.
+   * - doc/model_scan.png
+     - The same run's eye scan against the model's direct eye.
+   * - doc/channel_loss.png
+     - SDD21 of the channels, from ``make channel``.
+   * - doc/pi_phase.png
+     - The interpolator's phase and INL against its code, pi bench at ss with wire = 1, schematic, swept up and down.
+   * - doc/flow_layout.png
+     - The logic's routed layout from the stock flow (``make flow-png``).
 
 Pending
 -------
@@ -902,17 +923,15 @@ The items below stand in signoff/pending, and no release is cut while one does.
      - Not met after three attempts. A skew trim tried in clk_cmos, a buffer before each driver with switched resistors in its pull-down, left 2.97 ps at ss after a one-pass calibration of each seed and stopped the seeded runs at ff at their operating point, so it is not in the design (doc/failures.rst).
    * - clock_spacing
      - Not met. The clock path needs a skew correction set from a register that holds 3 sigma of the spacing error within 2 ps at ss and ff, with a calibration that measures again at the chosen code.
-   * - budget
-     - Not built. The Python budget of loss, return loss, offset and jitter.
+   * - timing_budget
+     - Not met. The one-side timing at ss adds to 25.84 ps against the 20.56 ps over which the ss eye clears 23 mV (Link budget).
    * - code_retiming
      - Not built. The interpolator codes are static in every bench, and the retiming that moves all select lines together is not in rx_slice.
    * - dfe
      - Not built. The one-tap DFE follows the first release.
-   * - fault_circuit_row
-     - Not built. A planted circuit fault that fails a transistor row.
    * - fault_circuit_model
      - Not built. A planted circuit fault that moves a row of the model.
    * - first_decisions
      - Not done. Eye runs have stopped now and then with the timestep too small within the slicers' first decisions, and the cause is not shown. No run has stopped since every lossless line carries rel=10, which proves no margin.
    * - lost_clock_edges
-     - Open. At ss with wire = 2 the pi bench's clk loses one edge after the steps down from code 57 to 56 and from 25 to 24. No row reads it, every lane holds its codes still, and the cause is not found.
+     - Open. At ss with wire = 2 the pi bench's clk loses one edge after the steps down from code 57 to 56 and from 25 to 24, and at ss transistors with passives 15% low one after the wrap from code 63 to 0. No row reads it, every lane holds its codes still, and the cause is not found.

@@ -82,6 +82,33 @@ channel/channel_connector.sp is a second channel of the project's own with the s
 
 With this channel the fit's earlier clocked run stopped at ss on a breakpoint of a lossless via stub line, which now carries rel=10 like every other line (`doc/failures.rst`).
 
+## Link budget
+
+`budget/link_budget.py` (`make budget`) states the plan's budget of channel loss, return loss, slicer offset and one-side timing as equations (`doc/budget.rst`), and with `VALUES=` a run's `spec/values.csv` it sets the measured figure of that run beside each line. Against the whole sign-off of 4d7742f at wire=1 it gave these figures. The transistor figures come from the schematic, and the dither and the lock-to-centre offset from the model bench (3.28 Mbit at each corner, 1 mV rms noise, 0.3 ps rms jitter, seed 1).
+
+| Line | Budget | Measured | Within |
+|---|---|---|---|
+| Channel loss at 8 GHz, stripline 13, package 1.5 and via stub 1.5 dB | 16 dB | no row reads it; `make channel` gives 16.0 dB (stripline 12.8, package 1.3, via 1.5 dB, `channel/README.md`) | no figure from the run |
+| CTLE boost at ss | at least 10 dB (12 dB at tt) | 13.42 dB | yes |
+| Return loss at ss, 57.5 ohm | at least 10 dB (10.38 dB with the pads alone) | 10.24 dB | yes |
+| Capacitance a side at ss | at most 241.85 fF (230 fF of pad, 11.85 fF for the CTLE input and wiring) | 234.36 fF, so 4.36 fF beside the pads | yes |
+| Slicer offset sigma, pair of 24 fins 2.89 mV and latch 3.00 mV | at most 4.2 mV (4.16 mV) | 3.40 mV at tt | yes |
+| Three sigma plus 10 mV sensitivity | at most 23 mV (22.49 mV) | 20.19 mV | yes |
+| Quantisation, half the largest interpolator step at ss | 1 ps | 1.39 ps | no |
+| Clock spacing, half of clock_spacing_3sigma at ss | 1 ps | 9.27 ps | no |
+| Aperture | 2 ps | no bench measures it, so the sum takes 2 ps | no figure |
+| Model to transistor, eye centres of the fit at ss | 3 ps | under 1 ps (both at 2201 ps on the fit's 1 ps grid) | yes |
+| Dither, half the peak-to-peak at ss | 3 ps | 3.21 ps | no |
+| Timing items summed | 10 ps | 15.87 ps | no |
+| With the worst lock-to-centre offset, 9.97 ps | within the 20.56 ps over which the ss eye clears 23 mV | 25.84 ps | no |
+| Review finding M2, its own figures | within 20.6 ps | 23.65 ps | no |
+
+The one-side timing at ss falls outside its budget, mostly through the clock spacing of the unmet row clock_spacing_3sigma, and so does the timing sum of review finding M2. Both stand in `signoff/pending` (clock_spacing_3sigma and timing_budget). The dither and the quantisation each exceed their item by less than 0.4 ps.
+
+## Crossed corners
+
+`make crossed-corners` runs each block's shortest bench (rl, ctle_ac, slicer, slicer_ref, pi, demux and eye) once at four crossings of the specification's ranges that the locked corners leave out: slow transistors at -40 C, fast transistors at 125 C and 0.665 V, passives 15% high against fast transistors and 15% low against slow ones, each at wire=1 from the schematic, outside CI (`doc/crossed_corners.rst`). On 7b6475d every row was met at every crossing. The slicer bench's operating point had ended in NaN at -40 C, because the floating latch nodes of its demux2 load leak too little there, so the bench now holds them with .ic while the point is solved, and the project row slicer_resolve_cold keeps slow transistors at -40 C in CI. At ss with passives low the pi bench lost one clock edge after the wrap from code 63 to 0, which no row reads (lost_clock_edges in `signoff/pending`). The lowest return loss of any run, 10.18 dB, came at fast transistors with passives high, and the smallest eye, 92.1 mVppd, at slow transistors with passives low.
+
 ## Cost
 
 The whole `.ci/run` of 4d7742f took 42.1 minutes on 8 cores: 2.0 minutes for `make test` (547 tests), 29.9 minutes for the sign-off's rows and 8.3 minutes for its faults, which signoff runs after the rows, the flow's fault alone for most of them. It used 14,664 CPU s, so by that count 2 cores would need about 122 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 1,780 s of wall time for its 1,683 CPU s.
