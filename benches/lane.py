@@ -206,10 +206,8 @@ def model_codes(folder, header, netlist, vdd):
     binary = lane_model.build_lane(os.path.join(folder, "build"))
     height, width = lane_model.direct_eye(params)
     used = lane_model.used_parameters(params)
-    runs = {}
-    for ppm in lane_model.OFFSETS_PPM:
-        mode = "all" if ppm == 0 else "track"
-        runs[ppm] = lane_model.run_lane(binary, params, os.path.join(folder, f"ppm{ppm:+g}"), ppm, mode)
+    runs = lane_model.run_offsets(binary, params, folder)
+    lane_model.codes_found(runs)
     figures = {**lane_model.figures_of(runs, height), **used}
     figures["direct_width_ps"] = width
     return figures, params

@@ -37,8 +37,68 @@ def build_lane(build):
     return os.path.join(build, "lane_tb", "lane_tb")
 
 
-def read_keyed(text, prefix):
-    return {name: value for name, value in re.findall(rf"(?m)^{prefix}: (\w+) = (\S+)\s*$", text)}
+# lines that the bench reads, every other line from the training program or the monitor fails
+KEYED_LINE = re.compile(r"^(training|loop_monitor): (\w+) = (\S+)$")
+REFUSAL_LINE = re.compile(r"^training: refused = (\S.*)$")
+ENDING_LINE = re.compile(r"^lane_tb: training program (done|refused) after (\d+) clk1g cycles, (\d+) words sampled$")
+MONITOR_IDLE_LINE = "loop_monitor: training never finished, so no loop figure was measured"
+
+
+def read_log(text, ppm, log):
+    # the training program's and the loop monitor's figures, the refusal, and the bench's last line
+    training, loop, reason, ending = {}, {}, None, None
+    for index, line in enumerate(text.splitlines(), start=1):
+        line = line.rstrip()
+        refusal = REFUSAL_LINE.match(line)
+        keyed = KEYED_LINE.match(line)
+        if refusal:
+            reason = refusal.group(1)
+        elif keyed:
+            (training if keyed.group(1) == "training" else loop)[keyed.group(2)] = keyed.group(3)
+        elif ENDING_LINE.match(line):
+            ending = ENDING_LINE.match(line)
+        elif line != MONITOR_IDLE_LINE and line.startswith(("training:", "loop_monitor:", "lane_tb:")):
+            raise RunError(f"line {index} of the model run at {ppm:+g} ppm reads '{line}', which the bench does not "
+                           f"parse; see {log}")
+    return training, loop, reason, ending
+
+
+def number(value, kind, what, ppm):
+    try:
+        found = kind(value)
+    except (TypeError, ValueError):
+        raise RunError(f"the model run at {ppm:+g} ppm gave {what} = '{value}', not a number") from None
+    if not math.isfinite(found):
+        raise RunError(f"the model run at {ppm:+g} ppm gave {what} = {value}")
+    return found
+
+
+def outcome_of(text, exit_code, ppm, log):
+    # A refusal of the training program is a result of the run. A crash, a run that neither
+    # finished nor refused, and a loop monitor violation are failures.
+    if exit_code != 0:
+        raise RunError(f"the model run at {ppm:+g} ppm failed (exit code {exit_code}); see {log}")
+    training, loop, reason, ending = read_log(text, ppm, log)
+    status = training.get("status")
+    if status not in ("done", "refused"):
+        raise RunError(f"the training program at {ppm:+g} ppm printed no status of done or refused; see {log}")
+    if ending is None:
+        raise RunError(f"the model run at {ppm:+g} ppm printed no word count; see {log}")
+    if ending.group(1) != status:
+        raise RunError(f"the training program at {ppm:+g} ppm printed status {status}, but the bench saw it "
+                       f"{ending.group(1)}; see {log}")
+    if (status == "refused") != (reason is not None):
+        raise RunError(f"the training program at {ppm:+g} ppm printed status {status} "
+                       f"{'without' if reason is None else 'with'} a refusal reason; see {log}")
+    loop["bits_simulated"] = str(16 * int(ending.group(3)))
+    if "violations" in loop and number(loop["violations"], int, "violations", ppm) != 0:
+        raise RunError(f"the loop monitor found {loop['violations']} violations at {ppm:+g} ppm; see {log}")
+    if status == "refused":
+        training["refused"] = reason
+        training["refused_cycles"] = ending.group(2)
+    elif "dither_codes" not in loop or "violations" not in loop:
+        raise RunError(f"the loop monitor measured nothing at {ppm:+g} ppm; see {log}")
+    return training, loop
 
 
 def run_lane(binary, params, folder, ppm, mode, traced=False):
@@ -49,24 +109,40 @@ def run_lane(binary, params, folder, ppm, mode, traced=False):
     if traced:
         command += ["+trace=trace.txt", "+scan=scan.txt"]
     done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(os.path.join(folder, "lane_tb.log"), "w") as handle:
+    log = os.path.join(folder, "lane_tb.log")
+    with open(log, "w") as handle:
         handle.write(done.stdout)
-    training = read_keyed(done.stdout, "training")
-    loop = read_keyed(done.stdout, "loop_monitor")
-    if done.returncode != 0:
-        raise RunError(f"the model run at {ppm:+g} ppm failed (exit code {done.returncode}); see {folder}/lane_tb.log")
-    if training.get("status") != "done":
-        reason = training.get("refused", "the training program printed no status")
-        raise RunError(f"training at {ppm:+g} ppm did not finish: {reason}; see {folder}/lane_tb.log")
-    sampled = re.search(r"(?m)^lane_tb: .* (\d+) words sampled$", done.stdout)
-    if not sampled:
-        raise RunError(f"the model run at {ppm:+g} ppm printed no word count; see {folder}/lane_tb.log")
-    loop["bits_simulated"] = str(16 * int(sampled.group(1)))
-    if "dither_codes" not in loop:
-        raise RunError(f"the loop monitor measured nothing at {ppm:+g} ppm; see {folder}/lane_tb.log")
-    if int(loop["violations"]) != 0:
-        raise RunError(f"the loop monitor found {loop['violations']} violations at {ppm:+g} ppm; see {folder}/lane_tb.log")
-    return training, loop
+    return outcome_of(done.stdout, done.returncode, ppm, log)
+
+
+def refused(run):
+    return run[0]["status"] == "refused"
+
+
+def run_offsets(binary, params, folder, traced=False):
+    # every offset runs, a refused one too, since its refusal is the result
+    runs = {}
+    for ppm in OFFSETS_PPM:
+        mode = "all" if ppm == 0 else "track"
+        runs[ppm] = run_lane(binary, params, os.path.join(folder, f"ppm{ppm:+g}"), ppm, mode, traced and ppm == 0)
+        training, loop = runs[ppm]
+        if refused(runs[ppm]):
+            started = f" ({training['train_us']} us after train_start)" if "train_us" in training else ""
+            print(f"model run at {ppm:+g} ppm: training refused after {training['refused_cycles']} clk1g cycles"
+                  f"{started}, {training['refused']}", file=sys.stderr)
+        else:
+            print(f"model run at {ppm:+g} ppm: trained in {training['train_us']} us, "
+                  f"{training['tracking_errors']} errors in {training['tracking_bits']} bits, "
+                  f"dither {loop['dither_codes']} codes", file=sys.stderr)
+    return runs
+
+
+def codes_found(runs):
+    # the transistor lane takes its codes from the 0 ppm run, so a refusal there ends the lane bench
+    still = runs[0.0][0]
+    if refused(runs[0.0]):
+        raise RunError(f"training at 0 ppm refused after {still['refused_cycles']} clk1g cycles "
+                       f"({still['refused']}), so the transistor lane has no codes")
 
 
 def parameter_values(params, names, what):
@@ -97,33 +173,45 @@ def used_parameters(params):
 
 
 def figures_of(runs, direct_height):
-    training = {ppm: run[0] for ppm, run in runs.items()}
-    loop = {ppm: run[1] for ppm, run in runs.items()}
-    still = training[0.0]
-    if "eye_height_mv" not in still:
-        raise RunError("the 0 ppm run printed no scanned eye height")
-    if direct_height <= 0:
-        raise RunError("the model's direct eye is closed, so the scan has nothing to compare with")
-    scanned = float(still["eye_height_mv"])
-    return {
-        "train_us": max(float(run["train_us"]) for run in training.values()),
-        "tracking_errors": sum(int(run["tracking_errors"]) for run in training.values()),
-        "tracking_bits": min(int(run["tracking_bits"]) for run in training.values()),
-        "scan_error_pct": abs(scanned - direct_height) / direct_height * 100,
-        "scan_height_mv": scanned,
-        "direct_height_mv": direct_height,
-        "scan_width_ui": float(still["eye_width_ui"]),
-        "lock_to_centre_ps": float(loop[0.0]["lock_to_centre_ps"]),
-        "lock_to_centre_worst_ps": max(abs(float(run["lock_to_centre_ps"])) for run in loop.values()),
-        "dither_codes": max(float(run["dither_codes"]) for run in loop.values()),
-        "mean_pi_code": float(loop[0.0]["mean_pi_code"]),
-        "pi_code": int(round(float(loop[0.0]["mean_pi_code"]))) % 64,
-        "mean_dlev": float(loop[0.0]["mean_dlev"]),
-        "dlev_code": int(round(float(loop[0.0]["mean_dlev"]))),
-        "bits_simulated": sum(int(run["bits_simulated"]) for run in loop.values()),
-        "noise_mv": NOISE_MV,
-        "jitter_ps": JITTER_PS,
-    }
+    # A refused run tracked no bit after a completed training and has no training time, and the
+    # figures that the 0 ppm run alone gives stand only when it trained.
+    trained = {ppm: run for ppm, run in runs.items() if not refused(run)}
+    figures = {}
+    if len(trained) == len(runs):
+        figures["train_us"] = max(number(run[0].get("train_us"), float, "train_us", ppm) for ppm, run in runs.items())
+    figures["tracking_errors"] = sum(number(run[0].get("tracking_errors"), int, "tracking_errors", ppm)
+                                     for ppm, run in trained.items())
+    figures["tracking_bits"] = min(number(run[0].get("tracking_bits"), int, "tracking_bits", ppm)
+                                   if ppm in trained else 0 for ppm, run in runs.items())
+
+    if 0.0 in trained:
+        still, loop = trained[0.0]
+        if "eye_height_mv" not in still:
+            raise RunError("the 0 ppm run printed no scanned eye height")
+        if direct_height <= 0:
+            raise RunError("the model's direct eye is closed, so the scan has nothing to compare with")
+        scanned = number(still["eye_height_mv"], float, "eye_height_mv", 0.0)
+        figures.update({
+            "scan_error_pct": abs(scanned - direct_height) / direct_height * 100,
+            "scan_height_mv": scanned,
+            "direct_height_mv": direct_height,
+            "scan_width_ui": number(still.get("eye_width_ui"), float, "eye_width_ui", 0.0),
+            "lock_to_centre_ps": number(loop.get("lock_to_centre_ps"), float, "lock_to_centre_ps", 0.0),
+            "lock_to_centre_worst_ps": max(abs(number(run[1].get("lock_to_centre_ps"), float, "lock_to_centre_ps", ppm))
+                                           for ppm, run in trained.items()),
+            "dither_codes": max(number(run[1].get("dither_codes"), float, "dither_codes", ppm)
+                                for ppm, run in trained.items()),
+            "mean_pi_code": number(loop.get("mean_pi_code"), float, "mean_pi_code", 0.0),
+        })
+        figures["pi_code"] = int(round(figures["mean_pi_code"])) % 64
+        figures["mean_dlev"] = number(loop.get("mean_dlev"), float, "mean_dlev", 0.0)
+        figures["dlev_code"] = int(round(figures["mean_dlev"]))
+    figures["bits_simulated"] = sum(number(run[1].get("bits_simulated"), int, "bits_simulated", ppm)
+                                    for ppm, run in runs.items())
+    figures["noise_mv"] = NOISE_MV
+    figures["jitter_ps"] = JITTER_PS
+    figures["refused_runs"] = len(runs) - len(trained)
+    return figures
 
 
 def fit_here(folder, extra_runs=(), jobs=3):
@@ -160,18 +248,14 @@ def main():
     binary = build_lane(os.path.join(folder, "build"))
     height, _ = direct_eye(params)
     used = used_parameters(params)
-    runs = {}
-    for ppm in OFFSETS_PPM:
-        mode = "all" if ppm == 0 else "track"
-        runs[ppm] = run_lane(binary, params, os.path.join(folder, f"ppm{ppm:+g}"), ppm, mode,
-                             traced == "1" and ppm == 0)
-        print(f"model run at {ppm:+g} ppm: trained in {runs[ppm][0]['train_us']} us, "
-              f"{runs[ppm][0]['tracking_errors']} errors in {runs[ppm][0]['tracking_bits']} bits, "
-              f"dither {runs[ppm][1]['dither_codes']} codes", file=sys.stderr)
+    runs = run_offsets(binary, params, folder, traced == "1")
     figures = {**figures_of(runs, height), **used}
     if not all(math.isfinite(value) for value in figures.values()):
         raise RunError("a figure of the model runs is not finite")
     report(figures)
+    if figures["refused_runs"]:
+        print("no train_us, since training refused at "
+              + ", ".join(f"{ppm:+g} ppm" for ppm, run in runs.items() if refused(run)), file=sys.stderr)
 
 
 if __name__ == "__main__":
