@@ -87,7 +87,7 @@ On two Gaussian rails of 20 mV sigma and levels 9.3 mV apart, each edge falls wi
 Refusals
 --------
 
-The program refuses when a step cannot give a result that can be trusted. It prints ``training: refused = REASON`` and ``training: status = refused``, and ``bus_next`` returns -1 from then on. The bus master then sets failed with done, and the bench ends with a non-zero exit status.
+The program refuses when a step cannot give a result that can be trusted. It prints ``training: refused = REASON`` and ``training: status = refused``, and ``bus_next`` returns -1 from then on. The bus master then sets failed with done. lane_tb then ends normally with the refusal in its log, which the model bench reads as a result of that run, while logic_tb judges the refusal against the case it runs.
 
 .. list-table::
    :header-rows: 1

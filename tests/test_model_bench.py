@@ -81,6 +81,165 @@ def test_parameter_file_without_a_measured_latency_fails(tmp_path):
 
 
 def test_training_output_is_read():
-    text = "training: train_us = 3.5\nloop_monitor: dither_codes = 2.1\ntraining: status = done\nother: x = 1\n"
-    assert model.read_keyed(text, "training") == {"train_us": "3.5", "status": "done"}
-    assert model.read_keyed(text, "loop_monitor") == {"dither_codes": "2.1"}
+    text = ("training: train_us = 3.5\nloop_monitor: dither_codes = 2.1\ntraining: status = done\nother: x = 1\n"
+            "training: refused = training stopped on the lock time-out\n")
+    training, loop, reason, ending = model.read_log(text, 0.0, "lane_tb.log")
+    assert training == {"train_us": "3.5", "status": "done"}
+    assert loop == {"dither_codes": "2.1"}
+    assert reason == "training stopped on the lock time-out"
+    assert ending is None
+
+
+def case(name):
+    return open(os.path.join(ROOT, "tests", "cases", "model_runs", name)).read()
+
+
+def outcome(name, ppm, exit_code=0, text=None):
+    return model.outcome_of(case(name) if text is None else text, exit_code, ppm, "lane_tb.log")
+
+
+def trained_runs():
+    return {300.0: outcome("trained_plus300.txt", 300.0), -300.0: outcome("trained_minus300.txt", -300.0),
+            0.0: outcome("trained_zero.txt", 0.0)}
+
+
+def test_three_trained_runs_give_the_figures_of_before():
+    figures = model.figures_of(trained_runs(), 158.326)
+    assert figures["train_us"] == 3.14
+    assert figures["tracking_errors"] == 0
+    assert figures["tracking_bits"] == 262144
+    assert figures["scan_error_pct"] == pytest.approx(abs(139.79 - 158.326) / 158.326 * 100)
+    assert figures["lock_to_centre_ps"] == -12.134
+    assert figures["lock_to_centre_worst_ps"] == 12.507
+    assert figures["dither_codes"] == 2.813
+    assert figures["mean_pi_code"] == 42.409
+    assert figures["pi_code"] == 42
+    assert figures["dlev_code"] == 19
+    assert figures["bits_simulated"] == 16 * (19606 + 19606 + 166070)
+    assert figures["refused_runs"] == 0
+
+
+def test_refused_run_tracks_no_bit_and_has_no_training_time():
+    runs = trained_runs()
+    runs[-300.0] = outcome("refused_minus300.txt", -300.0)
+    assert model.refused(runs[-300.0])
+    assert runs[-300.0][0]["refused"] == "training stopped on the lock time-out"
+    assert runs[-300.0][0]["refused_cycles"] == "4061"
+    figures = model.figures_of(runs, 158.326)
+    assert figures["tracking_bits"] == 0
+    assert figures["tracking_errors"] == 0
+    assert "train_us" not in figures
+    assert figures["refused_runs"] == 1
+    assert figures["dither_codes"] == 2.813
+    assert figures["lock_to_centre_worst_ps"] == 12.134
+    assert figures["bits_simulated"] == 16 * (19606 + 4062 + 166070)
+    model.codes_found(runs)
+
+
+@pytest.mark.parametrize("refusing, worst_lock, dither", [(300.0, 12.507, 2.676), (-300.0, 12.134, 2.813)])
+def test_worst_of_the_trained_runs_is_taken_beside_a_refusal(refusing, worst_lock, dither):
+    runs = trained_runs()
+    text = case("refused_minus300.txt").replace("-300.0 ppm", f"{refusing:+.1f} ppm")
+    runs[refusing] = outcome("", refusing, text=text)
+    figures = model.figures_of(runs, 158.326)
+    assert figures["lock_to_centre_worst_ps"] == worst_lock
+    assert figures["dither_codes"] == dither
+    assert figures["refused_runs"] == 1
+
+
+def test_errors_of_the_trained_runs_still_count_beside_a_refusal():
+    runs = trained_runs()
+    runs[-300.0] = outcome("refused_minus300.txt", -300.0)
+    runs[300.0][0]["tracking_errors"] = "5"
+    figures = model.figures_of(runs, 158.326)
+    assert figures["tracking_errors"] == 5
+    assert figures["tracking_bits"] == 0
+
+
+def test_refusal_at_zero_leaves_out_the_scan_and_the_codes():
+    runs = trained_runs()
+    text = case("refused_minus300.txt").replace("-300.0 ppm", "0.0 ppm").replace("mode = track", "mode = all")
+    runs[0.0] = outcome("", 0.0, text=text)
+    figures = model.figures_of(runs, 158.326)
+    assert figures["refused_runs"] == 1
+    assert figures["tracking_bits"] == 0
+    for name in ("train_us", "scan_error_pct", "lock_to_centre_ps", "dither_codes", "mean_pi_code", "pi_code",
+                 "dlev_code"):
+        assert name not in figures
+    with pytest.raises(model.RunError, match="0 ppm refused after 4061 clk1g cycles .*no codes"):
+        model.codes_found(runs)
+
+
+def test_crashed_run_fails():
+    with pytest.raises(model.RunError, match="exit code 1"):
+        outcome("trained_minus300.txt", -300.0, exit_code=1)
+
+
+def test_refused_log_with_a_non_zero_exit_fails():
+    with pytest.raises(model.RunError, match="exit code 134"):
+        outcome("refused_minus300.txt", -300.0, exit_code=134)
+
+
+@pytest.mark.parametrize("name", ["trained_minus300.txt", "refused_minus300.txt"])
+def test_missing_status_fails(name):
+    text = "".join(line for line in case(name).splitlines(keepends=True) if not line.startswith("training: status"))
+    with pytest.raises(model.RunError, match="no status"):
+        outcome("", -300.0, text=text)
+
+
+def test_run_that_neither_finished_nor_refused_fails():
+    text = case("trained_minus300.txt")
+    text = text[:text.index("training: tracking_bits")]
+    with pytest.raises(model.RunError, match="no status"):
+        outcome("", -300.0, text=text)
+
+
+def test_status_without_the_bench_ending_fails():
+    text = "".join(line for line in case("refused_minus300.txt").splitlines(keepends=True)
+                   if not line.startswith("lane_tb:"))
+    with pytest.raises(model.RunError, match="no word count"):
+        outcome("", -300.0, text=text)
+
+
+def test_status_that_differs_from_the_bench_ending_fails():
+    text = case("refused_minus300.txt").replace("training program refused after", "training program done after")
+    with pytest.raises(model.RunError, match="status refused, but the bench saw it done"):
+        outcome("", -300.0, text=text)
+
+
+def test_refusal_without_a_reason_fails():
+    text = "".join(line for line in case("refused_minus300.txt").splitlines(keepends=True)
+                   if not line.startswith("training: refused"))
+    with pytest.raises(model.RunError, match="without a refusal reason"):
+        outcome("", -300.0, text=text)
+
+
+@pytest.mark.parametrize("garbled", [
+    ("training: tracking_bits = 262144", "training: tracking_bits = 262 144"),
+    ("loop_monitor: dither_codes = 2.676", "loop_monitor: dither_codes 2.676"),
+    ("lane_tb: training program done after 19605", "lane_tb: training program done afer 19605"),
+])
+def test_garbled_line_fails(garbled):
+    text = case("trained_minus300.txt").replace(*garbled)
+    with pytest.raises(model.RunError, match="does not parse"):
+        outcome("", -300.0, text=text)
+
+
+def test_value_that_is_not_a_number_fails():
+    runs = trained_runs()
+    runs[-300.0][0]["tracking_bits"] = "26214x"
+    with pytest.raises(model.RunError, match="tracking_bits = '26214x', not a number"):
+        model.figures_of(runs, 158.326)
+
+
+def test_loop_violation_in_a_trained_run_fails():
+    text = case("trained_minus300.txt").replace("violations = 0", "violations = 2")
+    with pytest.raises(model.RunError, match="2 violations at -300 ppm"):
+        outcome("", -300.0, text=text)
+
+
+def test_trained_run_without_loop_figures_fails():
+    text = "".join(line for line in case("trained_minus300.txt").splitlines(keepends=True)
+                   if not line.startswith("loop_monitor:"))
+    with pytest.raises(model.RunError, match="measured nothing"):
+        outcome("", -300.0, text=text)

@@ -128,15 +128,18 @@ benches/model.py prints these figures.
 
 | Figure | Meaning |
 |---|---|
-| train_us | the slowest training of the three runs, from the CYCLES register |
-| tracking_errors | PRBS errors while tracking, summed over the three runs |
-| tracking_bits | bits checked while tracking, the least of the three runs |
+| train_us | the slowest training of the three runs, from the CYCLES register, printed only when all three trained |
+| tracking_errors | PRBS errors while tracking, summed over the runs that trained |
+| tracking_bits | bits checked while tracking, the least of the three runs, with 0 for a run that refused |
+| refused_runs | runs whose training program refused |
 | scan_error_pct | scanned eye height of the 0 ppm run against the model's direct eye |
 | lock_to_centre_ps | mean sampling instant against the centre of the model's own eye in the 0 ppm run (negative is early) |
-| lock_to_centre_worst_ps | the largest of the three runs' offsets |
-| dither_codes | the largest peak-to-peak pi_code over 128 enabled cycles after a straight line is taken out, over all runs |
+| lock_to_centre_worst_ps | the largest offset of the runs that trained |
+| dither_codes | the largest peak-to-peak pi_code over 128 enabled cycles after a straight line is taken out, over the runs that trained |
 | mean_pi_code, pi_code | circular mean of pi_code over the 0 ppm run's last 2000 enabled cycles, and its nearest code |
 | mean_dlev, dlev_code | mean dLev code over the same cycles, and its nearest code |
 | noise_mv, jitter_ps | the noise and jitter assumed |
 
 The dither figure includes one code of rounding, as the plan's 2(D+1)Kp + 1 does.
+
+A run whose training program refuses is a result, not an error. The bench still runs the other offsets and says on stderr which offset refused, after how many clk1g cycles and for what reason. A refused run tracked no bit after a completed training, so it counts 0 bits and 0 errors, and it has no training time, so the bench then prints no train_us. The scan, the lock offsets, the dither and the codes are printed only when the 0 ppm run trained. A run that crashes or exits non-zero, a training program that neither finishes nor refuses, a loop monitor violation and a line of the training program or the monitor that the bench does not parse end the bench with an error. The lane bench stops with an error when the 0 ppm run refused, since it takes the transistor lane's codes from that run.
