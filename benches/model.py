@@ -127,9 +127,11 @@ def run_offsets(binary, params, folder, traced=False):
         runs[ppm] = run_lane(binary, params, os.path.join(folder, f"ppm{ppm:+g}"), ppm, mode, traced and ppm == 0)
         training, loop = runs[ppm]
         if refused(runs[ppm]):
-            started = f" ({training['train_us']} us after train_start)" if "train_us" in training else ""
-            print(f"model run at {ppm:+g} ppm: training refused after {training['refused_cycles']} clk1g cycles"
-                  f"{started}, {training['refused']}", file=sys.stderr)
+            stopped = ""
+            if training.get("trained") == "0" and "train_us" in training:
+                stopped = f" (train_busy cleared {training['train_us']} us after train_start)"
+            print(f"model run at {ppm:+g} ppm: refused after {training['refused_cycles']} clk1g cycles, "
+                  f"{training['refused']}{stopped}", file=sys.stderr)
         else:
             print(f"model run at {ppm:+g} ppm: trained in {training['train_us']} us, "
                   f"{training['tracking_errors']} errors in {training['tracking_bits']} bits, "
