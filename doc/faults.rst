@@ -1,7 +1,7 @@
 Planted faults in the circuits
 ==============================
 
-The specification asks for two planted faults in the circuits, one of which must move a row of the model. One is planted, a lost unit prefix in the CTLE stage that fails the boost row. The second is not planted yet. No slip tried in the blocks that the model is fitted from gave a model row a figure outside its limit, since training stops before tracking can go wrong, and the model bench reports a stopped training as an error with no figures, which the sign-off's faults check would meet as a bench that stops rather than as a figure out of its limit.
+The specification asks for two planted faults in the circuits, one of which must move a row of the model. The first is a lost unit prefix in the CTLE stage, which fails the boost row. The second gives the interpolator's binary cells 2 and 3 each other's unit counts, which makes training at -300 ppm refuse and fails the row model_tracking_bits at every corner.
 
 Row fault
 ---------
@@ -21,12 +21,91 @@ Row fault
      - -1.73 dB
      - 2.0
 
+Model fault
+-----------
+
+``tests/faults/pi_binary_cells_swapped.patch`` writes ``units=8`` for the cell of code bit 2 and ``units=4`` for the cell of code bit 3 in ``circuits/pi.sp``, where the weights are 4 and 8. The weight that a code sets then no longer rises with the code within a quadrant. In the phase table of the fit the step from code 7 to code 8 of each quadrant runs 16 to 17 ps backwards and the steps into codes 4 and 12 are 11 to 12 ps long, while every other step stays between 1.0 and 2.6 ps, at each of the three corners. The fit accepts these runs. At every corner training at -300 ppm stops on the lock time-out 4.02 us after train_start and the program refuses, while +300 and 0 ppm train and track with no error. The bench then prints tracking_bits = 0, which misses the row model_tracking_bits (at least 100,000 bits). The sign-off's faults check applies the patch to a copy of the project and reruns that row at every corner.
+
+Each run below is a ``signoff sim`` of the model bench with wire=1, whose block runs are on the schematic and whose training runs are on the model fitted from them, with 1 mV rms of noise and 0.3 ps rms of jitter, seed 1. The runs without the patch are on commit 9986dc7 and simulate 3.28 Mbit each. The runs with it are on a copy of commit fd9a16c, whose circuits, benches and model are those of 9986dc7, with the patch applied. They simulate 3.05 Mbit at tt and 3.04 Mbit at ss and ff, since the refused run ends after 4,062 words. The CPU s are those of the whole ``signoff sim``, with its ngspice, Verilator and Python children. With the patch the dither at +300 ppm comes within 0.1 code of the loop monitor's limit of 4 codes at tt and ff, where a violation would end the bench with an error rather than a missed row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Patch
+     - train_us
+     - tracking_bits
+     - tracking_errors
+     - refused_runs
+     - Dither at +300 ppm (codes)
+     - CPU s
+   * - tt
+     - without
+     - 3.14
+     - 262144
+     - 0
+     - 0
+     - 2.813
+     - 336
+   * - tt
+     - with
+     - none printed
+     - 0
+     - 0
+     - 1
+     - 3.902
+     - 391
+   * - ss
+     - without
+     - 3.14
+     - 262144
+     - 0
+     - 0
+     - 3.167
+     - 340
+   * - ss
+     - with
+     - none printed
+     - 0
+     - 0
+     - 1
+     - 3.756
+     - 369
+   * - ff
+     - without
+     - 3.14
+     - 262144
+     - 0
+     - 0
+     - 3.479
+     - 403
+   * - ff
+     - with
+     - none printed
+     - 0
+     - 0
+     - 1
+     - 3.919
+     - 362
+
+Refused training in the model bench
+-----------------------------------
+
+A run whose training program refuses is a result of ``benches/model.py``. The bench runs the other offsets, exits 0 and prints refused_runs, the count of refused runs. A refused run counts 0 tracked bits and 0 errors, since no bit was tracked after a completed training, and the bench prints no train_us when any run refused, since a refused run has no training time. On stderr it says which offset refused, after how many clk1g cycles, and the program's reason. The scan, the lock offsets, the dither and the codes are printed only when the 0 ppm run trained, and the worst lock offset and the dither are taken over the runs that trained. A run that crashes or exits non-zero, a training program that neither finishes nor refuses, a loop monitor violation and a line of the training program or the monitor that the bench does not parse still end the bench with an error. The lane bench stops with an error when the 0 ppm run refused, since the transistor lane takes its codes from that run. Run with ``--params`` on the parameter file that the patched copy fitted at tt, the bench of commit 8f3a455 gave the figures of the patched run at tt in the table above and printed this on stderr (18 CPU s).
+
+.. code-block:: text
+
+   model run at -300 ppm: refused after 4061 clk1g cycles, training stopped on the lock time-out (train_busy cleared 4.020 us after train_start)
+   no train_us, since training refused at -300 ppm
+
+A clean model bench at tt printed the same figures on commit 0ec6426, before the change, and on 9986dc7, which adds only the line refused_runs = 0. So did ``benches/model.py --params model/params/tt.txt`` on 0ec6426 and with the bench of fd9a16c.
+
 Model rows
 ----------
 
-Of the three rows of training and tracking, only model_tracking can miss by its figure while the bench completes. The training code sets the dLev time-out to 4,900 enabled cycles (9.8 us) and refuses when it is reached, so train_us stays below 10 us whenever training ends trained. It also refuses when the checker has not counted the bits asked for, so tracking_bits never falls below them. ``benches/model.py`` stops with an error when training refuses at any of its three offsets or when the loop monitor counts a violation (dither above 4 codes, or dLev at a rail).
+Of the three rows of training and tracking, model_tracking can miss by its figure with every run trained, and model_tracking_bits misses once a run refuses. The training code sets the dLev time-out to 4,900 enabled cycles (9.8 us) and refuses when it is reached, so train_us stays below 10 us whenever training ends trained. It also refuses when the checker has not counted the bits asked for, so a run that trained never gives fewer tracked bits than were asked for. The loop monitor counts a violation when the dither exceeds 4 codes or dLev sits at a rail, and the bench then stops with an error.
 
-The model's sensitivity was tried by running ``benches/model.py --params`` on copies of ``model/params/tt.txt`` of commit cb5414b with one group of figures moved, in place of a slip in a block. Each complete bench simulates 3.28 Mbit with 1 mV rms of noise and 0.3 ps rms of jitter, seed 1. The runs go in the order +300, -300 and 0 ppm, and the first refusal or loop violation ends the bench. Without a change all three runs train (3.14, 3.14 and 2.12 us) and track with no error.
+The model's sensitivity was tried by running ``benches/model.py --params`` on copies of ``model/params/tt.txt`` of commit cb5414b with one group of figures moved, in place of a slip in a block. Each complete bench simulates 3.28 Mbit with 1 mV rms of noise and 0.3 ps rms of jitter, seed 1. The runs go in the order +300, -300 and 0 ppm, and in the bench of cb5414b the first refusal or loop violation ended it. Without a change all three runs train (3.14, 3.14 and 2.12 us) and track with no error.
 
 .. list-table::
    :header-rows: 1
