@@ -26,7 +26,7 @@ Model fault
 
 ``tests/faults/pi_binary_cells_swapped.patch`` writes ``units=8`` for the cell of code bit 2 and ``units=4`` for the cell of code bit 3 in ``circuits/pi.sp``, where the weights are 4 and 8. The weight that a code sets then no longer rises with the code within a quadrant. In the phase table of the fit the step from code 7 to code 8 of each quadrant runs 16 to 17 ps backwards and the steps into codes 4 and 12 are 11 to 12 ps long, while every other step stays between 1.0 and 2.6 ps, at each of the three corners. The fit accepts these runs. At every corner training at -300 ppm stops on the lock time-out 4.02 us after train_start and the program refuses, while +300 and 0 ppm train and track with no error. The bench then prints tracking_bits = 0, which misses the row model_tracking_bits (at least 100,000 bits). The sign-off's faults check applies the patch to a copy of the project and reruns that row at every corner.
 
-Each run below is a ``signoff sim`` of the model bench with wire=1, whose block runs are on the schematic and whose training runs are on the model fitted from them, with 1 mV rms of noise and 0.3 ps rms of jitter, seed 1. The runs without the patch are on commit 9986dc7 and simulate 3.28 Mbit each. The runs with it are on a copy of commit fd9a16c, whose circuits, benches and model are those of 9986dc7, with the patch applied. They simulate 3.05 Mbit at tt and 3.04 Mbit at ss and ff, since the refused run ends after 4,062 words. The CPU s are those of the whole ``signoff sim``, with its ngspice, Verilator and Python children. With the patch the dither at +300 ppm comes within 0.1 code of the loop monitor's limit of 4 codes at tt and ff, where a violation would end the bench with an error rather than a missed row.
+Each run below is a ``signoff sim`` of the model bench with wire=1, whose block runs are on the schematic and whose training runs are on the model fitted from them, with 1 mV rms of noise and 0.3 ps rms of jitter, seed 1. The runs without the patch are on commit 9986dc7 and simulate 3.28 Mbit each. The runs with it are on a copy of commit e8c9667, whose circuits, benches and model are those of 9986dc7, with the patch applied. They simulate 3.05 Mbit at tt and 3.04 Mbit at ss and ff, since the refused run ends after 4,062 words. The CPU s are those of the whole ``signoff sim``, with its ngspice, Verilator and Python children. With the patch the dither at +300 ppm comes within 0.1 code of the loop monitor's limit of 4 codes at tt and ff, where a violation would end the bench with an error rather than a missed row.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ A run whose training program refuses is a result of ``benches/model.py``. The be
    model run at -300 ppm: refused after 4061 clk1g cycles, training stopped on the lock time-out (train_busy cleared 4.020 us after train_start)
    no train_us, since training refused at -300 ppm
 
-A clean model bench at tt printed the same figures on commit 0ec6426, before the change, and on 9986dc7, which adds only the line refused_runs = 0. So did ``benches/model.py --params model/params/tt.txt`` on 0ec6426 and with the bench of fd9a16c.
+A clean model bench at tt printed the same figures on commit 0ec6426, before the change, and on 9986dc7, which adds only the line refused_runs = 0. So did ``benches/model.py --params model/params/tt.txt`` on 0ec6426 and with the bench of e8c9667.
 
 Model rows
 ----------
