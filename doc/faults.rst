@@ -98,7 +98,7 @@ A run whose training program refuses is a result of ``benches/model.py``. The be
    model run at -300 ppm: refused after 4061 clk1g cycles, training stopped on the lock time-out (train_busy cleared 4.020 us after train_start)
    no train_us, since training refused at -300 ppm
 
-A clean model bench at tt printed the same figures on commit 0ec6426, before the change, and on 9986dc7, which adds only the line refused_runs = 0. So did ``benches/model.py --params model/params/tt.txt`` on 0ec6426 and with the bench of e8c9667.
+A clean model bench at tt printed the same figures on commit 0ec6426, before the change, and on 9986dc7, which adds only the line refused_runs = 0. So did ``benches/model.py --params model/params/tt.txt`` on 0ec6426 and on 1273585.
 
 Model rows
 ----------
