@@ -107,8 +107,9 @@ class Run:
     def row(self, name, corner, worst):
         found = []
         for row in self.rows:
-            tag_corner, tag_wire = split_where(row["where"])
-            if tag_corner == corner and tag_wire == self.wire and row["row"] in (name, f"{name}_wire2"):
+            # a row with settings of its own, such as a crossing's temperature, is not the corner's figure
+            tag_corner, tag_wire, settings = split_where(row["where"])
+            if tag_corner == corner and tag_wire == self.wire and not settings and row["row"] in (name, f"{name}_wire2"):
                 found.append(row["value"])
         if not found:
             return None
@@ -166,15 +167,21 @@ def read_values(path):
 
 
 def split_where(where, context="where"):
-    fields = where.split()
-    if len(fields) == 1:
-        return fields[0], 1.0
-    if len(fields) == 2 and fields[1].startswith("wire="):
+    # a corner, then any settings of the row's own at, such as wire=2 or temp=-40
+    corner, *settings = where.split() or [""]
+    values = {}
+    for setting in settings:
+        name, equals, value = setting.partition("=")
         try:
-            return fields[0], float(fields[1][len("wire="):])
+            values[name] = float(value)
         except ValueError:
-            pass
-    raise BudgetError(f"{context}: cannot read '{where}' as a corner and a wire load")
+            raise BudgetError(f"{context}: cannot read '{where}' as a corner and its settings") from None
+        if not (equals and name.isidentifier()):
+            raise BudgetError(f"{context}: cannot read '{where}' as a corner and its settings")
+    if not corner:
+        raise BudgetError(f"{context}: names no corner")
+    wire = values.pop("wire", 1.0)
+    return corner, wire, values
 
 
 def bench_folder(bench, corner, wire):

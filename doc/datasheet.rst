@@ -428,7 +428,7 @@ Every device carries junction areas and perimeters from one per-fin rule. Mismat
 Results
 -------
 
-Unless a table says otherwise, every figure comes from the whole sign-off run of commit 4d7742f in .ci/run on a clean clone (8 cores), named CI 4d7742f below. That run ended SIGNOFF OPEN with 43 of 44 rows met, and the row it missed is clock_spacing_3sigma (Pending). A schematic figure comes from the kit's SPICE models with junction areas on every device and the wire loads of the deck, with no layout. A model figure comes from the real-number model fitted at the same corner and wire load from that run's block runs of the schematic. The rl and ctle_ac benches are AC runs, and the pi, slicer, offset and clock_spacing benches carry no data pattern, so they have no bit count.
+Unless a table says otherwise, every figure comes from the whole sign-off run of commit 4d7742f in .ci/run on a clean clone (8 cores), named CI 4d7742f below. That run ended SIGNOFF OPEN with 43 of 44 rows met, and the row it missed is clock_spacing_3sigma (Pending). The whole sign-off of commit dc666cc, named CI dc666cc below, gave the same figure for each of those 44 rows, met the project row slicer_resolve_cold as the 45th, and its faults check caught all four planted faults. A schematic figure comes from the kit's SPICE models with junction areas on every device and the wire loads of the deck, with no layout. A model figure comes from the real-number model fitted at the same corner and wire load from that run's block runs of the schematic. The rl and ctle_ac benches are AC runs, and the pi, slicer, offset and clock_spacing benches carry no data pattern, so they have no bit count.
 
 Front end, clocking and slicers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -510,6 +510,12 @@ Every figure in this table is from the schematic in CI 4d7742f.
      - ss
      - 49.2 ps
      - 52.8 ps
+     - slicer
+   * - The same at ss transistors and -40 C (slicer_resolve_cold, project row, CI dc666cc)
+     - at most 60 ps
+     - ss at -40 C
+     - 43.4 ps
+     - not run
      - slicer
    * - Data slicer offset sigma, 50 seeds, untrimmed (slicer_offset)
      - at most 5 mV
@@ -854,23 +860,27 @@ Each figure comes from an ngspice AC run of the generated netlist with 50 ohm at
 Planted faults
 --------------
 
-Each fault is a patch in tests/faults/ that the sign-off applies to a copy of the project, with the row that must then fail named in its [[fault]] entry in signoff/reumon.toml. The faults check of CI 4d7742f caught both faults below.
+Each fault is a patch in tests/faults/ that the sign-off applies to a copy of the project, with the row that must then fail named in its [[fault]] entry in signoff/reumon.toml. The circuit faults are described with their runs in doc/faults.rst. The faults check of CI dc666cc caught all four, with the figures below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 40 26
+   :widths: 30 44 26
 
    * - Patch
      - Slip
      - Row and figure
+   * - ctle_degeneration_unit.patch
+     - The CTLE stage's degeneration resistor written as 1 ohm in place of 1 kohm.
+     - ctle_boost, -1.73 dB at ss (schematic)
+   * - pi_binary_cells_swapped.patch
+     - The interpolator's binary cells 2 and 3 given each other's unit counts, so training at -300 ppm refuses on the lock time-out.
+     - model_tracking_bits, 0 bits at tt, ss and ff (model fitted from the patched schematic, 3.04 to 3.05 Mbit at a corner, 1 mV rms noise, 0.3 ps rms jitter, seed 1)
    * - check_failed_not_reset.patch
      - A status flag left out of the logic's reset.
-     - logic_reset, 1 unknown output
+     - logic_reset, 1 unknown output (RTL in Icarus)
    * - flow_default_corner.patch
      - A flow configuration without CORNER and CORNERS, which the stock flow builds at its fast corner.
-     - setup_slow, -0.2094 ns
-
-The circuit faults and the rows they fail are given by their patches in tests/faults/ and their [[fault]] entries in signoff/reumon.toml.
+     - setup_slow, -0.2094 ns (routed layout)
 
 Crossed corners
 ---------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The change of ref_dac from resistor strings with switch trees to R-2R ladders was read by one more reviewer who had only the requirements, the plan and the two netlists with their measured levels, and its findings are D1 to D5. A reading of the trained lane, with short seeded runs of clk_cmos alone, the interpolator's operating point at ss, the logic bench with planted mutants of the RTL, the reset test, the model's fit inputs and a whole .ci/run on a clean clone, gave M1 to M11. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The change of ref_dac from resistor strings with switch trees to R-2R ladders was read by one more reviewer who had only the requirements, the plan and the two netlists with their measured levels, and its findings are D1 to D5. A reading of the trained lane, with short seeded runs of clk_cmos alone, the interpolator's operating point at ss, the logic bench with planted mutants of the RTL, the reset test, the model's fit inputs and a whole .ci/run on a clean clone, gave M1 to M11. The runs at the crossings of the corner ranges (doc/crossed_corners.rst) gave X1 and X2, and the search for a planted circuit fault that moves a model row (doc/faults.rst) gave F1 and F2. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - At ss the data slicer pushed early by the lock offset, half the spacing error, half the dither, the aperture and the model's error sits 23.6 ps from the eye centre, against 20.6 ps where the eye clears 23 mV, and no lane run has mismatch.
      - high
      - None yet. It follows M1, and then an offset code from the monitor's scan moves the lock point toward the eye centre.
-     - A lane run at ss on the logic's codes with the clock path's worst seed of the clock_spacing bench, not built yet.
+     - A lane run at ss on the logic's codes with the clock path's worst seed of the clock_spacing bench, not built yet. ``make budget`` prints the case of M2 and the measured one-side sum, 25.84 ps against 20.56 ps at ss in the run of 4d7742f (timing_budget in signoff/pending).
    * - M3
      - The interpolator's tails are in triode at ss, with the cells' common source at 75 to 81 mV against the plan's 0.12 V, and the code-8 swing is 0.15 Vppd against 0.3 Vppd.
      - medium
@@ -236,9 +236,29 @@ The plan was reviewed before design work by readers who had only the requirement
      - Return loss at ss is met by 0.24 dB, of which the resistors' spread costs 0.74 dB.
      - low
      - None yet. A termination trim code comes after the specification stands.
-     - The rl bench at ss and ff at both wire loads, rows return_loss and return_loss_wire2.
+     - The rl bench at ss and ff at both wire loads, rows return_loss and return_loss_wire2. At the crossing of fast transistors with passives 15% high it read 10.18 dB (make crossed-corners).
    * - M11
      - A second 16 dB channel of another structure broke the fit's clocked run, with the timestep too small at ss and steps below 1 fs that wrdata printed as equal times at ff.
      - high
      - On the project's own second channel (channel/channel_connector.sp) the run at ss took a step of 2.1e-22 s and doubled it twenty times. The cause is the breakpoints of lossless lines without rel=10 (the via stubs and the connector), which fall one delay after every turn of the wave, and one fell 127 ulps after a time point. Every line now has rel=10, transient times are written with 16 digits, and the fit's phase table comes from the clock path alone with no slicer in the sweep. The stop at 19.23 ns on the other channel was not rerun, since that channel is not in the project.
      - make channel-robustness, the fit's runs and the lane on channel_connector at ss, tt and ff, with results in the README.
+   * - X1
+     - The slicer bench's operating point ended in NaN at ss transistors and -40 C, at ff transistors with passives 15% high, and at the locked ff corner, where no row ran it. With clk low every clocked device of the demux2 load is off, and at 0 C and below its floating latch nodes leak too little for the solver.
+     - medium
+     - The bench holds those nodes with .ic while the operating point is solved, and the first clk edges rewrite them before any decision is read. The slicer's figures at ss and tt did not move.
+     - The project row slicer_resolve_cold (slicer bench at ss transistors, -40 C) and make crossed-corners.
+   * - X2
+     - At ss transistors, 125 C and passives 15% low the pi bench's up-sweeping clk lost one edge after the wrap from code 63 to 0, where all six code bits fall together on a rising crossing of the interpolator output.
+     - low
+     - None yet. Every lane holds its codes still, and the retiming that moves all select lines together is not built (code_retiming in signoff/pending).
+     - make crossed-corners, the pi bench's lost_edges, listed under lost_clock_edges in signoff/pending.
+   * - F1
+     - The model bench stopped with an error and no figures whenever a training refused, so a lane that failed to train read as a crashed bench rather than as a missed row, and no circuit slip could move a model row by its figure.
+     - medium
+     - A refused training is a result. The bench runs every offset, counts no tracked bit for the refused run, prints train_us only when every run trained, and prints refused_runs. A crash, a missing status, an unparsed line and a loop violation stay errors, and the lane bench stops when the 0 ppm run did not train.
+     - tests/test_model_bench.py, and the planted fault tests/faults/pi_binary_cells_swapped.patch, which fails model_tracking_bits at tt, ss and ff in signoff's faults check.
+   * - F2
+     - The lock at -300 ppm has little time to spare. It trains in 3.14 us against the lock time-out of 4.0 us, a skew of 4 ps between the data and the error slicers' sampling instants on the model stretched it to 3.65 us, and 8 ps timed it out while +300 ppm still locked.
+     - medium
+     - None yet. The skew on transistors is about 4 ps at tt and is carried by the fit's aperture run, and every row is met. A longer lock time-out or a faster pull-in comes with the next change to the loops.
+     - The model bench's train_us at tt, ss and ff (row model_training), and the study in doc/faults.rst.

@@ -186,13 +186,30 @@ def test_missing_values_file_fails(tmp_path, capsys):
     ("row,where,value,unit,netlist\nreturn_loss,ss_0v665_125c,ten,dB,schematic\n", "'ten' is not a number"),
     ("row,where,value,unit,netlist\nreturn_loss,ss_0v665_125c,10.2\n", "line 2 has 3 fields"),
     ("row,where,value,unit,netlist\nreturn_loss,ss_0v665_125c,nan,dB,schematic\n", "not finite"),
-    ("row,where,value,unit,netlist\nreturn_loss,ss_0v665_125c wire=x,10.2,dB,schematic\n", "corner and a wire load"),
+    ("row,where,value,unit,netlist\nreturn_loss,ss_0v665_125c wire=x,10.2,dB,schematic\n", "corner and its settings"),
+    ("row,where,value,unit,netlist\nreturn_loss,ss_0v665_125c temp=,10.2,dB,schematic\n", "corner and its settings"),
+    ("row,where,value,unit,netlist\nreturn_loss,ss_0v665_125c -40,10.2,dB,schematic\n", "corner and its settings"),
+    ("row,where,value,unit,netlist\nreturn_loss, ,10.2,dB,schematic\n", "names no corner"),
 ])
 def test_garbled_values_fail(tmp_path, capsys, text, message):
     path = tmp_path / "values.csv"
     path.write_text(text)
     assert link_budget.main(["--values", str(path)]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_a_row_at_its_own_temperature_is_not_the_corners(tmp_path):
+    # the same row at the same corner with a crossing's temperature must not stand in for the corner's figure
+    spec = spec_folder(tmp_path)
+    path = spec / "values.csv"
+    path.write_text(path.read_text() + "return_loss,ss_0v665_125c temp=-40,9.5,dB,schematic\n")
+    lines = lines_of(Run(str(path)))
+    assert lines["return loss at slow"].measured.value == pytest.approx(10.2354)
+    text = path.read_text().replace("return_loss,ss_0v665_125c,10.2354,", "return_loss,ss_0v665_125c temp=125,10.2354,")
+    path.write_text(text)
+    lines = lines_of(Run(str(path)))
+    assert "return loss at slow" not in lines
+    assert lines["return loss at slow with the pads alone (57.5 ohm, 230 fF)"].missing == "no return_loss row at ss_0v665_125c"
 
 
 def test_garbled_bench_log_fails(tmp_path):

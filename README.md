@@ -16,7 +16,7 @@ Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 p
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/reumon.toml` of commit 4d7742f in `.ci/run` on a clean clone with an empty HOME (8 cores), unless the source column says otherwise. It ended SIGNOFF OPEN, 43 of 44 rows met, with the one failing row in `signoff/pending`, and its faults check caught both planted faults (a logic register left out of the reset, and a flow configuration without its corners, whose slow setup slack came out at -0.2094 ns). Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
+`doc/datasheet.rst` gives every figure of the slice with its source, run, corner, wire load and bit count, beside the ports, registers and operating conditions. The figures below come from the whole `signoff run signoff/reumon.toml` of commit dc666cc in `.ci/run` on a clean clone with an empty HOME (8 cores), unless the source column says otherwise. It ended SIGNOFF OPEN, 44 of 45 rows met, with the one failing row in `signoff/pending`, and its faults check caught all four planted faults (`doc/faults.rst`): the CTLE's degeneration resistor written as 1 ohm, which took the boost at ss to -1.73 dB, the interpolator's binary cells 2 and 3 given each other's unit counts, which made training at -300 ppm refuse on the lock time-out and left 0 tracked bits at tt, ss and ff, a logic register left out of the reset, which the reset test read as 1 unknown output, and a flow configuration without its corners, whose slow setup slack came out at -0.2094 ns. Transistor figures come from the schematic (the kit's SPICE models with junction areas on every device and the wire loads of the deck, no layout), and model figures from the real-number model fitted at the same corner. wire=2 doubles every wire load.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -29,6 +29,7 @@ The figures below come from the whole `signoff run signoff/reumon.toml` of commi
 | Interpolator codes, reversals, INL | 64, 0, at most 15 deg | 64, 0, 6.01 deg (6.09 deg at wire=2), the worse of an up and a down sweep | ss | pi bench, schematic |
 | Largest interpolator step | at most 11.25 deg | 8.03 deg at ss and 7.35 deg at ff, 9.30 and 7.25 deg at wire=2 | ss, ff | pi bench, schematic |
 | Data slicer decision for 10 mV | at most 60 ps | 49.2 ps (52.8 ps at wire=2), clocked through clk_cmos with the lane's clk0 load | ss | slicer bench, schematic |
+| Data slicer decision for 10 mV at -40 C | at most 60 ps (project row) | 43.4 ps | ss transistors at -40 C | slicer bench, schematic |
 | Data slicer offset sigma, 50 seeds | at most 5 mV | 3.40 mV (3.39 mV at wire=2) | tt | offset bench, schematic |
 | Clock spacing of clk0 and clk180, mean plus 3 sigma, 30 seeds | at most 2 ps (project row) | 18.5 ps at ss, 3.12 ps at ff (not met) | ss, ff | clock_spacing bench, schematic |
 | channel_long eye run, bits after the pulse's start | at least 140 (project row) | 144 bits at each corner | tt, ss, ff | eye_long bench, schematic |
@@ -61,12 +62,12 @@ The lane bench runs the same block runs, fit and training as the model bench, an
 
 | Corner | Codes | Errors | Energy | Lane eye against the model's | Error samples off their prediction | Monitor samples off their prediction | Lane transient |
 |---|---|---|---|---|---|---|---|
-| tt | 42 and 19 | 0 | 0.266 pJ/bit | 5.1% in height, 1.4% in width | 0 of 141 | 0 of 110 | 751 CPU s |
-| tt, wire=2 | 9 and 19 | 0 | 0.270 pJ/bit | 4.1% and 0.9% | 0 of 131 | 0 of 120 | 744 CPU s |
-| ss | 6 and 20 | 0 | 0.215 pJ/bit | 0.2% and 0.5% | 0 of 162 | 0 of 114 | 732 CPU s |
-| ss, wire=2 | 4 and 20 | 0 | 0.218 pJ/bit | 0.8% and 1.4% | 0 of 167 | 0 of 122 | 730 CPU s |
-| ff | 50 and 15 | 0 | 0.317 pJ/bit | 3.4% and 1.4% | 0 of 128 | 0 of 128 | 794 CPU s |
-| ff, wire=2 | 48 and 15 | 0 | 0.321 pJ/bit | 3.8% and 0.9% | 0 of 128 | 0 of 128 | 786 CPU s |
+| tt | 42 and 19 | 0 | 0.266 pJ/bit | 5.1% in height, 1.4% in width | 0 of 141 | 0 of 110 | 685 CPU s |
+| tt, wire=2 | 9 and 19 | 0 | 0.270 pJ/bit | 4.1% and 0.9% | 0 of 131 | 0 of 120 | 686 CPU s |
+| ss | 6 and 20 | 0 | 0.215 pJ/bit | 0.2% and 0.5% | 0 of 162 | 0 of 114 | 681 CPU s |
+| ss, wire=2 | 4 and 20 | 0 | 0.218 pJ/bit | 0.8% and 1.4% | 0 of 167 | 0 of 122 | 669 CPU s |
+| ff | 50 and 15 | 0 | 0.317 pJ/bit | 3.4% and 1.4% | 0 of 128 | 0 of 128 | 745 CPU s |
+| ff, wire=2 | 48 and 15 | 0 | 0.321 pJ/bit | 3.8% and 0.9% | 0 of 128 | 0 of 128 | 734 CPU s |
 
 Every lane and block run went through, with no ngspice run stopped or repeated. At tt with wire=2 training locked a unit interval from the other runs (code 9 against 42), with clk0 on the odd bits, which a half-rate CDR may do. The lane's eye at tt stands 5.1% above the model's, against 4.8% with the earlier fit, whose model eye was 0.7 mV higher.
 
@@ -84,7 +85,7 @@ With this channel the fit's earlier clocked run stopped at ss on a breakpoint of
 
 ## Link budget
 
-`budget/link_budget.py` (`make budget`) states the plan's budget of channel loss, return loss, slicer offset and one-side timing as equations (`doc/budget.rst`), and with `VALUES=` a run's `spec/values.csv` it sets the measured figure of that run beside each line. Against the whole sign-off of 4d7742f at wire=1 it gave these figures. The transistor figures come from the schematic, and the dither and the lock-to-centre offset from the model bench (3.28 Mbit at each corner, 1 mV rms noise, 0.3 ps rms jitter, seed 1).
+`budget/link_budget.py` (`make budget`) states the plan's budget of channel loss, return loss, slicer offset and one-side timing as equations (`doc/budget.rst`), and with `VALUES=` a run's `spec/values.csv` it sets the measured figure of that run beside each line. Against the whole sign-off of dc666cc at wire=1 it gave these figures, the same as against that of 4d7742f. The transistor figures come from the schematic, and the dither and the lock-to-centre offset from the model bench (3.28 Mbit at each corner, 1 mV rms noise, 0.3 ps rms jitter, seed 1).
 
 | Line | Budget | Measured | Within |
 |---|---|---|---|
@@ -111,20 +112,22 @@ The one-side timing at ss falls outside its budget, mostly through the clock spa
 
 ## Cost
 
-The whole `.ci/run` of 4d7742f took 42.1 minutes on 8 cores: 2.0 minutes for `make test` (547 tests), 29.9 minutes for the sign-off's rows and 8.3 minutes for its faults, which signoff runs after the rows, the flow's fault alone for most of them. It used 14,664 CPU s, so by that count 2 cores would need about 122 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 1,780 s of wall time for its 1,683 CPU s.
+The whole `.ci/run` of dc666cc took 41.8 minutes on 8 cores: 1.8 minutes for `make test` (643 tests), 30.0 minutes for the sign-off's rows and 9.7 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It used 16,269 CPU s, so by that count 2 cores would need about 136 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 1,786 s of wall time for its 1,671 CPU s.
 
 | Bench | Corners and wire loads in CI | CPU s at one corner | Source of the count |
 |---|---|---|---|
-| lane | tt, ss, ff, wire=1 and 2 | about 1,300 at tt: block runs 520 (phase table 231, demux 84, thresholds 84, eye 55, aperture 38, DAC runs 24), model builds, training and the bench's own code some 30, lane transient 751 | the CI run's log, and a whole bench of `make channel-robustness` |
-| model | tt, ss, ff | 505 at tt, 520 at ss, 558 at ff | `signoff sim` |
+| lane | tt, ss, ff, wire=1 and 2 | about 1,200 at tt: block runs 489 (phase table 219, demux 81, thresholds 79, eye 52, aperture 35, DAC runs 23), model builds, training and the bench's own code some 30, lane transient 685 | the CI run's log |
+| model | tt, ss, ff, and once more at each for the interpolator's planted fault | 505 at tt, 520 at ss, 558 at ff, of which the block runs took 492, 472 and 497 in CI, and 431 to 449 for the block runs under the fault | `signoff sim`, and the CI run's log |
 | clock_spacing | ss, ff | 356 at ss, 474 at ff (30 seeds) | `signoff sim` |
-| offset | tt, wire=1 and 2 | 248 (50 seeds) | the CI run's log |
+| offset | tt, wire=1 and 2 | 233 and 231 for ngspice (50 seeds) | the CI run's log |
 | pi | ss, ff, wire=1 and 2 | 195 at ss | `signoff sim` |
 | eye_long | tt, ss, ff | 85 | the CI run's log |
 | eye | ss, wire=1 and 2 | 80 | `signoff sim` |
-| logic | one | 41 (build 37, 14 cases 3) | the CI run's log |
-| flow | one, with its own slow and fast timing | 1,683 for the flow with four threads and 12 for the two timing sessions (683 s wall on a quiet machine), and its planted fault once more after the rows | the CI run's log |
-| slicer, ctle_ac, rl, reset | their corners | 3.5, 1.7, 1.0 and 1.0 | `signoff sim` |
+| logic | one | 38 (build 35, 14 cases 3) | the CI run's log |
+| flow | one, with its own slow and fast timing | 1,671 for the flow with four threads and 10 for the two timing sessions (683 s wall on a quiet machine), and its planted fault once more after the rows, 1,477 CPU s | the CI run's log |
+| slicer, ctle_ac, rl, reset | their corners, the slicer at -40 C too | 3.5, 1.7, 1.0 and 1.0, and 2 for the CTLE's planted fault | `signoff sim` |
+
+Outside CI, `make crossed-corners` took 2,145 CPU s on 7b6475d (1,074 s of wall time on 2 cores), `make plots` 655 CPU s (the eye bench at three corners and the model bench at tt) and `make budget` under a second, since it reads a run and simulates nothing.
 
 ## Use
 
@@ -135,19 +138,24 @@ Two commands do all set-up on a fresh machine (a Python environment in `build/ve
 | `make lane` | runs the corner's block runs, the model fit, training on the model with the logic and the C code, and the whole transistor lane at its codes, at the typical corner through `signoff sim` (the main job) |
 | `make test` | runs the tests of the measurement code, the channel, the logic, the training code and the model |
 
-`make signoff` runs the whole sign-off, `make channel-robustness` runs the lane on the second channel at every corner, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, `make model` builds the model alone, `make model-speed` measures its simulated bits a second, `make flow` runs the logic through the stock flow in build/flow and `make flow-png` draws its routed layout, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
+`make signoff` runs the whole sign-off, `make channel-robustness` runs the lane on the second channel at every corner, `make crossed-corners JOBS=N` runs each block's shortest bench at the four crossings of the corner ranges, `make budget VALUES=build/signoff/reumon/spec/values.csv` sets a run's figures beside the link budget, `make plots` reruns the eye bench at every corner and the model bench at tt and redraws the plots in `doc/`, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, `make model` builds the model alone, `make model-speed` measures its simulated bits a second, `make flow` runs the logic through the stock flow in build/flow and `make flow-png` draws its routed layout, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
 
-The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5.046, Icarus Verilog 13, gcc, g++ and patch, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (and KLayout's Python module in `$PYTHON_EXE` for `make flow-png`), and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows that are not met yet, and every part of the specification not built yet (the budget, the two planted faults in circuits and the DFE), stand in `signoff/pending` with their reasons, and CI prints that list before it runs the sign-off.
+The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5.046, Icarus Verilog 13, gcc, g++ and patch, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (and KLayout's Python module in `$PYTHON_EXE` for `make flow-png`), and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows and budgets that are not met yet, parts of the plan not built yet (the retiming of the interpolator codes inside the slice) and the DFE that follows the specification stand in `signoff/pending` with their reasons, and CI prints that list before it runs the sign-off.
 
 ## Documents
 
 | File | Contents |
 |---|---|
-| `doc/design_review.rst` | the review findings R1 to R8, S1, S2, C1 to C3, L1 to L7, CK1, CK2, A1 to A8, D1 to D5 and M1 to M11, with their fixes and the runs that cover them |
+| `doc/datasheet.rst` | the reference manual: the design, its ports, registers and operating conditions, every figure with its source, run, corner, wire load and bit count, and what stands pending |
+| `doc/design_review.rst` | the review findings R1 to R8, S1, S2, C1 to C3, L1 to L7, CK1, CK2, A1 to A8, D1 to D5, M1 to M11, X1, X2, F1 and F2, with their fixes and the runs that cover them |
 | `doc/failures.rst` | the design failures met so far, with their causes and fixes |
+| `doc/budget.rst` | the link budget's equations and its figures against a sign-off run |
+| `doc/crossed_corners.rst` | each block's shortest bench at the crossings of the corner ranges, with its figures |
+| `doc/faults.rst` | the two planted circuit faults, their figures with and without the patch, and the model's sensitivity study |
+| `doc/plots.rst` | the plots and the runs that drew them |
 | `doc/flow.rst` | the logic's layout through the stock flow, its floorplan, constraints, settings and slacks |
 | `doc/registers.rst` | the logic's register map, loops and sequences |
 | `doc/training.rst` | the C training code, its register sequence, the density and eye definitions, its refusals and tests |
 | `model/README.md` | the real-number model, its equations, its fit and its figures at the typical corner |
 | `channel/README.md` | the channel model and its figures |
-| `doc/channel_loss.png`, `doc/eye_ss.png`, `doc/eye_tt.png`, `doc/pi_phase.png`, `doc/flow_layout.png` | channel loss, CTLE output eyes, the interpolator's phase and INL, and the logic's routed layout |
+| `doc/channel_loss.png`, `doc/eye_tt.png`, `doc/eye_ss.png`, `doc/eye_ff.png`, `doc/model_bathtub.png`, `doc/model_training.png`, `doc/model_scan.png`, `doc/pi_phase.png`, `doc/flow_layout.png` | channel loss, the CTLE output eye at each corner, the model's bathtub estimate, training trace and eye scan against its direct eye, the interpolator's phase and INL, and the logic's routed layout (`doc/plots.rst`) |
