@@ -1,7 +1,7 @@
 Plots
 =====
 
-``make plots`` runs the eye bench at tt, ss and ff and the model bench at tt, each through ``signoff sim`` with wire=1 in build/plots, and draws the PNGs below into doc/ with ``benches/plot_eye.py`` and ``benches/plot_model.py``. The PNGs are generated and committed. The model bench runs with REUMON_TRACE=1, which makes its 0 ppm run write the loop trace and the scan counts without changing any figure that the bench prints. The target stops with an error when a run or a drawing fails.
+``make plots`` runs the eye bench at tt, ss and ff and the model bench at tt, each through ``signoff sim`` with wire=1 in build/plots, and draws the PNGs below into doc/ with ``benches/plot_eye.py`` and ``benches/plot_model.py``. The PNGs are generated and committed. The model bench runs with REUMON_TRACE=1, which makes its 0 ppm run write the loop trace and the scan counts without changing any figure that the bench prints. The target stops with an error when a run or a drawing fails. The committed PNGs were drawn by ``make plots`` for commit 2fcbe4d, whose circuits, channel, eye deck, fit and plot scripts are those of the later commits, and a second run of the target drew the same bytes.
 
 .. list-table::
    :header-rows: 1
