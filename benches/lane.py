@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 
@@ -7,6 +8,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import clock_spacing  # noqa: E402
 import model_runs  # noqa: E402
 from measure import lane_measures as measures  # noqa: E402
 from measure import lane_timing  # noqa: E402
@@ -26,18 +28,55 @@ COMPARED_WORDS = 16
 GUARD = 0.015
 
 
-def lane_run(folder, header, netlist, vdd, codes, stop, release, pads):
+# the data clock path of rx_slice, in the order in which the clock_spacing bench draws its offsets
+CLOCK_PATH = ("xclk_rx", "xpi_data", "xcmos_data")
+
+
+def mismatched_slice(folder, netlist, seed):
+    # rx_slice with its data clock path flattened, each device carrying the offset that the
+    # clock_spacing bench gives it at the same seed
+    with open(netlist) as handle:
+        definitions = clock_spacing.read_subcircuits(handle.read())
+    generator = np.random.default_rng(seed)
+    source = os.path.join(ROOT, "circuits", "rx_slice.sp")
+    lines = open(source).read().splitlines()
+    replaced = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] in CLOCK_PATH:
+            if fields[0] != CLOCK_PATH[len(replaced)]:
+                raise BenchError(f"{source} places {fields[0]} before {CLOCK_PATH[len(replaced)]}")
+            nodes = [field for field in fields[1:] if "=" not in field]
+            cell = nodes.pop()
+            if cell not in definitions:
+                raise BenchError(f"{netlist} holds no .subckt {cell}")
+            devices = clock_spacing.instance(definitions, cell, fields[0], nodes, generator)
+            replaced.append(fields[0])
+            lines[lines.index(line)] = "\n".join([f"* {fields[0]} flattened under mismatch, seed {seed}", *devices])
+    if replaced != list(CLOCK_PATH):
+        raise BenchError(f"{source} holds {', '.join(replaced) or 'none'} of {', '.join(CLOCK_PATH)}")
+    path = os.path.join(folder, "rx_slice_mismatched.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines).replace(".include circuits/", f".include {ROOT}/circuits/") + "\n")
+    return path
+
+
+def lane_run(folder, header, netlist, vdd, codes, stop, release, pads, clock_seed=None):
     probes = " ".join([f"v(data{index})" for index in range(16)] + [f"v(err{index})" for index in range(16)]
                       + [f"v(mon{index})" for index in range(8)])
     outputs = f"{bus('data', 16)} {bus('err', 16)} {bus('mon', 8)} clk1g"
     vectors = (f"v(clk1g) {probes} v(xrx.eqp) v(xrx.eqn) v(xrx.clk0) v(xrx.clk180) v(xrx.clkm) v(xrx.dlevp) "
                "v(xrx.dlevn) v(xrx.mlevp) v(xrx.mlevn) i(vsupply)")
     channel_path, channel = model_runs.CHANNELS[model_runs.lane_channel()]
+    if clock_seed is None:
+        slice_path = f"{ROOT}/circuits/rx_slice.sp"
+    else:
+        slice_path = mismatched_slice(folder, netlist, clock_seed)
     lines = deck_head(f"* lane, transmitter through {channel} to the demux words", header, netlist) + [
         f".include {ROOT}/benches/tx_prbs7.inc",
         f".include {ROOT}/benches/clock_source.inc",
         f".include {ROOT}/{channel_path}",
-        f".include {ROOT}/circuits/rx_slice.sp",
+        f".include {slice_path}",
         "",
         "* the slice alone draws from vsupply",
         *ramped_supply(),
@@ -100,9 +139,10 @@ def check_lane(table, codes, vdd, release, gains, phase, apertures):
     if len(settled) < 2:
         raise BenchError("clk0 does not run after the reset is released")
     drift = float(measures.wrap(measures.edge_phase(settled) - phase)) * 1e12
+    spacing = measures.spacing_error(odd[odd > release], settled)
     print(f"CTLE output eye in the lane: centre {eye.centre * 1e12:.1f} ps after the bit leaves the transmitter, "
           f"{eye.height * 1e3:.1f} mV high, {eye.width * 1e12:.1f} ps wide; clk0 {drift:+.2f} ps from its phase "
-          "in the code search", file=sys.stderr)
+          f"in the code search; clk180 {spacing * 1e12:+.2f} ps from half a period after clk0", file=sys.stderr)
 
     # data words
     word_edges = crossings(times, table["v(clk1g)"], vdd / 2)
@@ -166,6 +206,7 @@ def check_lane(table, codes, vdd, release, gains, phase, apertures):
         "mon_compared": monitor_check.compared,
         "mon_mismatches": monitor_check.mismatches,
         "monitor_offset_ps": monitor_offset * 1e12,
+        "spacing_error_ps": spacing * 1e12,
     }
 
 
@@ -241,7 +282,7 @@ def take_priority():
               file=sys.stderr)
 
 
-def main():
+def main(clock_seed=None):
     take_priority()
     header, netlist, folder, vdd = signoff_inputs()
     write_spiceinit(folder)
@@ -262,7 +303,10 @@ def main():
     eye_centre = parameter_value(params, "eye_centre_ps") * 1e-12
 
     timing = lane_timing_of(folder, params, phase, eye_centre, vdd)
-    cpu, table = lane_run(folder, header, netlist, vdd, codes, timing.stop, timing.release, pads)
+    if clock_seed is not None:
+        print(f"the data clock path runs under the clock_spacing bench's mismatch of seed {clock_seed}, on codes that "
+              "the model found with the clock path's mean offsets", file=sys.stderr)
+    cpu, table = lane_run(folder, header, netlist, vdd, codes, timing.stop, timing.release, pads, clock_seed)
 
     apertures = {name: tuple(parameter_value(params, f"aperture_{name}_{edge}_ps") * 1e-12
                              for edge in ("rising", "falling"))
@@ -285,8 +329,15 @@ def run():
     import fit
     import model as lane_model
 
+    parser = argparse.ArgumentParser(description="the whole transistor lane on the codes that the logic finds on the model")
+    parser.add_argument("--clock-seed", type=int, help="run the data clock path under the mismatch of this seed of the "
+                        "clock_spacing bench")
+    arguments = parser.parse_args()
+    if arguments.clock_seed is not None and arguments.clock_seed not in clock_spacing.SEEDS:
+        parser.error(f"seed {arguments.clock_seed} is not one of the clock_spacing bench's seeds "
+                     f"{clock_spacing.SEEDS[0]} to {clock_spacing.SEEDS[-1]}")
     try:
-        main()
+        main(arguments.clock_seed)
     except (BenchError, MeasureError, lane_model.RunError, fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -208,6 +208,22 @@ def clock_offset(edges, reference, period=CLOCK_PERIOD):
     return float(np.median(offsets))
 
 
+def spacing_error(second, first, period=CLOCK_PERIOD):
+    # median of each first edge to the next second edge, less half a period
+    second = np.sort(np.asarray(second, dtype=float))
+    first = np.asarray(first, dtype=float)
+    if len(second) == 0 or len(first) == 0:
+        raise MeasureError("a clock has no edge, so the spacing of the clocks is unknown")
+    _finite("clock edges", second, first)
+    index = np.searchsorted(second, first, side="right")
+    inside = index < len(second)
+    spans = second[index[inside]] - first[inside]
+    spans = spans[spans < period]
+    if len(spans) == 0:
+        raise MeasureError("no edge of the second clock follows an edge of the first within a period")
+    return float(np.median(spans) - period / 2)
+
+
 def settled_level(times, signal, start, stop, tolerance):
     # mean over the window, refused if the first and last tenth differ by more than the tolerance
     times = np.asarray(times, dtype=float)

@@ -252,6 +252,30 @@ def test_clock_offset_without_edges_fails():
         measures.clock_offset(square_clock(0), [np.nan])
 
 
+@pytest.mark.parametrize("error", [-3.5e-12, 0.0, 6e-12])
+def test_spacing_error_of_a_known_skew(error):
+    first = square_clock(20e-12)
+    second = first + measures.CLOCK_PERIOD / 2 + error
+    assert measures.spacing_error(second, first) == pytest.approx(error, abs=1e-15)
+
+
+def test_spacing_error_takes_the_next_edge_of_the_second_clock():
+    # a late clk180 is not read as an early one a period before, and the order of the clocks matters
+    first = square_clock(20e-12)
+    late = first + measures.CLOCK_PERIOD / 2 + 40e-12
+    assert measures.spacing_error(late, first) == pytest.approx(40e-12, abs=1e-15)
+    assert measures.spacing_error(first, late) == pytest.approx(-40e-12, abs=1e-15)
+
+
+def test_spacing_error_without_edges_fails():
+    with pytest.raises(MeasureError):
+        measures.spacing_error([], square_clock(0))
+    with pytest.raises(MeasureError):
+        measures.spacing_error(square_clock(0), [np.nan])
+    with pytest.raises(MeasureError):
+        measures.spacing_error([1e-9], [2e-9])
+
+
 def test_settled_level_of_a_flat_signal():
     times = np.linspace(0, 10e-9, 1001)
     level = measures.settled_level(times, np.full_like(times, 0.0232), 2e-9, 9e-9, 1e-3)
