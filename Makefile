@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: setup test lane bench signoff channel channel-robustness crossed-corners transmitter plots budget model model-speed flow flow-png clean
+.PHONY: setup test lane lane-mismatch bench signoff channel channel-robustness crossed-corners transmitter plots budget model model-speed flow flow-png clean
 
 setup: $(VENV)/stamp
 
@@ -47,6 +47,12 @@ channel-robustness: setup
 		REUMON_CHANNEL=connector signoff sim signoff/reumon.toml lane --corner $$corner --at wire=1 \
 			--out build/sim/connector_$$corner -j 1 || status=1; \
 	done; exit $$status
+
+# the lane at one corner with the data clock path under the mismatch of one clock_spacing seed, outside CI
+lane-mismatch: setup
+	@test -n "$(SEED)" || { echo "error: name a seed of the clock_spacing bench, as in make lane-mismatch SEED=7" >&2; exit 1; }
+	REUMON_CLOCK_SEED=$(SEED) signoff sim signoff/reumon.toml lane --corner $(CORNER) --at wire=1 \
+		--out build/sim/lane_mismatch_$(CORNER)_seed$(SEED) -j 1
 
 # each block's shortest bench at the crossings of the corner ranges, outside CI, JOBS runs at a time
 CROSSED_BENCHES := rl ctle_ac slicer slicer_ref pi demux eye

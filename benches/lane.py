@@ -1,4 +1,3 @@
-import argparse
 import os
 import sys
 
@@ -59,6 +58,17 @@ def mismatched_slice(folder, netlist, seed):
     with open(path, "w") as handle:
         handle.write("\n".join(lines).replace(".include circuits/", f".include {ROOT}/circuits/") + "\n")
     return path
+
+
+def clock_seed():
+    # a seed of the clock_spacing bench, under whose mismatch the data clock path runs
+    text = os.environ.get("REUMON_CLOCK_SEED")
+    if not text:
+        return None
+    if not text.isdigit() or int(text) not in clock_spacing.SEEDS:
+        raise BenchError(f"REUMON_CLOCK_SEED is '{text}', not one of the clock_spacing bench's seeds "
+                         f"{clock_spacing.SEEDS[0]} to {clock_spacing.SEEDS[-1]}")
+    return int(text)
 
 
 def lane_run(folder, header, netlist, vdd, codes, stop, release, pads, clock_seed=None):
@@ -329,15 +339,8 @@ def run():
     import fit
     import model as lane_model
 
-    parser = argparse.ArgumentParser(description="the whole transistor lane on the codes that the logic finds on the model")
-    parser.add_argument("--clock-seed", type=int, help="run the data clock path under the mismatch of this seed of the "
-                        "clock_spacing bench")
-    arguments = parser.parse_args()
-    if arguments.clock_seed is not None and arguments.clock_seed not in clock_spacing.SEEDS:
-        parser.error(f"seed {arguments.clock_seed} is not one of the clock_spacing bench's seeds "
-                     f"{clock_spacing.SEEDS[0]} to {clock_spacing.SEEDS[-1]}")
     try:
-        main(arguments.clock_seed)
+        main(clock_seed())
     except (BenchError, MeasureError, lane_model.RunError, fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

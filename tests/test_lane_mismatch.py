@@ -54,3 +54,17 @@ def test_lane_slice_without_a_cell_fails(tmp_path, netlist):
     garbled.write_text(text)
     with pytest.raises(BenchError, match="clk_cmos"):
         lane.mismatched_slice(str(tmp_path), str(garbled), 3)
+
+
+def test_clock_seed_from_the_environment(monkeypatch):
+    monkeypatch.delenv("REUMON_CLOCK_SEED", raising=False)
+    assert lane.clock_seed() is None
+    monkeypatch.setenv("REUMON_CLOCK_SEED", "17")
+    assert lane.clock_seed() == 17
+
+
+@pytest.mark.parametrize("text", ["0", "31", "seven", "-3", "2.5"])
+def test_clock_seed_outside_the_bench_fails(monkeypatch, text):
+    monkeypatch.setenv("REUMON_CLOCK_SEED", text)
+    with pytest.raises(BenchError, match="REUMON_CLOCK_SEED"):
+        lane.clock_seed()
