@@ -930,18 +930,16 @@ The items below stand in signoff/pending, and no release is cut while one does.
    * - Item
      - State and reason
    * - reumon:spec:clock_spacing_3sigma
-     - Not met after three attempts. A skew trim tried in clk_cmos, a buffer before each driver with switched resistors in its pull-down, left 2.97 ps at ss after a one-pass calibration of each seed and stopped the seeded runs at ff at their operating point, so it is not in the design (doc/failures.rst).
+     - Not met after four attempts (doc/failures.rst). A clk_cmos of AC-coupled self-biased inverter chains met the settled spacing at ss and ff at both wire loads, 1.35 to 1.39 ps at ss and 0.83 to 0.85 ps at ff at mean plus 3 sigma over 30 seeds (schematic, ``signoff sim``), but each code step leaves its chains a memory that stopped the model bench's phase run at ss, so it is not in the design.
    * - clock_spacing
-     - Not met. The clock path needs a skew correction set from a register that holds 3 sigma of the spacing error within 2 ps at ss and ff, with a calibration that measures again at the chosen code.
+     - Not met. The converter that removes every offset ahead of it needs a memory of a code step shorter than the fit's phase-run dwell, and the interpolator's tails stay in triode at ss (common source 77 mV, 0.138 Vppd at k = 8).
    * - timing_budget
      - Not met. The one-side timing at ss adds to 25.84 ps against the 20.56 ps over which the ss eye clears 23 mV (Link budget).
    * - code_retiming
-     - Not built. The interpolator codes are static in every bench, and the retiming that moves all select lines together is not in rx_slice.
+     - Not built. A registered interpolator with make-before-break select lines and thermometer cells lost and added no edge in a stepped pi bench at ss and ff at both wire loads (schematic, ``signoff sim``), but its first edge after a step down within an odd quadrant lay 17.5 deg from the settled phases at ss against 11.25 deg, and its 604 transistors tripled the cost of the pi bench and of the fit's phase run.
    * - dfe
-     - Not built. The one-tap DFE follows the first release.
-   * - fault_circuit_model
-     - Not built. A planted circuit fault that moves a row of the model.
+     - Not built. The one-tap DFE, which the specification says follows, is the first mode beyond it.
    * - first_decisions
      - Not done. Eye runs have stopped now and then with the timestep too small within the slicers' first decisions, and the cause is not shown. No run has stopped since every lossless line carries rel=10, which proves no margin.
    * - lost_clock_edges
-     - Open. At ss with wire = 2 the pi bench's clk loses one edge after the steps down from code 57 to 56 and from 25 to 24, and at ss transistors with passives 15% low one after the wrap from code 63 to 0. No row reads it, every lane holds its codes still, and the cause is not found.
+     - Open. At ss with wire = 2 the pi bench's clk loses one edge after the bit-3 carries from code 56 to 55 and from 24 to 23, and at ss transistors with passives 15% low one after the wrap from code 63 to 0. The select switches break before they make, so the carrying cell loses its path for a few picoseconds. No row reads it, every lane holds its codes still, and the fix goes with code_retiming.

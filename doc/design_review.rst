@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The change of ref_dac from resistor strings with switch trees to R-2R ladders was read by one more reviewer who had only the requirements, the plan and the two netlists with their measured levels, and its findings are D1 to D5. A reading of the trained lane, with short seeded runs of clk_cmos alone, the interpolator's operating point at ss, the logic bench with planted mutants of the RTL, the reset test, the model's fit inputs and a whole .ci/run on a clean clone, gave M1 to M11. The runs at the crossings of the corner ranges (doc/crossed_corners.rst) gave X1 and X2, and the search for a planted circuit fault that moves a model row (doc/faults.rst) gave F1 and F2. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The change of ref_dac from resistor strings with switch trees to R-2R ladders was read by one more reviewer who had only the requirements, the plan and the two netlists with their measured levels, and its findings are D1 to D5. A reading of the trained lane, with short seeded runs of clk_cmos alone, the interpolator's operating point at ss, the logic bench with planted mutants of the RTL, the reset test, the model's fit inputs and a whole .ci/run on a clean clone, gave M1 to M11. The runs at the crossings of the corner ranges (doc/crossed_corners.rst) gave X1 and X2, and the search for a planted circuit fault that moves a model row (doc/faults.rst) gave F1 and F2. A reading of ec43ed2 against a whole .ci/run and replays of the pi bench gave N1 to N5, and one more reviewer who had only the requirements and the plan read the plan's release changes and gave five findings labelled R1 to R5 in that review, named below as R1 (ec43ed2) to R5 (ec43ed2) to keep them apart from the first review's labels. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - M1
      - clk_cmos turns every DC offset into spacing. clk0 and clk180 come from two comparators on opposite crossings of one preamplifier, so 10 mV at its input moved the spacing by 8.35 ps at ss, and 30 seeds of clk_cmos alone gave 3.6 ps sigma.
      - high
-     - None yet. The clock spacing has had its three attempts (doc/failures.rst) and stands in signoff/pending. AC coupling each side of the interpolator output into a self-biased inverter is the next attempt, once the rest of the specification is built.
+     - None in the design yet. A fourth attempt, a preamplifier followed by AC-coupled self-biased inverter chains (doc/failures.rst), met the settled spacing at ss and ff at both wire loads in the clock_spacing bench, 1.35 to 1.39 ps at ss and 0.83 to 0.85 ps at ff, but each code step leaves its chains a memory that stopped the model bench's phase run at ss, so clk_cmos is unchanged and the row stands in signoff/pending.
      - The clock_spacing bench at ss and ff, row clock_spacing_3sigma (pending).
    * - M2
      - At ss the data slicer pushed early by the lock offset, half the spacing error, half the dither, the aperture and the model's error sits 23.6 ps from the eye centre, against 20.6 ps where the eye clears 23 mV, and no lane run has mismatch.
@@ -200,8 +200,8 @@ The plan was reviewed before design work by readers who had only the requirement
    * - M3
      - The interpolator's tails are in triode at ss, with the cells' common source at 75 to 81 mV against the plan's 0.12 V, and the code-8 swing is 0.15 Vppd against 0.3 Vppd.
      - medium
-     - None yet. More headroom for the cells, from a higher clk_rx output common mode or an AC-coupled input with its own bias, goes with M1.
-     - The pi bench at ss printing the cells' common-source voltage and the swing at k = 8, not built yet.
+     - None yet. Sizes of the tails, pairs and loads and PMOS current sources in clk_rx were tried (doc/failures.rst). The best raised the common source to 0.140 V but left 0.120 Vppd, since every change that raises the cells' current lowers the output common mode and starves the PMOS select switches, so the switches themselves have to change.
+     - The pi bench at ss printing the cells' common-source voltage and the swing at k = 8, built with the registered interpolator and not in the design yet (77 mV and 0.138 Vppd at ss).
    * - M4
      - The spacing figure takes the first code-8 edge 120 ps after the carry from code 7, so 5.6 ps of its 18.5 ps is the interpolator's settling, while every lane holds its codes still.
      - medium
@@ -262,3 +262,53 @@ The plan was reviewed before design work by readers who had only the requirement
      - medium
      - None yet. The skew on transistors is about 4 ps at tt and is carried by the fit's aperture run, and every row is met. A longer lock time-out or a faster pull-in comes with the next change to the loops.
      - The model bench's train_us at tt, ss and ff (row model_training), and the study in doc/faults.rst.
+   * - N1
+     - The interpolator loses a clock edge on a single code step, at ss with doubled wire loads after 56 to 55 and 24 to 23 and at ss with passives 15% low after the wrap from 63 to 0, and no lane moves its codes.
+     - high
+     - None in the design yet. The cause is N4. An interpolator that registers each cell's phase after the decode and drives its select lines make-before-break lost and added no edge in a stepped pi bench (doc/failures.rst), but misses the edge move after a step and costs three times as much to simulate, so it is not in pi.
+     - The pi bench's lost_edges, printed and read by no row, and lost_clock_edges and code_retiming in signoff/pending. Rows of lost and added edges and of the edge move come with the registered interpolator.
+   * - N2
+     - The clock spacing row is unmet nine times over (18.5 ps at ss), and the one-side timing at ss sums to 25.84 ps against 20.56 ps.
+     - high
+     - None in the design yet (M1). The lane at ss with the clock path under the mismatch of the clock_spacing bench's worst seed runs with ``make lane-mismatch SEED=22 CORNER=ss_0v665_125c``, outside CI until the clock path changes.
+     - clock_spacing_3sigma and timing_budget in signoff/pending, ``make budget``, and the mismatched lane run given in the README.
+   * - N3
+     - CI ran 54.9 minutes on a clean clone, with 5 minutes to spare before the clock path's and the DFE's runs join.
+     - medium
+     - Every added run is measured before it joins. The AC-coupled converter's clock_spacing bench took 1,694 to 1,949 CPU s a corner against 356 to 474, and the registered interpolator's pi bench 713 to 756 CPU s against 195 with the fit's phase run at 722 CPU s against 219, which together would take CI beyond 60 minutes, so neither joined.
+     - The README's cost table from the whole .ci/run.
+   * - N4
+     - The lost edges come from break-before-make in pi's select switches at the bit-3 carries. The arriving and the leaving PMOS switches are both off for a few picoseconds, the carrying cell loses its path and clk_cmos misses a crossing.
+     - high
+     - None in the design yet. Select lines that fall through a stack and rise through a resistor gave a lead of 18 to 42 ps at ss, and with thermometer cells for bits 3 and 2 and a Gray-code register no edge was lost or added at ss and ff at both wire loads. The first edge after a step down within an odd quadrant then overshot the new phase (17.5 deg at ss against 11.25 deg), and a turn-off that comes late but fast is the next try (doc/failures.rst).
+     - The stepped pi bench of the registered interpolator, and lost_clock_edges in signoff/pending.
+   * - N5
+     - An AC-coupled single-ended converter sees the common-mode swing of a carry, and the settled offsets differ by code.
+     - medium
+     - None in the design yet. In the AC-coupled converter a 30 to 40 mV common-mode pulse moved the first clk0 edge 6.6 ps, and a differential preamplifier ahead of the chains cut it to 0.7 ps. With the carry glitch of N4 still in pi the spacing just after the 7-to-8 carry was 21.8 ps at ss at mean plus 3 sigma, against 1.35 ps settled.
+     - The clock_spacing bench of that converter, which prints the settled spacing and the spacing just after the carry as two figures.
+   * - R1 (ec43ed2)
+     - A lock-point offset added after the loop is voted back within about 39 enabled cycles, and a correlation at mlev = 0 cannot line the monitor up with clk0.
+     - high
+     - Open. It belongs to the lock-point change of the plan (a bias register in the phase detector, the monitor aligned at the error level), which follows the clock path.
+     - The model bench's lock_to_centre_worst_ps at every corner now (10.0 ps at ss), and a logic bench case with the bias stepped when the change is built.
+   * - R2 (ec43ed2)
+     - The h1 loop has no fixed point when the error slicers sit at +dLev alone, so h1 climbs to its rail.
+     - high
+     - Open. It belongs to the one-tap DFE (dfe in signoff/pending), whose h1 comes from dLev adapted separately over ones after a one and after a zero.
+     - Logic bench cases with a known post-cursor, none and a rail, and the DFE lane rows, when the DFE is built.
+   * - R3 (ec43ed2)
+     - A register ahead of pi's decode leaves the quadrant and the step bits disagreeing for the decode's delay at each quadrant carry, and the output jumps a quadrant and back.
+     - high
+     - None in the design yet. The registered interpolator of N4 registers each cell's decoded phase in Gray code, so a step changes one register bit of a cell, and lost and added no edge across every carry and the wrap from 63 to 0.
+     - The stepped pi bench of that interpolator, and code_retiming in signoff/pending.
+   * - R4 (ec43ed2)
+     - The DFE's 32 selections as a ripple would add 0.9 to 1.6 ns to the phase detector's path at slow, which has 87 ps of slack.
+     - high
+     - Open. It belongs to the one-tap DFE, whose selection is a parallel prefix of five levels with any stage counted in the loop latency.
+     - The flow's rows with the DFE in the logic, and the dither at ss, when the DFE is built.
+   * - R5 (ec43ed2)
+     - A 50 ohm replica at 20 uA gives 1 mV against 3.4 mV of comparator offset, so a termination trim search would end at a rail, and the ss top rail gives 9.3 dB of return loss.
+     - medium
+     - Open. It belongs to the termination trim of the plan, with a 10 kohm replica read in both orders and rail codes flagged.
+     - The rl bench at every corner with the trimmed code, and a trim case at each rail, when the trim is built.

@@ -93,7 +93,9 @@ The first clock edge after a code step was off by up to 4 deg with dwells of two
 
 The pi bench took the phase of code 0 at the start of its sweep from the edges between 450 and 590 ps, and at ss the edge at 485 ps still lay 0.6 deg before the settled phase. The step from code 0 to 1 carried that error, 0.53 deg at ss and 0.63 deg with doubled wire loads. The bench now holds code 0 for 0.975 ns and counts no edge before 0.8 ns.
 
-In the pi bench at ss with doubled wire loads, clk loses one edge in the cycle after each of the steps down from code 57 to 56 and from 25 to 24. Only bit 0 changes there, and the code enters k = 8 in an odd quadrant, where the swing is smallest (134 mVppd). The single sweep that ran before both interpolators swept at once lost the same two edges. No row reads the lost edges, and the cause is not found yet.
+In the pi bench at ss with doubled wire loads, clk loses one edge in the cycle after each of the steps down from code 57 to 56 and from 25 to 24. Only bit 0 changes there, and the code enters k = 8 in an odd quadrant, where the swing is smallest (134 mVppd). The single sweep that ran before both interpolators swept at once lost the same two edges. No row reads the lost edges.
+
+The lost edges come from the select switches breaking before they make at the carries of bit 3 (56 to 55 and 24 to 23), where the PMOS switches of the leaving and the arriving pair are both off for a few picoseconds and the carrying cell loses its path. A register ahead of the quadrant decode would leave the decode's delay between the quadrant and the step bits at each quadrant carry. An interpolator was built that registers each cell's phase after the decode in Gray code (I 00, Q 01, IB 11, QB 10), so that a step changes one register bit of a cell, in twelve master-slave flops clocked by two comparators AC coupled to its own output. Each select line falls through a stack and rises through a resistor, so that the arriving pair turns on 18 to 42 ps before the leaving one turns off at ss, and bits 3 and 2 drive three thermometer cells of 4 units in place of the cells of 4 and 8 units. A pi bench that steps the code through the register every three cycles, launched a fixed time after the interpolator's own phase, lost and added no edge at ss and ff with either wire load, nor at ss with passives 15% low, and kept the locked rows (at ss 64 codes, no reversal, INL 6.25 deg, largest step 7.60 deg). Three things keep it out of pi. The first edge after a step down within an odd quadrant (20 to 19, 24 to 23) overshoots the new phase while the leaving pairs turn off, and lay up to 17.5 deg from the farther of the two settled phases at ss, 13.3 deg with doubled wire loads, 11.4 deg at ff with doubled wire loads and 14.95 deg with passives low, against two steps (11.25 deg). Three times the resistance kept that edge between the settled phases in a short deck, but then the lines did not settle within the three-cycle dwell. The interpolator grew from 276 to 604 transistors, so the pi bench took 713 to 756 CPU s a run against 195, and the fit's phase run 722 CPU s against 219, which would take the whole CI beyond 60 minutes on 8 cores. A turn-off that comes late but fast, from a delayed copy of the line, and a register of fewer devices come next.
 
 Lane
 ----
@@ -140,6 +142,10 @@ The seeded clock path bench lost clk0 edges at 13 of 30 seeds at the slow corner
 The lost edges came from the interpolator's carry from code 7 to 8, not from offset against the steady swing. Its 4-fin decode gates let the largest cell's switch gates settle over more than 100 ps at the slow corner, so the output kept about half its swing for one lobe after the carry, and clk_cmos made a runt in place of an edge at the seeds whose offsets opposed that lobe. Decode gates of 16 fins, quadrant inverters of 8 and 16 fins, a 16-fin preamplifier and 8-fin comparator pairs keep every edge at all 30 seeds at ss (3 seeds still lose one with doubled wire loads), and the bench now gives clk_cmos the side of its input at the operating point, which seed 2 needed at ff. The spacing still misses (18.5 ps mean plus 3 sigma at ss, 3.1 ps at ff), because the code-8 edge that the bench takes comes 120 ps after the carry and keeps 5.6 ps of its transient with no mismatch at ss, and because the settled spacing (8 seeds held 500 ps longer at ss, before the resize) adds clk_cmos's own offsets, 6.0 ps sigma and equal at codes 7 and 8, to those of the interpolator and clk_rx, 3.2 ps sigma at code 7 and 6.8 ps at code 8, which no single register code cancels.
 
 A third attempt trimmed the spacing from a register (a signed code from -31 to +31), and the clock_spacing bench calibrated each seed with it. A trim on the preamplifier's outputs came first, binary-weighted currents from preap or prean to ground. Without mismatch at ss, 16 of its 0.7 ps steps lost the clk0 edge after the 7-to-8 carry, and an offset near 100 mV stopped both clocks, since the interpolator's swing at code 8 leaves the preamplifier 160 mV. Capacitors behind switches on the first inverters' outputs stopped the clock near 3 fF, because those 6 and 4-fin inverters only just swing within a half period at ss, and transmission gates in series with the drivers' gates left those gates 0.4 V of swing. The trim that worked gives each first inverter a 12 and 8-fin buffer before the driver, whose pull-down reaches ground through five binary resistors of 390 ohm to 6.24 kohm, each bypassed by a 16-fin NMOS unless its bit is set, so that a code delays one clock's rising edge after the comparators have decided. Each seed ran once at trim 0, took the code that its settled code-8 spacing asked for from a table of the trim measured without mismatch at nine codes, and ran again at that code. In a `signoff sim` of that bench at ss (schematic, 30 seeds) the trim reached -17.4 to +17.7 ps, 0.42 ps a step about code 0. The settled spacing was 11.97 ps at mean plus 3 sigma at trim 0 and 2.97 ps with each seed's code (0.91 ps sigma, worst 1.94 ps), against 2 ps, and the edge after the carry was 13.64 ps. The residual is larger than the trim's steps leave, so a seed's own trim moves its spacing by other than the table's shift, and a second measurement at the chosen code would be needed. At ff the seeded runs stopped at their operating point (seeds 1, 2, 3, 7, 8 and 9), which the same seeds had not done before the buffers, while the circuit without mismatch ran. The trim is not in clk_cmos, because the benches that run clk_cmos (pi, slicer, slicer_ref, offset, model and lane) have not run with its buffers and the ff runs do not start.
+
+A fourth attempt rebuilt clk_cmos as a differential preamplifier (16-fin pair) followed by two equal chains, one from each output, each AC coupled twice (50 fF, then 30 fF) into inverters held at their own trip points by 60 kohm feedback, then 12-fin inverters with a weak 2-fin cross-coupled pair between the chains and 12-fin drivers. Driven alone at ss by a sine of 0.3 Vppd, one coupling and 20 kohm gave 0.60 ps sigma over 30 seeds, and the second coupling with 12-fin inverters 0.25 ps. In `signoff sim` runs of the clock_spacing bench (schematic, 30 seeds, the code held 2 ns before the 7-to-8 carry and 8 cycles after it) the settled spacing was 1.35 ps at mean plus 3 sigma at ss, 1.39 ps at ss with doubled wire loads, 0.85 ps at ff and 0.83 ps at ff with doubled wire loads, all within 2 ps, while the edges just after the carry were 21.8, 15.3, 3.6 and 3.8 ps off. Two faults keep it out of clk_cmos. A code step changes the length of one cycle, which each self-biased inverter takes as a change of duty and remembers for its coupling's time constant, so the model bench at ss stopped in the fit's phase run, where the monitor clock held at code 60 lay 6.8 ps from the data clock that reached code 60 by a step, against the fit's limit of 3.9 ps. With 20 kohm feedback that memory is shorter, but the pi bench's largest step at ss reached 14.4 deg against 11.25. The preamplifier also brings back some offset, 0.39 ps for 10 mV at its input at ss, because its pair compresses the two sides unequally. The bench then took 1,694 to 1,949 CPU s a corner against 356 to 474, since each seed settles the couplings for 2 ns. A converter whose memory of a step is shorter than the phase run's dwell, or a phase run that reads each code later, comes next.
+
+The interpolator's tails could not be taken out of triode at ss by sizes alone. At code 8 at ss clk_rx's outputs sit at 0.42 V, the cells' common source at 77 mV and the swing is 0.138 Vppd. PMOS current sources of 13 fins into clk_rx's drains raised its output to 0.475 V and the common source to 0.104 V, but the swing fell to 0.129 Vppd. Pairs of two fins a unit gave 0.109 V and 0.168 Vppd, both changes together 0.140 V and 0.120 Vppd, tails of four fins a unit 0.138 Vppd and 2 kohm loads 0.152 Vppd. Every change that raises the cells' current lowers the output common mode, and the PMOS select switches, whose gates sit at 0 V, lose their drive with it, so 0.3 Vppd at k = 8 needs select switches with more drive or another output common mode.
 
 Logic
 -----

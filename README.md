@@ -138,7 +138,7 @@ Two commands do all set-up on a fresh machine (a Python environment in `build/ve
 | `make lane` | runs the corner's block runs, the model fit, training on the model with the logic and the C code, and the whole transistor lane at its codes, at the typical corner through `signoff sim` (the main job) |
 | `make test` | runs the tests of the measurement code, the channel, the logic, the training code and the model |
 
-`make signoff` runs the whole sign-off, `make channel-robustness` runs the lane on the second channel at every corner, `make crossed-corners JOBS=N` runs each block's shortest bench at the four crossings of the corner ranges, `make budget VALUES=build/signoff/reumon/spec/values.csv` sets a run's figures beside the link budget, `make plots` reruns the eye bench at every corner and the model bench at tt and redraws the plots in `doc/`, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, `make model` builds the model alone, `make model-speed` measures its simulated bits a second, `make flow` runs the logic through the stock flow in build/flow and `make flow-png` draws its routed layout, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
+`make signoff` runs the whole sign-off, `make channel-robustness` runs the lane on the second channel at every corner, `make lane-mismatch SEED=N CORNER=ss_0v665_125c` runs the lane with its data clock path under the mismatch that the clock_spacing bench draws for seed N, `make crossed-corners JOBS=N` runs each block's shortest bench at the four crossings of the corner ranges, `make budget VALUES=build/signoff/reumon/spec/values.csv` sets a run's figures beside the link budget, `make plots` reruns the eye bench at every corner and the model bench at tt and redraws the plots in `doc/`, `make bench BENCH=eye CORNER=ss_0v665_125c` runs one bench at one corner, `make model` builds the model alone, `make model-speed` measures its simulated bits a second, `make flow` runs the logic through the stock flow in build/flow and `make flow-png` draws its routed layout, and `make channel` and `make transmitter` rewrite the generated channel and transmitter netlists.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI BSIM-CMG model of the kit, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5.046, Icarus Verilog 13, gcc, g++ and patch, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (and KLayout's Python module in `$PYTHON_EXE` for `make flow-png`), and `signoff`, the sign-off command that judges every locked row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Rows and budgets that are not met yet, parts of the plan not built yet (the retiming of the interpolator codes inside the slice) and the DFE that follows the specification stand in `signoff/pending` with their reasons, and CI prints that list before it runs the sign-off.
 
