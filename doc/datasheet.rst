@@ -892,6 +892,8 @@ Link budget
 
 ``budget/link_budget.py`` (``make budget``) gives each line of the plan's budget of loss, return loss, offset and one-side timing, and with a run's spec/values.csv the measured figure beside it. doc/budget.rst gives its equations and its table against the sign-off of 4d7742f. Loss, return loss and offset are within their budget. The one-side timing at ss is not: its items with the model's lock-to-centre offset add to 25.84 ps against the 20.56 ps over which the ss eye clears 23 mV, mostly through half the clock spacing of clock_spacing_3sigma (9.27 ps against 1 ps), and it stands under Pending as timing_budget.
 
+``make lane-mismatch SEED=N`` runs the lane with the data clock path flattened under the offsets that the clock_spacing bench draws for seed N. At ss with wire = 1, seed 22, the worst of that bench at ss, put clk180 9.97 ps late of half a period after clk0, and the lane compared 256 bits with no error (schematic, commit 14a9de5, codes from the model fitted with the nominal clock path). The bench lane_mismatch runs it in CI as the project rows prbs_clock_mismatch and prbs_clock_mismatch_bits.
+
 Plots
 -----
 

@@ -196,7 +196,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - At ss the data slicer pushed early by the lock offset, half the spacing error, half the dither, the aperture and the model's error sits 23.6 ps from the eye centre, against 20.6 ps where the eye clears 23 mV, and no lane run has mismatch.
      - high
      - None yet. It follows M1, and then an offset code from the monitor's scan moves the lock point toward the eye centre.
-     - A lane run at ss on the logic's codes with the clock path's worst seed of the clock_spacing bench, not built yet. ``make budget`` prints the case of M2 and the measured one-side sum, 25.84 ps against 20.56 ps at ss in the run of 4d7742f (timing_budget in signoff/pending).
+     - ``make lane-mismatch SEED=22 CORNER=ss_0v665_125c``, the lane at ss on the logic's codes with the data clock path under the clock_spacing bench's worst seed, which the bench lane_mismatch runs in CI (rows prbs_clock_mismatch and prbs_clock_mismatch_bits). On 14a9de5 it put clk180 9.97 ps late of half a period and compared 256 bits with no error (schematic, wire = 1). ``make budget`` prints the case of M2 and the measured one-side sum, 25.84 ps against 20.56 ps at ss in the run of 4d7742f (timing_budget in signoff/pending).
    * - M3
      - The interpolator's tails are in triode at ss, with the cells' common source at 75 to 81 mV against the plan's 0.12 V, and the code-8 swing is 0.15 Vppd against 0.3 Vppd.
      - medium
@@ -270,7 +270,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - N2
      - The clock spacing row is unmet nine times over (18.5 ps at ss), and the one-side timing at ss sums to 25.84 ps against 20.56 ps.
      - high
-     - None in the design yet (M1). The lane at ss with the clock path under the mismatch of the clock_spacing bench's worst seed runs with ``make lane-mismatch SEED=22 CORNER=ss_0v665_125c``, outside CI until the clock path changes.
+     - None in the design yet (M1). The lane at ss with the clock path under the mismatch of the clock_spacing bench's worst seed runs with ``make lane-mismatch SEED=22 CORNER=ss_0v665_125c`` and in CI as the bench lane_mismatch.
      - clock_spacing_3sigma and timing_budget in signoff/pending, ``make budget``, and the mismatched lane run given in the README.
    * - N3
      - CI ran 54.9 minutes on a clean clone, with 5 minutes to spare before the clock path's and the DFE's runs join.

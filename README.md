@@ -106,16 +106,23 @@ With this channel the fit's earlier clocked run stopped at ss on a breakpoint of
 
 The one-side timing at ss falls outside its budget, mostly through the clock spacing of the unmet row clock_spacing_3sigma, and so does the timing sum of review finding M2. Both stand in `signoff/pending` (clock_spacing_3sigma and timing_budget). The dither and the quantisation each exceed their item by less than 0.4 ps.
 
+## Clock path under mismatch
+
+`make lane-mismatch SEED=N` runs the lane bench with the data clock path of rx_slice (clk_rx, the data interpolator and its clk_cmos) flattened, each device carrying the offset that the clock_spacing bench draws for that seed. Seed 22 is the worst of the clock_spacing bench at ss (14.41 ps on the first code-8 edge after the carry, in a `signoff sim` of commit 14a9de5). Its lane at ss with wire = 1, on the schematic and on the codes that the logic found on the model fitted with the nominal clock path (pi_code 6, dLev 20), put clk180 9.97 ps late of half a period after clk0 and clk0 5.73 ps early of its phase in the fit. It compared 256 bits with no error, and its 174 error and 114 monitor samples all matched their prediction. It took 1,405 CPU s. A run of 256 bits proves no low error rate. The bench lane_mismatch runs it in CI as the project rows prbs_clock_mismatch and prbs_clock_mismatch_bits, and the timing budget's sum still takes the spacing row's 18.5 ps.
+
+Two changes of the clock path were built and run without landing in the design (doc/failures.rst). A clk_cmos of AC-coupled self-biased inverter chains met clock_spacing_3sigma at ss and ff at both wire loads, but each code step leaves it a memory that stopped the model bench's phase run at ss. An interpolator with registered, make-before-break select lines lost and added no clock edge in a stepped pi bench at ss and ff at both wire loads, but its first edge after some steps moved 17.5 deg at ss against 11.25 deg, and it tripled the cost of the pi bench and of the fit's phase run.
+
 ## Crossed corners
 
 `make crossed-corners` runs each block's shortest bench (rl, ctle_ac, slicer, slicer_ref, pi, demux and eye) once at four crossings of the specification's ranges that the locked corners leave out: slow transistors at -40 C, fast transistors at 125 C and 0.665 V, passives 15% high against fast transistors and 15% low against slow ones, each at wire=1 from the schematic, outside CI (`doc/crossed_corners.rst`). On 7b6475d every row was met at every crossing. The slicer bench's operating point had ended in NaN at -40 C, because the floating latch nodes of its demux2 load leak too little there, so the bench now holds them with .ic while the point is solved, and the project row slicer_resolve_cold keeps slow transistors at -40 C in CI. At ss with passives low the pi bench lost one clock edge after the wrap from code 63 to 0, which no row reads (lost_clock_edges in `signoff/pending`). The lowest return loss of any run, 10.18 dB, came at fast transistors with passives high, and the smallest eye, 92.1 mVppd, at slow transistors with passives low.
 
 ## Cost
 
-The whole `.ci/run` of dc666cc took 41.8 minutes on 8 cores: 1.8 minutes for `make test` (643 tests), 30.0 minutes for the sign-off's rows and 9.7 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It used 16,269 CPU s, so by that count 2 cores would need about 136 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 1,786 s of wall time for its 1,671 CPU s.
+The whole `.ci/run` of 14a9de5 on a clean clone with an empty HOME took 58.5 minutes on 8 cores and exited 0: 2.9 minutes for `make test` (661 tests), 42.8 minutes for the sign-off's rows and 12.4 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught. It used 23,106 CPU s, so by that count 2 cores would need about 193 minutes, beyond CI's 120-minute stop. That run carried the bench lane_mismatch with a command-line seed that benches/lane.py no longer read, so it ran the plain lane at ss a second time (842 CPU s for its transient, rows prbs_clock_mismatch and prbs_clock_mismatch_bits met on that plain lane). The next commit gives the bench its seed through REUMON_CLOCK_SEED=22, the same path as `make lane-mismatch`, whose run at ss is given under Clock path under mismatch, and its cost is the same. The earlier run of dc666cc took 41.8 minutes and 16,269 CPU s without that bench. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 1,786 s of wall time for its 1,671 CPU s in the run of dc666cc.
 
 | Bench | Corners and wire loads in CI | CPU s at one corner | Source of the count |
 |---|---|---|---|
+| lane_mismatch | ss, wire=1 | 1,405 with seed 22, lane transient 812 | `make lane-mismatch` |
 | lane | tt, ss, ff, wire=1 and 2 | about 1,200 at tt: block runs 489 (phase table 219, demux 81, thresholds 79, eye 52, aperture 35, DAC runs 23), model builds, training and the bench's own code some 30, lane transient 685 | the CI run's log |
 | model | tt, ss, ff, and once more at each for the interpolator's planted fault | 505 at tt, 520 at ss, 558 at ff, of which the block runs took 492, 472 and 497 in CI, and 431 to 449 for the block runs under the fault | `signoff sim`, and the CI run's log |
 | clock_spacing | ss, ff | 356 at ss, 474 at ff (30 seeds) | `signoff sim` |
