@@ -118,7 +118,7 @@ Two changes of the clock path were built and run without landing in the design (
 
 ## Cost
 
-The whole `.ci/run` of 14a9de5 on a clean clone with an empty HOME took 58.5 minutes on 8 cores and exited 0: 2.9 minutes for `make test` (661 tests), 42.8 minutes for the sign-off's rows and 12.4 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught. It used 23,106 CPU s, so by that count 2 cores would need about 193 minutes, beyond CI's 120-minute stop. That run carried the bench lane_mismatch with a command-line seed that benches/lane.py no longer read, so it ran the plain lane at ss a second time (842 CPU s for its transient, rows prbs_clock_mismatch and prbs_clock_mismatch_bits met on that plain lane). The next commit gives the bench its seed through REUMON_CLOCK_SEED=22, the same path as `make lane-mismatch`, whose run at ss is given under Clock path under mismatch, and its cost is the same. The earlier run of dc666cc took 41.8 minutes and 16,269 CPU s without that bench. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 1,786 s of wall time for its 1,671 CPU s in the run of dc666cc.
+The whole `.ci/run` of 14a9de5 on a clean clone with an empty HOME took 58.5 minutes on 8 cores and exited 0: 2.9 minutes for `make test` (661 tests), 42.8 minutes for the sign-off's rows and 12.4 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught. It used 23,106 CPU s, so by that count 2 cores would need about 193 minutes, beyond CI's 120-minute stop. That run carried the bench lane_mismatch with a command-line seed that benches/lane.py no longer read, so it ran the plain lane at ss a second time (842 CPU s for its transient, rows prbs_clock_mismatch and prbs_clock_mismatch_bits met on that plain lane). The next commit gives the bench its seed through REUMON_CLOCK_SEED=22, the same path as `make lane-mismatch`, and a `signoff sim` of that bench at ss met both rows with the figures given under Clock path under mismatch, at the same cost. The earlier run of dc666cc took 41.8 minutes and 16,269 CPU s without that bench. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 1,786 s of wall time for its 1,671 CPU s in the run of dc666cc.
 
 | Bench | Corners and wire loads in CI | CPU s at one corner | Source of the count |
 |---|---|---|---|
