@@ -48,7 +48,7 @@ channel-robustness: setup
 			--out build/sim/connector_$$corner -j 1 || status=1; \
 	done; exit $$status
 
-# the lane at one corner with the data clock path under the mismatch of one clock_spacing seed, outside CI
+# the lane at one corner with the data clock path under the mismatch of any clock_spacing seed; CI runs seed 22 at ss as the bench lane_mismatch
 lane-mismatch: setup
 	@test -n "$(SEED)" || { echo "error: name a seed of the clock_spacing bench, as in make lane-mismatch SEED=7" >&2; exit 1; }
 	REUMON_CLOCK_SEED=$(SEED) signoff sim signoff/reumon.toml lane --corner $(CORNER) --at wire=1 \
