@@ -190,7 +190,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - M1
      - clk_cmos turns every DC offset into spacing. clk0 and clk180 come from two comparators on opposite crossings of one preamplifier, so 10 mV at its input moved the spacing by 8.35 ps at ss, and 30 seeds of clk_cmos alone gave 3.6 ps sigma.
      - high
-     - None in the design yet. A fourth attempt, a preamplifier followed by AC-coupled self-biased inverter chains (doc/failures.rst), met the settled spacing at ss and ff at both wire loads in the clock_spacing bench, 1.35 to 1.39 ps at ss and 0.83 to 0.85 ps at ff, but each code step leaves its chains a memory that stopped the model bench's phase run at ss, so clk_cmos is unchanged and the row stands in signoff/pending.
+     - None in the design yet. A fourth attempt, a preamplifier followed by AC-coupled self-biased inverter chains (doc/failures.rst), read 1.35 to 1.39 ps at ss and 0.83 to 0.85 ps at ff in the clock_spacing bench about 3 ns after the start. Its couplings take some 6 ns to settle from the supply ramp at ss, which stopped the model bench's phase run until the run waited 6 ns, and a bench that read the spacing at 2.25 ns, before any carry, gave 2.17 ps at ss. Four ways of shortening the start-up failed, so clk_cmos is unchanged and the row stands in signoff/pending.
      - The clock_spacing bench at ss and ff, row clock_spacing_3sigma (pending).
    * - M2
      - At ss the data slicer pushed early by the lock offset, half the spacing error, half the dither, the aperture and the model's error sits 23.6 ps from the eye centre, against 20.6 ps where the eye clears 23 mV, and no lane run has mismatch.
@@ -275,17 +275,17 @@ The plan was reviewed before design work by readers who had only the requirement
    * - N3
      - CI ran 54.9 minutes on a clean clone, with 5 minutes to spare before the clock path's and the DFE's runs join.
      - medium
-     - Every added run is measured before it joins. The AC-coupled converter's clock_spacing bench took 1,694 to 1,949 CPU s a corner against 356 to 474, and the registered interpolator's pi bench 713 to 756 CPU s against 195 with the fit's phase run at 722 CPU s against 219, which together would take CI beyond 60 minutes, so neither joined.
+     - Every added run is measured before it joins. The AC-coupled converter's clock_spacing bench took 1,694 to 1,949 CPU s a corner against 356 to 474, and the registered interpolator's pi bench 713 to 756 CPU s against 195 with the fit's phase run at 722 CPU s against 219, which together would take CI beyond 60 minutes, so neither joined. Benches of one sign-off run that fit the same corner from the same inputs now make each block run once (benches/block_store.py), so the model bench and the mismatched lane take the block runs of the lane at wire = 1 of their corner.
      - The README's cost table from the whole .ci/run.
    * - N4
      - The lost edges come from break-before-make in pi's select switches at the bit-3 carries. The arriving and the leaving PMOS switches are both off for a few picoseconds, the carrying cell loses its path and clk_cmos misses a crossing.
      - high
-     - None in the design yet. Select lines that fall through a stack and rise through a resistor gave a lead of 18 to 42 ps at ss, and with thermometer cells for bits 3 and 2 and a Gray-code register no edge was lost or added at ss and ff at both wire loads. The first edge after a step down within an odd quadrant then overshot the new phase (17.5 deg at ss against 11.25 deg), and a turn-off that comes late but fast is the next try (doc/failures.rst).
+     - None in the design yet. Select lines that fall through a stack and rise through a resistor gave a lead of 18 to 42 ps at ss, and with thermometer cells for bits 3 and 2 and a Gray-code register no edge was lost or added at ss and ff at both wire loads. The first edge after a step within an odd quadrant then overshot the new phase, because the register clock switched the lines on the output's own crossing. Counted on clk and clkb the move reached 21.98 deg at ss against 11.25 deg, and a late but fast turn-off and a delayed register clock did not mend it (doc/failures.rst).
      - The stepped pi bench of the registered interpolator, and lost_clock_edges in signoff/pending.
    * - N5
      - An AC-coupled single-ended converter sees the common-mode swing of a carry, and the settled offsets differ by code.
      - medium
-     - None in the design yet. In the AC-coupled converter a 30 to 40 mV common-mode pulse moved the first clk0 edge 6.6 ps, and a differential preamplifier ahead of the chains cut it to 0.7 ps. With the carry glitch of N4 still in pi the spacing just after the 7-to-8 carry was 21.8 ps at ss at mean plus 3 sigma, against 1.35 ps settled.
+     - None in the design yet. In the AC-coupled converter a 30 to 40 mV common-mode pulse moved the first clk0 edge 6.6 ps, and a differential preamplifier ahead of the chains cut it to 0.7 ps. With the preamplifier the interpolator's output common mode was 525.4 mV at codes 7, 8, 55, 56, 59 and 60 outside a step's own cycle, and two cycles after a step the stepped clk0 lay 0.08 to 0.11 ps from a held one, but 1.13 ps after the carry from 7 to 8 at ss. With the carry glitch of N4 still in pi the spacing just after the 7-to-8 carry was 21.8 ps at ss at mean plus 3 sigma, against 1.35 ps settled.
      - The clock_spacing bench of that converter, which prints the settled spacing and the spacing just after the carry as two figures.
    * - R1 (ec43ed2)
      - A lock-point offset added after the loop is voted back within about 39 enabled cycles, and a correlation at mlev = 0 cannot line the monitor up with clk0.

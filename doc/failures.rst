@@ -97,6 +97,10 @@ In the pi bench at ss with doubled wire loads, clk loses one edge in the cycle a
 
 The lost edges come from the select switches breaking before they make at the carries of bit 3 (56 to 55 and 24 to 23), where the PMOS switches of the leaving and the arriving pair are both off for a few picoseconds and the carrying cell loses its path. A register ahead of the quadrant decode would leave the decode's delay between the quadrant and the step bits at each quadrant carry. An interpolator was built that registers each cell's phase after the decode in Gray code (I 00, Q 01, IB 11, QB 10), so that a step changes one register bit of a cell, in twelve master-slave flops clocked by two comparators AC coupled to its own output. Each select line falls through a stack and rises through a resistor, so that the arriving pair turns on 18 to 42 ps before the leaving one turns off at ss, and bits 3 and 2 drive three thermometer cells of 4 units in place of the cells of 4 and 8 units. A pi bench that steps the code through the register every three cycles, launched a fixed time after the interpolator's own phase, lost and added no edge at ss and ff with either wire load, nor at ss with passives 15% low, and kept the locked rows (at ss 64 codes, no reversal, INL 6.25 deg, largest step 7.60 deg). Three things keep it out of pi. The first edge after a step down within an odd quadrant (20 to 19, 24 to 23) overshoots the new phase while the leaving pairs turn off, and lay up to 17.5 deg from the farther of the two settled phases at ss, 13.3 deg with doubled wire loads, 11.4 deg at ff with doubled wire loads and 14.95 deg with passives low, against two steps (11.25 deg). Three times the resistance kept that edge between the settled phases in a short deck, but then the lines did not settle within the three-cycle dwell. The interpolator grew from 276 to 604 transistors, so the pi bench took 713 to 756 CPU s a run against 195, and the fit's phase run 722 CPU s against 219, which would take the whole CI beyond 60 minutes on 8 cores. A turn-off that comes late but fast, from a delayed copy of the line, and a register of fewer devices come next.
 
+A second attempt on that interpolator tried a turn-off that comes late but fast, in a short copy of the stepped pi bench at ss that steps codes 12 to 28 and back, where the resistor lines moved the first edge after 20 to 19 by 17.4 deg. A release PMOS shared by every line, so that all leaving pairs turned off at once after the arriving ones had turned on, gave 25.3 deg when released from a NOR of the register clock and its delayed copy, whose pulse reached only 0.19 V on 64 fins of gate load, and 20.3 deg when held off by a NAND, which left the leaving lines at 0.45 to 0.6 V for two cycles. A turn-off through a PMOS current source gave 20.6 deg at 3.5 and 7 uA a fin and 11.4 deg at 0.9 uA a fin, where the 1-unit lines took some 300 ps to rise. A faster turn-off moved the edge further, so the overshoot does not come from the resistors' slow tail. The output's crossings show the cause. The register clock rose some 17 ps before the output's falling crossing, so the lines switched on that crossing and pushed the next rising crossing beyond the new phase. Counted on clkb as well as clk, since clk180 samples as clk0 does, the largest move in the whole stepped bench was 21.98 deg at ss, 13.26 deg at ss with doubled wire loads, 12.96 deg at ff, 11.37 deg at ff with doubled wire loads and 23.60 deg at ss with passives 15% low, with no edge of either clock lost or added.
+
+A third attempt delayed the register clock so that the lines switch in the output's trough. Six more inverters in each register clock path gave a largest move of 10.55 deg at ss and 9.39 deg at ff in the short deck, but 21.4 deg at ss with doubled wire loads, where the chain's delay grew and the settled steps came out irregular (largest 21.2 deg). An inverter whose edges were limited to the bias current into 2 fF gave 10.94 deg at ss, 11.87 deg at ff and 16.8 to 17.2 deg with doubled wire loads. The delay also moves the sampling edge towards the code change, and a master closing on the early edge with a slave opening on the delayed one left the steps irregular at ss with doubled wire loads (largest 20.6 deg) and failed its operating point at ff. Flops without their output inverters (556 transistors against 604) moved nothing in the short deck, but in the stepped bench at ss with doubled wire loads the largest step grew to 10.11 deg and the move to 16.42 deg, while the fit's phase run at ss took 871 CPU s against 935. None of these is in pi. A register clock delayed by a fixed fraction of the cycle, taken from the output's phase rather than from gate delays, with sampling kept apart from switching, comes next.
+
 Lane
 ----
 
@@ -143,7 +147,11 @@ The lost edges came from the interpolator's carry from code 7 to 8, not from off
 
 A third attempt trimmed the spacing from a register (a signed code from -31 to +31), and the clock_spacing bench calibrated each seed with it. A trim on the preamplifier's outputs came first, binary-weighted currents from preap or prean to ground. Without mismatch at ss, 16 of its 0.7 ps steps lost the clk0 edge after the 7-to-8 carry, and an offset near 100 mV stopped both clocks, since the interpolator's swing at code 8 leaves the preamplifier 160 mV. Capacitors behind switches on the first inverters' outputs stopped the clock near 3 fF, because those 6 and 4-fin inverters only just swing within a half period at ss, and transmission gates in series with the drivers' gates left those gates 0.4 V of swing. The trim that worked gives each first inverter a 12 and 8-fin buffer before the driver, whose pull-down reaches ground through five binary resistors of 390 ohm to 6.24 kohm, each bypassed by a 16-fin NMOS unless its bit is set, so that a code delays one clock's rising edge after the comparators have decided. Each seed ran once at trim 0, took the code that its settled code-8 spacing asked for from a table of the trim measured without mismatch at nine codes, and ran again at that code. In a `signoff sim` of that bench at ss (schematic, 30 seeds) the trim reached -17.4 to +17.7 ps, 0.42 ps a step about code 0. The settled spacing was 11.97 ps at mean plus 3 sigma at trim 0 and 2.97 ps with each seed's code (0.91 ps sigma, worst 1.94 ps), against 2 ps, and the edge after the carry was 13.64 ps. The residual is larger than the trim's steps leave, so a seed's own trim moves its spacing by other than the table's shift, and a second measurement at the chosen code would be needed. At ff the seeded runs stopped at their operating point (seeds 1, 2, 3, 7, 8 and 9), which the same seeds had not done before the buffers, while the circuit without mismatch ran. The trim is not in clk_cmos, because the benches that run clk_cmos (pi, slicer, slicer_ref, offset, model and lane) have not run with its buffers and the ff runs do not start.
 
-A fourth attempt rebuilt clk_cmos as a differential preamplifier (16-fin pair) followed by two equal chains, one from each output, each AC coupled twice (50 fF, then 30 fF) into inverters held at their own trip points by 60 kohm feedback, then 12-fin inverters with a weak 2-fin cross-coupled pair between the chains and 12-fin drivers. Driven alone at ss by a sine of 0.3 Vppd, one coupling and 20 kohm gave 0.60 ps sigma over 30 seeds, and the second coupling with 12-fin inverters 0.25 ps. In `signoff sim` runs of the clock_spacing bench (schematic, 30 seeds, the code held 2 ns before the 7-to-8 carry and 8 cycles after it) the settled spacing was 1.35 ps at mean plus 3 sigma at ss, 1.39 ps at ss with doubled wire loads, 0.85 ps at ff and 0.83 ps at ff with doubled wire loads, all within 2 ps, while the edges just after the carry were 21.8, 15.3, 3.6 and 3.8 ps off. Two faults keep it out of clk_cmos. A code step changes the length of one cycle, which each self-biased inverter takes as a change of duty and remembers for its coupling's time constant, so the model bench at ss stopped in the fit's phase run, where the monitor clock held at code 60 lay 6.8 ps from the data clock that reached code 60 by a step, against the fit's limit of 3.9 ps. With 20 kohm feedback that memory is shorter, but the pi bench's largest step at ss reached 14.4 deg against 11.25. The preamplifier also brings back some offset, 0.39 ps for 10 mV at its input at ss, because its pair compresses the two sides unequally. The bench then took 1,694 to 1,949 CPU s a corner against 356 to 474, since each seed settles the couplings for 2 ns. A converter whose memory of a step is shorter than the phase run's dwell, or a phase run that reads each code later, comes next.
+A fourth attempt rebuilt clk_cmos as a differential preamplifier (16-fin pair) followed by two equal chains, one from each output, each AC coupled twice (50 fF, then 30 fF) into inverters held at their own trip points by 60 kohm feedback, then 12-fin inverters with a weak 2-fin cross-coupled pair between the chains and 12-fin drivers. Driven alone at ss by a sine of 0.3 Vppd, one coupling and 20 kohm gave 0.60 ps sigma over 30 seeds, and the second coupling with 12-fin inverters 0.25 ps. In `signoff sim` runs of the clock_spacing bench (schematic, 30 seeds, the code held 2 ns before the 7-to-8 carry and 8 cycles after it) the settled spacing was 1.35 ps at mean plus 3 sigma at ss, 1.39 ps at ss with doubled wire loads, 0.85 ps at ff and 0.83 ps at ff with doubled wire loads, all within 2 ps, while the edges just after the carry were 21.8, 15.3, 3.6 and 3.8 ps off. The model bench at ss stopped in the fit's phase run, where the monitor clock held at code 60 lay 6.8 ps from the data clock that reached code 60 by steps, against the fit's limit of 3.9 ps, which was first taken for a memory of each code step. With 20 kohm feedback the pi bench's largest step at ss reached 14.4 deg against 11.25. The preamplifier also brings back some offset, 0.39 ps for 10 mV at its input at ss, because its pair compresses the two sides unequally. The bench then took 1,694 to 1,949 CPU s a corner against 356 to 474, since each seed settles the couplings for 2 ns. The next paragraphs give the cause of the phase run's stop.
+
+The fit's 6.8 ps with that converter was its start-up, not the memory of a step. In a scratch deck of the phase run's clock path at ss, one interpolator stepped 4 ns after the supply ramp and one held at the new code, the stepped clk0 lay 0.08 ps from the held one two cycles after 59 to 60, 0.11 ps after 56 to 55 and 1.13 ps after 7 to 8 (0.10 ps at ff). The interpolator's output common mode was 525.4 mV at all six codes outside the step's own cycle, so no common mode carries a memory. The carry from 7 to 8 leaves one weak lobe, which moved clk180 by 14 ps for a cycle, and the second couplings kept that duty for about 0.4 ns. A held clock, by contrast, still lay 6.4 ps from its settled phase 4 ns after the ramp, because every coupling starts empty and charges through 60 kohm, and the phase run read the monitor clock there. With the phase run's first code held 6 ns (8.4% longer) and the demux run's bits and reset 40 cycles after the ramp, the model bench at ss passed its fit, training and tracking, with the monitor 0.94 ps from the data clock at code 60.
+
+Shortening that start-up in clk_cmos failed four ways. 15 kohm feedback on the second couplings left the clock 1.7 ps from its settled phase at 4 ns and raised the pi bench's largest step at ss to 11.58 deg against 11.25, and 30 kohm on the first couplings as well gave 12.70 deg and a reversal. A power-on pulse that shorted each feedback resistor through a transmission gate stopped the clock until 1.6 ns after the ramp, and with 15 kohm in series the second couplings still moved for more than 2 ns after the pulse. A clock_spacing bench that ramps the supply as the lane does, loads the clocks as the phase run does and reads code 8 from 2.25 ns, before any carry, cost 1,222 to 1,301 CPU s a corner, but read 2.17 ps at ss (2.58 ps with doubled wire loads) against 0.65 and 0.74 ps at ff, since under mismatch the couplings are not settled there. Seed 20, the worst at ss, read 1.48 ps at 2.25 ns and 0.62 ps at 6 ns. So the converter is not in clk_cmos, and a converter that settles within about 1 ns of the ramp is what both the row and the bench's cost need. Each coupling holds 50 fF against about 1 fF of gate, so an initial condition on its inner node that the supply ramp carries to the running charge would start it settled, which is not tried yet.
 
 The interpolator's tails could not be taken out of triode at ss by sizes alone. At code 8 at ss clk_rx's outputs sit at 0.42 V, the cells' common source at 77 mV and the swing is 0.138 Vppd. PMOS current sources of 13 fins into clk_rx's drains raised its output to 0.475 V and the common source to 0.104 V, but the swing fell to 0.129 Vppd. Pairs of two fins a unit gave 0.109 V and 0.168 Vppd, both changes together 0.140 V and 0.120 Vppd, tails of four fins a unit 0.138 Vppd and 2 kohm loads 0.152 Vppd. Every change that raises the cells' current lowers the output common mode, and the PMOS select switches, whose gates sit at 0 V, lose their drive with it, so 0.3 Vppd at k = 8 needs select switches with more drive or another output common mode.
 
