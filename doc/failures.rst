@@ -151,7 +151,9 @@ A fourth attempt rebuilt clk_cmos as a differential preamplifier (16-fin pair) f
 
 The fit's 6.8 ps with that converter was its start-up, not the memory of a step. In a scratch deck of the phase run's clock path at ss, one interpolator stepped 4 ns after the supply ramp and one held at the new code, the stepped clk0 lay 0.08 ps from the held one two cycles after 59 to 60, 0.11 ps after 56 to 55 and 1.13 ps after 7 to 8 (0.10 ps at ff). The interpolator's output common mode was 525.4 mV at all six codes outside the step's own cycle, so no common mode carries a memory. The carry from 7 to 8 leaves one weak lobe, which moved clk180 by 14 ps for a cycle, and the second couplings kept that duty for about 0.4 ns. A held clock, by contrast, still lay 6.4 ps from its settled phase 4 ns after the ramp, because every coupling starts empty and charges through 60 kohm, and the phase run read the monitor clock there. With the phase run's first code held 6 ns (8.4% longer) and the demux run's bits and reset 40 cycles after the ramp, the model bench at ss passed its fit, training and tracking, with the monitor 0.94 ps from the data clock at code 60.
 
-Shortening that start-up in clk_cmos failed four ways. 15 kohm feedback on the second couplings left the clock 1.7 ps from its settled phase at 4 ns and raised the pi bench's largest step at ss to 11.58 deg against 11.25, and 30 kohm on the first couplings as well gave 12.70 deg and a reversal. A power-on pulse that shorted each feedback resistor through a transmission gate stopped the clock until 1.6 ns after the ramp, and with 15 kohm in series the second couplings still moved for more than 2 ns after the pulse. A clock_spacing bench that ramps the supply as the lane does, loads the clocks as the phase run does and reads code 8 from 2.25 ns, before any carry, cost 1,222 to 1,301 CPU s a corner, but read 2.17 ps at ss (2.58 ps with doubled wire loads) against 0.65 and 0.74 ps at ff, since under mismatch the couplings are not settled there. Seed 20, the worst at ss, read 1.48 ps at 2.25 ns and 0.62 ps at 6 ns. So the converter is not in clk_cmos, and a converter that settles within about 1 ns of the ramp is what both the row and the bench's cost need. Each coupling holds 50 fF against about 1 fF of gate, so an initial condition on its inner node that the supply ramp carries to the running charge would start it settled, which is not tried yet.
+Shortening that start-up in clk_cmos failed four ways. 15 kohm feedback on the second couplings left the clock 1.7 ps from its settled phase at 4 ns and raised the pi bench's largest step at ss to 11.58 deg against 11.25, and 30 kohm on the first couplings as well gave 12.70 deg and a reversal. A power-on pulse that shorted each feedback resistor through a transmission gate stopped the clock until 1.6 ns after the ramp, and with 15 kohm in series the second couplings still moved for more than 2 ns after the pulse. A clock_spacing bench that ramps the supply as the lane does, loads the clocks as the phase run does and reads code 8 from 2.25 ns, before any carry, cost 1,222 to 1,301 CPU s a corner, but read 2.17 ps at ss (2.58 ps with doubled wire loads) against 0.65 and 0.74 ps at ff, since under mismatch the couplings are not settled there. Seed 20, the worst at ss, read 1.48 ps at 2.25 ns and 0.62 ps at 6 ns. So the converter is not in clk_cmos, and a converter that settles within about 1 ns of the ramp is what both the row and the bench's cost need. Each coupling holds 50 fF against about 1 fF of gate, so its charge barely moves during the 100 ps supply ramp.
+
+Initial conditions on the couplings' inner nodes were then run in the scratch deck of the phase run's clock path, with one interpolator held at code 60 and the other at code 8. A run held 10 ns at each corner gave each coupling's mean voltage over its last 15 cycles, and a second run started gatea, gateb, middlea and middleb of each clk_cmos at minus that voltage. Without them the clocks at ss lay 7.2 to 8.3 ps from their settled phase at 4 ns. With them the worst of clk0 and clk180 at ss was 0.52 ps at 1.5 ns and 0.17 ps at 4 ns, since the ramp left the second couplings' inner nodes 5 to 11 mV above their running level (16 to 30 mV at ff). With the offset that each inner node showed 0.5 ns into that run taken off its value, the clocks lay within 0.23 ps of their settled phase at ss and 0.25 ps at ff from 1.5 ns. Those values from the circuit without mismatch do not serve every seed of the clock_spacing bench at ss. Seed 20's spacing at code 8 read 1.30 ps at 2.25 ns against 0.74 ps settled at 9 ns, and seed 22 0.37 ps against 0.39 ps. Seed 20's own means, which differ from the nominal ones by up to 2.8 mV, gave 0.82 ps, so such a bench would need a settling run of each seed first, 125 to 163 CPU s at ss against the 31 to 73 CPU s that a seed takes now. Initial conditions do serve the benches without mismatch, where the fit's runs could then start within 1.5 ns.
 
 The interpolator's tails could not be taken out of triode at ss by sizes alone. At code 8 at ss clk_rx's outputs sit at 0.42 V, the cells' common source at 77 mV and the swing is 0.138 Vppd. PMOS current sources of 13 fins into clk_rx's drains raised its output to 0.475 V and the common source to 0.104 V, but the swing fell to 0.129 Vppd. Pairs of two fins a unit gave 0.109 V and 0.168 Vppd, both changes together 0.140 V and 0.120 Vppd, tails of four fins a unit 0.138 Vppd and 2 kohm loads 0.152 Vppd. Every change that raises the cells' current lowers the output common mode, and the PMOS select switches, whose gates sit at 0 V, lose their drive with it, so 0.3 Vppd at k = 8 needs select switches with more drive or another output common mode.
 
