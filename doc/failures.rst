@@ -155,7 +155,7 @@ Shortening that start-up in clk_cmos failed four ways. 15 kohm feedback on the s
 
 Initial conditions on the couplings' inner nodes were then run in the scratch deck of the phase run's clock path, with one interpolator held at code 60 and the other at code 8. A run held 10 ns at each corner gave each coupling's mean voltage over its last 15 cycles, and a second run started gatea, gateb, middlea and middleb of each clk_cmos at minus that voltage. Without them the clocks at ss lay 7.2 to 8.3 ps from their settled phase at 4 ns. With them the worst of clk0 and clk180 at ss was 0.52 ps at 1.5 ns and 0.17 ps at 4 ns, since the ramp left the second couplings' inner nodes 5 to 11 mV above their running level (16 to 30 mV at ff). With the offset that each inner node showed 0.5 ns into that run taken off its value, the clocks lay within 0.23 ps of their settled phase at ss and 0.25 ps at ff from 1.5 ns. Those values from the circuit without mismatch do not serve every seed of the clock_spacing bench at ss. Seed 20's spacing at code 8 read 1.30 ps at 2.25 ns against 0.74 ps settled at 9 ns, and seed 22 0.37 ps against 0.39 ps. Seed 20's own means, which differ from the nominal ones by up to 2.8 mV, gave 0.82 ps, so such a bench would need a settling run of each seed first, 125 to 163 CPU s at ss against the 31 to 73 CPU s that a seed takes now. Initial conditions do serve the benches without mismatch, where the fit's runs could then start within 1.5 ns.
 
-A `signoff sim` of the lane bench at ss with that converter (schematic, wire = 1, the fit's phase run holding its first code 6 ns and the demux run's bits starting 40 cycles after the ramp, no initial conditions) trained on the model and ran the transistor lane at pi_code 4, whose reset is released 2.5 ns after the ramp. It compared 256 bits with 2 errors, and 2 of 117 monitor samples and none of 177 error samples missed their prediction, while the present clk_cmos gives 0 at ss. The clocks then still lie some 9 ps from their settled phase, and which bits failed was not read. The lane transient took 1,117 CPU s against 812 with the present clk_cmos. A lane with this converter therefore also needs its couplings started settled.
+A `signoff sim` of the lane bench at ss with that converter (schematic, wire = 1, the fit's phase run holding its first code 6 ns and the demux run's bits starting 40 cycles after the ramp, no initial conditions) trained on the model and ran the transistor lane at pi_code 4, whose reset is released 2.5 ns after the ramp. It compared 256 bits with 2 errors, and 2 of 117 monitor samples and none of 177 error samples missed their prediction, while the present clk_cmos gives 0 at ss. The clocks then still lie some 9 ps from their settled phase, and which bits failed was not read. The lane transient took 1,117 CPU s, against 831 for the present clk_cmos at ss in the whole sign-off run of 14a9de5 on a busier machine. A lane with this converter therefore also needs its couplings started settled.
 
 The interpolator's tails could not be taken out of triode at ss by sizes alone. At code 8 at ss clk_rx's outputs sit at 0.42 V, the cells' common source at 77 mV and the swing is 0.138 Vppd. PMOS current sources of 13 fins into clk_rx's drains raised its output to 0.475 V and the common source to 0.104 V, but the swing fell to 0.129 Vppd. Pairs of two fins a unit gave 0.109 V and 0.168 Vppd, both changes together 0.140 V and 0.120 Vppd, tails of four fins a unit 0.138 Vppd and 2 kohm loads 0.152 Vppd. Every change that raises the cells' current lowers the output common mode, and the PMOS select switches, whose gates sit at 0 V, lose their drive with it, so 0.3 Vppd at k = 8 needs select switches with more drive or another output common mode.
 
