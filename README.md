@@ -118,13 +118,13 @@ Two changes of the clock path were built and run without landing in the design (
 
 ## Cost
 
-The whole `.ci/run` of 14a9de5 on a clean clone with an empty HOME took 58.5 minutes on 8 cores and exited 0: 2.9 minutes for `make test` (661 tests), 42.8 minutes for the sign-off's rows and 12.4 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught. It used 23,106 CPU s, so by that count 2 cores would need about 193 minutes, beyond CI's 120-minute stop. That run carried the bench lane_mismatch with a command-line seed that benches/lane.py no longer read, so it ran the plain lane at ss a second time (842 CPU s for its transient, rows prbs_clock_mismatch and prbs_clock_mismatch_bits met on that plain lane). The next commit gives the bench its seed through REUMON_CLOCK_SEED=22, the same path as `make lane-mismatch`, and a `signoff sim` of that bench at ss met both rows with the figures given under Clock path under mismatch, at the same cost. The earlier run of dc666cc took 41.8 minutes and 16,269 CPU s without that bench. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 1,786 s of wall time for its 1,671 CPU s in the run of dc666cc.
+The whole `.ci/run` of 6fcf1c5 on a clean clone with an empty HOME took 64.1 minutes on 8 cores and exited 0, over the 60 minutes that CI is held to: 3.0 minutes for `make test` (667 tests), 46.5 minutes for the sign-off's rows and 14.0 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught, and used 23,691 CPU s, so by that count 2 cores would need about 197 minutes, beyond CI's 120-minute stop. In that run the model benches and the mismatched lane took their block runs from the lane at wire=1 of their corner (`benches/block_store.py`): the model bench at tt took all seven, at ss five and at ff one, where the lane took the other six from the model bench, and the mismatched lane took all seven. Every ngspice run took more CPU than in the run of 14a9de5 on the same machine, the lane transients 992 to 1,099 CPU s against 809 to 940, the phase runs 336 to 361 against about 294 and the flow 2,287 CPU s against 1,671, so the runs that the store saves did not bring the whole below 60 minutes. The run of 14a9de5 took 58.5 minutes and 23,106 CPU s, and that of dc666cc 41.8 minutes and 16,269 CPU s without the mismatched lane. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 2,492 s of wall time for its 2,287 CPU s.
 
 | Bench | Corners and wire loads in CI | CPU s at one corner | Source of the count |
 |---|---|---|---|
-| lane_mismatch | ss, wire=1 | 1,405 with seed 22, lane transient 812 | `make lane-mismatch` |
+| lane_mismatch | ss, wire=1 | 1,405 with seed 22, lane transient 812, its block runs taken from the lane at ss in CI (lane transient 1,010 there) | `make lane-mismatch`, and the CI run's log |
 | lane | tt, ss, ff, wire=1 and 2 | about 1,200 at tt: block runs 489 (phase table 219, demux 81, thresholds 79, eye 52, aperture 35, DAC runs 23), model builds, training and the bench's own code some 30, lane transient 685 | the CI run's log |
-| model | tt, ss, ff, and once more at each for the interpolator's planted fault | 505 at tt, 520 at ss, 558 at ff, of which the block runs took 492, 472 and 497 in CI, and 431 to 449 for the block runs under the fault | `signoff sim`, and the CI run's log |
+| model | tt, ss, ff, and once more at each for the interpolator's planted fault | 505 at tt, 520 at ss, 558 at ff alone, of which the block runs took 492, 472 and 497, some 40 when it takes them from the lane at wire=1, and 431 to 449 for the block runs under the fault, which the fault's own run makes | `signoff sim`, and the CI run's log |
 | clock_spacing | ss, ff | 356 at ss, 474 at ff (30 seeds) | `signoff sim` |
 | offset | tt, wire=1 and 2 | 233 and 231 for ngspice (50 seeds) | the CI run's log |
 | pi | ss, ff, wire=1 and 2 | 195 at ss | `signoff sim` |
