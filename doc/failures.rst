@@ -153,7 +153,7 @@ The fit's 6.8 ps with that converter was its start-up, not the memory of a step.
 
 Shortening that start-up in clk_cmos failed four ways. 15 kohm feedback on the second couplings left the clock 1.7 ps from its settled phase at 4 ns and raised the pi bench's largest step at ss to 11.58 deg against 11.25, and 30 kohm on the first couplings as well gave 12.70 deg and a reversal. A power-on pulse that shorted each feedback resistor through a transmission gate stopped the clock until 1.6 ns after the ramp, and with 15 kohm in series the second couplings still moved for more than 2 ns after the pulse. A clock_spacing bench that ramps the supply as the lane does, loads the clocks as the phase run does and reads code 8 from 2.25 ns, before any carry, cost 1,222 to 1,301 CPU s a corner, but read 2.17 ps at ss (2.58 ps with doubled wire loads) against 0.65 and 0.74 ps at ff, since under mismatch the couplings are not settled there. Seed 20, the worst at ss, read 1.48 ps at 2.25 ns and 0.62 ps at 6 ns. So the converter is not in clk_cmos, and a converter that settles within about 1 ns of the ramp is what both the row and the bench's cost need. Each coupling holds 50 fF against about 1 fF of gate, so its charge barely moves during the 100 ps supply ramp.
 
-Initial conditions on the couplings' inner nodes were then run in the scratch deck of the phase run's clock path, with one interpolator held at code 60 and the other at code 8. A run held 10 ns at each corner gave each coupling's mean voltage over its last 15 cycles, and a second run started gatea, gateb, middlea and middleb of each clk_cmos at minus that voltage. Without them the clocks at ss lay 7.2 to 8.3 ps from their settled phase at 4 ns. With them the worst of clk0 and clk180 at ss was 0.52 ps at 1.5 ns and 0.17 ps at 4 ns, since the ramp left the second couplings' inner nodes 5 to 11 mV above their running level (16 to 30 mV at ff). With the offset that each inner node showed 0.5 ns into that run taken off its value, the clocks lay within 0.23 ps of their settled phase at ss and 0.25 ps at ff from 1.5 ns. Those values from the circuit without mismatch do not serve every seed of the clock_spacing bench at ss. Seed 20's spacing at code 8 read 1.30 ps at 2.25 ns against 0.74 ps settled at 9 ns, and seed 22 0.37 ps against 0.39 ps. Seed 20's own means, which differ from the nominal ones by up to 2.8 mV, gave 0.82 ps, so such a bench would need a settling run of each seed first, 125 to 163 CPU s at ss against the 31 to 73 CPU s that a seed takes now. Initial conditions do serve the benches without mismatch, where the fit's runs could then start within 1.5 ns.
+Initial conditions on the couplings' inner nodes were then run in the scratch deck of the phase run's clock path, with one interpolator held at code 60 and the other at code 8. A run held 10 ns at each corner gave each coupling's mean voltage over its last 15 cycles, and a second run started gatea, gateb, middlea and middleb of each clk_cmos at minus that voltage. Without them the clocks at ss lay 7.2 to 8.3 ps at 4 ns from their phase in the run held 10 ns, where the 6.4 ps above was read against the other interpolator's clock. With them the worst of clk0 and clk180 at ss was 0.52 ps at 1.5 ns and 0.17 ps at 4 ns, since the ramp left the second couplings' inner nodes 5 to 11 mV above their running level (16 to 30 mV at ff). With the offset that each inner node showed 0.5 ns into that run taken off its value, the clocks lay within 0.23 ps of their settled phase at ss and 0.25 ps at ff from 1.5 ns. Those values from the circuit without mismatch do not serve every seed of the clock_spacing bench at ss. Seed 20's spacing at code 8 read 1.30 ps at 2.25 ns against 0.74 ps settled at 9 ns, and seed 22 0.37 ps against 0.39 ps. Seed 20's own means, which differ from the nominal ones by up to 2.8 mV, gave 0.82 ps, so such a bench would need a settling run of each seed first, 125 to 163 CPU s at ss against the 31 to 73 CPU s that a seed takes now. Initial conditions do serve the benches without mismatch, where the fit's runs could then start within 1.5 ns.
 
 A `signoff sim` of the lane bench at ss with that converter (schematic, wire = 1, the fit's phase run holding its first code 6 ns and the demux run's bits starting 40 cycles after the ramp, no initial conditions) trained on the model and ran the transistor lane at pi_code 4, whose reset is released 2.5 ns after the ramp. It compared 256 bits with 2 errors, and 2 of 117 monitor samples and none of 177 error samples missed their prediction, while the present clk_cmos gives 0 at ss. The clocks then still lie some 9 ps from their settled phase, and which bits failed was not read. The lane transient took 1,117 CPU s, against 831 for the present clk_cmos at ss in the whole sign-off run of 14a9de5 on a busier machine. A lane with this converter therefore also needs its couplings started settled.
 
