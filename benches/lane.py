@@ -18,7 +18,7 @@ from measure.waveform import MeasureError, crossings, read_table, report  # noqa
 from bench_setup import (BOOST_CODE, DLEV_HIGH, DLEV_LOW, LONGEST_DELAY, MLEV_CODE, MLEV_HIGH,  # noqa: E402
                          MLEV_LOW, MONITOR_LEAD, BenchError, bias_level, bias_start, bus,
                          code_sources, dac_start, deck_head, ramped_supply, read_run, run_ngspice, signoff_inputs,
-                         write_spiceinit)
+                         take_priority, write_spiceinit)
 
 SENT = prbs7(prbs_check.SENT_BITS)
 
@@ -283,17 +283,8 @@ def lane_timing_of(folder, params, phase, eye_centre, vdd):
     return timing
 
 
-def take_priority():
-    # CI lowers the priority of the whole sign-off, and only a privileged process may raise its own
-    try:
-        os.setpriority(os.PRIO_PROCESS, 0, 0)
-    except PermissionError:
-        print(f"note: the lane runs at the priority it was given ({os.getpriority(os.PRIO_PROCESS, 0)})",
-              file=sys.stderr)
-
-
 def main(clock_seed=None):
-    take_priority()
+    take_priority("lane bench")
     header, netlist, folder, vdd = signoff_inputs()
     write_spiceinit(folder)
 
