@@ -99,7 +99,9 @@ The lost edges come from the select switches breaking before they make at the ca
 
 A second attempt on that interpolator tried a turn-off that comes late but fast, in a short copy of the stepped pi bench at ss that steps codes 12 to 28 and back, where the resistor lines moved the first edge after 20 to 19 by 17.4 deg. A release PMOS shared by every line, so that all leaving pairs turned off at once after the arriving ones had turned on, gave 25.3 deg when released from a NOR of the register clock and its delayed copy, whose pulse reached only 0.19 V on 64 fins of gate load, and 20.3 deg when held off by a NAND, which left the leaving lines at 0.45 to 0.6 V for two cycles. A turn-off through a PMOS current source gave 20.6 deg at 3.5 and 7 uA a fin and 11.4 deg at 0.9 uA a fin, where the 1-unit lines took some 300 ps to rise. A faster turn-off moved the edge further, so the overshoot does not come from the resistors' slow tail. The output's crossings show the cause. The register clock rose some 17 ps before the output's falling crossing, so the lines switched on that crossing and pushed the next rising crossing beyond the new phase. Counted on clkb as well as clk, since clk180 samples as clk0 does, the largest move in the whole stepped bench was 21.98 deg at ss, 13.26 deg at ss with doubled wire loads, 12.96 deg at ff, 11.37 deg at ff with doubled wire loads and 23.60 deg at ss with passives 15% low, with no edge of either clock lost or added.
 
-A third attempt delayed the register clock so that the lines switch in the output's trough. Six more inverters in each register clock path gave a largest move of 10.55 deg at ss and 9.39 deg at ff in the short deck, but 21.4 deg at ss with doubled wire loads, where the chain's delay grew and the settled steps came out irregular (largest 21.2 deg). An inverter whose edges were limited to the bias current into 2 fF gave 10.94 deg at ss, 11.87 deg at ff and 16.8 to 17.2 deg with doubled wire loads. The delay also moves the sampling edge towards the code change, and a master closing on the early edge with a slave opening on the delayed one left the steps irregular at ss with doubled wire loads (largest 20.6 deg) and failed its operating point at ff. Flops without their output inverters (556 transistors against 604) moved nothing in the short deck, but in the stepped bench at ss with doubled wire loads the largest step grew to 10.11 deg and the move to 16.42 deg, while the fit's phase run at ss took 871 CPU s against 935. None of these is in pi. A register clock delayed by a fixed fraction of the cycle, taken from the output's phase rather than from gate delays, with sampling kept apart from switching, comes next.
+A third attempt delayed the register clock so that the lines switch in the output's trough. Six more inverters in each register clock path gave a largest move of 10.55 deg at ss and 9.39 deg at ff in the short deck, but 21.4 deg at ss with doubled wire loads, where the chain's delay grew and the settled steps came out irregular (largest 21.2 deg). An inverter whose edges were limited to the bias current into 2 fF gave 10.94 deg at ss, 11.87 deg at ff and 16.8 to 17.2 deg with doubled wire loads. The delay also moves the sampling edge towards the code change, and a master closing on the early edge with a slave opening on the delayed one left the steps irregular at ss with doubled wire loads (largest 20.6 deg) and failed its operating point at ff. Flops without their output inverters (556 transistors against 604) moved nothing in the short deck, but in the stepped bench at ss with doubled wire loads the largest step grew to 10.11 deg and the move to 16.42 deg, while the fit's phase run at ss took 871 CPU s against 935. None of these is in pi.
+
+A fourth attempt set the register clock's phase by capacitors rather than gate delays. Each replica steered its cell's idle pair into the dummy load a quarter cycle ahead of the output, and the comparators took the register clock through capacitors from the output and from that quadrature copy in a fixed ratio (628 transistors). In a short deck that steps codes 12 to 28 and back at ss, the present pi moved a clk or clkb edge up to 21.68 deg, a clock 45 deg later 10.95 deg, 90 deg later 12.74 deg and 45 deg earlier 28.44 deg. In the stepped pi bench the clock 45 deg later met every pi row at ss and at ff (edge move 11.04 and 10.79 deg), but with doubled wire loads it gave 24.58 deg, 6 reversals and a largest step of 17.08 deg at ss, and 13.53 deg at ff, since its lines ended their rise some 270 ps after the code change, beyond the 240 ps from which the bench counts an edge as settled. Master and slave on two clocks 45 deg apart (670 transistors) gave 11.08 deg at ss and 27.66 deg at ss with doubled wire loads. A cell that keeps its idle pair in the dummy load on a tail of its own (484 transistors) moved the edge 18.03 deg at ss and 18.18 deg at ff. Two causes remain that no clock phase removes. The lines switch some 80 ps after the output's rising crossing at ss and 39 ps at ff, through comparator, flop and line, a spread of about 115 deg between the corners, and the arriving pairs' turn-on pulls the output's common mode down by 45 mV and leaves about 20 mV of differential error for 30 ps. The stepped pi bench runs took 1,824 CPU s at ss and 1,626 at ff for both wire loads. pi stays unregistered in the design, and a registered pi would come below about 400 transistors only with that cell, flops whose outputs are the slave stores and cells of 4 and 8 units, each of which cost edge move where it was run.
 
 Lane
 ----
