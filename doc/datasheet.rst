@@ -932,13 +932,13 @@ The items below stand in signoff/pending, and no release is cut while one does.
    * - Item
      - State and reason
    * - reumon:spec:clock_spacing_3sigma
-     - Not met after five attempts (doc/failures.rst). A clk_cmos of AC-coupled self-biased inverter chains read 1.35 to 1.39 ps at ss and 0.83 to 0.85 ps at ff at mean plus 3 sigma over 30 seeds about 3 ns after the start (schematic, ``signoff sim``), but its couplings take some 6 ns to settle from the supply ramp at ss, and read at 2.25 ns it gave 2.17 ps at ss, so it is not in the design.
+     - Not met after six attempts (doc/failures.rst). A clk_cmos of AC-coupled self-biased inverter chains, each seed started at the running charges of its corner without mismatch and read at 1.5 ns, gave 2.07 ps at ss and 2.51 ps at ss with wire = 2 at mean plus 3 sigma over 30 seeds, and 0.92 and 1.01 ps at ff (schematic, ``signoff sim``), and 1.09 ps at ss once every seed had settled, so it is not in the design.
    * - clock_spacing
-     - Not met. The converter that removes every offset ahead of it starts up over some 6 ns at ss, which the fit's runs and the clock_spacing bench would have to wait out, and the interpolator's tails stay in triode at ss (common source 77 mV, 0.138 Vppd at k = 8).
+     - Not met. The converter that removes every offset ahead of it, started from a block run that holds the clock path 7 ns, carried the lane at ss with wire = 1 without error in 256 bits (schematic, ``signoff sim``), but misses clock_spacing_3sigma at ss, and the interpolator's tails stay in triode at ss (common source 77 mV, 0.138 Vppd at k = 8).
    * - timing_budget
      - Not met. The one-side timing at ss adds to 25.84 ps against the 20.56 ps over which the ss eye clears 23 mV (Link budget).
    * - code_retiming
-     - Not built. A registered interpolator with make-before-break select lines and thermometer cells lost and added no edge in a stepped pi bench at ss and ff at both wire loads (schematic, ``signoff sim``), but after three attempts its first clk or clkb edge after a step lay up to 21.98 deg from the settled phases at ss against 11.25 deg, and its 604 transistors tripled the cost of the pi bench and of the fit's phase run.
+     - Not built. A registered interpolator with make-before-break select lines and thermometer cells lost and added no edge in a stepped pi bench at ss and ff at both wire loads (schematic, ``signoff sim``), but after four attempts its first clk or clkb edge after a step lay beyond 11.25 deg at some corner and wire load (21.98 deg at ss with its present register clock, 24.58 deg at ss with wire = 2 with the best later one), and its 604 to 670 transistors tripled the cost of the pi bench and of the fit's phase run.
    * - dfe
      - Not built. The one-tap DFE, which the specification says follows, is the first mode beyond it.
    * - first_decisions

@@ -190,7 +190,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - M1
      - clk_cmos turns every DC offset into spacing. clk0 and clk180 come from two comparators on opposite crossings of one preamplifier, so 10 mV at its input moved the spacing by 8.35 ps at ss, and 30 seeds of clk_cmos alone gave 3.6 ps sigma.
      - high
-     - None in the design yet. A fourth attempt, a preamplifier followed by AC-coupled self-biased inverter chains (doc/failures.rst), read 1.35 to 1.39 ps at ss and 0.83 to 0.85 ps at ff in the clock_spacing bench about 3 ns after the start. Its couplings take some 6 ns to settle from the supply ramp at ss, which stopped the model bench's phase run until the run waited 6 ns, and a bench that read the spacing at 2.25 ns, before any carry, gave 2.17 ps at ss. Four ways of shortening the start-up failed, so clk_cmos is unchanged and the row stands in signoff/pending.
+     - None in the design yet. A fourth attempt, a preamplifier followed by AC-coupled self-biased inverter chains (doc/failures.rst), read 1.35 to 1.39 ps at ss and 0.83 to 0.85 ps at ff in the clock_spacing bench about 3 ns after the start. Its couplings take some 6 ns to settle from the supply ramp at ss, which stopped the model bench's phase run until the run waited 6 ns, and a bench that read the spacing at 2.25 ns, before any carry, gave 2.17 ps at ss. Four ways of shortening the start-up failed. A sixth attempt started every coupling at the running charges of a 7 ns block run, which carried the lane at ss without error, but the bench's seeds, started at the charges without mismatch, read 2.07 ps at ss and 2.51 ps at ss with doubled wire loads at 1.5 ns, so clk_cmos is unchanged and the row stands in signoff/pending.
      - The clock_spacing bench at ss and ff, row clock_spacing_3sigma (pending).
    * - M2
      - At ss the data slicer pushed early by the lock offset, half the spacing error, half the dither, the aperture and the model's error sits 23.6 ps from the eye centre, against 20.6 ps where the eye clears 23 mV, and no lane run has mismatch.

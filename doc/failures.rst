@@ -159,6 +159,8 @@ Initial conditions on the couplings' inner nodes were then run in the scratch de
 
 A `signoff sim` of the lane bench at ss with that converter (schematic, wire = 1, the fit's phase run holding its first code 6 ns and the demux run's bits starting 40 cycles after the ramp, no initial conditions) trained on the model and ran the transistor lane at pi_code 4, whose reset is released 2.5 ns after the ramp. It compared 256 bits with 2 errors, and 2 of 117 monitor samples and none of 177 error samples missed their prediction, while the present clk_cmos gives 0 at ss. The clocks then still lie some 9 ps from their settled phase, and which bits failed was not read. The lane transient took 1,117 CPU s, against 831 for the present clk_cmos at ss in the whole sign-off run of 14a9de5 on a busier machine. A lane with this converter therefore also needs its couplings started settled.
 
+A sixth attempt started every coupling at its running charge in the benches. A block run of the fit held the clock path 7 ns from the couplings' operating point with a full supply, took each coupling's mean once it moved by less than 0.5 mV between two 8-cycle windows, and took off the supply ramp's offset with two runs of 0.75 ns (135 to 153 CPU s at ss and ff with either wire load). Started from those values, the clocks at codes 8 and 60 lay within 0.19 ps (ss) and 0.20 ps (ff) of their settled phase at 1.5 ns, so the fit's phase run held its first code 1.5 ns instead of 6 ns and the demux run started its bits 12 cycles after the ramp instead of 40 (phase run 302 to 259 CPU s, demux run 193 to 121, run side by side at ss). A `signoff sim` of the lane bench at ss with wire = 1 then compared 256 bits with no error and none of 166 error and 123 monitor samples off their prediction, and the model bench at ss met its rows. The clock_spacing bench, with every seed started at the values of its corner without mismatch and read at 1.5 ns, gave 2.07 ps at mean plus 3 sigma at ss, 2.51 ps at ss with doubled wire loads, 0.92 ps at ff and 1.01 ps at ff with doubled wire loads (schematic, 30 seeds, 1,465 to 1,578 CPU s a setting). Each seed's own couplings lie a few mV from the nominal start and settle over some 6 ns at ss. Run to 7 or 9 ns at ss, where no seed moved by more than 0.02 ps over its last 0.5 ns, the 30 seeds gave 1.09 ps, so the circuit meets the row at ss once settled and the bench's start misses it. Starts moved by each seed's change of trip point overshot (seed 4 read -0.70 ps against 0.43 settled), since a coupled inverter's mean input follows the duty of its output far less than its trip point moves, and a settling run for each seed would add some 4,350 CPU s a setting. The converter is not in clk_cmos, since the row still misses at ss and its bench would cost some 6,000 CPU s more than now over its four settings.
+
 The interpolator's tails could not be taken out of triode at ss by sizes alone. At code 8 at ss clk_rx's outputs sit at 0.42 V, the cells' common source at 77 mV and the swing is 0.138 Vppd. PMOS current sources of 13 fins into clk_rx's drains raised its output to 0.475 V and the common source to 0.104 V, but the swing fell to 0.129 Vppd. Pairs of two fins a unit gave 0.109 V and 0.168 Vppd, both changes together 0.140 V and 0.120 Vppd, tails of four fins a unit 0.138 Vppd and 2 kohm loads 0.152 Vppd. Every change that raises the cells' current lowers the output common mode, and the PMOS select switches, whose gates sit at 0 V, lose their drive with it, so 0.3 Vppd at k = 8 needs select switches with more drive or another output common mode.
 
 Logic

@@ -110,7 +110,7 @@ The one-side timing at ss falls outside its budget, mostly through the clock spa
 
 `make lane-mismatch SEED=N` runs the lane bench with the data clock path of rx_slice (clk_rx, the data interpolator and its clk_cmos) flattened, each device carrying the offset that the clock_spacing bench draws for that seed. Seed 22 is the worst of the clock_spacing bench at ss (14.41 ps on the first code-8 edge after the carry, in a `signoff sim` of commit 14a9de5). Its lane at ss with wire = 1, on the schematic and on the codes that the logic found on the model fitted with the nominal clock path (pi_code 6, dLev 20), put clk180 9.97 ps late of half a period after clk0 and clk0 5.73 ps early of its phase in the fit. It compared 256 bits with no error, and its 174 error and 114 monitor samples all matched their prediction. It took 1,405 CPU s. A run of 256 bits proves no low error rate. The bench lane_mismatch runs it in CI as the project rows prbs_clock_mismatch and prbs_clock_mismatch_bits, and the timing budget's sum still takes the spacing row's 18.5 ps.
 
-Two changes of the clock path were built and run without landing in the design (doc/failures.rst). A clk_cmos of AC-coupled self-biased inverter chains read clock_spacing_3sigma within 2 ps at ss and ff about 3 ns after the start, but its couplings take some 6 ns to settle from the supply ramp at ss, which the fit's runs and the clock_spacing bench would have to wait out. An interpolator with registered, make-before-break select lines lost and added no clock edge in a stepped pi bench at ss and ff at both wire loads, but its first clk or clkb edge after some steps moved up to 21.98 deg at ss against 11.25 deg, and it tripled the cost of the pi bench and of the fit's phase run.
+Two changes of the clock path were built and run without landing in the design (doc/failures.rst). A clk_cmos of AC-coupled self-biased inverter chains, its couplings started in every bench at the running charges of a block run that holds the clock path 7 ns, carried the lane at ss without error, but each mismatched seed starts a few mV from those charges and settles over some 6 ns at ss, so the clock_spacing bench read 2.07 ps at ss and 2.51 ps at ss with doubled wire loads at 1.5 ns against 2 ps, and 1.09 ps at ss once every seed had settled. An interpolator with registered, make-before-break select lines lost and added no clock edge in a stepped pi bench at ss and ff at both wire loads, but its first clk or clkb edge after some steps moved up to 21.98 deg at ss against 11.25 deg, and it tripled the cost of the pi bench and of the fit's phase run.
 
 ## Crossed corners
 
