@@ -126,14 +126,11 @@ def stepped_clock_path(codes, monitor, starts):
 
 
 def deck_head(title, header, netlist):
-    # KLU took 11% less CPU than the default solver over the lane's first 3 ns at tt, with the
-    # same waveforms within 4 uV
     return [
         title,
         f".include {header}",
         f".include {netlist}",
         ".param cwire={0.15f*wire}",
-        ".options klu",
     ]
 
 

@@ -195,6 +195,8 @@ The fit's burst for the pulse was first tried with the slicers' clocks held low,
 
 The threshold run of the fit is benches/slicer_ref.sp on the corner's netlist. Its lane clock load has a net named error, which the initial solution of each transient printed into the log, where the run's log check took it for a failure. The run prints no initial solution.
 
+The fit's and the lane's decks were given the KLU solver, which over the lane's first 3 ns at tt took 11% less CPU than the default solver with the same waveforms within 4 uV, and the lane and model benches at ss with either wire load ran through with it. In the whole sign-off run the fit's DAC level run then failed its operating point at ff and -40 C in the model bench and in both lanes at ff, with singular matrices at the slicers' floating nodes and at a DAC leg, where the default solver converges. The decks keep the default solver.
+
 Logic flow
 ----------
 
