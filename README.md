@@ -118,20 +118,20 @@ Two changes of the clock path were built and run without landing in the design (
 
 ## Cost
 
-The whole `.ci/run` of 6fcf1c5 on a clean clone with an empty HOME took 64.1 minutes on 8 cores and exited 0, over the 60 minutes that CI is held to: 3.0 minutes for `make test` (667 tests), 46.5 minutes for the sign-off's rows and 14.0 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught, and used 23,691 CPU s, so by that count 2 cores would need about 197 minutes, beyond CI's 120-minute stop. In that run the model benches and the mismatched lane took their block runs from the lane at wire=1 of their corner (`benches/block_store.py`): the model bench at tt took all seven, at ss five and at ff one, where the lane took the other six from the model bench, and the mismatched lane took all seven. Every ngspice run took more CPU than in the run of 14a9de5 on the same machine, the lane transients 992 to 1,099 CPU s against 809 to 940, the phase runs 336 to 361 against about 294 and the flow 2,287 CPU s against 1,671, so the runs that the store saves did not bring the whole below 60 minutes. The run of 14a9de5 took 58.5 minutes and 23,106 CPU s, and that of dc666cc 41.8 minutes and 16,269 CPU s without the mismatched lane. CI starts every bench at once at a lowered priority, and each lane bench takes the normal priority back, since its transient, the longest run, waits for its own fit. The flow keeps the lowered priority, so beside the lanes it took 2,492 s of wall time for its 2,287 CPU s.
+The whole `.ci/run` of 1ed3ba3 on a clean clone with an empty HOME took 56.3 minutes on 8 cores and exited 0, within the 60 minutes that CI is held to: 2.6 minutes for `make test` (667 tests), 41.1 minutes for the sign-off's rows and 12.1 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught, and used 24,135 CPU s, so by that count 2 cores would need about 201 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and the lane, model and flow benches take the normal priority back. A lane's transient, the longest run, waits for its own fit, whose block runs the model bench of its corner may be making (`benches/block_store.py`), and in the run of 6fcf1c5, where the model bench kept the lowered priority, the lane at ff waited for its block runs until the other lanes had almost ended and took the rows to 46.5 minutes. In the run of 1ed3ba3 every lane began its transient 1,050 to 1,086 s into the rows and the last ended at 2,415 s, and the flow took 1,669 s of wall time for its 2,688 CPU s. The flow now takes a thread for every core, since its routed layout came out byte for byte the same with three threads as with four and its slacks the same with eight, which brought its planted fault from 838 s to 705 s. The KLU solver, which saved 11% over the lane's first 3 ns, failed the fit's DAC level run at ff in an earlier whole run and is not used (doc/failures.rst). That leaves 3.7 minutes for the clock path's and the DFE's added runs, and the AC-coupled converter's clock_spacing bench alone would add some 6,000 CPU s, about 12.5 minutes on 8 cores.
 
 | Bench | Corners and wire loads in CI | CPU s at one corner | Source of the count |
 |---|---|---|---|
-| lane_mismatch | ss, wire=1 | 1,405 with seed 22, lane transient 812, its block runs taken from the lane at ss in CI (lane transient 1,010 there) | `make lane-mismatch`, and the CI run's log |
-| lane | tt, ss, ff, wire=1 and 2 | about 1,200 at tt: block runs 489 (phase table 219, demux 81, thresholds 79, eye 52, aperture 35, DAC runs 23), model builds, training and the bench's own code some 30, lane transient 685 | the CI run's log |
-| model | tt, ss, ff, and once more at each for the interpolator's planted fault | 505 at tt, 520 at ss, 558 at ff alone, of which the block runs took 492, 472 and 497, some 40 when it takes them from the lane at wire=1, and 431 to 449 for the block runs under the fault, which the fault's own run makes | `signoff sim`, and the CI run's log |
-| clock_spacing | ss, ff | 356 at ss, 474 at ff (30 seeds) | `signoff sim` |
-| offset | tt, wire=1 and 2 | 233 and 231 for ngspice (50 seeds) | the CI run's log |
+| lane_mismatch | ss, wire=1 | 1,405 with seed 22, lane transient 812, its block runs taken from the lane at ss in CI (lane transient 975 there) | `make lane-mismatch`, and the CI run's log |
+| lane | tt, ss, ff, wire=1 and 2 | about 1,850 at tt: block runs 797 (phase table 337, thresholds 143, demux 130 with its probe, eye 87, aperture 57, DAC runs 43), model builds, training and the bench's own code some 30, lane transient 1,027, and 965 to 1,057 for the six lane transients | the CI run's log |
+| model | tt, ss, ff, and once more at each for the interpolator's planted fault | some 150 at tt and ss, where it made only the threshold run (143 and 117) and took the others from the lane, and about 820 at ff, where it made all seven block runs (797), and 431 to 449 for the block runs under the fault, which the fault's own run makes | `signoff sim`, and the CI run's log |
+| clock_spacing | ss, ff | 660 at ss, 535 at ff (30 seeds) | the CI run's log |
+| offset | tt, wire=1 and 2 | 410 and 406 for ngspice (50 seeds) | the CI run's log |
 | pi | ss, ff, wire=1 and 2 | 195 at ss | `signoff sim` |
-| eye_long | tt, ss, ff | 85 | the CI run's log |
+| eye_long | tt, ss, ff | 126 to 127 | the CI run's log |
 | eye | ss, wire=1 and 2 | 80 | `signoff sim` |
-| logic | one | 38 (build 35, 14 cases 3) | the CI run's log |
-| flow | one, with its own slow and fast timing | 1,671 for the flow with four threads and 10 for the two timing sessions (683 s wall on a quiet machine), and its planted fault once more after the rows, 1,477 CPU s | the CI run's log |
+| logic | one | 57 (build 53, 14 cases 4) | the CI run's log |
+| flow | one, with its own slow and fast timing | 2,688 for the flow with eight threads and 17 for the two timing sessions (1,669 s wall beside the lanes), and its planted fault once more after the rows, 2,634 CPU s and 705 s wall | the CI run's log |
 | slicer, ctle_ac, rl, reset | their corners, the slicer at -40 C too | 3.5, 1.7, 1.0 and 1.0, and 2 for the CTLE's planted fault | `signoff sim` |
 
 Outside CI, `make crossed-corners` took 2,145 CPU s on 7b6475d (1,074 s of wall time on 2 cores), `make plots` 655 CPU s (the eye bench at three corners and the model bench at tt) and `make budget` under a second, since it reads a run and simulates nothing.
