@@ -237,7 +237,7 @@ def main():
     parser = argparse.ArgumentParser(description="the logic through the stock flow, timed at the slow and fast corner")
     parser.add_argument("--work", help="work folder (default $SIGNOFF_DIR, or build/flow)")
     arguments = parser.parse_args()
-    # the detailed route, some 1,600 CPU s on four threads, would otherwise be the sign-off's last run
+    # the detailed route, some 1,600 CPU s, would otherwise be the sign-off's last run
     take_priority("flow")
     if not os.environ.get("FLOW_HOME"):
         raise FlowError("FLOW_HOME is not set")
