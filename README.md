@@ -118,7 +118,7 @@ Two changes of the clock path were built and run without landing in the design (
 
 ## Cost
 
-The whole `.ci/run` of 1ed3ba3 on a clean clone with an empty HOME took 56.3 minutes on 8 cores and exited 0, within the 60 minutes that CI is held to: 2.6 minutes for `make test` (667 tests), 41.1 minutes for the sign-off's rows and 12.1 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught, and used 24,135 CPU s, so by that count 2 cores would need about 201 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and the lane, model and flow benches take the normal priority back. A lane's transient, the longest run, waits for its own fit, whose block runs the model bench of its corner may be making (`benches/block_store.py`), and in the run of 6fcf1c5, where the model bench kept the lowered priority, the lane at ff took six block runs from the model bench and ended 682 s after every other lane, which took the rows to 46.5 minutes. In the run of 1ed3ba3 every lane began its transient 1,050 to 1,086 s into the rows and the last ended at 2,415 s, and the flow took 1,669 s of wall time for its 2,688 CPU s. The flow now takes a thread for every core, since its routed layout came out byte for byte the same with three threads as with four and its slacks the same with eight, which brought its planted fault from 838 s to 705 s. The KLU solver, which saved 11% over the lane's first 3 ns, failed the fit's DAC level run at ff in an earlier whole run and is not used (doc/failures.rst). That leaves 3.7 minutes for the clock path's and the DFE's added runs, and the AC-coupled converter's clock_spacing bench alone would add some 6,000 CPU s, about 12.5 minutes on 8 cores.
+The whole `.ci/run` of 1ed3ba3 on a clean clone with an empty HOME took 56.3 minutes on 8 cores and exited 0, within the 60 minutes that CI is held to: 2.6 minutes for `make test` (667 tests), 41.1 minutes for the sign-off's rows and 12.1 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught, and used 24,135 CPU s, so by that count 2 cores would need about 201 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and the lane, model and flow benches take the normal priority back. A lane's transient, the longest run, waits for its own fit, whose block runs the model bench of its corner may be making (`benches/block_store.py`), and in the run of 6fcf1c5, where the model bench kept the lowered priority, the lane at ff took six block runs from the model bench and ended 682 s after every other lane, which took the rows to 46.5 minutes. In the run of 1ed3ba3 every lane began its transient 1,050 to 1,086 s into the rows and the last ended at 2,415 s, and the flow took 1,669 s of wall time for its 2,688 CPU s. The flow now takes a thread for every core, since its routed layout came out byte for byte the same with three threads as with four and its slacks the same with eight, which brought its planted fault from 838 s to 705 s. The KLU solver, which saved 11% over the lane's first 3 ns, failed the fit's DAC level run at ff in an earlier whole run and is not used (doc/failures.rst). The whole `.ci/run` of d1ee431, which changed only comments, took 59.5 minutes on the same machine (3.1 for `make test`, 43.6 for the rows, 12.2 for the faults, 25,059 CPU s of user time), exit 0 with the same verdict, so two runs of the same code lay 3.2 minutes apart. That leaves at most 3.7 minutes for the clock path's and the DFE's added runs, and the AC-coupled converter's clock_spacing bench alone would add some 6,000 CPU s, about 12.5 minutes on 8 cores.
 
 | Bench | Corners and wire loads in CI | CPU s at one corner | Source of the count |
 |---|---|---|---|
