@@ -230,4 +230,4 @@ What failed
 
 The slicer bench's operating point ended in NaN at ss_0v665_m40c and ff_0v735_m40c_passives_high, and the unchanged deck fails in the same way at the locked fast corner, where no row runs it. With clk low at the operating point every clocked device of the demux2 load is off, and at 0 C and below the floating latch nodes leak too little for the solver. The bench now holds those nodes with .ic while the operating point is solved (doc/failures.rst). Its figures at the slow and typical corners did not move, and the project row slicer_resolve_cold holds the slicer at slow transistors and -40 C in CI for about 3 CPU s.
 
-At ss_0v665_125c_passives_low the pi bench's up-sweeping clock lost one edge at the step from code 63 to 0. All six code bits fall within the same 15 ps there, and the step landed on a rising zero crossing of the interpolator output, whose positive lobe rose only to 40 mV, against about 110 mV in the cycles around it, so clk_cmos did not switch. No row reads the lost edges, every lane holds its codes still, and the retiming that moves all select lines together is not built yet, so this stays open beside the lost edges of the slow corner with doubled wire loads.
+At ss_0v665_125c_passives_low the pi bench's up-sweeping clock lost one edge at the step from code 63 to 0. All six code bits fall within the same 15 ps there, and the step landed on a rising zero crossing of the interpolator output, whose positive lobe rose only to 40 mV, against about 110 mV in the cycles around it, so clk_cmos did not switch. No row reads the lost edges, every lane holds its codes still, and the retiming that moves all select lines together is not built yet, so this stays open under lost_clock_edges in signoff/pending.

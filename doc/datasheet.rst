@@ -623,7 +623,7 @@ Energy is that of the whole slice from its supply, both interpolators and every 
 Model with the logic and the training code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench of each corner fits the model from that corner's block runs at wire = 1, then runs training and 8192 tracking words at +300, -300 and 0 ppm, and the eye scan and the direct eye in the 0 ppm run, 3.28 Mbit simulated in all. Every figure is from the model in CI 4d7742f, and every error count is an estimate under the noise and jitter in the last column.
+The model bench of each corner fits the model from that corner's block runs at wire = 1, then runs training and 8192 tracking words at +300, -300 and 0 ppm, and the eye scan and the direct eye in the 0 ppm run, 3.28 Mbit simulated in all. Every figure is from the model in CI 4d7742f, and every error count is an estimate under the noise and jitter in the last column. The model loses no clock edges (lost_clock_edges under Pending), so while that item is open its tracking figures do not cover the transistor slice at ss.
 
 .. list-table::
    :header-rows: 1
@@ -944,4 +944,4 @@ The items below stand in signoff/pending, and no release is cut while one does.
    * - first_decisions
      - Not done. Eye runs have stopped now and then with the timestep too small within the slicers' first decisions, and the cause is not shown. No run has stopped since every lossless line carries rel=10, which proves no margin.
    * - lost_clock_edges
-     - Open. At ss with wire = 2 the pi bench's clk loses one edge after the bit-3 carries from code 56 to 55 and from 24 to 23, and at ss transistors with passives 15% low one after the wrap from code 63 to 0. The select switches break before they make, so the carrying cell loses its path for a few picoseconds. No row reads it, every lane holds its codes still, and the fix goes with code_retiming.
+     - Open. At ss the clock can lose one edge at a step where several code bits change together, as the pi bench's clk did after the bit-3 carries from code 56 to 55 and from 24 to 23 with wire = 2, and after the wrap from code 63 to 0 at ss transistors with passives 15% low. The select switches break before they make, so the carrying cell loses its path for a few picoseconds. No row reads it, every lane holds its codes still, and the fix goes with code_retiming.

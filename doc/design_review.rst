@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The change of ref_dac from resistor strings with switch trees to R-2R ladders was read by one more reviewer who had only the requirements, the plan and the two netlists with their measured levels, and its findings are D1 to D5. A reading of the trained lane, with short seeded runs of clk_cmos alone, the interpolator's operating point at ss, the logic bench with planted mutants of the RTL, the reset test, the model's fit inputs and a whole .ci/run on a clean clone, gave M1 to M11. The runs at the crossings of the corner ranges (doc/crossed_corners.rst) gave X1 and X2, and the search for a planted circuit fault that moves a model row (doc/faults.rst) gave F1 and F2. A reading of ec43ed2 against a whole .ci/run and replays of the pi bench gave N1 to N5, and one more reviewer who had only the requirements and the plan read the plan's release changes and gave five findings labelled R1 to R5 in that review, named below as R1 (ec43ed2) to R5 (ec43ed2) to keep them apart from the first review's labels. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below is named by its label in the plan's review (R1 to R8). A second reading of the plan added cases S1 and S2. The implementation then changed the plan in eight places (bias ports, the monitor's retiming inputs, the reference pair ratio, the DAC common mode, the CTLE as built, the long channel's loss, the bench coupling capacitors and the interim lane codes), and one reviewer who had only the requirements, the plan and the list of changes worked cases through them. Its findings are C1 to C3, and it found the other five changes sound. A reading of the first lane, with its netlists, its benches and the waveforms of a whole sign-off run, gave L1 to L7, and a reading of the move of the logic to clk1g with an enable gave CK1 and CK2. The changes made while building the logic, the model and the repairs of L1 to L7 (the monitor's reference ratio, the bias block, the CDR's pull-in gear and lock rule, the pacing of the dLev loop and its check, the clock path's sizing and the model's stated figures) were read by one more reviewer who had only the requirements, the plan and the list of changes. Its findings are A1 to A8. The change of ref_dac from resistor strings with switch trees to R-2R ladders was read by one more reviewer who had only the requirements, the plan and the two netlists with their measured levels, and its findings are D1 to D5. A reading of the trained lane, with short seeded runs of clk_cmos alone, the interpolator's operating point at ss, the logic bench with planted mutants of the RTL, the reset test, the model's fit inputs and a whole .ci/run on a clean clone, gave M1 to M11. The runs at the crossings of the corner ranges (doc/crossed_corners.rst) gave X1 and X2, and the search for a planted circuit fault that moves a model row (doc/faults.rst) gave F1 and F2. A reading of ec43ed2 against a whole .ci/run and replays of the pi bench gave N1 to N5, and one more reviewer who had only the requirements and the plan read the plan's release changes and gave five findings labelled R1 to R5 in that review, named below as R1 (ec43ed2) to R5 (ec43ed2) to keep them apart from the first review's labels. A reading of the model's tracking rows against lost_clock_edges gave T1. The table gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +312,8 @@ The plan was reviewed before design work by readers who had only the requirement
      - medium
      - Open. It belongs to the termination trim of the plan, with a 10 kohm replica read in both orders and rail codes flagged.
      - The rl bench at every corner with the trimmed code, and a trim case at each rail, when the trim is built.
+   * - T1
+     - The tracking rows come from the model, which loses no clock edges, but at ss the slice's clock can lose one where several code bits change.
+     - medium
+     - None yet. The datasheet and README say so.
+     - lost_clock_edges in signoff/pending.

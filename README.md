@@ -34,7 +34,7 @@ Reumon is a 16 Gb/s NRZ receiver slice for one port of a retimer, on the ASAP7 p
 | Clock spacing of clk0 and clk180, mean plus 3 sigma, 30 seeds | at most 2 ps (project row) | 18.5 ps at ss, 3.12 ps at ff (not met) | ss, ff | clock_spacing bench, schematic |
 | channel_long eye run, bits after the pulse's start | at least 140 (project row) | 144 bits at each corner | tt, ss, ff | eye_long bench, schematic |
 | Lock and dLev adaptation, worst of +300, -300 and 0 ppm | at most 10 us | 3.14 us | tt, ss, ff | model bench, model |
-| Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss, ff | model bench, model |
+| Errors while tracking | none, at least 100000 bits | 0 in 262144 bits at each offset | tt, ss, ff | model bench, model, which loses no clock edges, so not the transistor slice at ss (lost_clock_edges in `signoff/pending`) |
 | Scanned eye height against the model's direct eye | stretch, at most 20% | 11.7% at tt, 15.1% at ss, 18.3% at ff | tt, ss, ff | model bench, model |
 | Logic bench failures | none | 0 of 14 cases | model at typical parameters | logic bench, RTL with the model |
 | Unknown outputs after reset, every register read once | none | 0 | RTL | reset bench, Icarus |
