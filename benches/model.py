@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
 import model_runs  # noqa: E402
-from bench_setup import BOOST_CODE, BenchError, setting, take_priority  # noqa: E402
+from bench_setup import BOOST_CODE, BenchError, setting  # noqa: E402
 from measure.waveform import MeasureError, report  # noqa: E402
 
 # noise at the CTLE output and random jitter of every sampling instant, assumed for every run
@@ -241,8 +241,6 @@ def main():
     if traced not in ("0", "1"):
         raise RunError(f"REUMON_TRACE is '{traced}', not 0 or 1")
 
-    # the lane bench of the same corner may wait on this bench's block runs
-    take_priority("model bench")
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "model", "runs")
     os.makedirs(folder, exist_ok=True)
     params = os.path.abspath(arguments.params) if arguments.params else fit_here(folder)

@@ -9,7 +9,6 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import block_store  # noqa: E402
 from measure import lane_measures as measures  # noqa: E402
 from measure.demux_check import sent_streams  # noqa: E402
 from measure.pattern import FIRST_BIT, UNIT_INTERVAL  # noqa: E402
@@ -572,21 +571,15 @@ RUNS = {
 
 
 def run_blocks(top, header, netlist, vdd, names, jobs, settle=None):
-    # Each run in its own folder, at most jobs ngspice runs at once. Benches of one sign-off run
-    # share a store beside their corners' folders, which signoff empties with the run.
-    store = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(top))), "block_runs")
-
+    # each run in its own folder, at most jobs ngspice runs at once
     def one(name):
         folder = os.path.join(top, name)
-        key = block_store.run_key(ROOT, name, header, netlist, {"vdd": vdd, "settle": settle})
-        with block_store.shared_run(store, key, folder) as kept:
-            if not kept:
-                os.makedirs(folder, exist_ok=True)
-                write_spiceinit(folder)
-                if name == "phases":
-                    phase_run(folder, header, netlist, vdd, settle)
-                else:
-                    RUNS[name](folder, header, netlist, vdd)
+        os.makedirs(folder, exist_ok=True)
+        write_spiceinit(folder)
+        if name == "phases":
+            phase_run(folder, header, netlist, vdd, settle)
+        else:
+            RUNS[name](folder, header, netlist, vdd)
         return name
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

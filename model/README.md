@@ -21,7 +21,7 @@ While rst is high clk1g is held low, and after its release the model starts on a
 
 ## Fit
 
-`model/fit.py` reads the block runs of `benches/model_runs.py` and writes the parameter file. The model and lane benches start the runs three at a time, the longest first, each in its own folder. Within one sign-off run, benches that fit the same corner from the same header, cells and bench sources make each block run once. `benches/block_store.py` keys a run by the hash of those inputs, the first bench to ask runs it under a lock, and the others copy its folder and print which folder they took it from. So the model bench and the lane benches at wire = 1 of a corner share one set of block runs, while each wire = 2 lane and each planted fault makes its own.
+`model/fit.py` reads the block runs of `benches/model_runs.py` and writes the parameter file. The model and lane benches start the runs three at a time, the longest first, each in its own folder, and every bench makes its own block runs, since benches share no results.
 
 | Block run | What the fit takes from it |
 |---|---|
