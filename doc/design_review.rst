@@ -275,7 +275,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - N3
      - CI ran 54.9 minutes on a clean clone, with 5 minutes to spare before the clock path's and the DFE's runs join.
      - medium
-     - Every added run is measured before it joins. The AC-coupled converter's clock_spacing bench took 1,694 to 1,949 CPU s a corner against 356 to 474, and the registered interpolator's pi bench 713 to 756 CPU s against 195 with the fit's phase run at 722 CPU s against 219, which together would take CI beyond 60 minutes, so neither joined. Benches of one sign-off run that fit the same corner from the same inputs now make each block run once (benches/block_store.py), so the model bench and the mismatched lane take the block runs of the lane at wire = 1 of their corner. The whole CI of that change still took 64.1 minutes, since the lane at ff waited for block runs that the model bench made at a lowered priority. With the model and flow benches at the lane's priority and the flow on a thread for every core, the whole CI of 1ed3ba3 took 56.3 minutes and that of d1ee431, with only comments changed, 59.5 minutes, which leaves at most 3.7 minutes for the clock path's and the DFE's runs.
+     - Every added run is measured before it joins. The AC-coupled converter's clock_spacing bench took 1,694 to 1,949 CPU s a corner against 356 to 474, and the registered interpolator's pi bench 713 to 756 CPU s against 195 with the fit's phase run at 722 CPU s against 219, which together would take CI beyond 60 minutes, so neither joined. A store that let the model bench and the mismatched lane take the block runs of the lane at wire = 1 of their corner brought the whole CI of 1ed3ba3 to 56.3 minutes, but benches share no results, so it is removed and every bench makes its own. With the lane and flow benches at the normal priority and the flow on a thread for every core, the whole CI of 543616c took 67.6 minutes, which leaves at most 12.4 minutes within 80 for the clock path's and the DFE's runs.
      - The README's cost table from the whole .ci/run.
    * - N4
      - The lost edges come from break-before-make in pi's select switches at the bit-3 carries. The arriving and the leaving PMOS switches are both off for a few picoseconds, the carrying cell loses its path and clk_cmos misses a crossing.

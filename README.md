@@ -118,20 +118,20 @@ Two changes of the clock path were built and run without landing in the design (
 
 ## Cost
 
-The whole `.ci/run` of 1ed3ba3 on a clean clone with an empty HOME took 56.3 minutes on 8 cores and exited 0, within the 60 minutes that CI is held to: 2.6 minutes for `make test` (667 tests), 41.1 minutes for the sign-off's rows and 12.1 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught, and used 24,135 CPU s, so by that count 2 cores would need about 201 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and the lane, model and flow benches take the normal priority back. A lane's transient, the longest run, waits for its own fit, whose block runs the model bench of its corner may be making (`benches/block_store.py`), and in the run of 6fcf1c5, where the model bench kept the lowered priority, the lane at ff took six block runs from the model bench and ended 682 s after every other lane, which took the rows to 46.5 minutes. In the run of 1ed3ba3 every lane began its transient 1,050 to 1,086 s into the rows and the last ended at 2,415 s, and the flow took 1,669 s of wall time for its 2,688 CPU s. The flow now takes a thread for every core, since its routed layout came out byte for byte the same with three threads as with four and its slacks the same with eight, which brought its planted fault from 838 s to 705 s. The KLU solver, which saved 11% over the lane's first 3 ns, failed the fit's DAC level run at ff in an earlier whole run and is not used (doc/failures.rst). The whole `.ci/run` of d1ee431, which changed only comments, took 59.5 minutes on the same machine (3.1 for `make test`, 43.6 for the rows, 12.2 for the faults, 25,059 CPU s of user time), exit 0 with the same verdict, so two runs of the same code lay 3.2 minutes apart. That leaves at most 3.7 minutes for the clock path's and the DFE's added runs, and the AC-coupled converter's clock_spacing bench alone would add some 6,000 CPU s, about 12.5 minutes on 8 cores.
+The whole `.ci/run` of 543616c on a clean clone with an empty HOME took 67.6 minutes on 8 cores and exited 0, within the 80 minutes that CI is held to: 3.8 minutes for `make test` (661 tests), 52.3 minutes for the sign-off's rows and 10.7 minutes for its four faults, which signoff runs after the rows and side by side, the flow's fault alone for most of them. It ended SIGNOFF OPEN with 46 of 47 spec items met (clock_spacing_3sigma in `signoff/pending`) and 4 of 4 faults caught, and used 28,660 CPU s of user time, so by that count 2 cores would need about 239 minutes, beyond CI's 120-minute stop. CI starts every bench at once at a lowered priority, and the lane and flow benches take the normal priority back, since a lane's transient, the longest run, waits for its own fit, and the flow's detailed route is the longest run on many threads. Every bench makes its own block runs, since benches share no results. In the runs of 1ed3ba3 (56.3 minutes, 24,135 CPU s) and d1ee431 (59.5 minutes, 25,059 CPU s), which had the same code and lay 3.2 minutes apart, the model bench and the mismatched lane took the block runs of the lane at wire = 1 of their corner from a shared store, which is now removed. The flow takes a thread for every core, since its routed layout came out byte for byte the same with three threads as with four and its slacks the same with eight, which brought its planted fault from 838 s to 705 s in the run of 1ed3ba3. The KLU solver, which saved 11% over the lane's first 3 ns, failed the fit's DAC level run at ff in an earlier whole run and is not used (doc/failures.rst). That leaves at most 12.4 minutes for the clock path's and the DFE's added runs, and the AC-coupled converter's clock_spacing bench alone would add some 6,000 CPU s, about 12.5 minutes on 8 cores.
 
 | Bench | Corners and wire loads in CI | CPU s at one corner | Source of the count |
 |---|---|---|---|
-| lane_mismatch | ss, wire=1 | 1,405 with seed 22, lane transient 812, its block runs taken from the lane at ss in CI (lane transient 975 there) | `make lane-mismatch`, and the CI run's log |
-| lane | tt, ss, ff, wire=1 and 2 | about 1,850 at tt: block runs 797 (phase table 337, thresholds 143, demux 130 with its probe, eye 87, aperture 57, DAC runs 43), model builds, training and the bench's own code some 30, lane transient 1,027, and 965 to 1,057 for the six lane transients | the CI run's log |
-| model | tt, ss, ff, and once more at each for the interpolator's planted fault | some 150 at tt and ss, where it made only the threshold run (143 and 117) and took the others from the lane, and about 820 at ff, where it made all seven block runs (797), and 431 to 449 for the block runs under the fault, which the fault's own run makes | `signoff sim`, and the CI run's log |
-| clock_spacing | ss, ff | 660 at ss, 535 at ff (30 seeds) | the CI run's log |
-| offset | tt, wire=1 and 2 | 410 and 406 for ngspice (50 seeds) | the CI run's log |
+| lane_mismatch | ss, wire=1 | 1,875 for ngspice with seed 22 in CI, lane transient 1,020 | the log of the CI run of 543616c |
+| lane | tt, ss, ff, wire=1 and 2 | 1,887 to 2,004 for ngspice, of which the six lane transients took 1,009 to 1,075 and the rest are the block runs of the fit (about 900) | the log of the CI run of 543616c |
+| model | tt, ss, ff, and once more at each for the interpolator's planted fault | 794 to 852 for the seven block runs (phase table 363, demux 143, thresholds 132, eye 103, aperture 48, DAC runs 41 at tt), and 829 for the whole bench at tt alone | the log of the CI run of 543616c, and `signoff sim` at tt |
+| clock_spacing | ss, ff | 583 at ss, 714 at ff (30 seeds) | the log of the CI run of 543616c |
+| offset | tt, wire=1 and 2 | 441 and 443 for ngspice (50 seeds) | the log of the CI run of 543616c |
 | pi | ss, ff, wire=1 and 2 | 195 at ss | `signoff sim` |
-| eye_long | tt, ss, ff | 126 to 127 | the CI run's log |
+| eye_long | tt, ss, ff | 147 to 148 | the log of the CI run of 543616c |
 | eye | ss, wire=1 and 2 | 80 | `signoff sim` |
-| logic | one | 57 (build 53, 14 cases 4) | the CI run's log |
-| flow | one, with its own slow and fast timing | 2,688 for the flow with eight threads and 17 for the two timing sessions (1,669 s wall beside the lanes), and its planted fault once more after the rows, 2,634 CPU s and 705 s wall | the CI run's log |
+| logic | one | 64 (build 60, 14 cases 4) | the log of the CI run of 543616c |
+| flow | one, with its own slow and fast timing | 2,866 for the flow with eight threads and 21 for the two timing sessions (2,156 s wall beside the lanes), and its planted fault once more after the rows, 2,469 CPU s and 624 s wall | the log of the CI run of 543616c |
 | slicer, ctle_ac, rl, reset | their corners, the slicer at -40 C too | 3.5, 1.7, 1.0 and 1.0, and 2 for the CTLE's planted fault | `signoff sim` |
 
 Outside CI, `make crossed-corners` took 2,145 CPU s on 7b6475d (1,074 s of wall time on 2 cores), `make plots` 655 CPU s (the eye bench at three corners and the model bench at tt) and `make budget` under a second, since it reads a run and simulates nothing.
