@@ -124,7 +124,7 @@ The whole `.ci/run` of 543616c on a clean clone with an empty HOME took 67.6 min
 |---|---|---|---|
 | lane_mismatch | ss, wire=1 | 1,875 for ngspice with seed 22 in CI, lane transient 1,020 | the log of the CI run of 543616c |
 | lane | tt, ss, ff, wire=1 and 2 | 1,887 to 2,004 for ngspice, of which the six lane transients took 1,009 to 1,075 and the rest are the block runs of the fit (about 900) | the log of the CI run of 543616c |
-| model | tt, ss, ff, and once more at each for the interpolator's planted fault | 794 to 852 for the seven block runs (phase table 363, demux 143, thresholds 132, eye 103, aperture 48, DAC runs 41 at tt), and 829 for the whole bench at tt alone | the log of the CI run of 543616c, and `signoff sim` at tt |
+| model | tt, ss, ff, and once more at each for the interpolator's planted fault | 794 to 852 for the seven block runs (phase table 363, demux 143, thresholds 132, eye 103, aperture 48, DAC runs 41 at tt), 645 to 695 for the block runs under the fault, and 829 for the whole bench at tt alone | the log of the CI run of 543616c, and `signoff sim` at tt |
 | clock_spacing | ss, ff | 583 at ss, 714 at ff (30 seeds) | the log of the CI run of 543616c |
 | offset | tt, wire=1 and 2 | 441 and 443 for ngspice (50 seeds) | the log of the CI run of 543616c |
 | pi | ss, ff, wire=1 and 2 | 195 at ss | `signoff sim` |
